@@ -1,0 +1,13 @@
+margin-atlas settled state: $cell at $corner, $state
+.include "$model"
+.include "$netlist"
+.option klu method=gear reltol=1e-3 trtol=0.15
+.temp $temp
+
+vdd VDD 0 $vdd
+vss VSS 0 0
+$sources
+$initial
+.save $vectors
+.tran 5p 300p 0 5p
+.end

@@ -1,0 +1,165 @@
+Method
+======
+
+margin-atlas runs ngspice on the kit's extracted cell netlists and reduces the
+waveforms to noise margins and NLDM tables. This page describes the method as it is
+built today, for DFFHQNx2_ASAP7_75t_R and DHLx1_ASAP7_75t_R, and the rules that the
+parts still on ``signoff/pending`` must follow when they land. The method follows
+"Signal Integrity and Radiated Emission of High-Speed Digital Systems", Chapter 2:
+noise margins from the transfer curve (Section 2.1.1) and delay and 10-90% transition
+times (Section 2.2).
+
+Netlist and tracing
+-------------------
+
+A cell is cut from ``asap7sc7p5t_28_R.sp`` together with its ``PM_`` parasitic
+subcircuits. Devices are renamed from ``M0`` to ``NM0`` so that ngspice hands them to
+the OSDI model, and the ``W=`` parameter is dropped because BSIM-CMG takes ``nfin``.
+The body is then flattened to the top level of the include file, because a source in a
+deck cannot reach a node inside a subcircuit instance.
+
+Each ``x_PM_`` instance joins the pieces of one electrical net, so the union over those
+instances gives the nets (nodes left out of the extraction, such as ``noxref_15`` in
+SDFLx1, are nets of one piece). Devices that share a source or drain net other than a
+supply form a stage. A stage's outputs are the nets it drives that reach a gate or a
+cell output, and two stages that drive each other form a storage loop. On DFFHQNx2 this
+gives six stages and two loops (master and slave), on DHLx1 five stages and one loop.
+
+Reachable states
+----------------
+
+Every combination of input levels and stored values is run as a short transient
+(300 ps) whose initial operating point holds one net of each storage loop at 0 or at
+the supply through ``.ic``. The hold is released at time zero and the cell settles, so
+a forced value that the inputs overwrite simply disappears. The nets at the end of the
+run, rounded to logic levels (within 10% of a rail), form the cell's reachable states.
+
+``.nodeset`` was tried first and does not work here. Plain Newton iteration fails on
+these netlists (they hold floating stack nodes), gmin stepping takes over and the
+nodeset is lost, so every stored value came out the same.
+
+Static noise margins
+--------------------
+
+A pin's transfer curve is the DC curve of a stage it drives, swept in 1 mV steps from
+the pin's inactive level (the supply for an active-low pin) to the other rail. Side
+inputs of the stage that are functions of the pin alone (through stages whose every
+input follows the pin) follow it. All other side inputs are held at the levels of a
+reachable state, one curve per distinct set of side-input levels. A held net is not
+forced at its pieces. Instead the gates of the stage's devices on that net are moved
+onto a node of their own, driven by the source. Forcing the pieces while the net's own
+driver holds the rest of it left ngspice without an operating point on DHLx1 (dynamic
+and true gmin stepping and source stepping all failed), and moving the gates also opens
+any storage loop through the stage.
+
+For an output pin the input net of its driving stage is taken off that stage the same
+way and swept, and the figures are read at the pin.
+
+Curves whose stage output swings less than 90% of the supply are left out (a closed
+tristate stage, for example). On each kept curve the slope of a cubic spline through
+the sweep is solved for magnitude 1. The lower and higher of those inputs are VIL and
+VIH, and the higher and lower outputs there are VOH and VOL, so an inverting and a
+non-inverting stage read alike, in either sweep direction. A curve without two such
+points is an error naming cell, pin, stage and side-input levels. A pin takes the worst
+of its curves: the least VIL and VOH and the greatest VIH and VOL. Then NML = VIL - VOL
+and NMH = VOH - VIH. The library margin of a corner is taken between the worst output
+pin (driver) and the worst input pin (receiver).
+
+In Liberty every input pin refers to an ``input_voltage`` group with its ``vil`` and
+``vih``, and every output pin to an ``output_voltage`` group with ``vol`` and ``voh``.
+
+NLDM timing
+-----------
+
+Each arc edge in ``cells/asap7_rvt.toml`` names the state before the measured ramp
+(outputs included where they pick the stored value) and the ramped pin, for example
+``{ state = "CLK=0 D=0 QN=0", ramp = "CLK=R" }`` for the QN rise of DFFHQNx2. The state
+is looked up among the reachable states and must be unique. The deck starts in it by
+``.ic`` on the storage nodes and ramps the related pin after 10 ps. The ramp is a
+straight line whose 10-90% time is the table index, so the Liberty file declares no
+driver waveform. Delay runs from the input's 50% crossing to the output's last 50%
+crossing, and the slew is the output's 10% to 90% time around that crossing. An output
+that has not settled within 2% of its rail before the ramp or at the end of the run is
+an error.
+
+The maximum time step is a twentieth of the fastest output edge the point can have, and
+never less than 1 ps. With the solver's own step control (trtol 0.15) and steps of 5 to
+20 ps, the slew of the CLK to QN rise of DFFHQNx2 at 0.55 V, 5 ps and 0.72 fF came out
+29.1 to 31.8 ps against 27.6 ps at 0.2 ps steps. At the chosen steps it is 27.6 ps.
+
+The index grids start from the kit's values (5 ps to 320 ps, 0.72 fF to 46.08 fF, seven
+points each). Signoff's check between grid points passed on this grid for both cells at
+all three corners, so no point was added.
+
+Pin capacitance is charge over swing. The pin is ramped up, down, up and down in 20 ps
+with the other inputs static, and the source's charge over the third and fourth edges is
+divided by the supply. The first cycle leaves the cell in the state the static inputs
+give, so its own switching charge is not counted. Each input takes the greatest value
+over the levels of the other inputs.
+
+Jobs and the cache
+------------------
+
+A job is one rendered deck from ``decks/``, run by one ngspice process with one thread
+in a run folder of its own. The folder's ``.spiceinit`` loads ``bsimcmg.osdi``, and every
+deck sets KLU, Gear, ``reltol=1e-3`` and ``trtol=0.15``. A deck saves only the vectors
+its measurement reads. A worker pool, one worker per core by default, runs the jobs in
+two batches: the state runs, then curves, transitions and capacitance runs.
+
+The raw file, and nothing reduced from it, is cached under a hash of the ngspice
+version, the ``.spiceinit`` text, the OSDI binary, and the deck in which every included
+file is replaced by the hash of its content. Paths therefore do not enter the key, so a
+copy of the project (as signoff makes for a planted fault) finds the same entries. An
+entry is written only after ngspice exits cleanly with a readable raw file. A failed
+run raises an error naming its deck and keeps its folder. Reduction always runs again,
+and ``margin-atlas reduce`` rebuilds every result table and output from the cache
+without starting ngspice.
+
+Margin proof
+------------
+
+``python3 -m margin_atlas.verify margins CELL`` runs under signoff at each corner. It
+cuts the cell from signoff's own netlist, runs every kept curve of the fresh result
+table again with signoff's header, and lets ngspice's ``meas`` find where the absolute
+slope (``abs(deriv(...))``, a finite difference) crosses 1. It takes the worst of each
+pin's curves with its own code and compares VIL, VIH, VOL and VOH with the result table
+in ``build/`` and with the committed Liberty. The printed ``error_ratio`` is the worst
+error over its bound, 5% of the value or 10 mV, whichever is larger. The proof
+shares no code with ``margins.py``. It takes the list of curves from the result table,
+so a curve that the reduction drops is not seen by this bench.
+
+Parts not built yet
+-------------------
+
+These parts stand on ``signoff/pending``. The rules below come from the second review of
+the plan and from the probes run for it (``doc/design_review.rst``, cases S1 to S4), and
+bind the parts when they are built.
+
+Propagated glitches
+   Each arc is measured in the state of largest output deviation, including data
+   unlike the stored value, up to that state's immunity height, and table entries above
+   it are marked as failures. The bench runs in those states. The state the plan named
+   (data equal to the stored value) shows almost nothing. For a 50 ps CLK glitch at 99%
+   of its immunity height on DFFHQNx2 at 0.70 V, QN moved by 1.4 mV in that state and by
+   135 mV with data unlike the stored value.
+
+Glitch immunity on open latches
+   The bracket bench also runs each open-latch state with a closing clock edge stepped
+   across the glitch and fails on a wrong stored value. The searched height is the
+   least over the static rule and those alignments. On DHLx1 at 0.70 V and 30 ps the
+   static rule was the lower of the two (0.447 V against 0.481 V). The check stays
+   because the lower one can change with corner and width.
+
+Piecewise Thevenin driver
+   Edge start and edge time are fitted at several input transitions across the NLDM
+   range and enter the subcircuit as functions of the input transition, and the replay
+   runs at transitions the fit never saw as well as at unseen loads. On ICGx1 CLK to GCLK
+   at 0.72 fF the edge start (CLK 50% to GCLK 10%) moved from 9.2 ps to 31.2 ps between
+   5 ps and 320 ps input transitions.
+
+Hyperbolic noise curves
+   A pin-level curve is fitted to the least height over all loads and bracketed at that
+   load, and the cell must survive below it at every other load. The load-dependent
+   accuracy proof stays on the ``noise_immunity`` tables. On ICGx1 with the enable
+   latched, a 40 ps CLK glitch fails at 0.391 V with 0.72 fF but not even at the rail
+   with 46.08 fF.

@@ -1,0 +1,85 @@
+"""Project configuration: margin_atlas.toml and the cell description it names."""
+
+import dataclasses
+import tomllib
+from pathlib import Path
+
+from margin_atlas import AtlasError
+from margin_atlas.kit import Corner
+
+ROOT = Path(__file__).resolve().parent.parent
+PIN_ROLES = {"clock", "data", "enable", "set", "reset", "scan_in", "scan_enable", "output"}
+
+
+@dataclasses.dataclass
+class Project:
+    root: Path
+    kit: str
+    flavour: str
+    library: str
+    planned: list
+    cells: list
+    corners: list
+    sample: dict
+    timing: dict
+    description: dict
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise AtlasError(f"unknown corner '{name}' (configured: {', '.join(c.name for c in self.corners)})")
+
+    def cell(self, name):
+        if name not in self.description:
+            raise AtlasError(f"unknown cell '{name}': not in the cell description")
+        return self.description[name]
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except OSError as error:
+        raise AtlasError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise AtlasError(f"{path}: not valid TOML ({error})") from None
+
+
+def load_project(root=ROOT, path=None):
+    root = Path(root)
+    path = Path(path) if path else root / "margin_atlas.toml"
+    data = read_toml(path)
+    try:
+        corners = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]), c["role"])
+                   for c in data["corner"]]
+        project = Project(
+            root=root, kit=data["kit"], flavour=data.get("flavour", "R"), library=data["library"],
+            planned=list(data["planned"]), cells=list(data["cells"]), corners=corners,
+            sample=dict(data["sample"]), timing=dict(data["timing"]),
+            description=read_toml(root / data["cells_file"]))
+    except KeyError as error:
+        raise AtlasError(f"{path}: missing key {error}") from None
+    check_description(project)
+    return project
+
+
+def check_description(project):
+    for name in project.cells:
+        if name not in project.planned:
+            raise AtlasError(f"cell {name} is built but not one of the planned cells")
+        cell = project.cell(name)
+        pins = cell.get("pins", {})
+        for pin, entry in pins.items():
+            if entry.get("role") not in PIN_ROLES:
+                raise AtlasError(f"{name} pin {pin}: unknown role {entry.get('role')!r}")
+        for arc in cell.get("arc", []):
+            for key in ("pin", "related_pin", "timing_type", "timing_sense", "rise", "fall"):
+                if key not in arc:
+                    raise AtlasError(f"{name}: an arc has no '{key}'")
+    sample = project.sample
+    if sample.get("corner") not in [c.name for c in project.corners]:
+        raise AtlasError(f"sample corner {sample.get('corner')!r} is not a configured corner")
+    for name in sample.get("cells", []):
+        if name not in project.cells:
+            raise AtlasError(f"sample cell {name} is not a built cell")

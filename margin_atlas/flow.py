@@ -1,0 +1,193 @@
+"""The characterisation flow: kit and tracing, jobs in two batches, reduction to result tables."""
+
+import dataclasses
+import hashlib
+import json
+import os
+from pathlib import Path
+
+from margin_atlas import AtlasError, __version__, kit as kitlib, margins, netlist, timing
+from margin_atlas.jobs import Runner, ngspice_version
+
+STEPS = ("margins", "timing")
+
+
+@dataclasses.dataclass
+class Context:
+    """One cell at one corner."""
+    kit: object
+    corner: object
+    cell: object
+    netlist_path: Path
+    description: dict
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def deck_values(self):
+        return {"cell": self.cell.name, "corner": self.corner.name,
+                "model": str(self.kit.model_card(self.corner.process)),
+                "netlist": str(self.netlist_path), "temp": f"{self.corner.temp:g}",
+                "vdd": f"{self.corner.vdd:g}"}
+
+    def variant(self, gates):
+        """The netlist with some gates moved onto hold nodes, stored by its content."""
+        text = netlist.open_gates(self.netlist_path.read_text(), gates)
+        digest = hashlib.sha256(text.encode()).hexdigest()[:12]
+        path = self.netlist_path.with_name(f"{self.cell.name}.{digest}.sp")
+        if not path.exists():
+            temporary = path.with_suffix(".tmp")
+            temporary.write_text(text)
+            os.replace(temporary, path)
+        return path
+
+    def active_low(self):
+        pins = self.description.get("pins", {})
+        return {p for p, entry in pins.items() if entry.get("active_low")}
+
+
+def open_kit(project):
+    kit = kitlib.load_kit(project.kit, project.flavour)
+    kitlib.confirm_cells(kit, project.planned)
+    return kit
+
+
+def prepare(project, kit, corners, cells, build):
+    folder = Path(build) / "netlists"
+    folder.mkdir(parents=True, exist_ok=True)
+    traced = {}
+    for name in cells:
+        description = project.cell(name)
+        text = kitlib.cut_cell(kit.netlist, name)
+        cell = netlist.Cell(name, text)
+        declared = set(description.get("pins", {}))
+        if declared != set(cell.inputs) | set(cell.output_ports()):
+            raise AtlasError(f"{name}: described pins {sorted(declared)} differ from the netlist's "
+                             f"{sorted(set(cell.inputs) | set(cell.output_ports()))}")
+        path = folder / f"{name}.sp"
+        flat = f"* {name} from {kit.netlist}, cut and flattened by margin-atlas\n" + netlist.flatten(text, name)
+        if not path.exists() or path.read_text() != flat:
+            path.write_text(flat)
+        traced[name] = (cell, path.resolve(), description)
+    return [Context(kit, corner, *traced[name]) for corner in corners for name in cells]
+
+
+def characterise(contexts, runner, steps, timing_defaults):
+    """Result tables keyed by (corner, cell)."""
+    results = {(c.corner.name, c.cell.name): {"corner": c.corner.name, "cell": c.cell.name} for c in contexts}
+
+    # first batch: reachable states
+    state_batches = []
+    if steps:
+        jobs = [margins.state_jobs(c) for c in contexts]
+        flat = runner.run([j for batch in jobs for j in batch])
+        at = 0
+        for c, batch in zip(contexts, jobs):
+            state_batches.append(margins.read_states(c, flat[at:at + len(batch)]))
+            at += len(batch)
+
+    # second batch: transfer curves, transitions, capacitance
+    work = []
+    for index, c in enumerate(contexts):
+        if "margins" in steps:
+            curves, dropped = margins.plan_curves(c, state_batches[index], c.active_low())
+            for curve in curves:
+                job, swept, measured = margins.curve_job(c, curve)
+                work.append((c, "curve", job, (curve, swept, measured)))
+            results[(c.corner.name, c.cell.name)]["dropped_states"] = dropped
+        if "timing" in steps:
+            arcs = c.description.get("arc", [])
+            jobs, metas = timing.timing_jobs(c, state_batches[index], arcs, timing_defaults)
+            work += [(c, "transition", j, m) for j, m in zip(jobs, metas)]
+            jobs, metas = timing.capacitance_jobs(c)
+            work += [(c, "capacitance", j, m) for j, m in zip(jobs, metas)]
+    outputs = runner.run([item[2] for item in work])
+
+    for c in contexts:
+        entry = results[(c.corner.name, c.cell.name)]
+        mine = [(kind, meta, plots) for (owner, kind, _, meta), plots in zip(work, outputs) if owner is c]
+        if "margins" in steps:
+            entry["margins"] = reduce_margins(c, [(m, p) for k, m, p in mine if k == "curve"])
+        if "timing" in steps:
+            arcs = c.description.get("arc", [])
+            entry["timing"] = {
+                "arcs": timing.reduce_timing(c, arcs, timing_defaults,
+                                             [m for k, m, p in mine if k == "transition"],
+                                             [p for k, m, p in mine if k == "transition"]),
+                "capacitance": timing.reduce_capacitance(c, [m for k, m, p in mine if k == "capacitance"],
+                                                         [p for k, m, p in mine if k == "capacitance"]),
+            }
+    return results
+
+
+def reduce_margins(context, runs):
+    pins = {}
+    for (curve, swept, measured), plots in runs:
+        found = margins.reduce_curve(context, curve, plots[0], swept, measured)
+        record = pins.setdefault(curve.pin, {"direction": curve.kind, "curves": []})
+        for figures in found:
+            record["curves"].append(dict(figures, stage=curve.stage, swept=curve.swept, descending=curve.descending,
+                                         pins=dict(curve.pins), held=dict(curve.held)))
+    for pin in context.cell.inputs + context.cell.output_ports():
+        if pin not in pins or not pins[pin]["curves"]:
+            raise AtlasError(f"{context.cell.name} at {context.corner.name}: pin {pin} has no curve that "
+                             f"swings 90% of the supply")
+        pins[pin].update(margins.worst(pins[pin]["curves"]))
+    return {"pins": pins}
+
+
+# result tables on disk
+
+def result_path(build, corner, cell):
+    return Path(build) / "results" / corner / f"{cell}.json"
+
+
+def save_results(build, results, command):
+    for (corner, cell), entry in results.items():
+        path = result_path(build, corner, cell)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        old = json.loads(path.read_text()) if path.exists() else {}
+        old.update(entry)
+        old["generator"] = {"command": command, "version": __version__, "ngspice": ngspice_version()}
+        path.write_text(json.dumps(old, indent=1, sort_keys=True) + "\n")
+
+
+def load_results(build, corner, cell):
+    path = result_path(build, corner, cell)
+    if not path.exists():
+        return None
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise AtlasError(f"{path}: unreadable result table ({error})") from None
+
+
+def manifest_path(build):
+    return Path(build) / "manifest.json"
+
+
+def update_manifest(build, corners, cells, steps):
+    path = manifest_path(build)
+    entries = json.loads(path.read_text()) if path.exists() else []
+    for corner in corners:
+        for cell in cells:
+            for step in steps:
+                item = {"corner": corner.name, "cell": cell, "step": step}
+                if item not in entries:
+                    entries.append(item)
+    path.write_text(json.dumps(entries, indent=1) + "\n")
+
+
+def read_manifest(build):
+    path = manifest_path(build)
+    if not path.exists():
+        raise AtlasError(f"{path} is missing: run 'margin-atlas run' before 'reduce'")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise AtlasError(f"{path}: unreadable ({error})") from None
+
+
+def make_runner(kit, build, workers, cache_only=False):
+    return Runner(build, kit.osdi, workers=workers, cache_only=cache_only)

@@ -1,0 +1,241 @@
+"""Proof benches run by signoff: python3 -m margin_atlas.verify margins CELL.
+
+The margin proof runs every kept transfer curve of a cell again on signoff's own
+netlist and header, finds the unity-slope points with ngspice's meas on the absolute
+slope, and compares each pin's VIL, VIH, VOL and VOH with the fresh result table in
+build/ and with the committed Liberty. It prints the worst error over its bound.
+"""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from margin_atlas import AtlasError, netlist
+from margin_atlas.decks import number, render
+from margin_atlas.jobs import spiceinit
+
+BOUND_SHARE = 0.05
+BOUND_VOLTS = 0.010
+SWING_SHARE = 0.9
+SWEEP_STEP = 0.001
+PROOF_LINE = re.compile(r"^proof (\w+) = (\S+)\s*$", re.MULTILINE)
+
+
+def bound(reference):
+    return max(BOUND_SHARE * abs(reference), BOUND_VOLTS)
+
+
+def worst_of(figures):
+    """The least VIL and VOH and the greatest VIH and VOL over a pin's proven curves."""
+    return {"vil": min(f["vil"] for f in figures), "vih": max(f["vih"] for f in figures),
+            "vol": max(f["vol"] for f in figures), "voh": min(f["voh"] for f in figures)}
+
+
+def environment():
+    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise AtlasError(f"run under signoff: {', '.join(missing)} not set")
+    return {n: os.environ[n] for n in names}
+
+
+def cell_text(path, cell):
+    """The cell and its parasitic subcircuits from signoff's netlist."""
+    text = Path(path).read_text()
+    keep, inside = [], False
+    for line in netlist.join_continuations(text.splitlines()):
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = fields[1] == cell or fields[1].startswith(f"PM_{cell}%")
+        if inside:
+            keep.append(line)
+        if fields and fields[0].lower() == ".ends":
+            inside = False
+    if not keep:
+        raise AtlasError(f"{path} holds no subcircuit {cell}")
+    return "\n".join(keep) + "\n"
+
+
+def groups(text, kind):
+    """(name, body) of every Liberty group of a kind at the top of text, braces matched."""
+    found = []
+    for match in re.finditer(r"\b%s\s*\(\s*([^)]*?)\s*\)\s*\{" % kind, text):
+        depth, at = 1, match.end()
+        while depth and at < len(text):
+            depth += {"{": 1, "}": -1}.get(text[at], 0)
+            at += 1
+        if depth:
+            raise AtlasError(f"Liberty group {kind} ({match.group(1)}) is not closed")
+        found.append((match.group(1), text[match.end():at - 1]))
+    return found
+
+
+def liberty_voltages(path, cell):
+    """vil, vih, vol and voh of each pin of the cell, through its voltage groups."""
+    try:
+        text = re.sub(r"/\*.*?\*/", "", Path(path).read_text(), flags=re.DOTALL)
+    except OSError:
+        raise AtlasError(f"the committed Liberty {path} is missing") from None
+    levels = {}
+    for kind in ("input_voltage", "output_voltage"):
+        for name, body in groups(text, kind):
+            levels[name] = {k: float(v) for k, v in re.findall(r"\b(vil|vih|vol|voh)\s*:\s*([-0-9.eE+]+)", body)}
+    bodies = [body for name, body in groups(text, "cell") if name == cell]
+    if len(bodies) != 1:
+        raise AtlasError(f"{path} has {len(bodies)} cells named {cell}")
+    pins = {}
+    for pin, body in groups(bodies[0], "pin"):
+        reference = re.search(r"\b(?:input|output)_voltage\s*:\s*(\w+)\s*;", body)
+        if not reference or reference.group(1) not in levels:
+            raise AtlasError(f"{path}: pin {pin} of {cell} refers to no voltage group")
+        pins[pin] = levels[reference.group(1)]
+    if not pins:
+        raise AtlasError(f"{path}: cell {cell} has no pins")
+    return pins
+
+
+def proof_deck(cell, traced, curve, env, netlist_path, corner):
+    """A DC sweep of one curve with the figures left to ngspice's meas."""
+    vdd = float(env["SIGNOFF_VDD"])
+    stage = find_stage(traced, curve)
+    sources, gates = [], {}
+    for pin, level in curve["pins"].items():
+        if pin != curve["swept"]:
+            sources.append(f"v{pin} {pin} 0 {number(level * vdd)}")
+    for net, level in curve["held"].items():
+        sources.append(f"vhold_{net} hold_{net} 0 {number(level * vdd)}")
+        gates.update({d.name: f"hold_{net}" for d in stage.devices if d.gate == net})
+    if curve["swept"] in traced.inputs:
+        sources.append(f"v{curve['swept']} {curve['swept']} 0 0")
+        source = f"v{curve['swept']}"
+        output = f"v({traced.probe_node(curve['output'])})"
+    else:
+        sources.append("vsweep sweep 0 0")
+        gates.update({d.name: "sweep" for d in stage.devices if d.gate == curve["swept"]})
+        source = "vsweep"
+        output = f"v({curve['output']})"
+    start, stop, step = (vdd, 0.0, -SWEEP_STEP) if curve["descending"] else (0.0, vdd, SWEEP_STEP)
+    return render("margin_proof.sp", cell=cell, corner=corner, what=f"{curve['swept']} to {curve['output']}",
+                  header=env["SIGNOFF_HEADER"], netlist=str(netlist_path), vdd=number(vdd),
+                  sources="\n".join(sources), sweep=f"{source} {number(start)} {number(stop)} {number(step)}",
+                  output=output), gates
+
+
+def find_stage(traced, curve):
+    found = [s for s in traced.stages if curve["swept"] in s.inputs and curve["output"] in s.outputs]
+    if len(found) != 1:
+        raise AtlasError(f"{traced.name}: no single stage takes {curve['swept']} to {curve['output']}")
+    return found[0]
+
+
+def run_proof(folder, name, deck, osdi):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(osdi))
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    found = {k: v for k, v in PROOF_LINE.findall(result.stdout)}
+    if result.returncode != 0 or len(found) != 5:
+        raise AtlasError(f"proof deck {folder / name}.sp failed or its meas found no unity-slope point")
+    try:
+        return {k: float(v) for k, v in found.items()}
+    except ValueError:
+        raise AtlasError(f"proof deck {folder / name}.sp printed a figure that is not a number") from None
+
+
+def margins(cell, build, liberty_dir, library):
+    env = environment()
+    corner = env["SIGNOFF_CORNER"]
+    vdd = float(env["SIGNOFF_VDD"])
+    table_path = Path(build) / "results" / corner / f"{cell}.json"
+    if not table_path.exists():
+        raise AtlasError(f"{table_path} is missing: the fresh margins of {cell} at {corner} are not built")
+    table = json.loads(table_path.read_text())
+    if "margins" not in table:
+        raise AtlasError(f"{table_path} holds no margins")
+    committed = liberty_voltages(Path(liberty_dir) / f"{library}_{corner}.lib", cell)
+
+    text = cell_text(env["SIGNOFF_NETLIST"], cell)
+    traced = netlist.Cell(cell, text)
+    folder = Path(env["SIGNOFF_DIR"]) / "margins"
+    folder.mkdir(parents=True, exist_ok=True)
+    flat = folder / f"{cell}.sp"
+    flat.write_text(netlist.flatten(text, cell))
+    osdi = find_osdi()
+
+    proven, runs = {}, 0
+    for pin, record in sorted(table["margins"]["pins"].items()):
+        figures = []
+        for index, curve in enumerate(record["curves"]):
+            deck, gates = proof_deck(cell, traced, curve, env, flat, corner)
+            if gates:
+                variant = folder / f"{cell}.{pin}.{index}.sp"
+                variant.write_text(netlist.open_gates(flat.read_text(), gates))
+                deck = deck.replace(str(flat), str(variant))
+            found = run_proof(folder, f"{pin}_{index}", deck, osdi)
+            runs += 1
+            if found["swing"] < SWING_SHARE * vdd:
+                raise AtlasError(f"{cell} pin {pin}: a kept curve swings only {found['swing']:.4f} V")
+            inputs = (found["first_input"], found["last_input"])
+            outputs = (found["first_output"], found["last_output"])
+            figures.append({"vil": min(inputs), "vih": max(inputs), "vol": min(outputs), "voh": max(outputs)})
+        if not figures:
+            raise AtlasError(f"{cell} pin {pin}: no kept curve in {table_path}")
+        proven[pin] = worst_of(figures)
+
+    worst = {"build": 0.0, "liberty": 0.0}
+    for pin, figures in proven.items():
+        built = table["margins"]["pins"][pin]
+        if pin not in committed:
+            raise AtlasError(f"the committed Liberty has no pin {pin} of {cell}")
+        for key, value in figures.items():
+            if key not in built:
+                raise AtlasError(f"{table_path}: pin {pin} has no {key}")
+            ratio = abs(built[key] - value) / bound(value)
+            worst["build"] = max(worst["build"], ratio)
+            print(f"{pin} {key}: proof {value:.5f} V, build {built[key]:.5f} V, ratio {ratio:.3f}", file=sys.stderr)
+            if key in committed[pin]:
+                ratio = abs(committed[pin][key] - value) / bound(value)
+                worst["liberty"] = max(worst["liberty"], ratio)
+                print(f"{pin} {key}: proof {value:.5f} V, Liberty {committed[pin][key]:.5f} V, ratio {ratio:.3f}",
+                      file=sys.stderr)
+    for pin in committed:
+        if pin not in proven:
+            raise AtlasError(f"the committed Liberty has pin {pin} of {cell}, which the result table lacks")
+    print(f"curves = {runs}")
+    print(f"build_ratio = {worst['build']:.4f}")
+    print(f"liberty_ratio = {worst['liberty']:.4f}")
+    print(f"error_ratio = {max(worst.values()):.4f}")
+
+
+def find_osdi():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not path.exists():
+        raise AtlasError(f"{path} is missing")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m margin_atlas.verify")
+    commands = parser.add_subparsers(dest="command", required=True)
+    proof = commands.add_parser("margins", help="prove a cell's noise margins at signoff's corner")
+    proof.add_argument("cell")
+    proof.add_argument("--build", default="build")
+    proof.add_argument("--liberty", default="liberty")
+    proof.add_argument("--library", default="margin_atlas_rvt")
+    args = parser.parse_args(argv)
+    try:
+        margins(args.cell, args.build, args.liberty, args.library)
+    except AtlasError as error:
+        print(f"margin proof: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

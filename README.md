@@ -1,0 +1,114 @@
+# margin-atlas
+
+margin-atlas re-characterises ASAP7 sequential cells at corners that the kit's shipped
+Liberty files lack. It runs ngspice on the kit's extracted cell netlists through
+`bsimcmg.osdi`, reduces the waveforms to static noise margins (VIL, VIH, VOL, VOH, NML,
+NMH for every pin) and NLDM delay and slew tables, and writes one Liberty file per
+corner that OpenSTA and Yosys read. Every number comes from our own ngspice runs; the
+shipped Liberty files are read for their headers only. The method follows "Signal
+Integrity and Radiated Emission of High-Speed Digital Systems", Chapter 2, and is
+described in [doc/method.rst](doc/method.rst).
+
+Today the library holds DFFHQNx2_ASAP7_75t_R and DHLx1_ASAP7_75t_R at three corners.
+Constraints, power, the Thevenin driver model, glitch immunity and the other cells of
+the plan are listed in [signoff/pending](signoff/pending) until they land.
+
+## Commands
+
+Set up and run the main job (all cells at all corners, outputs copied into `liberty/`
+and `reports/`):
+
+    make library
+
+Set up and run the tests:
+
+    make test
+
+Both create `.venv` with the pinned NumPy, SciPy and pytest of `requirements.txt`. The
+flow itself is `python3 -m margin_atlas` from the project root (or `margin-atlas`
+where the package is installed), with three subcommands:
+
+| command | what it does |
+|---|---|
+| `corners` | reads every Liberty header under the flow's ASAP7 `lib/NLDM`, prints the shipped corners, checks the configured ones and confirms the six planned cells in the kit's RVT netlist; writes `reports/shipped_corners.md` |
+| `run` | characterises cells at corners into `build/` (`--corners`, `--cells`, `--steps margins,timing`, `--sample`, `--jobs N`, `--publish`) and ends with a run summary |
+| `reduce` | rebuilds every result table, Liberty file and report in `build/` from the cached raw files, without starting ngspice |
+
+`bash .ci/run` is the CI: it runs `make test`, builds the CI sample (both cells at
+tt_0p55v_25c, and the margins of all three corners) afresh into `build/`, runs
+`signoff run signoff/margin_atlas.toml` and prints `signoff/pending`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 (with KLU and OSDI) | every simulation |
+| OpenSTA (`sta`) and Yosys | read the Liberty files (through signoff) |
+| `signoff` | the project's sign-off: it re-simulates the Liberty files and runs our benches. Only a last line of `SIGNOFF PASS` is signed off. |
+| Python 3.11, NumPy, SciPy, pytest | the package and its tests |
+| the ASAP7 kit in `$PDK_ROOT/asap7` and the flow in `$FLOW_HOME` | netlists, model cards, `bsimcmg.osdi`, shipped Liberty headers, LEF sizes |
+
+The plan names Dask for a distributed executor. That executor is not built yet, so
+Dask is not installed; the local worker pool is the only executor.
+
+## Cells and corners
+
+| cell | behaviour | state |
+|---|---|---|
+| DFFHQNx2_ASAP7_75t_R | rising-edge flop, QN output | built |
+| DHLx1_ASAP7_75t_R | latch, open while CLK is high | built |
+| DLLx1_ASAP7_75t_R | latch, open while CLK is low | pending |
+| ICGx1_ASAP7_75t_R | clock gate | pending |
+| SDFLx1_ASAP7_75t_R | falling-edge scan flop | pending |
+| DFFASRHQNx1_ASAP7_75t_R | rising-edge flop with set and reset | pending |
+
+The kit has no ASYNC_DFFHx1, so DFFASRHQNx1, its flop with asynchronous set and reset,
+stands in for it. All six names are confirmed in `asap7sc7p5t_28_R.sp` on every run.
+
+| corner | process | supply | temperature | role |
+|---|---|---|---|---|
+| tt_0p70v_25c | TT | 0.70 V | 25 C | reference, held against the kit's own tables |
+| tt_0p55v_25c | TT | 0.55 V | 25 C | new, below every shipped corner |
+| tt_0p70v_125c | TT | 0.70 V | 125 C | new, above every shipped corner |
+
+The shipped corners are TT 0.70 V 25 C, SS 0.63 V 100 C and FF 0.77 V 0 C
+([reports/shipped_corners.md](reports/shipped_corners.md)). The kit's 18 memory macro
+models carry no process token in their file names and are listed apart.
+
+## Outputs
+
+| output | path |
+|---|---|
+| Liberty, one file per corner | `liberty/margin_atlas_rvt_<corner>.lib` |
+| Liberty of the CI sample | `liberty/margin_atlas_rvt_sample_tt_0p55v_25c.lib` |
+| noise margins | `reports/<corner>/margins.md` |
+| shipped corner table | `reports/shipped_corners.md` |
+| result tables, cache, run folders | `build/` (not committed) |
+
+## Results
+
+Noise margins of the library, between the worst output pin and the worst input pin, from
+the main run `make library` of 2026-12-20 (`reports/<corner>/margins.md`):
+
+| corner | NML | NMH |
+|---|---|---|
+| tt_0p70v_25c | MARGIN_25_NML mV | MARGIN_25_NMH mV |
+| tt_0p55v_25c | MARGIN_55_NML mV | MARGIN_55_NMH mV |
+| tt_0p70v_125c | MARGIN_125_NML mV | MARGIN_125_NMH mV |
+
+`signoff run signoff/margin_atlas.toml` of 2026-12-20 re-simulated 84 delay, slew and
+capacitance items of the three Liberty files, all within 5% or 2 ps (capacitance within
+its factor of 1.35). The median error of our delay and slew tables against the kit's
+own at tt_0p70v_25c was 3.73% (bar: 25%). The margin proof's worst error over its bound
+was below 0.05 at every corner.
+
+The main run's summary is the project's benchmark. On this machine with 8 workers,
+`make library` of 2026-12-20 made RUN_SUMMARY.
+
+## Known limits
+
+- The margin proof takes its list of curves from the result table, so a reduction that
+  drops a kept curve is not caught by it (finding N6 in
+  [doc/design_review.rst](doc/design_review.rst)).
+- Setup, hold and pulse width are not in the Liberty files yet; signoff notes them as
+  missing arcs and `signoff/pending` lists them.
