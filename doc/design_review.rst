@@ -192,11 +192,13 @@ Cases of the second review
      - ``review:propagated_state`` on ``signoff/pending``
    * - S2
      - The static half-supply rule for an open latch could miss a glitch that a
-       closing clock edge captures. DHLx1, CLK high, D = 0, 30 ps D glitch, 0.72 fF:
-       the static rule fails at 0.447 V, a falling CLK edge stepped from -60 ps to
-       +60 ps needs at least 0.481 V (at +4 to +8 ps). At this point the static
-       rule is the stricter one.
-     - did not hold at tt_0p70v_25c; the rule is kept as a check
+       closing clock edge captures. DHLx1, CLK high, D = 0, D glitch, 0.72 fF, with a
+       falling CLK edge stepped from -60 ps to +60 ps across it. At 0.70 V and 30 ps
+       the static rule fails at 0.447 V and the closing edge needs at least 0.481 V.
+       At 0.55 V the static rule fails at 0.429 V (30 ps) and 0.370 V (60 ps), the
+       closing edge needs 0.481 V and 0.391 V. The static rule is the stricter one at
+       every point run.
+     - did not hold at the points run; the rule is kept as a check
      - The bracket bench also runs open-latch states with a closing edge stepped
        across the glitch, and the height is the least over both rules.
      - ``review:closing_edge`` on ``signoff/pending``

@@ -146,9 +146,10 @@ Propagated glitches
 Glitch immunity on open latches
    The bracket bench also runs each open-latch state with a closing clock edge stepped
    across the glitch and fails on a wrong stored value. The searched height is the
-   least over the static rule and those alignments. On DHLx1 at 0.70 V and 30 ps the
-   static rule was the lower of the two (0.447 V against 0.481 V). The check stays
-   because the lower one can change with corner and width.
+   least over the static rule and those alignments. On DHLx1 the static rule was the
+   lower of the two at every point probed (0.70 V with 30 ps, 0.55 V with 30 and
+   60 ps). The check stays because the trip point of the loop moves with corner and
+   width, and the probes covered only these three points.
 
 Piecewise Thevenin driver
    Edge start and edge time are fitted at several input transitions across the NLDM

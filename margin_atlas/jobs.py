@@ -108,7 +108,7 @@ class Runner:
         self.cache_dir = self.build_dir / "cache"
         self.run_dir = self.build_dir / "runs"
         self.init_text = spiceinit(osdi_path)
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or len(os.sched_getaffinity(0)) or 1
         self.cache_only = cache_only
         self.hashes = FileHashes()
         self.summary = Summary()

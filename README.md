@@ -92,18 +92,24 @@ the main run `make library` of 2026-12-20 (`reports/<corner>/margins.md`):
 
 | corner | NML | NMH |
 |---|---|---|
-| tt_0p70v_25c | MARGIN_25_NML mV | MARGIN_25_NMH mV |
-| tt_0p55v_25c | MARGIN_55_NML mV | MARGIN_55_NMH mV |
-| tt_0p70v_125c | MARGIN_125_NML mV | MARGIN_125_NMH mV |
+| tt_0p70v_25c | 285.3 mV | 295.9 mV |
+| tt_0p55v_25c | 242.9 mV | 234.5 mV |
+| tt_0p70v_125c | 253.5 mV | 270.3 mV |
 
-`signoff run signoff/margin_atlas.toml` of 2026-12-20 re-simulated 84 delay, slew and
-capacitance items of the three Liberty files, all within 5% or 2 ps (capacitance within
-its factor of 1.35). The median error of our delay and slew tables against the kit's
-own at tt_0p70v_25c was 3.73% (bar: 25%). The margin proof's worst error over its bound
-was below 0.05 at every corner.
+`signoff run signoff/margin_atlas.toml` of 2026-12-20 on the committed files ended in
+`SIGNOFF PASS`. It re-simulated 72 delay and slew items (one grid point and one point
+between grid points per table) and 12 capacitances of the three Liberty files. The
+worst delay or slew error was 1.6 ps, 0.40 of its bound of 5% or 2 ps (DHLx1 CLK to Q
+fall between grid points at tt_0p55v_25c), and every capacitance lay within its factor
+of 1.35. The median error of our delay and slew tables against the kit's own at
+tt_0p70v_25c was 3.73% over 560 entries (bar: 25%). The margin proof's worst error over
+its bound was 0.045 (DFFHQNx2) and 0.031 (DHLx1), and the planted VIL/VIH swap drove
+it to 6.9.
 
-The main run's summary is the project's benchmark. On this machine with 8 workers,
-`make library` of 2026-12-20 made RUN_SUMMARY.
+The main run's summary is the project's benchmark. `make library` of 2026-12-20 on this
+machine, with 8 workers and an empty cache, made 1014 ngspice runs of 306 CPU seconds
+summed in 41 s of wall time, with a job-control overhead of 4.8% of the summed ngspice
+time. CI_MINUTES
 
 ## Known limits
 
