@@ -208,15 +208,16 @@ def reduce_curve(context, curve, plot, swept_vector, measured):
     return found
 
 
+def noise_margins(vil, vih, vol, voh):
+    return {"vil": vil, "vih": vih, "vol": vol, "voh": voh, "nml": vil - vol, "nmh": voh - vih}
+
+
 def worst(figure_sets):
     """The least VIL and VOH and the greatest VIH and VOL over a pin's curves."""
     if not figure_sets:
         raise AtlasError("a pin has no curve that swings 90% of the supply")
-    vil = min(f["vil"] for f in figure_sets)
-    vih = max(f["vih"] for f in figure_sets)
-    vol = max(f["vol"] for f in figure_sets)
-    voh = min(f["voh"] for f in figure_sets)
-    return {"vil": vil, "vih": vih, "vol": vol, "voh": voh, "nml": vil - vol, "nmh": voh - vih}
+    return noise_margins(min(f["vil"] for f in figure_sets), max(f["vih"] for f in figure_sets),
+                         max(f["vol"] for f in figure_sets), min(f["voh"] for f in figure_sets))
 
 
 def library_margin(cells):
@@ -225,8 +226,5 @@ def library_margin(cells):
     drivers = [p for c in cells for p in c["pins"].values() if p["direction"] == "output"]
     if not receivers or not drivers:
         raise AtlasError("a library margin needs at least one input and one output pin")
-    vil = min(p["vil"] for p in receivers)
-    vih = max(p["vih"] for p in receivers)
-    vol = max(p["vol"] for p in drivers)
-    voh = min(p["voh"] for p in drivers)
-    return {"vil": vil, "vih": vih, "vol": vol, "voh": voh, "nml": vil - vol, "nmh": voh - vih}
+    return noise_margins(min(p["vil"] for p in receivers), max(p["vih"] for p in receivers),
+                         max(p["vol"] for p in drivers), min(p["voh"] for p in drivers))

@@ -5,7 +5,6 @@ times. The measured input edge is a straight ramp whose 10-90% time is the table
 index, so the full ramp lasts index / 0.8.
 """
 
-import dataclasses
 import itertools
 
 import numpy as np
@@ -29,7 +28,7 @@ def settle_ps(vdd, load_ff, ramp_ps):
 
 
 def max_step_ps(vdd, slew_ps, load_ff):
-    """A twentieth of the fastest output edge the point can have, and never above the input ramp's."""
+    """A twentieth of the fastest output edge the point can have or of the input ramp, at least 1 ps."""
     fastest = slowness(vdd) * (4.0 + 4.0 * load_ff)
     return max(1.0, min(fastest, slew_ps) / 20.0)
 

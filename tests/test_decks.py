@@ -1,7 +1,6 @@
 import re
 
 import numpy as np
-import pytest
 
 from margin_atlas import margins
 from margin_atlas.jobs import Runner
