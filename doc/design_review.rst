@@ -59,8 +59,8 @@ Findings of the plan's review
    * - R5
      - Corner rules refuse the reference corner and cannot read the process.
      - medium
-     - Corners are reference or new; the process comes from the file-name token,
-       supply and temperature from ``nom_voltage`` and ``nom_temperature``.
+     - Corners are marked reference or new. The process comes from the file-name
+       token, supply and temperature from ``nom_voltage`` and ``nom_temperature``.
      - ``tests/test_corners.py`` (reference accepted, 0.702 V and 26 C refused,
        reference with no match refused, no token refused, ``nokit`` refused, each
        tolerance just inside and just past its limit)
@@ -83,7 +83,7 @@ Findings of the plan's review
      - CI overruns 60 minutes on two cores.
      - high
      - CI rebuilds only the two-cell sample at tt_0p55v_25c and the margins of the
-       three corners; signoff judges the committed library; the fault's build is
+       three corners. Signoff judges the committed library, and the fault's build is
        ``reduce``.
      - ``.ci/run`` prints its minutes; the clean-clone run is quoted in the README
    * - R10
@@ -163,8 +163,8 @@ Findings while building the foundation
      - The margin proof takes the list of curves from the result table, so a
        reduction that drops a kept curve is not caught by it.
      - medium
-     - Open. Closing it means a second enumeration of reachable states in the proof;
-       it is named in the README's known limits.
+     - Open. Closing it means a second enumeration of reachable states in the proof.
+       It is named in the README's known limits.
      - none yet
 
 Cases of the second review
@@ -216,10 +216,10 @@ Cases of the second review
        all up to the rail with 46.08 fF (100 ps: 0.356 V and no failure).
      - held; not built yet
      - Fit the pin-level curve to the least height over loads and bracket it at that
-       load; keep the load-dependent proof on the tables.
+       load. The load-dependent proof stays on the tables.
      - ``review:hyperbolic_load`` on ``signoff/pending``
 
 The probes ran with the project's solver options and 1 ps steps. Stored values were set
-by ``.ic`` on the storage nodes; for S1 a clean clock sequence gave an immunity height
+by ``.ic`` on the storage nodes. For S1 a clean clock sequence gave an immunity height
 6 mV higher (0.6029 V), because the master's floating stack nodes hold different charge
 depending on how the state was reached.

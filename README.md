@@ -4,7 +4,7 @@ margin-atlas re-characterises ASAP7 sequential cells at corners that the kit's s
 Liberty files lack. It runs ngspice on the kit's extracted cell netlists through
 `bsimcmg.osdi`, reduces the waveforms to static noise margins (VIL, VIH, VOL, VOH, NML,
 NMH for every pin) and NLDM delay and slew tables, and writes one Liberty file per
-corner that OpenSTA and Yosys read. Every number comes from our own ngspice runs; the
+corner that OpenSTA and Yosys read. Every number comes from our own ngspice runs, and the
 shipped Liberty files are read for their headers only. The method follows "Signal
 Integrity and Radiated Emission of High-Speed Digital Systems", Chapter 2, and is
 described in [doc/method.rst](doc/method.rst).
@@ -30,7 +30,7 @@ where the package is installed), with three subcommands:
 
 | command | what it does |
 |---|---|
-| `corners` | reads every Liberty header under the flow's ASAP7 `lib/NLDM`, prints the shipped corners, checks the configured ones and confirms the six planned cells in the kit's RVT netlist; writes `reports/shipped_corners.md` |
+| `corners` | reads every Liberty header under the flow's ASAP7 `lib/NLDM`, prints the shipped corners, checks the configured ones and confirms the six planned cells in the kit's RVT netlist, then writes `reports/shipped_corners.md` |
 | `run` | characterises cells at corners into `build/` (`--corners`, `--cells`, `--steps margins,timing`, `--sample`, `--jobs N`, `--publish`) and ends with a run summary |
 | `reduce` | rebuilds every result table, Liberty file and report in `build/` from the cached raw files, without starting ngspice |
 
@@ -49,7 +49,7 @@ tt_0p55v_25c, and the margins of all three corners) afresh into `build/`, runs
 | the ASAP7 kit in `$PDK_ROOT/asap7` and the flow in `$FLOW_HOME` | netlists, model cards, `bsimcmg.osdi`, shipped Liberty headers, LEF sizes |
 
 The plan names Dask for a distributed executor. That executor is not built yet, so
-Dask is not installed; the local worker pool is the only executor.
+Dask is not installed and the local worker pool is the only executor.
 
 ## Cells and corners
 
@@ -109,12 +109,16 @@ it to 6.9.
 The main run's summary is the project's benchmark. `make library` of 2026-12-20 on this
 machine, with 8 workers and an empty cache, made 1014 ngspice runs of 306 CPU seconds
 summed in 41 s of wall time, with a job-control overhead of 4.8% of the summed ngspice
-time. CI_MINUTES
+time.
+
+`bash .ci/run` on a clean clone of 2026-12-20, held to two cores of this machine with
+`taskset -c 0,1` and an empty HOME, took 2 minutes 12 seconds, of which the CI sample
+took 61 s for 338 ngspice runs.
 
 ## Known limits
 
 - The margin proof takes its list of curves from the result table, so a reduction that
   drops a kept curve is not caught by it (finding N6 in
   [doc/design_review.rst](doc/design_review.rst)).
-- Setup, hold and pulse width are not in the Liberty files yet; signoff notes them as
-  missing arcs and `signoff/pending` lists them.
+- Setup, hold and pulse width are not in the Liberty files yet. Signoff notes them as
+  missing arcs, and `signoff/pending` lists them.
