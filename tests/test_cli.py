@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import pytest
+
 from margin_atlas import cli
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,27 +15,21 @@ def configuration(tmp_path, old, new):
     return str(path)
 
 
-def test_unknown_cell_is_a_clear_error(capsys):
-    assert cli.main(["run", "--cells", "NOPEx1_ASAP7_75t_R", "--build", "unused"]) == 2
+def test_unknown_cell_is_a_clear_error(tmp_path, capsys):
+    assert cli.main(["run", "--cells", "NOPEx1_ASAP7_75t_R", "--build", str(tmp_path / "build")]) == 2
     assert "unknown cell 'NOPEx1_ASAP7_75t_R'" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
 
 
-def test_kit_named_nokit_is_refused(tmp_path, capsys):
-    path = configuration(tmp_path, 'kit = "asap7"', 'kit = "nokit"')
+@pytest.mark.parametrize("old, new, message", [
+    ('kit = "asap7"', 'kit = "nokit"', "unknown kit 'nokit'"),
+    ('role = "reference"', 'role = "new"', "covers it"),
+    ('temp = 125\nrole = "new"', 'temp = 100\nrole = "new"', "does not match its conditions"),
+])
+def test_refused_configuration(tmp_path, capsys, old, new, message):
+    path = configuration(tmp_path, old, new)
     assert cli.main(["--config", path, "corners", "--no-write"]) == 2
-    assert "unknown kit 'nokit'" in capsys.readouterr().err
-
-
-def test_covered_new_corner_is_refused(tmp_path, capsys):
-    path = configuration(tmp_path, 'role = "reference"', 'role = "new"')
-    assert cli.main(["--config", path, "corners", "--no-write"]) == 2
-    assert "covers it" in capsys.readouterr().err
-
-
-def test_corner_name_off_its_conditions_is_refused(tmp_path, capsys):
-    path = configuration(tmp_path, 'temp = 125\nrole = "new"', 'temp = 100\nrole = "new"')
-    assert cli.main(["--config", path, "corners", "--no-write"]) == 2
-    assert "does not match its conditions" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 def test_corners_off_the_specification_are_refused(tmp_path, capsys):
