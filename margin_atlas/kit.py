@@ -9,14 +9,69 @@ from pathlib import Path
 from margin_atlas import AtlasError
 
 PROCESS_TOKENS = {"_TT_": "tt", "_SS_": "ss", "_FF_": "ff"}
+FLAVOUR_TOKENS = {"_RVT_": "R", "_LVT_": "L", "_SLVT_": "SL", "_SRAM_": "SRAM"}
+DEFAULT_ROOTS = {"PDK_ROOT": Path("/opt/pdk"), "FLOW_HOME": Path("/opt/orfs/flow")}
 REFERENCE_VDD_TOLERANCE = 0.005
 REFERENCE_TEMP_TOLERANCE = 2.0
 NEW_TEMP_RANGE = (-40.0, 125.0)
 
 
 @dataclasses.dataclass(frozen=True)
+class Root:
+    variable: str
+    path: Path
+    value: str | None
+
+    @property
+    def origin(self):
+        if self.value:
+            return f"placed by {self.variable}={self.value}"
+        state = "unset" if self.value is None else "empty"
+        return f"built-in default, {self.variable} is {state}"
+
+
+def kit_root(variable):
+    """The root a kit variable names, or its built-in default when the variable is unset or empty."""
+    value = os.environ.get(variable)
+    # A relative root is made absolute here because ngspice runs in its own run folder.
+    path = Path(value).absolute() if value else DEFAULT_ROOTS[variable]
+    return Root(variable, path, value)
+
+
+def kit_roots(kit):
+    """One line per kit root, for the corners command."""
+    lines = []
+    for root in kit.roots:
+        source = "from the environment" if root.value else root.origin
+        lines.append(f"{root.variable} = {root.path} ({source})")
+    return lines
+
+
+def osdi_path(kit_name, pdk):
+    path = pdk.path / kit_name / "models" / "osdi" / "bsimcmg.osdi"
+    # ngspice's osdi command splits its argument at whitespace, quoted or not.
+    if any(character.isspace() for character in str(path)):
+        raise AtlasError(f"kit {kit_name}: the OSDI path {str(path)!r} holds whitespace, which ngspice's osdi "
+                         f"command cannot load ({pdk.origin})")
+    return path
+
+
+def require(kit_name, path, root):
+    if not path.exists():
+        raise AtlasError(f"kit {kit_name}: {path} is missing ({root.origin})")
+
+
+def check_flavour(flavour):
+    if flavour not in FLAVOUR_TOKENS.values():
+        known = ", ".join(FLAVOUR_TOKENS.values())
+        raise AtlasError(f"unknown flavour '{flavour}' (known: {known})")
+
+
+@dataclasses.dataclass(frozen=True)
 class Kit:
     name: str
+    flavour: str
+    roots: tuple
     netlist: Path
     models: dict
     osdi: Path
@@ -34,20 +89,27 @@ class Kit:
 def load_kit(name, flavour="R"):
     if name != "asap7":
         raise AtlasError(f"unknown kit '{name}': this project knows only asap7")
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
-    platform = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7"
+    check_flavour(flavour)
+    pdk_root, flow_root = kit_root("PDK_ROOT"), kit_root("FLOW_HOME")
+    pdk = pdk_root.path / name
+    platform = flow_root.path / "platforms" / name
     kit = Kit(
         name=name,
+        flavour=flavour,
+        roots=(pdk_root, flow_root),
         netlist=pdk / "netlist" / f"asap7sc7p5t_28_{flavour}.sp",
         models={p: pdk / "models" / "ngspice" / f"7nm_{p.upper()}.pm" for p in ("tt", "ss", "ff")},
-        osdi=pdk / "models" / "osdi" / "bsimcmg.osdi",
+        osdi=osdi_path(name, pdk_root),
         liberty_dir=platform / "lib" / "NLDM",
         lef=platform / "lef" / f"asap7sc7p5t_28_{flavour}_1x_220121a.lef",
         cell_prefix="asap7sc7p5t",
     )
-    for path in [kit.netlist, kit.osdi, kit.liberty_dir, kit.lef, *kit.models.values()]:
-        if not path.exists():
-            raise AtlasError(f"kit {name}: {path} is missing")
+
+    # every kit file, with the root that placed it
+    for path in [kit.netlist, kit.osdi, *kit.models.values()]:
+        require(name, path, pdk_root)
+    for path in [kit.liberty_dir, kit.lef]:
+        require(name, path, flow_root)
     return kit
 
 
@@ -84,6 +146,7 @@ class ShippedLibrary:
     file: str
     library: str
     process: str
+    flavour: str
     vdd: float
     temp: float
     conditions: str
@@ -130,6 +193,14 @@ def process_from_name(file_name):
     return hits.pop()
 
 
+def flavour_from_name(file_name):
+    hits = {flavour for token, flavour in FLAVOUR_TOKENS.items() if token in file_name}
+    if len(hits) != 1:
+        tokens = ", ".join(FLAVOUR_TOKENS)
+        raise AtlasError(f"{file_name}: the file name carries no single flavour token ({tokens})")
+    return hits.pop()
+
+
 def shipped_libraries(kit):
     """Every Liberty file of the kit: cell libraries with their corner, and macro models apart."""
     files = sorted(p for p in kit.liberty_dir.iterdir() if p.name.endswith((".lib", ".lib.gz")))
@@ -138,7 +209,7 @@ def shipped_libraries(kit):
     libraries, macros = [], []
     for path in files:
         header = read_liberty_header(path)
-        # The kit's memory macros carry no process token and are not cell corners.
+        # The kit's memory macros carry no process or flavour token and are not cell corners.
         if not header["library"].startswith(kit.cell_prefix):
             macros.append((path.name, header))
             continue
@@ -146,6 +217,7 @@ def shipped_libraries(kit):
             file=path.name,
             library=header["library"],
             process=process_from_name(path.name),
+            flavour=flavour_from_name(path.name),
             vdd=header["nom_voltage"],
             temp=header["nom_temperature"],
             conditions=header["operating_conditions"],
@@ -168,14 +240,20 @@ def matches(corner, library):
             and abs(corner.temp - library.temp) <= REFERENCE_TEMP_TOLERANCE)
 
 
-def check_corner(corner, libraries):
-    """Raise when a corner breaks the reference or new-corner rule."""
+def check_corner(corner, libraries, flavour):
+    """Raise when a corner breaks the reference or new-corner rule, else return the covering files.
+
+    Files of the kit's own flavour come first, so the first named match is one of ours
+    wherever one exists. Both rules still count files of every flavour.
+    """
+    check_flavour(flavour)
     if corner.process not in PROCESS_TOKENS.values():
         raise AtlasError(f"corner {corner.name}: unknown process '{corner.process}'")
     expected = corner_name(corner.process, corner.vdd, corner.temp)
     if corner.name != expected:
         raise AtlasError(f"corner {corner.name}: name does not match its conditions (expected {expected})")
-    covering = [library.file for library in libraries if matches(corner, library)]
+    found = [library for library in libraries if matches(corner, library)]
+    covering = [library.file for library in sorted(found, key=lambda library: library.flavour != flavour)]
     if corner.role == "reference":
         if not covering:
             raise AtlasError(f"corner {corner.name}: marked reference, but no shipped Liberty file matches it")

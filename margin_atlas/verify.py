@@ -14,7 +14,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from margin_atlas import AtlasError, netlist
+from margin_atlas import AtlasError, kit as kitlib, netlist
 from margin_atlas.decks import number, render
 from margin_atlas.jobs import spiceinit
 
@@ -214,9 +214,9 @@ def margins(cell, build, liberty_dir, library):
 
 
 def find_osdi():
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    if not path.exists():
-        raise AtlasError(f"{path} is missing")
+    pdk = kitlib.kit_root("PDK_ROOT")
+    path = kitlib.osdi_path("asap7", pdk)
+    kitlib.require("asap7", path, pdk)
     return path
 
 

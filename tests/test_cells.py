@@ -1,6 +1,9 @@
+import re
+from pathlib import Path
+
 import pytest
 
-from margin_atlas import AtlasError, config, kit as kitlib, netlist
+from margin_atlas import AtlasError, config, kit as kitlib, netlist, verify
 
 
 def test_unknown_cell_fails(project, kit):
@@ -16,8 +19,81 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
     with pytest.raises(AtlasError):
         kitlib.cut_cell(tmp_path / "none.sp", "DFFHQNx2_ASAP7_75t_R")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(AtlasError, match="missing"):
+    netlist_path = tmp_path / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+    with pytest.raises(AtlasError, match=re.escape(f"{netlist_path} is missing (placed by PDK_ROOT={tmp_path})")):
         kitlib.load_kit("asap7")
+
+
+def test_flow_home_without_platform_names_flow_home(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(AtlasError, match=re.escape(f"is missing (placed by FLOW_HOME={tmp_path})")):
+        kitlib.load_kit("asap7")
+
+
+def test_missing_file_under_default_root_names_the_default(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setitem(kitlib.DEFAULT_ROOTS, "PDK_ROOT", tmp_path)
+    with pytest.raises(AtlasError, match=re.escape("missing (built-in default, PDK_ROOT is unset)")):
+        kitlib.load_kit("asap7")
+
+
+def test_unset_variables_fall_back_to_the_defaults(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    assert kitlib.kit_root("PDK_ROOT") == kitlib.Root("PDK_ROOT", Path("/opt/pdk"), None)
+    assert kitlib.kit_root("FLOW_HOME") == kitlib.Root("FLOW_HOME", Path("/opt/orfs/flow"), None)
+
+
+def test_kit_roots_name_their_source(kit, monkeypatch):
+    pdk, flow_home = (root.path for root in kit.roots)
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    monkeypatch.setitem(kitlib.DEFAULT_ROOTS, "FLOW_HOME", flow_home)
+    assert kitlib.kit_roots(kitlib.load_kit("asap7")) == [
+        f"PDK_ROOT = {pdk} (from the environment)",
+        f"FLOW_HOME = {flow_home} (built-in default, FLOW_HOME is unset)",
+    ]
+    monkeypatch.setenv("FLOW_HOME", "")
+    assert kitlib.kit_roots(kitlib.load_kit("asap7"))[1] == (
+        f"FLOW_HOME = {flow_home} (built-in default, FLOW_HOME is empty)")
+
+
+def test_relative_root_made_absolute(kit, monkeypatch):
+    pdk = kit.roots[0].path
+    monkeypatch.chdir(pdk.parent)
+    monkeypatch.setenv("PDK_ROOT", pdk.name)
+    assert kitlib.load_kit("asap7").osdi == kit.osdi
+
+
+def linked_kit(folder, kit):
+    folder.mkdir()
+    (folder / "asap7").symlink_to(kit.roots[0].path / "asap7")
+    return folder
+
+
+@pytest.mark.parametrize("folder, accepted", [("pdk_root", True), ("pdk root", False), ("pdk\troot", False)])
+def test_whitespace_in_osdi_path(tmp_path, monkeypatch, kit, folder, accepted):
+    pdk = linked_kit(tmp_path / folder, kit)
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    if accepted:
+        assert kitlib.load_kit("asap7").osdi == pdk / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+        assert verify.find_osdi() == pdk / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    else:
+        for load in (lambda: kitlib.load_kit("asap7"), verify.find_osdi):
+            with pytest.raises(AtlasError, match="holds whitespace.*placed by PDK_ROOT="):
+                load()
+
+
+def test_osdi_proof_names_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    osdi = tmp_path / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    with pytest.raises(AtlasError, match=re.escape(f"kit asap7: {osdi} is missing (placed by PDK_ROOT={tmp_path})")):
+        verify.find_osdi()
+
+
+def test_unknown_flavour_refused():
+    with pytest.raises(AtlasError, match="unknown flavour 'X'"):
+        kitlib.load_kit("asap7", "X")
 
 
 def test_garbled_netlist_fails(kit):

@@ -16,6 +16,6 @@ The memory macro models (18 files, such as `fakeram7_128x64.lib`) have no proces
 
 | corner | process | supply (V) | temperature (C) | role | shipped match |
 |---|---|---|---|---|---|
-| tt_0p70v_25c | TT | 0.7 | 25 | reference | `asap7sc7p5t_AO_LVT_TT_nldm_211120.lib.gz` and 28 more |
+| tt_0p70v_25c | TT | 0.7 | 25 | reference | `asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz` and 28 more |
 | tt_0p55v_25c | TT | 0.55 | 25 | new | none |
 | tt_0p70v_125c | TT | 0.7 | 125 | new | none |
