@@ -5,3 +5,7 @@ __version__ = "0.1.0"
 
 class AtlasError(Exception):
     """A refused input or a failed run, reported to the user as one line."""
+
+
+class Interrupted(Exception):
+    """A run ended by the user; the command exits with 130."""

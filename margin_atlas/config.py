@@ -65,6 +65,10 @@ def load_project(root=ROOT, path=None):
 
 
 def check_description(project):
+    for what, names in (("planned", project.planned), ("cells", project.cells), ("corner", project.corners),
+                        ("sample.cells", project.sample.get("cells"))):
+        if not names:
+            raise AtlasError(f"the configuration's {what} list is empty")
     for name in project.cells:
         if name not in project.planned:
             raise AtlasError(f"cell {name} is built but not one of the planned cells")

@@ -3,11 +3,11 @@
 import dataclasses
 import hashlib
 import json
-import os
 from pathlib import Path
 
-from margin_atlas import AtlasError, __version__, kit as kitlib, margins, netlist, timing
-from margin_atlas.jobs import Runner, ngspice_version
+from margin_atlas import AtlasError, kit as kitlib, margins, netlist, timing
+from margin_atlas.files import write_atomic
+from margin_atlas.jobs import Runner
 
 STEPS = ("margins", "timing")
 
@@ -37,9 +37,7 @@ class Context:
         digest = hashlib.sha256(text.encode()).hexdigest()[:12]
         path = self.netlist_path.with_name(f"{self.cell.name}.{digest}.sp")
         if not path.exists():
-            temporary = path.with_suffix(".tmp")
-            temporary.write_text(text)
-            os.replace(temporary, path)
+            write_atomic(path, text)
         return path
 
     def active_low(self):
@@ -68,7 +66,7 @@ def prepare(project, kit, corners, cells, build):
         path = folder / f"{name}.sp"
         flat = f"* {name} from {kit.netlist}, cut and flattened by margin-atlas\n" + netlist.flatten(text, name)
         if not path.exists() or path.read_text() != flat:
-            path.write_text(flat)
+            write_atomic(path, flat)
         traced[name] = (cell, path.resolve(), description)
     return [Context(kit, corner, *traced[name]) for corner in corners for name in cells]
 
@@ -81,7 +79,7 @@ def characterise(contexts, runner, steps, timing_defaults):
     state_batches = []
     if steps:
         jobs = [margins.state_jobs(c) for c in contexts]
-        flat = runner.run([j for batch in jobs for j in batch])
+        flat = runner.run([j for batch in jobs for j in batch], "reachable states")
         at = 0
         for c, batch in zip(contexts, jobs):
             state_batches.append(margins.read_states(c, flat[at:at + len(batch)]))
@@ -102,7 +100,7 @@ def characterise(contexts, runner, steps, timing_defaults):
             work += [(c, "transition", j, m) for j, m in zip(jobs, metas)]
             jobs, metas = timing.capacitance_jobs(c)
             work += [(c, "capacitance", j, m) for j, m in zip(jobs, metas)]
-    outputs = runner.run([item[2] for item in work])
+    outputs = runner.run([item[2] for item in work], "curves, transitions and capacitance")
 
     for c in contexts:
         entry = results[(c.corner.name, c.cell.name)]
@@ -143,51 +141,69 @@ def result_path(build, corner, cell):
     return Path(build) / "results" / corner / f"{cell}.json"
 
 
-def save_results(build, results, command):
+def save_results(build, results, stamp):
+    """Merge fresh steps into each table; every step keeps the stamp of the command that made it."""
     for (corner, cell), entry in results.items():
         path = result_path(build, corner, cell)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        old = json.loads(path.read_text()) if path.exists() else {}
-        old.update(entry)
-        old["generator"] = {"command": command, "version": __version__, "ngspice": ngspice_version()}
-        path.write_text(json.dumps(old, indent=1, sort_keys=True) + "\n")
+        table = load_results(build, corner, cell) or {}
+        made_by = table.setdefault("made_by", {})
+        for step in STEPS:
+            if step in entry:
+                made_by[step] = stamp
+        table.update(entry)
+        write_atomic(path, json.dumps(table, indent=1, sort_keys=True) + "\n")
 
 
 def load_results(build, corner, cell):
     path = result_path(build, corner, cell)
-    if not path.exists():
-        return None
     try:
-        return json.loads(path.read_text())
+        text = path.read_text()
+    except FileNotFoundError:
+        return None
+    except OSError as error:
+        raise AtlasError(f"{path}: unreadable result table ({error.strerror})") from None
+    try:
+        table = json.loads(text)
     except json.JSONDecodeError as error:
-        raise AtlasError(f"{path}: unreadable result table ({error})") from None
+        raise AtlasError(f"{path}: unreadable result table ({error}); remove it and run again") from None
+    if not isinstance(table, dict) or table.get("cell") != cell or table.get("corner") != corner:
+        raise AtlasError(f"{path}: not the result table of {cell} at {corner}; remove it and run again")
+    unstamped = [step for step in STEPS if step in table and step not in table.get("made_by", {})]
+    if unstamped:
+        raise AtlasError(f"{path}: {', '.join(unstamped)} not stamped with the command that made it "
+                         f"(an older margin-atlas); remove the build folder and run again")
+    return table
 
 
 def manifest_path(build):
     return Path(build) / "manifest.json"
 
 
-def update_manifest(build, corners, cells, steps):
+def update_manifest(build, corners, cells, steps, version):
+    """Every (corner, cell, step) the build folder holds, and the ngspice version of its runs."""
     path = manifest_path(build)
-    entries = json.loads(path.read_text()) if path.exists() else []
+    entries = read_manifest(build)[1] if path.exists() else []
     for corner in corners:
         for cell in cells:
             for step in steps:
                 item = {"corner": corner.name, "cell": cell, "step": step}
                 if item not in entries:
                     entries.append(item)
-    path.write_text(json.dumps(entries, indent=1) + "\n")
+    write_atomic(path, json.dumps({"ngspice": version, "entries": entries}, indent=1) + "\n")
 
 
 def read_manifest(build):
     path = manifest_path(build)
-    if not path.exists():
-        raise AtlasError(f"{path} is missing: run 'margin-atlas run' before 'reduce'")
     try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise AtlasError(f"{path} is missing: run 'margin-atlas run' before 'reduce'") from None
+    except (OSError, json.JSONDecodeError) as error:
         raise AtlasError(f"{path}: unreadable ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("entries"), list) or "ngspice" not in data:
+        raise AtlasError(f"{path}: not a manifest of this margin-atlas; remove the build folder and run again")
+    return data["ngspice"], data["entries"]
 
 
-def make_runner(kit, build, workers, cache_only=False):
-    return Runner(build, kit.osdi, workers=workers, cache_only=cache_only)
+def make_runner(kit, build, workers, cache_only=False, version=None, progress=None):
+    return Runner(build, kit.osdi, workers=workers, cache_only=cache_only, version=version, progress=progress)

@@ -1,30 +1,39 @@
 """ngspice jobs: one deck, one process, one thread, one run folder; raw vectors cached.
 
 The cache holds raw files only, under a hash of the rendered deck, of every file it
-includes or loads and of the ngspice version. Reduction always runs again from the
-cached vectors, so a change to the reduction code shows in every output.
+includes or loads and of the ngspice version. Each entry starts with a digest of its
+raw bytes, and an entry that fails it is discarded and run again. Reduction always
+runs again from the cached vectors, so a change to the reduction code shows in every
+output.
 """
 
 import concurrent.futures
+import contextlib
 import dataclasses
 import hashlib
 import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
+import tempfile
 import threading
 import time
 from pathlib import Path
 
-from margin_atlas import AtlasError
-from margin_atlas.rawfile import read_raw
+from margin_atlas import AtlasError, Interrupted
+from margin_atlas.files import write_atomic
+from margin_atlas.rawfile import parse_raw
 
-INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r'^[ \t]*\.(?:include|inc|lib)[ \t]+(?:"([^"\n]+)"|([^\s"]+))', re.IGNORECASE | re.MULTILINE)
 OSDI = re.compile(r"^\s*osdi\s+(\S+)", re.MULTILINE)
 FAILURE = re.compile(
     r"^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|no convergence|"
     r"stepping failed|iteration limit|solution failed|cannot open|could not find",
     re.IGNORECASE | re.MULTILINE)
+ENTRY_HEAD = b"margin-atlas raw sha256 "
+WATCHDOG_MINUTES = 10.0
 
 
 @dataclasses.dataclass
@@ -37,14 +46,11 @@ class Job:
 class Summary:
     runs: int = 0
     hits: int = 0
+    discarded: int = 0
     ngspice_cpu: float = 0.0
     ngspice_wall: float = 0.0
     worker_wall: float = 0.0
     wall: float = 0.0
-
-    def add(self, other):
-        for field in dataclasses.fields(self):
-            setattr(self, field.name, getattr(self, field.name) + getattr(other, field.name))
 
     @property
     def overhead_pct(self):
@@ -53,11 +59,15 @@ class Summary:
         return 100.0 * (self.worker_wall - self.ngspice_wall) / self.ngspice_wall
 
     def lines(self):
-        return [
+        lines = [
             f"runs {self.runs}, cache hits {self.hits}",
             f"ngspice CPU {self.ngspice_cpu:.1f} s summed, wall {self.wall:.1f} s",
             f"job-control overhead {self.overhead_pct:.1f}% of summed ngspice time",
         ]
+        if self.discarded:
+            lines.append(f"cache entries that failed their digest check, discarded and run again: "
+                         f"{self.discarded}")
+        return lines
 
 
 def spiceinit(osdi_path):
@@ -74,7 +84,7 @@ def ngspice_version():
         if _version is None:
             if shutil.which("ngspice") is None:
                 raise AtlasError("ngspice is not on PATH")
-            result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+            result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
             match = re.search(r"ngspice-\S+", result.stdout + result.stderr)
             if not match:
                 raise AtlasError("ngspice -v printed no version")
@@ -100,107 +110,279 @@ class FileHashes:
             return self._known[key]
 
 
-class Runner:
-    """Runs jobs on a pool of workers, each starting one ngspice process at a time."""
+# cache entries
 
-    def __init__(self, build_dir, osdi_path, workers=None, cache_only=False):
+def entry_bytes(raw):
+    return ENTRY_HEAD + hashlib.sha256(raw).hexdigest().encode() + b"\n" + raw
+
+
+def entry_raw(blob):
+    """The raw bytes of a cache entry, or None when its digest does not match."""
+    head, _, raw = blob.partition(b"\n")
+    if not head.startswith(ENTRY_HEAD):
+        return None
+    if head[len(ENTRY_HEAD):] != hashlib.sha256(raw).hexdigest().encode():
+        return None
+    return raw
+
+
+class Progress:
+    """Runs done of the total, cache hits, elapsed time and an estimate of the rest.
+
+    On a terminal one line is redrawn after every job. Elsewhere a plain line is printed
+    at every tenth of the batch, so that a CI log stays short.
+    """
+
+    def __init__(self, stream=None):
+        self.stream = stream or sys.stderr
+        self.terminal = self.stream.isatty()
+
+    def start(self, label, total):
+        self.label, self.total, self.done, self.hits = label, total, 0, 0
+        self.began = time.monotonic()
+        self.next_line = 1
+
+    def step(self, hit):
+        self.done += 1
+        self.hits += int(hit)
+        if self.terminal:
+            self.stream.write("\r" + self.text() + "\033[K")
+            self.stream.flush()
+        elif self.done * 10 >= self.next_line * self.total:
+            self.stream.write(self.text() + "\n")
+            self.stream.flush()
+            self.next_line = self.done * 10 // self.total + 1
+
+    def end(self):
+        if self.terminal and self.total:
+            self.stream.write("\n")
+            self.stream.flush()
+
+    def text(self):
+        elapsed = time.monotonic() - self.began
+        run = self.done - self.hits
+        rest = ""
+        if self.done < self.total and run:
+            rest = f", about {clock(elapsed / self.done * (self.total - self.done))} left"
+        return (f"{self.label}: {self.done} of {self.total} jobs, {self.hits} from the cache, "
+                f"{clock(elapsed)} elapsed{rest}")
+
+
+def clock(seconds):
+    seconds = int(round(seconds))
+    return f"{seconds // 60} min {seconds % 60:02d} s" if seconds >= 60 else f"{seconds} s"
+
+
+class Runner:
+    """Runs jobs on a pool of workers, each starting one ngspice process at a time.
+
+    An interrupt ends the running ngspice processes and starts no new job. A process that
+    runs past the watchdog is ended and its job fails.
+    """
+
+    def __init__(self, build_dir, osdi_path, workers=None, cache_only=False, version=None,
+                 watchdog_minutes=WATCHDOG_MINUTES, progress=None):
+        if workers is not None and workers < 1:
+            raise AtlasError(f"the worker count must be 1 or more, not {workers}")
         self.build_dir = Path(build_dir)
         self.cache_dir = self.build_dir / "cache"
         self.run_dir = self.build_dir / "runs"
         self.init_text = spiceinit(osdi_path)
         self.workers = workers or len(os.sched_getaffinity(0)) or 1
         self.cache_only = cache_only
+        self.version = version
+        self.watchdog_minutes = watchdog_minutes
+        self.progress = progress
         self.hashes = FileHashes()
         self.summary = Summary()
+        self.discarded = []
         self._lock = threading.Lock()
+        self._running = {}
+        self._expired = set()
+        self._stopping = False
 
     def key(self, deck):
         digest = hashlib.sha256()
-        digest.update(ngspice_version().encode())
+        digest.update((self.version or ngspice_version()).encode())
         digest.update(b"\0init\0" + self.init_text.encode())
         for path in OSDI.findall(self.init_text):
             digest.update(b"\0osdi\0" + self.hashes(path).encode())
         # included files enter by content, so a copy of the project finds the same entries
-        text = INCLUDE.sub(lambda m: m.group(0).replace(m.group(1), self.hashes(m.group(1))), deck)
+        text = INCLUDE.sub(self._hashed_include, deck)
         digest.update(b"\0deck\0" + text.encode())
         return digest.hexdigest()
 
-    def cache_path(self, key):
-        return self.cache_dir / key[:2] / f"{key}.raw"
+    def _hashed_include(self, match):
+        group = 1 if match.group(1) is not None else 2
+        line = match.group(0)
+        begin, end = match.start(group) - match.start(0), match.end(group) - match.start(0)
+        return line[:begin] + self.hashes(match.group(group)) + line[end:]
 
-    def run(self, jobs):
+    def cache_path(self, key):
+        return self.cache_dir / key[:2] / f"{key}.entry"
+
+    def run(self, jobs, label="jobs"):
         """Plots of every job, in order; the first failure raises after running jobs end."""
         start = time.monotonic()
         results = [None] * len(jobs)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=self.workers) as pool:
+        if self.progress:
+            self.progress.start(label, len(jobs))
+        pool = concurrent.futures.ThreadPoolExecutor(max_workers=self.workers)
+        failure = None
+        try:
             futures = {pool.submit(self._one, job): i for i, job in enumerate(jobs)}
-            failure = None
             for future in concurrent.futures.as_completed(futures):
                 if future.cancelled():
                     continue
                 try:
-                    results[futures[future]] = future.result()
-                except AtlasError as error:
+                    results[futures[future]], hit = future.result()
+                except (AtlasError, Interrupted) as error:
                     if failure is None:
                         failure = error
                         for other in futures:
                             other.cancel()
-        with self._lock:
-            self.summary.wall += time.monotonic() - start
+                    continue
+                if self.progress:
+                    self.progress.step(hit)
+        except KeyboardInterrupt:
+            ended = self.stop()
+            raise Interrupted(f"interrupted: ended {ended} running ngspice process"
+                              f"{'' if ended == 1 else 'es'} and started no new job") from None
+        finally:
+            pool.shutdown(wait=True, cancel_futures=True)
+            if self.progress:
+                self.progress.end()
+            with self._lock:
+                self.summary.wall += time.monotonic() - start
         if failure is not None:
             raise failure
         return results
 
+    def stop(self):
+        """End every running ngspice process group and let no worker start another."""
+        with self._lock:
+            self._stopping = True
+            for pid in self._running:
+                _kill(pid)
+            return len(self._running)
+
+    def _expire(self, pid):
+        with self._lock:
+            if pid in self._running:
+                self._expired.add(pid)
+                _kill(pid)
+
+    def _cached(self, job, key):
+        path = self.cache_path(key)
+        try:
+            blob = path.read_bytes()
+        except FileNotFoundError:
+            return None
+        except OSError as error:
+            raise AtlasError(f"cache entry {path} of {job.name}: {error.strerror}") from None
+        raw = entry_raw(blob)
+        try:
+            if raw is not None:
+                return parse_raw(raw, path)
+        except AtlasError:
+            raw = None
+        path.unlink(missing_ok=True)
+        with self._lock:
+            self.summary.discarded += 1
+            self.discarded.append(job.name)
+        if self.cache_only:
+            raise AtlasError(f"cache entry {path} of {job.name} failed its digest check and was discarded; "
+                             f"run 'margin-atlas run' to make it again")
+        return None
+
     def _one(self, job):
+        if self._stopping:
+            raise Interrupted("interrupted")
         began = time.monotonic()
         key = self.key(job.deck)
-        cached = self.cache_path(key)
-        if cached.exists():
-            plots = read_raw(cached)
+        plots = self._cached(job, key)
+        if plots is not None:
             with self._lock:
                 self.summary.hits += 1
                 self.summary.worker_wall += time.monotonic() - began
-            return plots
+            return plots, True
         if self.cache_only:
             raise AtlasError(f"no cached raw file for {job.name}: run 'margin-atlas run' before 'reduce'")
-        folder = self.run_dir / f"{re.sub(r'[^A-Za-z0-9_.-]+', '_', job.name)}-{key[:12]}"
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
+
+        # a run folder of its own, never one another worker or command may hold
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        safe = re.sub(r"[^A-Za-z0-9_.-]+", "_", job.name)[-80:]
+        folder = Path(tempfile.mkdtemp(prefix=f"{safe}-{key[:12]}-", dir=self.run_dir))
         deck = folder / "deck.sp"
         deck.write_text(job.deck)
         (folder / ".spiceinit").write_text(self.init_text)
         raw = folder / "out.raw"
         log = folder / "ngspice.log"
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        spawned = time.monotonic()
-        with open(log, "wb") as stream:
-            process = subprocess.Popen(["ngspice", "-b", "-r", raw.name, deck.name], cwd=folder,
-                                       stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                       env=environment)
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-        ended = time.monotonic()
+        status, usage, spawned, ended, expired = self._spawn(folder, deck, raw, log)
         with self._lock:
             self.summary.runs += 1
             self.summary.ngspice_cpu += usage.ru_utime + usage.ru_stime
             self.summary.ngspice_wall += ended - spawned
+        if self._stopping:
+            shutil.rmtree(folder, ignore_errors=True)
+            raise Interrupted("interrupted")
+        if expired:
+            raise AtlasError(f"ngspice ran past the watchdog of {self.watchdog_minutes:g} minutes on {deck} "
+                             f"and was ended; see {log}")
         text = log.read_text(errors="replace")
         failed = FAILURE.search(text)
-        if process.returncode != 0 or failed or not raw.exists():
-            reason = failed.group(0).strip() if failed else f"exit code {process.returncode}"
-            if not raw.exists() and not failed and process.returncode == 0:
+        code = os.waitstatus_to_exitcode(status)
+        if code != 0 or failed or not raw.exists():
+            reason = failed.group(0).strip() if failed else f"exit code {code}"
+            if not raw.exists() and not failed and code == 0:
                 reason = "no raw file written"
             raise AtlasError(f"ngspice failed on {deck} ({reason}); see {log}")
+        blob = raw.read_bytes()
         try:
-            plots = read_raw(raw)
+            plots = parse_raw(blob, raw)
         except AtlasError as error:
             raise AtlasError(f"ngspice run of {deck} left an unreadable raw file: {error}") from None
-        cached.parent.mkdir(parents=True, exist_ok=True)
-        temporary = cached.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
-        shutil.copyfile(raw, temporary)
-        os.replace(temporary, cached)
+        write_atomic(self.cache_path(key), entry_bytes(blob))
         shutil.rmtree(folder)
         with self._lock:
             self.summary.worker_wall += time.monotonic() - began
-        return plots
+        return plots, False
+
+    def _spawn(self, folder, deck, raw, log):
+        """Start ngspice in a session of its own and wait for it under the watchdog.
+
+        The process is waited for without reaping first, so that its PID cannot be
+        reused while an interrupt or the watchdog may still signal it.
+        """
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        with open(log, "wb") as stream:
+            spawned = time.monotonic()
+            process = subprocess.Popen(["ngspice", "-b", "-r", raw.name, deck.name], cwd=folder,
+                                       stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                       env=environment, start_new_session=True)
+        pid = process.pid
+        with self._lock:
+            self._running[pid] = process
+            if self._stopping:
+                _kill(pid)
+        watchdog = threading.Timer(60.0 * self.watchdog_minutes, self._expire, (pid,))
+        watchdog.daemon = True
+        watchdog.start()
+        try:
+            os.waitid(os.P_PID, pid, os.WEXITED | os.WNOWAIT)
+        finally:
+            watchdog.cancel()
+            with self._lock:
+                del self._running[pid]
+                expired = pid in self._expired
+                self._expired.discard(pid)
+        # the group may hold children of a 'shell' line after ngspice itself ended
+        _kill(pid)
+        _, status, usage = os.wait4(pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        return status, usage, spawned, time.monotonic(), expired
+
+
+def _kill(pid):
+    with contextlib.suppress(ProcessLookupError, PermissionError):
+        os.killpg(pid, signal.SIGKILL)

@@ -1,5 +1,7 @@
 """Reader for ngspice binary raw files."""
 
+from pathlib import Path
+
 import numpy as np
 
 from margin_atlas import AtlasError
@@ -32,13 +34,20 @@ class Plot:
 def read_raw(path):
     """All plots of a binary raw file; a truncated or garbled file raises."""
     try:
-        blob = open(path, "rb").read()
+        blob = Path(path).read_bytes()
     except OSError as error:
         raise AtlasError(f"raw file {path}: {error.strerror}") from None
+    return parse_raw(blob, path)
+
+
+def parse_raw(blob, path):
+    """All plots of raw-file bytes; path only names the source in errors."""
     plots, offset = [], 0
     while offset < len(blob):
         header, variables, offset = _read_header(path, blob, offset)
         count, points, flags, name = header
+        if points < 1:
+            raise AtlasError(f"raw file {path}: plot '{name}' has no points")
         if "complex" in flags:
             raise AtlasError(f"raw file {path}: complex plot '{name}' is not read here")
         size = count * points * 8

@@ -1,12 +1,17 @@
+import io
 import json
+import os
 import shutil
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from margin_atlas import AtlasError
+from margin_atlas import AtlasError, jobs
 from margin_atlas.jobs import Job, Runner, Summary
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,3 +74,212 @@ def test_patched_reducer_with_warm_cache_changes_the_output(tmp_path):
     # every curve now reads its higher unity-slope point as VIL
     assert after["vil"] > after["vih"]
     assert abs(after["vil"] - before["vil"]) > 0.03
+
+
+# two jobs, one cache entry, no shared run folder
+
+def test_identical_decks_at_once_use_their_own_run_folders(kit, tmp_path):
+    deck = (CASES / "rc_lowpass.sp").read_text()
+    runner = Runner(tmp_path, kit.osdi, workers=2)
+    first, second = runner.run([Job("rc", deck), Job("rc", deck)])
+    assert first[0]["v(out)"][-1] == pytest.approx(second[0]["v(out)"][-1])
+    assert len(list(tmp_path.glob("cache/**/*.entry"))) == 1
+    assert not list((tmp_path / "runs").iterdir())
+
+
+# damaged cache entries
+
+def damage(entry, how):
+    blob = entry.read_bytes()
+    if how == "flipped bit":
+        # an exponent bit of the last stored double
+        at = len(blob) - 2
+        entry.write_bytes(blob[:at] + bytes([blob[at] ^ 0x10]) + blob[at + 1:])
+    else:
+        entry.write_bytes(blob[:len(blob) // 2])
+
+
+@pytest.mark.parametrize("how", ["flipped bit", "cut to half"])
+def test_damaged_entry_is_discarded_and_run_again(kit, tmp_path, how):
+    deck = (CASES / "rc_lowpass.sp").read_text()
+    clean = Runner(tmp_path, kit.osdi, workers=1).run([Job("rc", deck)])[0][0]
+    entry = next(tmp_path.glob("cache/**/*.entry"))
+    damage(entry, how)
+    runner = Runner(tmp_path, kit.osdi, workers=1)
+    again = runner.run([Job("rc", deck)])[0][0]
+    assert np.array_equal(again.data, clean.data)
+    assert (runner.summary.runs, runner.summary.hits, runner.summary.discarded) == (1, 0, 1)
+    assert runner.discarded == ["rc"]
+    assert any("discarded and run again: 1" in line for line in runner.summary.lines())
+    # the entry made again passes its digest
+    assert Runner(tmp_path, kit.osdi, workers=1).run([Job("rc", deck)])[0][0].data.tobytes() == clean.data.tobytes()
+
+
+def test_damaged_entry_stops_reduce_and_is_removed(kit, tmp_path):
+    deck = (CASES / "rc_lowpass.sp").read_text()
+    Runner(tmp_path, kit.osdi, workers=1).run([Job("rc", deck)])
+    entry = next(tmp_path.glob("cache/**/*.entry"))
+    damage(entry, "flipped bit")
+    with pytest.raises(AtlasError, match="failed its digest check"):
+        Runner(tmp_path, kit.osdi, workers=1, cache_only=True).run([Job("rc", deck)])
+    assert not entry.exists()
+
+
+def test_entry_digest_limits():
+    raw = b"Title: x\nBinary:\n" + bytes(range(16))
+    assert jobs.entry_raw(jobs.entry_bytes(raw)) == raw
+    assert jobs.entry_raw(raw) is None
+    assert jobs.entry_raw(jobs.entry_bytes(raw)[:-1]) is None
+    assert jobs.entry_raw(b"") is None
+
+
+# include paths with spaces
+
+def test_cache_key_reads_an_include_path_with_a_space(kit, tmp_path):
+    folder = tmp_path / "b c"
+    folder.mkdir()
+    part = folder / "part.sp"
+    part.write_text("r1 in out 1k\n")
+    # the name a cut at the space would give, present with other content
+    (tmp_path / "b").write_text("r1 in out 5k\n")
+    deck = (CASES / "rc_lowpass.sp").read_text().replace("r1 in out 1k\n", f'.include "{part}"\n')
+    runner = Runner(tmp_path / "build dir", kit.osdi, workers=1)
+    first = runner.key(deck)
+    (tmp_path / "b").write_text("r1 in out 6k\n")
+    assert runner.key(deck) == first
+    part.write_text("r1 in out 2k\n")
+    assert runner.key(deck) != first
+    plot = runner.run([Job("rc", deck)])[0][0]
+    assert plot["v(out)"][-1] > 0.5
+
+
+# hangs and interrupts, with a stand-in ngspice that never returns
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    shutil.copy(CASES / "fake_ngspice", folder / "ngspice")
+    (folder / "ngspice").chmod(0o755)
+    pids = tmp_path / "pids"
+    pids.mkdir()
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_NGSPICE_PIDS", str(pids))
+    monkeypatch.setattr(jobs, "_version", None)
+    yield pids
+    jobs._version = None
+
+
+def alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    return True
+
+
+def test_hanging_run_is_ended_by_the_watchdog(kit, tmp_path, stand_in):
+    runner = Runner(tmp_path / "build", kit.osdi, workers=1, watchdog_minutes=0.01)
+    with pytest.raises(AtlasError, match=r"watchdog of 0\.01 minutes on .*deck\.sp"):
+        runner.run([Job("hang", "never returns\n.end\n")])
+    (pid,) = [int(p.name) for p in stand_in.iterdir()]
+    assert not alive(pid)
+    assert not list((tmp_path / "build").glob("cache/**/*.entry"))
+
+
+def sleepers(seconds):
+    found = []
+    for status in Path("/proc").glob("[0-9]*/cmdline"):
+        try:
+            if status.read_bytes() == f"sleep\0{seconds}\0".encode():
+                found.append(status.parent.name)
+        except OSError:
+            continue
+    return found
+
+
+def test_shell_line_that_sleeps_is_ended_with_its_children(kit, tmp_path):
+    deck = (CASES / "sleeping_deck.sp").read_text()
+    runner = Runner(tmp_path / "build", kit.osdi, workers=1, watchdog_minutes=0.05)
+    with pytest.raises(AtlasError, match="watchdog"):
+        runner.run([Job("sleeper", deck)])
+    assert sleepers(3001) == []
+
+
+def start_hanging_run(build, pids):
+    command = [sys.executable, "-m", "margin_atlas", "run", "--corners", "tt_0p70v_25c",
+               "--cells", "DHLx1_ASAP7_75t_R", "--steps", "margins", "--jobs", "2", "--build", str(build)]
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    for _ in range(600):
+        if len(list(pids.iterdir())) >= 2 or process.poll() is not None:
+            break
+        time.sleep(0.1)
+    started = [int(p.name) for p in pids.iterdir()]
+    assert len(started) == 2
+    return command, process, started
+
+
+def test_second_run_on_a_build_folder_in_use_is_refused(tmp_path, stand_in):
+    command, process, started = start_hanging_run(tmp_path / "build", stand_in)
+    second = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    process.send_signal(signal.SIGINT)
+    process.communicate(timeout=120)
+    assert second.returncode == 2
+    assert f"build folder {tmp_path / 'build'} is in use by margin-atlas pid {process.pid}" in second.stderr
+    # the refused command started no ngspice and left the holder's run folders alone
+    assert len(list(stand_in.iterdir())) == 2
+
+
+def test_interrupt_ends_running_ngspice_and_starts_no_new_job(tmp_path, stand_in):
+    _, process, started = start_hanging_run(tmp_path / "build", stand_in)
+    process.send_signal(signal.SIGINT)
+    out, err = process.communicate(timeout=120)
+    assert process.returncode == 130
+    assert err.strip().splitlines() == [
+        "margin-atlas: interrupted: ended 2 running ngspice processes and started no new job"]
+    assert sorted(int(p.name) for p in stand_in.iterdir()) == sorted(started)
+    assert not any(alive(pid) for pid in started)
+    assert not (tmp_path / "build" / "results").exists()
+
+
+# progress
+
+class Stream(io.StringIO):
+    def __init__(self, terminal):
+        super().__init__()
+        self.terminal = terminal
+
+    def isatty(self):
+        return self.terminal
+
+
+def test_progress_lines_off_a_terminal(monkeypatch):
+    now = [100.0]
+    monkeypatch.setattr(jobs.time, "monotonic", lambda: now[0])
+    stream = Stream(False)
+    progress = jobs.Progress(stream)
+    progress.start("curves", 20)
+    for index in range(20):
+        now[0] += 3.0
+        progress.step(hit=index >= 16)
+    progress.end()
+    lines = stream.getvalue().splitlines()
+    assert len(lines) == 10
+    # 2 of 20 after 6 s leave 18 jobs at 3 s each
+    assert lines[0] == "curves: 2 of 20 jobs, 0 from the cache, 6 s elapsed, about 54 s left"
+    assert lines[-1] == "curves: 20 of 20 jobs, 4 from the cache, 1 min 00 s elapsed"
+
+
+def test_progress_redraws_one_line_on_a_terminal(monkeypatch):
+    now = [0.0]
+    monkeypatch.setattr(jobs.time, "monotonic", lambda: now[0])
+    stream = Stream(True)
+    progress = jobs.Progress(stream)
+    progress.start("states", 3)
+    for _ in range(3):
+        now[0] += 40.0
+        progress.step(hit=False)
+    progress.end()
+    text = stream.getvalue()
+    assert text.count("\r") == 3 and text.endswith("\n")
+    assert "1 of 3 jobs, 0 from the cache, 40 s elapsed, about 1 min 20 s left" in text

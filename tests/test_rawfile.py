@@ -1,10 +1,11 @@
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from margin_atlas import AtlasError
-from margin_atlas.jobs import Job, Runner
+from margin_atlas.jobs import Job, Runner, entry_raw
 from margin_atlas.rawfile import read_raw
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -14,7 +15,10 @@ CASES = Path(__file__).resolve().parent / "cases"
 def raw(kit, tmp_path):
     runner = Runner(tmp_path / "build", kit.osdi, workers=1)
     runner.run([Job("rc", (CASES / "rc_lowpass.sp").read_text())])
-    return next((tmp_path / "build" / "cache").rglob("*.raw"))
+    entry = next((tmp_path / "build" / "cache").rglob("*.entry"))
+    path = tmp_path / "rc.raw"
+    path.write_bytes(entry_raw(entry.read_bytes()))
+    return path
 
 
 def test_reads_the_saved_vectors(raw):
@@ -48,3 +52,13 @@ def test_missing_file_fails(tmp_path):
 def test_unknown_vector_fails(raw):
     with pytest.raises(AtlasError, match="no vector"):
         read_raw(raw)[0]["v(nowhere)"]
+
+
+def test_plot_with_no_points_fails(raw, tmp_path):
+    # a raw file as a run cut short at its start leaves it
+    blob = raw.read_bytes()
+    head = blob[:blob.index(b"Binary:\n") + len(b"Binary:\n")]
+    empty = tmp_path / "empty.raw"
+    empty.write_bytes(re.sub(rb"No\. Points: *\d+", b"No. Points: 0", head))
+    with pytest.raises(AtlasError, match="no points"):
+        read_raw(empty)
