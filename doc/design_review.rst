@@ -223,3 +223,125 @@ The probes ran with the project's solver options and 1 ps steps. Stored values w
 by ``.ic`` on the storage nodes. For S1 a clean clock sequence gave an immunity height
 6 mV higher (0.6029 V), because the master's floating stack nodes hold different charge
 depending on how the state was reached.
+
+Repairs of the job layer
+------------------------
+
+These cases came from running the foundation on bad inputs and interruptions (DHLx1 at
+tt_0p70v_25c on two workers). The tests named under J1 to J8 were run against the
+foundation's code, where each failed or could not be collected. The four tests that
+start an ngspice that never returns (watchdog, ``shell`` line, interrupt and second run)
+were left out of that run, because the foundation's runner would wait on them forever. The J9 tests pass on that code
+and fail on the mutations they were written for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - case
+     - status
+     - fix
+     - test
+   * - J1
+     - Two identical ``run`` commands in one checkout shared and removed each other's
+       run folders. They failed with unreadable raw files, and one left a cache entry of
+       a plot with no points, after which every run ended in an ``IndexError`` that named
+       no file.
+     - fixed
+     - A command holds the build folder by a lock and a second one is refused with the
+       holder's PID and command. Run folders get unique names and are never removed by
+       another job. Cache entries are renamed into place whole, and the raw reader
+       refuses a plot with no points.
+     - ``test_second_run_on_a_build_folder_in_use_is_refused``,
+       ``test_build_folder_in_use_is_refused``,
+       ``test_identical_decks_at_once_use_their_own_run_folders``,
+       ``test_plot_with_no_points_fails``
+   * - J2
+     - A flipped exponent bit in a cached raw file moved DHLx1 Q's VIL from 312.2 mV to
+       244.1 mV and ``voh`` to 0.698495 V, and every command exited 0. A cut entry stopped
+       the run until it was removed.
+     - fixed
+     - Every entry carries the SHA-256 digest of its raw bytes. An entry that fails it is
+       deleted and run again, and the run summary counts and names it. ``reduce`` deletes
+       it and stops with an error.
+     - ``test_damaged_entry_is_discarded_and_run_again`` (flipped bit and cut to half),
+       ``test_damaged_entry_stops_reduce_and_is_removed``, ``test_entry_digest_limits``
+   * - J3
+     - A deck with ``shell sleep 3000`` hung the run with no message, and after Ctrl-C the
+       pool started every queued job and ended in a traceback.
+     - fixed
+     - Each ngspice runs in its own session under a 10-minute watchdog. A process past it
+       is killed with its children and the run fails naming the deck. Ctrl-C kills the
+       running processes by PID, starts no new job, prints one line and exits with 130.
+     - ``test_hanging_run_is_ended_by_the_watchdog`` and
+       ``test_interrupt_ends_running_ngspice_and_starts_no_new_job`` (a stand-in
+       ngspice in ``tests/cases/fake_ngspice``),
+       ``test_shell_line_that_sleeps_is_ended_with_its_children`` (ngspice itself)
+   * - J4
+     - Empty cell, step and sample lists ran or published, and ``--publish`` rewrote files
+       of corners the run did not build, from older tables under a header naming the
+       new command.
+     - fixed
+     - Empty lists are errors. ``--publish`` needs every step of every cell at each corner
+       of the run (or the sample cells with ``--sample``) and is refused before the run
+       otherwise. A run writes outputs for its own corners only, and a file in
+       ``build/`` whose tables come from several commands names each.
+     - ``test_empty_list_is_refused``, ``test_empty_sample_list_is_refused``,
+       ``test_publishing_what_the_run_does_not_build_is_refused``,
+       ``test_whole_corner_is_published_and_nothing_else``,
+       ``test_partial_run_is_refused_and_a_partial_header_names_both_commands``
+   * - J5
+     - A cut result table ended later commands in a ``JSONDecodeError`` that named no
+       file, and a full disk left a Liberty file cut at 4096 bytes beside a new report.
+     - fixed
+     - Results, manifest, reports and Liberty files are written to a temporary file and
+       renamed. A publish stages every file before the first rename, so it replaces all
+       of them or none. An unreadable result table is an error that names it.
+     - ``test_full_disk_replaces_no_published_file``,
+       ``test_result_table_cut_short_is_named``
+   * - J6
+     - A build path with a space broke the cache key (and could read the file at the cut
+       name), ``--jobs -1`` and a read-only build folder ended in tracebacks, and
+       ``reduce`` wanted ngspice on PATH.
+     - fixed
+     - Quoted include paths enter the key whole. ``--jobs`` below 1 is refused by the
+       argument parser, file errors print one line naming the file, and ``reduce`` takes
+       the ngspice version from the manifest.
+     - ``test_cache_key_reads_an_include_path_with_a_space``,
+       ``test_worker_count_below_one_is_refused``,
+       ``test_read_only_build_folder_is_a_clear_error``,
+       ``test_reduce_publishes_without_ngspice_on_the_path``
+   * - J7
+     - ``make library`` on two workers printed nothing for about 3.5 minutes.
+     - fixed
+     - Each batch shows jobs done, cache hits, elapsed time and an estimate of the rest,
+       redrawn on a terminal and as a plain line at every tenth of the batch elsewhere.
+       The README's run times name their worker count.
+     - ``test_progress_lines_off_a_terminal``, ``test_progress_redraws_one_line_on_a_terminal``
+   * - J8
+     - ``--jobs 0`` ran on the default count, the kit roots fell back to paths the README
+       did not name, a missing kit file did not name its variable, and the RVT reference
+       corner was reported as matching an LVT file.
+     - fixed
+     - ``--jobs 0`` is refused. The README names ``PDK_ROOT`` and ``FLOW_HOME`` with their
+       defaults, ``corners`` prints where each root came from, a missing kit file names
+       its variable, and matches of the library's own flavour are listed first. An OSDI
+       path with whitespace is refused, because ngspice's ``osdi`` command splits it.
+     - ``test_worker_count_below_one_is_refused``,
+       ``test_corners_names_where_the_kit_roots_come_from`` and the kit-root and flavour
+       tests in ``tests/test_cells.py`` and ``tests/test_corners.py``
+   * - J9
+     - Of twelve code mutations drawn with seed 20261220, two were caught only by a crash
+       (``reduce_timing`` reading ``plots[1]``, and the stop time written as quiet time
+       less settling time), and four Liberty-writer mutations only by ``[[rebuilt]]``.
+     - fixed
+     - A test of ``reduce_timing`` on fake runs with a decoy second plot, a deck test of
+       the slowest grid point's stop time with a run that checks the output settles, and
+       unit tests of the Liberty writer. The two survivors are planted faults whose own
+       test must fail.
+     - ``test_reduced_tables_hold_each_run_in_its_own_cell``,
+       ``test_slowest_point_fits_in_the_transient``,
+       ``test_slowest_point_settles_before_the_run_ends``, ``tests/test_liberty.py``;
+       signoff's faults check on ``reduce_timing_second_plot`` and
+       ``stop_time_minus_settle``

@@ -101,19 +101,43 @@ Jobs and the cache
 ------------------
 
 A job is one rendered deck from ``decks/``, run by one ngspice process with one thread
-in a run folder of its own. The folder's ``.spiceinit`` loads ``bsimcmg.osdi``, and every
-deck sets KLU, Gear, ``reltol=1e-3`` and ``trtol=0.15``. A deck saves only the vectors
-its measurement reads. A worker pool, one worker per core by default, runs the jobs in
-two batches: the state runs, then curves, transitions and capacitance runs.
+in a run folder of its own. The folder is made afresh for each run with a unique name,
+so two workers never share one, even for identical decks. The folder's ``.spiceinit``
+loads ``bsimcmg.osdi``, and every deck sets KLU, Gear, ``reltol=1e-3`` and
+``trtol=0.15``. A deck saves only the vectors its measurement reads. A worker pool, one
+worker per core by default, runs the jobs in two batches: the state runs, then curves,
+transitions and capacitance runs.
 
 The raw file, and nothing reduced from it, is cached under a hash of the ngspice
 version, the ``.spiceinit`` text, the OSDI binary, and the deck in which every included
-file is replaced by the hash of its content. Paths therefore do not enter the key, so a
-copy of the project (as signoff makes for a planted fault) finds the same entries. An
-entry is written only after ngspice exits cleanly with a readable raw file. A failed
-run raises an error naming its deck and keeps its folder. Reduction always runs again,
-and ``margin-atlas reduce`` rebuilds every result table and output from the cache
-without starting ngspice.
+file is replaced by the hash of its content (quoted paths may hold spaces). Paths
+therefore do not enter the key, so a copy of the project (as signoff makes for a
+planted fault) finds the same entries. An entry is written only after ngspice exits
+cleanly with a raw file that reads back whole, and a plot with no points is refused. The
+entry's first line holds the SHA-256 digest of the raw bytes that follow, and the entry
+is written to a temporary file and renamed into place. On read, an entry whose digest
+does not match is deleted and the job runs again, and the run summary counts and names
+such entries. ``margin-atlas reduce`` starts no ngspice, so there a damaged entry is
+deleted and the command stops with an error that asks for a new ``run``. The ngspice
+version of the key is read from ``ngspice -v`` by ``run`` and taken from the build
+folder's manifest by ``reduce``.
+
+A failed run raises an error naming its deck and keeps its folder. Every ngspice
+process runs in a session of its own under a watchdog of 10 minutes of wall time, more
+than a thousand times the mean run of ``make library JOBS=8`` of 2026-12-20 (0.43 CPU
+seconds). A process past the watchdog is killed together with any child of a ``shell``
+line, and its job fails with an error naming the deck. An interrupt (Ctrl-C) kills the running processes the same way, lets
+no worker start another job and ends the command with exit code 130. Each process is
+waited for without reaping first, so its PID cannot be reused while the watchdog or an
+interrupt may still signal it.
+
+A command holds the build folder through an advisory lock on ``build/lock`` and a second
+command on the same folder is refused. Result tables, the manifest, reports and Liberty
+files are written to a temporary file and renamed, so a kill or a full disk leaves the
+old file or the new one and never a cut one. Each step of a result table records the
+command that made it, and a Liberty file or report names every command its tables
+came from. Reduction always runs again, and ``margin-atlas reduce`` rebuilds every result
+table and output from the cache.
 
 Margin proof
 ------------

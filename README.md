@@ -30,9 +30,32 @@ where the package is installed), with three subcommands:
 
 | command | what it does |
 |---|---|
-| `corners` | reads every Liberty header under the flow's ASAP7 `lib/NLDM`, prints the shipped corners, checks the configured ones and confirms the six planned cells in the kit's RVT netlist, then writes `reports/shipped_corners.md` |
-| `run` | characterises cells at corners into `build/` (`--corners`, `--cells`, `--steps margins,timing`, `--sample`, `--jobs N`, `--publish`) and ends with a run summary |
-| `reduce` | rebuilds every result table, Liberty file and report in `build/` from the cached raw files, without starting ngspice |
+| `corners` | prints the kit roots, reads every Liberty header under the flow's ASAP7 `lib/NLDM`, prints the shipped corners, checks the configured ones and confirms the six planned cells in the kit's RVT netlist, then writes `reports/shipped_corners.md` |
+| `run` | characterises cells at corners into `build/` (`--corners`, `--cells`, `--steps margins,timing`, `--sample`, `--jobs N`, `--build DIR`, `--publish`) and ends with a run summary |
+| `reduce` | rebuilds every result table, Liberty file and report in `build/` from the cached raw files, without starting ngspice (it needs no ngspice on PATH) |
+
+A run shows its progress on the terminal (jobs done of the total, cache hits, elapsed
+time and an estimate of the rest), and prints a plain line at every tenth of a batch
+when its output is not a terminal. Ctrl-C ends the running ngspice processes, starts no
+new job and exits with 130. Runs that finished stay in the cache, so the next run takes
+up from there. One command at a time may hold a build folder, and a second one is
+refused until the first ends. `--jobs` must be 1 or more, and an empty `--cells`,
+`--corners` or `--steps` list is an error.
+
+`--publish` copies into `liberty/` and `reports/` only what the run itself built: every
+file of a corner when the run builds every step of every cell there, or the sample
+Liberty file alone with `--sample`. Any other run with `--publish` is refused before it
+starts. The files are written to temporary copies first and renamed together, so a
+failed publish leaves the committed files as they were. In `build/`, a Liberty file or
+report whose tables come from several commands names each of them in its header.
+
+The kit is read from `$PDK_ROOT/asap7` (netlists, model cards and `bsimcmg.osdi`) and
+from `$FLOW_HOME/platforms/asap7` (Liberty headers and LEF). When either variable is
+unset or empty, the built-in default is used (`/opt/pdk` and `/opt/orfs/flow`), and
+`corners` prints where each root came from. A missing kit file is named together with
+the variable that placed it. The path of `bsimcmg.osdi` may hold no whitespace,
+because ngspice's `osdi` command splits its argument at spaces even when it is
+quoted. The build folder may be any path, spaces included.
 
 `bash .ci/run` is the CI: it runs `make test`, builds the CI sample (both cells at
 tt_0p55v_25c, and the margins of all three corners) afresh into `build/`, runs
@@ -106,10 +129,10 @@ tt_0p70v_25c was 3.73% over 560 entries (bar: 25%). The margin proof's worst err
 its bound was 0.045 (DFFHQNx2) and 0.031 (DHLx1), and the planted VIL/VIH swap drove
 it to 6.9.
 
-The main run's summary is the project's benchmark. `make library` of 2026-12-20 on this
-machine, with 8 workers and an empty cache, made 1014 ngspice runs of 306 CPU seconds
-summed in 41 s of wall time, with a job-control overhead of 4.8% of the summed ngspice
-time.
+The main run's summary is the project's benchmark. `make library JOBS=8` of 2026-12-20 on
+this machine, with 8 workers and an empty cache, made 1014 ngspice runs of 433 CPU
+seconds summed in 58 s of wall time, with a job-control overhead of 3.9% of the summed
+ngspice time.
 
 `bash .ci/run` on a clean clone of 2026-12-20, held to two cores of this machine with
 `taskset -c 0,1` and an empty HOME, took 2 minutes 12 seconds, of which the CI sample
