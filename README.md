@@ -119,15 +119,16 @@ the main run `make library` of 2026-12-20 (`reports/<corner>/margins.md`):
 | tt_0p55v_25c | 242.9 mV | 234.5 mV |
 | tt_0p70v_125c | 253.5 mV | 270.3 mV |
 
-`signoff run signoff/margin_atlas.toml` of 2026-12-20 on the committed files ended in
-`SIGNOFF PASS`. It re-simulated 72 delay and slew items (one grid point and one point
+`signoff run signoff/margin_atlas.toml` on the committed files, in the clean-clone CI run
+of 2026-12-20 quoted below, ended in `SIGNOFF PASS`. It re-simulated 72 delay and slew items (one grid point and one point
 between grid points per table) and 12 capacitances of the three Liberty files. The
 worst delay or slew error was 1.6 ps, 0.40 of its bound of 5% or 2 ps (DHLx1 CLK to Q
 fall between grid points at tt_0p55v_25c), and every capacitance lay within its factor
 of 1.35. The median error of our delay and slew tables against the kit's own at
 tt_0p70v_25c was 3.73% over 560 entries (bar: 25%). The margin proof's worst error over
 its bound was 0.045 (DFFHQNx2) and 0.031 (DHLx1), and the planted VIL/VIH swap drove
-it to 6.9.
+it to 6.9. The two planted code mutations of the timing reduction and the transient
+stop time each made their unit test fail.
 
 The main run's summary is the project's benchmark. `make library JOBS=8` of 2026-12-20 on
 this machine, with 8 workers and an empty cache, made 1014 ngspice runs of 433 CPU
@@ -135,8 +136,8 @@ seconds summed in 58 s of wall time, with a job-control overhead of 3.9% of the 
 ngspice time.
 
 `bash .ci/run` on a clean clone of 2026-12-20, held to two cores of this machine with
-`taskset -c 0,1` and an empty HOME, took 2 minutes 12 seconds, of which the CI sample
-took 61 s for 338 ngspice runs.
+`taskset -c 0,1` and an empty HOME, took 3 minutes 32 seconds. Of that, the CI sample
+took 81 s for 338 ngspice runs on 2 workers, and the unit tests 39 s.
 
 ## Known limits
 
