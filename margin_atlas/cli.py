@@ -149,7 +149,13 @@ def run(project, args, command):
         cells = names(args.cells, project.cells, "cell", "--cells")
     steps = names(args.steps, flow.STEPS, "step", "--steps")
     corners_ = [project.corner(n) for n in corner_names]
-    publishing = published_sets(project, corners_, cells, steps) if args.publish else {}
+    publishing = {}
+    if args.publish:
+        publishing = {c.name: publishable(project, c, cells, steps) for c in corners_}
+        refused = [name for name, kind in publishing.items() if kind is None]
+        if refused:
+            raise AtlasError(f"--publish refused: this run does not build every step of every cell at "
+                             f"{', '.join(refused)}, so its Liberty files and reports would hold older tables")
     kit = flow.open_kit(project)
     check_corners(project, kit)
     build = Path(args.build)
@@ -166,8 +172,6 @@ def run(project, args, command):
         written = write_outputs(project, kit, build, corners_, publishing)
         summary = runner.summary
         lines = summary.lines() + [f"whole command {time.monotonic() - began:.1f} s on {runner.workers} workers"]
-        if runner.discarded:
-            lines.append("discarded entries: " + ", ".join(runner.discarded))
         files.write_atomic(build / "run_summary.txt", f"{command}\n" + "\n".join(lines) + "\n")
     for path in written:
         print(f"wrote {path}")
@@ -181,27 +185,20 @@ def stamp_of(command, version):
             "version": __version__, "ngspice": version}
 
 
-def published_sets(project, corners, cells, steps):
-    """What a run may publish at each corner: the whole corner, or the sample library alone.
+def publishable(project, corner, cells, steps):
+    """What may be published at a corner whose given cells and steps one command built.
 
-    A published file holds only tables made by the run that its header names, so a
-    corner is published only when the run builds every step of every cell there.
+    A published file holds only tables made by the command that its header names, so the
+    whole corner needs every step of every cell, and the sample library those of the
+    sample cells. None when neither is built.
     """
-    sets, refused = {}, []
-    for corner in corners:
-        whole = set(project.cells) <= set(cells) and set(flow.STEPS) <= set(steps)
-        sample = (corner.name == project.sample["corner"] and set(project.sample["cells"]) <= set(cells)
-                  and set(flow.STEPS) <= set(steps))
-        if whole:
-            sets[corner.name] = "corner"
-        elif sample:
-            sets[corner.name] = "sample"
-        else:
-            refused.append(corner.name)
-    if refused:
-        raise AtlasError(f"--publish refused: this run does not build every step of every cell at "
-                         f"{', '.join(refused)}, so its Liberty files and reports would hold older tables")
-    return sets
+    if not set(flow.STEPS) <= set(steps):
+        return None
+    if set(project.cells) <= set(cells):
+        return "corner"
+    if corner.name == project.sample["corner"] and set(project.sample["cells"]) <= set(cells):
+        return "sample"
+    return None
 
 
 def reduce(project, args, command):
@@ -229,11 +226,12 @@ def reduce(project, args, command):
             for corner in corners_:
                 built = {(e["cell"], e["step"]) for e in entries if e["corner"] == corner.name}
                 cells = [cell for cell in project.cells if all((cell, step) in built for step in flow.STEPS)]
-                try:
-                    publishing.update(published_sets(project, [corner], cells, flow.STEPS))
-                except AtlasError:
+                kind = publishable(project, corner, cells, flow.STEPS)
+                if kind is None:
                     print(f"not published: {corner.name}, whose cells and steps the build folder does not "
                           f"hold in full")
+                else:
+                    publishing[corner.name] = kind
             if not publishing:
                 raise AtlasError("--publish refused: the build folder holds no corner in full")
         written = write_outputs(project, kit, build, corners_, publishing)
@@ -259,17 +257,16 @@ def write_outputs(project, kit, build, corners, publishing):
         if len(with_margins) == len(project.cells):
             library = margins.library_margin([t["margins"] for t in with_margins])
             text = report.margins_report(made_by(with_margins, ["margins"]), corner, with_margins, library)
-            outputs.append((corner.name, "corner", Path("reports") / corner.name / "margins.md", text))
+            outputs.append((corner.name, "corner", margins_path(corner.name), text))
         if len(complete) == len(project.cells):
             text = library_text(project, kit, corner, complete, made_by(complete, flow.STEPS), project.library, areas)
-            outputs.append((corner.name, "corner", Path("liberty") / f"{project.library}_{corner.name}.lib", text))
+            outputs.append((corner.name, "corner", library_path(project, corner.name), text))
         if corner.name == project.sample["corner"]:
             sample = [t for t in complete if t["cell"] in project.sample["cells"]]
             if len(sample) == len(project.sample["cells"]):
-                name = f"{project.library}_sample_{corner.name}"
                 text = library_text(project, kit, corner, sample, made_by(sample, flow.STEPS),
                                     project.library + "_sample", areas)
-                outputs.append((corner.name, "sample", Path("liberty") / f"{name}.lib", text))
+                outputs.append((corner.name, "sample", library_path(project, corner.name, sample=True), text))
 
     written = [files.write_atomic(build / path, text) for _, _, path, text in outputs]
     chosen = [(path, text) for corner_name, kind, path, text in outputs
@@ -281,11 +278,19 @@ def write_outputs(project, kit, build, corners, publishing):
     return written + files.replace_all([(project.root / path, text) for path, text in chosen])
 
 
+def margins_path(corner_name):
+    return Path("reports") / corner_name / "margins.md"
+
+
+def library_path(project, corner_name, sample=False):
+    return Path("liberty") / f"{project.library}{'_sample' if sample else ''}_{corner_name}.lib"
+
+
 def published_files(project, corner_name, kind):
-    sample = Path("liberty") / f"{project.library}_sample_{corner_name}.lib"
+    sample = library_path(project, corner_name, sample=True)
     if kind == "sample":
         return [sample]
-    paths = [Path("reports") / corner_name / "margins.md", Path("liberty") / f"{project.library}_{corner_name}.lib"]
+    paths = [margins_path(corner_name), library_path(project, corner_name)]
     return paths + ([sample] if corner_name == project.sample["corner"] else [])
 
 

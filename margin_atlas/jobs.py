@@ -46,7 +46,7 @@ class Job:
 class Summary:
     runs: int = 0
     hits: int = 0
-    discarded: int = 0
+    discarded: list = dataclasses.field(default_factory=list)
     ngspice_cpu: float = 0.0
     ngspice_wall: float = 0.0
     worker_wall: float = 0.0
@@ -66,7 +66,7 @@ class Summary:
         ]
         if self.discarded:
             lines.append(f"cache entries that failed their digest check, discarded and run again: "
-                         f"{self.discarded}")
+                         f"{len(self.discarded)} ({', '.join(self.discarded)})")
         return lines
 
 
@@ -195,7 +195,6 @@ class Runner:
         self.progress = progress
         self.hashes = FileHashes()
         self.summary = Summary()
-        self.discarded = []
         self._lock = threading.Lock()
         self._running = {}
         self._expired = set()
@@ -281,15 +280,12 @@ class Runner:
         except OSError as error:
             raise AtlasError(f"cache entry {path} of {job.name}: {error.strerror}") from None
         raw = entry_raw(blob)
-        try:
-            if raw is not None:
+        if raw is not None:
+            with contextlib.suppress(AtlasError):
                 return parse_raw(raw, path)
-        except AtlasError:
-            raw = None
         path.unlink(missing_ok=True)
         with self._lock:
-            self.summary.discarded += 1
-            self.discarded.append(job.name)
+            self.summary.discarded.append(job.name)
         if self.cache_only:
             raise AtlasError(f"cache entry {path} of {job.name} failed its digest check and was discarded; "
                              f"run 'margin-atlas run' to make it again")

@@ -108,9 +108,8 @@ def test_damaged_entry_is_discarded_and_run_again(kit, tmp_path, how):
     runner = Runner(tmp_path, kit.osdi, workers=1)
     again = runner.run([Job("rc", deck)])[0][0]
     assert np.array_equal(again.data, clean.data)
-    assert (runner.summary.runs, runner.summary.hits, runner.summary.discarded) == (1, 0, 1)
-    assert runner.discarded == ["rc"]
-    assert any("discarded and run again: 1" in line for line in runner.summary.lines())
+    assert (runner.summary.runs, runner.summary.hits, runner.summary.discarded) == (1, 0, ["rc"])
+    assert any("discarded and run again: 1 (rc)" in line for line in runner.summary.lines())
     # the entry made again passes its digest
     assert Runner(tmp_path, kit.osdi, workers=1).run([Job("rc", deck)])[0][0].data.tobytes() == clean.data.tobytes()
 
