@@ -1,7 +1,7 @@
 margin-atlas margin proof: $cell at $corner, $what
 .include "$header"
 .include "$netlist"
-.option klu method=gear reltol=1e-3 trtol=0.15
+.option klu method=gear reltol=1e-3 trtol=0.15$options
 
 vdd VDD 0 $vdd
 vss VSS 0 0

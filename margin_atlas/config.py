@@ -78,9 +78,18 @@ def check_description(project):
             if entry.get("role") not in PIN_ROLES:
                 raise AtlasError(f"{name} pin {pin}: unknown role {entry.get('role')!r}")
         for arc in cell.get("arc", []):
-            for key in ("pin", "related_pin", "timing_type", "timing_sense", "rise", "fall"):
+            for key in ("pin", "related_pin", "timing_type", "timing_sense"):
                 if key not in arc:
                     raise AtlasError(f"{name}: an arc has no '{key}'")
+            if "rise" not in arc and "fall" not in arc:
+                raise AtlasError(f"{name}: arc {arc['related_pin']}->{arc['pin']} has neither 'rise' nor 'fall'")
+        for entry in cell.get("constraint", []):
+            for key in ("pin", "related_pin", "timing_type"):
+                if key not in entry:
+                    raise AtlasError(f"{name}: a constraint has no '{key}'")
+            if "rise" not in entry and "fall" not in entry:
+                raise AtlasError(f"{name}: constraint {entry['timing_type']} of {entry['pin']} has neither "
+                                 f"'rise' nor 'fall'")
     sample = project.sample
     if sample.get("corner") not in [c.name for c in project.corners]:
         raise AtlasError(f"sample corner {sample.get('corner')!r} is not a configured corner")

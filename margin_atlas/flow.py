@@ -29,7 +29,7 @@ class Context:
         return {"cell": self.cell.name, "corner": self.corner.name,
                 "model": str(self.kit.model_card(self.corner.process)),
                 "netlist": str(self.netlist_path), "temp": f"{self.corner.temp:g}",
-                "vdd": f"{self.corner.vdd:g}"}
+                "vdd": f"{self.corner.vdd:g}", "options": spice_options(self.description)}
 
     def variant(self, gates):
         """The netlist with some gates moved onto hold nodes, stored by its content."""
@@ -43,6 +43,14 @@ class Context:
     def active_low(self):
         pins = self.description.get("pins", {})
         return {p for p, entry in pins.items() if entry.get("active_low")}
+
+
+def spice_options(description):
+    """Extra .option settings a cell's description asks for, with a leading space."""
+    extra = description.get("spice_options", "")
+    if not isinstance(extra, str) or any(c in extra for c in "\n$"):
+        raise AtlasError(f"spice_options {extra!r} must be one line of name=value settings")
+    return f" {extra}" if extra.strip() else ""
 
 
 def open_kit(project):

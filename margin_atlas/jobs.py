@@ -28,9 +28,11 @@ from margin_atlas.rawfile import parse_raw
 
 INCLUDE = re.compile(r'^[ \t]*\.(?:include|inc|lib)[ \t]+(?:"([^"\n]+)"|([^\s"]+))', re.IGNORECASE | re.MULTILINE)
 OSDI = re.compile(r"^\s*osdi\s+(\S+)", re.MULTILINE)
+# A failed gmin or source stepping is only a warning: ngspice goes on to a transient
+# operating point, and when that fails too it prints an error line matched here.
 FAILURE = re.compile(
     r"^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|no convergence|"
-    r"stepping failed|iteration limit|solution failed|cannot open|could not find",
+    r"iteration limit|solution failed|cannot open|could not find",
     re.IGNORECASE | re.MULTILINE)
 ENTRY_HEAD = b"margin-atlas raw sha256 "
 WATCHDOG_MINUTES = 10.0

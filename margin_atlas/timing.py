@@ -89,11 +89,11 @@ def crossings(t, v, level, rising):
 QUIET_PS = 10.0
 
 
-def transition_job(context, state, arc, edge, slew_ps, load_ff):
+def transition_job(context, state, arc, edge, slew_ps, load_ff, spec, side=0):
     """The cell starts in a reachable state found by operating points; the related pin ramps."""
     cell = context.cell
     where = f"{cell.name} {arc['related_pin']}->{arc['pin']} {edge}"
-    levels, pin, direction = parse_edge(arc[edge], cell, where)
+    levels, pin, direction = parse_edge(spec, cell, where)
     if pin != arc["related_pin"]:
         raise AtlasError(f"{where}: the ramp must be on {arc['related_pin']}")
     ramp_ps = slew_ps / 0.8
@@ -115,7 +115,10 @@ def transition_job(context, state, arc, edge, slew_ps, load_ff):
                   vectors=f"v({arc['related_pin']}) v({arc['pin']})",
                   tran=f"{number(step * PS)} {number(stop_ps * PS)} 0 {number(step * PS)}",
                   **context.deck_values())
-    name = f"{context.corner.name}/{cell.name}/tran/{arc['related_pin']}-{arc['pin']}-{edge}/{number(slew_ps)}ps-{number(load_ff)}fF"
+    if side:
+        where += f" side state {side}"
+    name = (f"{context.corner.name}/{cell.name}/tran/{arc['related_pin']}-{arc['pin']}-{edge}"
+            f"{f'-{side}' if side else ''}/{number(slew_ps)}ps-{number(load_ff)}fF")
     return Job(name, deck), {"start_ps": QUIET_PS, "stop_ps": stop_ps, "ramp_ps": ramp_ps, "what": what}
 
 
@@ -158,18 +161,29 @@ def arc_grid(arc, defaults):
             list(arc.get("output_load_ff", defaults["output_load_ff"])))
 
 
+def side_states(entry, edge):
+    """The side states given for one edge: a table or a list of tables."""
+    specs = entry.get(edge)
+    if specs is None:
+        return []
+    return specs if isinstance(specs, list) else [specs]
+
+
 def timing_jobs(context, states, arcs, defaults):
+    """A run per grid point, edge and side state; the table keeps the slowest side state."""
     jobs, metas = [], []
     for arc_index, arc in enumerate(arcs):
         slews, loads = arc_grid(arc, defaults)
         for edge in ("rise", "fall"):
-            levels, _, _ = parse_edge(arc[edge], context.cell, f"{context.cell.name} {arc['pin']} {edge}")
-            state = match_state(states, levels, f"{context.cell.name} {arc['related_pin']}->{arc['pin']} {edge}")
-            for slew, load in itertools.product(slews, loads):
-                job, meta = transition_job(context, state, arc, edge, slew, load)
-                meta.update(arc=arc_index, edge=edge, slew=slew, load=load)
-                jobs.append(job)
-                metas.append(meta)
+            for side, spec in enumerate(side_states(arc, edge)):
+                where = f"{context.cell.name} {arc['related_pin']}->{arc['pin']} {edge}"
+                levels, _, _ = parse_edge(spec, context.cell, where)
+                state = match_state(states, levels, where)
+                for slew, load in itertools.product(slews, loads):
+                    job, meta = transition_job(context, state, arc, edge, slew, load, spec, side)
+                    meta.update(arc=arc_index, edge=edge, side=side, slew=slew, load=load)
+                    jobs.append(job)
+                    metas.append(meta)
     return jobs, metas
 
 
@@ -182,17 +196,26 @@ def reduce_timing(context, arcs, defaults, metas, results):
             entry["when"] = arc["when"]
         entry.update(index_1=slews, index_2=loads)
         for edge in ("rise", "fall"):
-            delay = np.zeros((len(slews), len(loads)))
-            slew_table = np.zeros_like(delay)
+            count = len(side_states(arc, edge))
+            if not count:
+                continue
+            delay = np.full((count, len(slews), len(loads)), np.nan)
+            slew_table = np.full_like(delay, np.nan)
             for meta, plots in zip(metas, results):
                 if meta["arc"] != arc_index or meta["edge"] != edge:
                     continue
                 figures = measure_transition(plots[0], arc, edge, context.vdd, meta)
                 i, j = slews.index(meta["slew"]), loads.index(meta["load"])
-                delay[i, j] = figures["delay"]
-                slew_table[i, j] = figures["slew"]
-            entry[f"cell_{edge}"] = delay.tolist()
-            entry[f"{edge}_transition"] = slew_table.tolist()
+                delay[meta.get("side", 0), i, j] = figures["delay"]
+                slew_table[meta.get("side", 0), i, j] = figures["slew"]
+            if np.isnan(delay).any():
+                raise AtlasError(f"{context.cell.name} {arc['related_pin']}->{arc['pin']} {edge}: "
+                                 f"{int(np.isnan(delay).sum())} grid points were not run")
+            # the slowest side state at each point, as the arc's condition allows any of them
+            entry[f"cell_{edge}"] = delay.max(axis=0).tolist()
+            entry[f"{edge}_transition"] = slew_table.max(axis=0).tolist()
+            if count > 1:
+                entry[f"{edge}_side_states"] = count
         tables.append(entry)
     return tables
 

@@ -14,7 +14,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from margin_atlas import AtlasError, kit as kitlib, netlist
+from margin_atlas import AtlasError, config, flow, kit as kitlib, netlist
 from margin_atlas.decks import number, render
 from margin_atlas.jobs import spiceinit
 
@@ -98,7 +98,7 @@ def liberty_voltages(path, cell):
     return pins
 
 
-def proof_deck(cell, traced, curve, env, netlist_path, corner):
+def proof_deck(cell, traced, curve, env, netlist_path, corner, options=""):
     """A DC sweep of one curve with the figures left to ngspice's meas."""
     vdd = float(env["SIGNOFF_VDD"])
     stage = find_stage(traced, curve)
@@ -122,7 +122,7 @@ def proof_deck(cell, traced, curve, env, netlist_path, corner):
     return render("margin_proof.sp", cell=cell, corner=corner, what=f"{curve['swept']} to {curve['output']}",
                   header=env["SIGNOFF_HEADER"], netlist=str(netlist_path), vdd=number(vdd),
                   sources="\n".join(sources), sweep=f"{source} {number(start)} {number(stop)} {number(step)}",
-                  output=output), gates
+                  output=output, options=options), gates
 
 
 def find_stage(traced, curve):
@@ -167,12 +167,13 @@ def margins(cell, build, liberty_dir, library):
     flat = folder / f"{cell}.sp"
     flat.write_text(netlist.flatten(text, cell))
     osdi = find_osdi()
+    options = flow.spice_options(config.load_project().cell(cell))
 
     proven, runs = {}, 0
     for pin, record in sorted(table["margins"]["pins"].items()):
         figures = []
         for index, curve in enumerate(record["curves"]):
-            deck, gates = proof_deck(cell, traced, curve, env, flat, corner)
+            deck, gates = proof_deck(cell, traced, curve, env, flat, corner, options)
             if gates:
                 variant = folder / f"{cell}.{pin}.{index}.sp"
                 variant.write_text(netlist.open_gates(flat.read_text(), gates))

@@ -2,6 +2,7 @@
 
 import errno
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -36,6 +37,7 @@ def copy(tmp_path_factory):
     for name in ("margin_atlas", "decks", "cells", "signoff", "liberty", "reports"):
         shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
     text = (ROOT / "margin_atlas.toml").read_text()
+    text = re.sub(r'^cells = \[[^]]*\]', f'cells = ["{CELL}"]', text, flags=re.MULTILINE)
     text = text.replace('cells = ["DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"]', f'cells = ["{CELL}"]')
     text = text.replace("input_transition_ps = [5, 10, 20, 40, 80, 160, 320]", "input_transition_ps = [5, 40]")
     text = text.replace("output_load_ff = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]", "output_load_ff = [0.72, 5.76]")

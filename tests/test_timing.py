@@ -132,10 +132,12 @@ def test_state_match_needs_exactly_one_state():
 # table reduction from fake runs
 
 GRID = {"input_transition_ps": [10, 40], "output_load_ff": [1.0, 2.0, 4.0]}
+EDGE = {"state": "CLK=0 D=0", "ramp": "CLK=R"}
 TABLE_ARCS = [
-    {"pin": "QN", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate"},
+    {"pin": "QN", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
+     "rise": EDGE, "fall": EDGE},
     {"pin": "QN", "related_pin": "D", "timing_type": "combinational", "timing_sense": "positive_unate",
-     "when": "CLK", "input_transition_ps": [15, 60], "output_load_ff": [0.5, 1.5, 4.5]},
+     "when": "CLK", "input_transition_ps": [15, 60], "output_load_ff": [0.5, 1.5, 4.5], "rise": EDGE, "fall": EDGE},
 ]
 
 
@@ -225,7 +227,7 @@ def test_slowest_point_fits_in_the_transient(context_of):
     context, _ = context_of(corner, cell)
     arc = context.description["arc"][0]
     state = dict.fromkeys(context.cell.storage_nodes(), 0)
-    job, meta = timing.transition_job(context, state, arc, "rise", slew_ps, load_ff)
+    job, meta = timing.transition_job(context, state, arc, "rise", slew_ps, load_ff, arc["rise"])
 
     # 10 ps quiet, a 400 ps ramp and 1.25 * 400 + (0.7 / 0.55)^2 * (100 + 20 * 46.08) ps to settle
     quiet, ramp_end = 10.0, 10.0 + 400.0
@@ -259,3 +261,33 @@ def test_slowest_point_settles_before_the_run_ends(context_of, kit):
         late = t >= 0.9 * t[-1]
         assert late.sum() > 1
         assert np.all(np.abs(out[late] - rail) < SETTLED * vdd)
+
+
+def test_tables_keep_the_slowest_side_state_at_each_point():
+    class Context:
+        vdd = VDD
+
+        class cell:
+            name = "FAKE"
+
+    arc = dict(TABLE_ARCS[1], rise=[EDGE, EDGE], fall=None)
+    del arc["fall"]
+    metas, results = [], []
+    for side, shift in ((0, (7, -7)), (1, (-7, 7))):
+        for (i, slew), (j, load) in itertools.product(enumerate([15, 60]), enumerate([0.5, 1.5, 4.5])):
+            delay, out_slew = hand_figures(1, "rise", i, j)
+            # side state 0 is slower in the first row, side state 1 in the second
+            extra = shift[i]
+            metas.append({"arc": 0, "edge": "rise", "side": side, "slew": slew, "load": load,
+                          "start_ps": 10.0, "stop_ps": 500.0, "what": f"fake {side} {i} {j}"})
+            results.append([fake_run(arc, "rise", slew, delay + extra, out_slew + extra, 10.0, 500.0)])
+    entry = timing.reduce_timing(Context, [arc], GRID, metas, results)[0]
+    assert "cell_fall" not in entry and entry["rise_side_states"] == 2
+    for i, j in itertools.product(range(2), range(3)):
+        delay, out_slew = hand_figures(1, "rise", i, j)
+        assert entry["cell_rise"][i][j] == pytest.approx(delay + 7, abs=0.01)
+        assert entry["rise_transition"][i][j] == pytest.approx(out_slew + 7, abs=0.01)
+
+    # a side state with a point missing is an error, not a smaller table
+    with pytest.raises(AtlasError, match="not run"):
+        timing.reduce_timing(Context, [arc], GRID, metas[:-1], results[:-1])
