@@ -5,7 +5,7 @@ import hashlib
 import json
 from pathlib import Path
 
-from margin_atlas import AtlasError, kit as kitlib, margins, netlist, timing
+from margin_atlas import AtlasError, constraints, kit as kitlib, margins, netlist, timing
 from margin_atlas.files import write_atomic
 from margin_atlas.jobs import Runner
 
@@ -124,6 +124,16 @@ def characterise(contexts, runner, steps, timing_defaults):
                 "capacitance": timing.reduce_capacitance(c, [m for k, m, p in mine if k == "capacitance"],
                                                          [p for k, m, p in mine if k == "capacitance"]),
             }
+
+    # third part: constraint searches, in rounds over every cell and corner
+    if "timing" in steps:
+        points = {}
+        for index, c in enumerate(contexts):
+            points[index] = constraints.plan_points(c, state_batches[index], timing_defaults)
+        constraints.run_searches([p for batch in points.values() for p in batch], runner)
+        for index, c in enumerate(contexts):
+            results[(c.corner.name, c.cell.name)]["timing"]["constraints"] = constraints.constraint_tables(
+                c, points[index], timing_defaults)
     return results
 
 

@@ -1,0 +1,400 @@
+"""Setup, hold, recovery, removal and minimum pulse width by searches on an edge offset.
+
+A constraint point is a short sequence: the cell starts in a reachable state, each listed
+edge has its 50% point at 0, t or -t, and the output must do what the entry expects. An
+output edge passes when it ends at its new level no later than 10% past its delay at a
+far offset; a held level passes when the output never crosses half the supply. The
+searched time is the least t that passes, to 0.5 ps, found by bisection in rounds that
+run every open search at once. Points of a table start from a finished neighbour.
+"""
+
+import dataclasses
+import itertools
+import re
+
+import numpy as np
+
+from margin_atlas import AtlasError
+from margin_atlas.decks import number, pwl, render
+from margin_atlas.jobs import Job
+from margin_atlas.timing import FF, PS, QUIET_PS, crossings, match_state, parse_levels, slowness
+
+RESOLUTION_PS = 0.5
+PUSH_SHARE = 0.10
+LEVEL_SHARE = 0.10
+WIDENINGS = 4
+EDGE = re.compile(r"^(\w+)=([RF])@(0|t|-t)$")
+EXPECT_EDGE = re.compile(r"^(\w+)=([RF]) after (\w+)=([RF])$")
+EXPECT_LEVEL = re.compile(r"^(\w+)=([01])$")
+
+
+@dataclasses.dataclass(frozen=True)
+class Sequence:
+    levels: dict
+    edges: tuple
+    output: str
+    target: int
+    after: tuple
+
+    @property
+    def holds_level(self):
+        return self.after is None
+
+
+def parse_sequence(spec, cell, where):
+    """The state, edges and expectation of one constraint sequence."""
+    if not isinstance(spec, dict) or set(spec) != {"state", "edges", "expect"}:
+        raise AtlasError(f"{where}: a constraint sequence needs exactly 'state', 'edges' and 'expect'")
+    levels = parse_levels(spec["state"], cell.inputs + cell.output_ports(), where)
+    missing = [p for p in cell.inputs if p not in levels]
+    if missing:
+        raise AtlasError(f"{where}: the state leaves {', '.join(missing)} unset")
+
+    edges, level = [], {p: levels[p] for p in cell.inputs}
+    for item in spec["edges"].split():
+        match = EDGE.match(item)
+        if not match or match.group(1) not in cell.inputs:
+            raise AtlasError(f"{where}: edge '{item}' must be PIN=R@T or PIN=F@T on an input, T one of 0, t, -t")
+        pin, direction, at = match.groups()
+        if level[pin] != (0 if direction == "R" else 1):
+            raise AtlasError(f"{where}: edge {item} starts from the level it ends at")
+        level[pin] = 1 - level[pin]
+        edges.append((pin, direction, {"0": 0, "t": 1, "-t": -1}[at]))
+    if not any(sign for _, _, sign in edges):
+        raise AtlasError(f"{where}: no edge moves with t")
+
+    text = spec["expect"]
+    outputs = cell.output_ports()
+    edge_match, level_match = EXPECT_EDGE.match(text), EXPECT_LEVEL.match(text)
+    if edge_match:
+        output, direction, pin, ref = edge_match.groups()
+        if output not in outputs:
+            raise AtlasError(f"{where}: '{output}' is not an output")
+        if not any(p == pin and d == ref for p, d, _ in edges):
+            raise AtlasError(f"{where}: expect names {pin}={ref}, which is not among the edges")
+        target, after = (1 if direction == "R" else 0), (pin, ref)
+        if output in levels and levels[output] == target:
+            raise AtlasError(f"{where}: {output} starts at the level it is expected to reach")
+    elif level_match:
+        output, value = level_match.groups()
+        if output not in outputs:
+            raise AtlasError(f"{where}: '{output}' is not an output")
+        target, after = int(value), None
+    else:
+        raise AtlasError(f"{where}: expect '{text}' must be 'OUT=R after PIN=R' or 'OUT=0'")
+    return Sequence(levels, tuple(edges), output, target, after)
+
+
+def sequences(entry, edge):
+    specs = entry.get(edge)
+    if specs is None:
+        return []
+    return specs if isinstance(specs, list) else [specs]
+
+
+def is_pulse(entry):
+    return entry["timing_type"] == "min_pulse_width"
+
+
+def grid(entry, defaults):
+    """Constrained pin transitions and related pin transitions; one axis for a pulse width."""
+    slews = list(entry.get("transition_ps", defaults["constraint_transition_ps"]))
+    return (slews, [None]) if is_pulse(entry) else (slews, list(entry.get("related_transition_ps", slews)))
+
+
+# sequence waveforms
+
+def ramp_length(slew_ps):
+    return slew_ps / 0.8
+
+
+def pin_waveform(start_level, ramps, vdd):
+    """PWL points of a pin from its ramps (start, length, +1 or -1), summed, so that a pulse
+    narrower than its ramps becomes a triangle that never reaches the far rail."""
+    times = sorted({0.0} | {t for start, length, _ in ramps for t in (start, start + length)})
+
+    def value(t):
+        total = start_level
+        for start, length, sign in ramps:
+            total += sign * min(max((t - start) / length, 0.0), 1.0)
+        return min(max(total, 0.0), 1.0) * vdd
+
+    return [(t * PS, value(t)) for t in times]
+
+
+@dataclasses.dataclass
+class Timeline:
+    sources: list
+    marks: dict
+    stop_ps: float
+    step_ps: float
+
+
+def timeline(context, sequence, entry, slews, t_ps, load_ff):
+    """Sources of one run with the edges placed for offset t, and the 50% time of each edge."""
+    vdd = context.vdd
+    constrained, related = slews
+
+    def slew_of(pin):
+        if pin == entry["pin"] or related is None:
+            return constrained
+        return related
+
+    placed = [(pin, direction, sign * t_ps, ramp_length(slew_of(pin))) for pin, direction, sign in sequence.edges]
+    shift = QUIET_PS - min(at - length / 2 for _, _, at, length in placed)
+    sources, marks = [], {}
+    for pin in context.cell.inputs:
+        mine = [(at + shift - length / 2, length, 1 if direction == "R" else -1)
+                for p, direction, at, length in placed if p == pin]
+        if mine:
+            sources.append(f"v{pin} {pin} 0 {pwl(pin_waveform(sequence.levels[pin], mine, vdd))}")
+        else:
+            sources.append(f"v{pin} {pin} 0 {number(sequence.levels[pin] * vdd)}")
+    for pin, direction, at, _ in placed:
+        marks[(pin, direction)] = at + shift
+    last = max(at + shift + length / 2 for _, _, at, length in placed)
+    settle = slowness(vdd) * (100.0 + 20.0 * load_ff)
+    fastest = slowness(vdd) * (4.0 + 4.0 * load_ff)
+    step = max(0.5, min([fastest] + [length for *_, length in placed]) / 20.0)
+    return Timeline(sources, marks, last + 2.0 * settle, step)
+
+
+def far_offset(context, entry, slews, load_ff):
+    """An offset at which the cell has long settled between the edges."""
+    lengths = [ramp_length(s) for s in slews if s is not None]
+    if is_pulse(entry):
+        lengths = lengths * 2
+    return sum(lengths) + slowness(context.vdd) * (150.0 + 20.0 * load_ff)
+
+
+def point_job(context, state, sequence, entry, edge, side, slews, t_ps, load_ff, tag):
+    cell = context.cell
+    line = timeline(context, sequence, entry, slews, t_ps, load_ff)
+    initial = [f".ic v({cell.probe_node(net)})={number(state[net] * context.vdd)}" for net in cell.storage_nodes()]
+    axis = "-".join(number(s) for s in slews if s is not None)
+    what = (f"{cell.name} {entry['timing_type']} {entry['pin']} by {entry['related_pin']} {edge}"
+            f"{f' side state {side}' if side else ''}, transitions {axis} ps, t {number(t_ps)} ps")
+    pins = sorted({p for p, _, _ in sequence.edges})
+    deck = render("transition.sp", what=what, sources="\n".join(line.sources + initial),
+                  loads=f"cload {sequence.output} 0 {number(load_ff * FF)}",
+                  vectors=" ".join(f"v({p})" for p in pins + [sequence.output]),
+                  tran=f"{number(line.step_ps * PS)} {number(line.stop_ps * PS)} 0 {number(line.step_ps * PS)}",
+                  **context.deck_values())
+    name = (f"{context.corner.name}/{cell.name}/{tag}/{entry['timing_type']}-{entry['pin']}-{entry['related_pin']}"
+            f"-{edge}{f'-{side}' if side else ''}/{axis}ps/{number(t_ps)}ps")
+    return Job(name, deck), line, what
+
+
+def judge(plot, sequence, line, vdd, what):
+    """(passed, delay in ps or None) of one run, before the delay is held against the far one."""
+    t = plot.scale
+    if t[-1] < (line.stop_ps - 0.1) * PS:
+        raise AtlasError(f"{what}: transient ended at {t[-1]:.4g} s, before {line.stop_ps * PS:.4g} s")
+    v = plot[f"v({sequence.output})"]
+    start = sequence.target if sequence.holds_level else 1 - sequence.target
+    if abs(float(v[0]) - start * vdd) > LEVEL_SHARE * vdd:
+        raise AtlasError(f"{what}: {sequence.output} starts at {float(v[0]):.4f} V, not at its state's level")
+    settled = abs(float(v[-1]) - sequence.target * vdd) <= LEVEL_SHARE * vdd
+    if sequence.holds_level:
+        moved = len(crossings(t, v, 0.5 * vdd, sequence.target == 0)) > 0
+        return settled and not moved, None
+    found = crossings(t, v, 0.5 * vdd, sequence.target == 1)
+    if not settled or len(found) == 0:
+        return False, None
+    mark = line.marks[sequence.after]
+    return True, found[-1] / PS - mark
+
+
+# searches
+
+class Search:
+    """Bisection for the least passing offset of one table point and side state."""
+
+    def __init__(self, key, far_ps, pulse):
+        self.key = key
+        self.far = far_ps
+        self.pulse = pulse
+        self.reference = None
+        self.passing = None
+        self.failing = None
+        self.value = None
+        self.runs = 0
+        self.widenings = 0
+        self.pending = []
+
+    def start(self, guess=None, spread=None):
+        self.pending = [self.far]
+        if guess is None:
+            self.pending.append(0.0 if self.pulse else -self.far)
+        else:
+            low = guess - spread
+            if self.pulse:
+                low = max(low, 0.0)
+            self.pending += [low, min(guess + spread, self.far)]
+
+    def probes(self):
+        return list(dict.fromkeys(self.pending))
+
+    def record(self, outcomes, where):
+        """outcomes: {offset: (passed, delay)} of this round."""
+        self.runs += len(outcomes)
+        if self.far in outcomes and self.reference is None:
+            passed, delay = outcomes[self.far]
+            if not passed:
+                raise AtlasError(f"{where}: the cell fails even at the far offset {self.far:.1f} ps")
+            self.reference = delay
+        for offset, (passed, delay) in outcomes.items():
+            if passed and delay is not None and delay > (1.0 + PUSH_SHARE) * self.reference:
+                passed = False
+            if passed:
+                self.passing = offset if self.passing is None else min(self.passing, offset)
+            else:
+                self.failing = offset if self.failing is None else max(self.failing, offset)
+        if self.failing is not None and self.passing is not None and self.failing > self.passing:
+            raise AtlasError(f"{where}: fails at {self.failing:.2f} ps but passes at {self.passing:.2f} ps, "
+                             f"so the constraint is not one edge")
+        self.pending = self._next(where)
+
+    def _next(self, where):
+        if self.failing is None:
+            if self.pulse and self.passing <= 0.0:
+                raise AtlasError(f"{where}: a pulse of zero width passes")
+            self.widenings += 1
+            if self.widenings > WIDENINGS:
+                raise AtlasError(f"{where}: no failing offset down to {self.passing:.1f} ps")
+            low = self.passing - max(self.far, 2 * abs(self.passing))
+            return [max(low, 0.0) if self.pulse else low]
+        if self.passing - self.failing <= RESOLUTION_PS:
+            self.value = self.passing
+            return []
+        return [0.5 * (self.passing + self.failing)]
+
+    @property
+    def done(self):
+        return self.value is not None
+
+
+def neighbour(i, j):
+    """The table point a search starts from: the one before it on the first axis, else the second."""
+    if i > 0:
+        return (i - 1, j)
+    if j > 0:
+        return (i, j - 1)
+    return None
+
+
+def spread_ps(slews, before):
+    """Half the first bracket around a neighbour's value, wider for a larger step in transition."""
+    step = sum(abs(a - b) for a, b in zip(slews, before) if a is not None)
+    return 4.0 + 0.15 * step
+
+
+@dataclasses.dataclass
+class Point:
+    context: object
+    entry_index: int
+    entry: dict
+    edge: str
+    side: int
+    sequence: Sequence
+    state: dict
+    i: int
+    j: int
+    slews: tuple
+    load_ff: float
+    search: Search
+
+    def where(self):
+        return (f"{self.context.corner.name} {self.context.cell.name} {self.entry['timing_type']} "
+                f"{self.entry['pin']} by {self.entry['related_pin']} {self.edge}"
+                f"{f' side state {self.side}' if self.side else ''} at "
+                f"{'/'.join(number(s) for s in self.slews if s is not None)} ps")
+
+
+def plan_points(context, states, defaults):
+    points = []
+    load = float(defaults["constraint_load_ff"])
+    for entry_index, entry in enumerate(context.description.get("constraint", [])):
+        first, second = grid(entry, defaults)
+        for edge in ("rise", "fall"):
+            for side, spec in enumerate(sequences(entry, edge)):
+                where = f"{context.cell.name} {entry['timing_type']} {entry['pin']} {edge}"
+                sequence = parse_sequence(spec, context.cell, where)
+                state = match_state(states, sequence.levels, where)
+                for (i, a), (j, b) in itertools.product(enumerate(first), enumerate(second)):
+                    slews = (a, b)
+                    far = far_offset(context, entry, slews, load)
+                    points.append(Point(context, entry_index, entry, edge, side, sequence, state, i, j, slews,
+                                        load, Search((entry_index, edge, side, i, j), far, is_pulse(entry))))
+    return points
+
+
+def run_searches(points, runner, tag="cons"):
+    """Every search to its end, one batch of runs a round."""
+    by_key = {(id(p.context), p.search.key): p for p in points}
+    started = set()
+    round_index = 0
+    while True:
+        for point in points:
+            key = (id(point.context), point.search.key)
+            if key in started:
+                continue
+            before = neighbour(point.i, point.j)
+            if before is None:
+                point.search.start()
+                started.add(key)
+                continue
+            other = by_key[(id(point.context), (point.entry_index, point.edge, point.side) + before)]
+            if other.search.done:
+                point.search.start(other.search.value, spread_ps(point.slews, other.slews))
+                started.add(key)
+        active = [p for p in points if (id(p.context), p.search.key) in started and not p.search.done]
+        if not active:
+            if len(started) < len(points):
+                raise AtlasError("constraint searches wait on neighbours that never finish")
+            return
+        round_index += 1
+        work = []
+        for point in active:
+            for offset in point.search.probes():
+                job, line, what = point_job(point.context, point.state, point.sequence, point.entry, point.edge,
+                                            point.side, point.slews, offset, point.load_ff, tag)
+                work.append((point, offset, job, line, what))
+        outputs = runner.run([item[2] for item in work], f"constraint round {round_index}")
+        outcomes = {}
+        for (point, offset, _, line, what), plots in zip(work, outputs):
+            outcomes.setdefault(id(point), (point, {}))[1][offset] = judge(
+                plots[0], point.sequence, line, point.context.vdd, what)
+        for point, found in outcomes.values():
+            point.search.record(found, point.where())
+
+
+def constraint_tables(context, points, defaults):
+    """Result tables of one cell: the greatest value over side states at each point."""
+    tables = []
+    for entry_index, entry in enumerate(context.description.get("constraint", [])):
+        first, second = grid(entry, defaults)
+        table = {key: entry[key] for key in ("pin", "related_pin", "timing_type")}
+        table["index_1"] = first
+        if not is_pulse(entry):
+            table["index_2"] = second
+        runs = 0
+        for edge in ("rise", "fall"):
+            count = len(sequences(entry, edge))
+            if not count:
+                continue
+            values = np.full((count, len(first), len(second)), np.nan)
+            for point in points:
+                if point.context is context and point.entry_index == entry_index and point.edge == edge:
+                    if not point.search.done:
+                        raise AtlasError(f"{point.where()}: search did not finish")
+                    values[point.side, point.i, point.j] = point.search.value
+                    runs += point.search.runs
+            if np.isnan(values).any():
+                raise AtlasError(f"{context.cell.name} {entry['timing_type']} {entry['pin']} {edge}: "
+                                 f"{int(np.isnan(values).sum())} points were not searched")
+            worst = values.max(axis=0)
+            table[f"{edge}_constraint"] = worst[:, 0].tolist() if is_pulse(entry) else worst.tolist()
+        table["runs"] = runs
+        tables.append(table)
+    return tables

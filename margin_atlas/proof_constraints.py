@@ -1,0 +1,312 @@
+"""Constraint proof run by signoff: python3 -m margin_atlas.proof_constraints CELL.
+
+Every constraint table of the cell is read at points between its grid points and held
+by brackets on signoff's netlist: the cell must work at the interpolated value plus the
+bound in every side state and fail at the value less the bound in at least one. A few
+points are also searched in full, to give a measured error over the bound.
+"""
+
+import argparse
+import dataclasses
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from margin_atlas import AtlasError, config, constraints, flow, margins, netlist
+from margin_atlas.jobs import Runner
+from margin_atlas.verify import cell_text, environment, find_osdi, groups
+
+BOUND_SHARE = 0.05
+BOUND_PS = 2.0
+SEARCHED_PER_CELL = 2
+NUMBER = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
+
+
+def bound(value):
+    return max(BOUND_SHARE * abs(value), BOUND_PS)
+
+
+def interpolate(table, index_1, index_2, x, y=None):
+    """Bilinear (or linear, for a 1-D table) value at x, y inside the grid."""
+    values = np.asarray(table, dtype=float)
+    first = np.asarray(index_1, dtype=float)
+    if values.ndim == 1:
+        if values.shape != first.shape:
+            raise AtlasError(f"a table of {values.shape} values on an index of {len(first)}")
+        return float(np.interp(x, first, values, left=np.nan, right=np.nan))
+    second = np.asarray(index_2, dtype=float)
+    if values.shape != (len(first), len(second)):
+        raise AtlasError(f"a table of {values.shape} values on indexes of {len(first)} by {len(second)}")
+    if not (first[0] <= x <= first[-1] and second[0] <= y <= second[-1]):
+        raise AtlasError(f"({x}, {y}) lies outside the table")
+    i = min(max(np.searchsorted(first, x) - 1, 0), len(first) - 2)
+    j = min(max(np.searchsorted(second, y) - 1, 0), len(second) - 2)
+    u = (x - first[i]) / (first[i + 1] - first[i])
+    w = (y - second[j]) / (second[j + 1] - second[j])
+    return float((1 - u) * (1 - w) * values[i, j] + u * (1 - w) * values[i + 1, j]
+                 + (1 - u) * w * values[i, j + 1] + u * w * values[i + 1, j + 1])
+
+
+def off_grid(index):
+    """The middle of the first interval and of the last one."""
+    middles = [0.5 * (index[0] + index[1]), 0.5 * (index[-2] + index[-1])]
+    return list(dict.fromkeys(middles))
+
+
+# Liberty reading
+
+def liberty_constraints(path, cell):
+    """Constraint tables of a cell in the committed Liberty, keyed like the result tables."""
+    try:
+        text = re.sub(r"/\*.*?\*/", "", Path(path).read_text(), flags=re.DOTALL)
+    except OSError:
+        raise AtlasError(f"the committed Liberty {path} is missing") from None
+    text = text.replace("\\\n", " ")
+    bodies = [body for name, body in groups(text, "cell") if name == cell]
+    if len(bodies) != 1:
+        raise AtlasError(f"{path} has {len(bodies)} cells named {cell}")
+    tables = []
+    for pin, pin_body in groups(bodies[0], "pin"):
+        for _, body in groups(pin_body, "timing"):
+            kind = re.search(r"\btiming_type\s*:\s*(\w+)\s*;", body)
+            if not kind or not (kind.group(1).startswith(("setup", "hold", "recovery", "removal"))
+                                or kind.group(1) == "min_pulse_width"):
+                continue
+            related = re.search(r'\brelated_pin\s*:\s*"?(\w+)"?\s*;', body)
+            if not related:
+                raise AtlasError(f"{path}: a {kind.group(1)} group of {cell} pin {pin} has no related_pin")
+            table = {"pin": pin, "related_pin": related.group(1), "timing_type": kind.group(1)}
+            for edge in ("rise", "fall"):
+                found = groups(body, f"{edge}_constraint")
+                if not found:
+                    continue
+                table.update(read_table(found[0][1], f"{path}: {cell} {pin} {kind.group(1)} {edge}", table))
+            if "rise_constraint" not in table and "fall_constraint" not in table:
+                raise AtlasError(f"{path}: {cell} pin {pin} {kind.group(1)} holds no constraint table")
+            tables.append(table)
+    return tables
+
+
+def read_table(body, where, table):
+    def numbers(name):
+        match = re.search(r"\b%s\s*\(\s*\"([^\"]*)\"\s*\)" % name, body)
+        if not match:
+            return None
+        try:
+            return [float(v) for v in match.group(1).split(",")]
+        except ValueError:
+            raise AtlasError(f"{where}: {name} holds something other than numbers") from None
+
+    first, second = numbers("index_1"), numbers("index_2")
+    rows = re.search(r"\bvalues\s*\(([^)]*)\)", body)
+    if first is None or rows is None:
+        raise AtlasError(f"{where}: the table has no index_1 or no values")
+    try:
+        values = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', rows.group(1))]
+    except ValueError:
+        raise AtlasError(f"{where}: values hold something other than numbers") from None
+    edge = "rise" if "rise" in where.rsplit(" ", 1)[-1] else "fall"
+    out = {"index_1": first}
+    if second is None:
+        if len(values) != 1 or len(values[0]) != len(first):
+            raise AtlasError(f"{where}: a 1-D table needs one row of {len(first)} values")
+        out[f"{edge}_constraint"] = values[0]
+    else:
+        if len(values) != len(first) or any(len(row) != len(second) for row in values):
+            raise AtlasError(f"{where}: values do not fill {len(first)} by {len(second)}")
+        out["index_2"] = second
+        out[f"{edge}_constraint"] = values
+    for key in ("index_1", "index_2"):
+        if key in table and key in out and table[key] != out[key]:
+            raise AtlasError(f"{where}: rise and fall tables have different indexes")
+    return out
+
+
+# the bench
+
+@dataclasses.dataclass
+class BenchContext:
+    """A cell at signoff's corner, on signoff's netlist, as the constraint decks need it."""
+    cell: object
+    corner: object
+    description: dict
+    header: str
+    netlist_path: Path
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def deck_values(self):
+        return {"cell": self.cell.name, "corner": self.corner.name, "model": self.header,
+                "netlist": str(self.netlist_path), "temp": f"{self.corner.temp:g}",
+                "vdd": f"{self.corner.vdd:g}", "options": flow.spice_options(self.description)}
+
+
+def bracket_points(context, tables, source, states):
+    """Two runs a point and side state around the interpolated value, and the far run."""
+    checks = []
+    entries = context.description.get("constraint", [])
+    for table in tables:
+        matching = [e for e in entries if (e["pin"], e["related_pin"], e["timing_type"])
+                    == (table["pin"], table["related_pin"], table["timing_type"])]
+        if len(matching) != 1:
+            raise AtlasError(f"{context.cell.name}: {len(matching)} described constraints match "
+                             f"{table['timing_type']} of {table['pin']} by {table['related_pin']}")
+        entry = matching[0]
+        pulse = constraints.is_pulse(entry)
+        first = off_grid(table["index_1"])
+        second = [None] if pulse else off_grid(table["index_2"])
+        for edge in ("rise", "fall"):
+            specs = constraints.sequences(entry, edge)
+            if f"{edge}_constraint" not in table:
+                if specs:
+                    raise AtlasError(f"{source}: {context.cell.name} {entry['timing_type']} {entry['pin']} "
+                                     f"has no {edge}_constraint table")
+                continue
+            for x, y in zip(first, second):
+                value = interpolate(table[f"{edge}_constraint"], table["index_1"], table.get("index_2"), x, y)
+                sides = []
+                for side, spec in enumerate(specs):
+                    where = f"{context.cell.name} {entry['timing_type']} {entry['pin']} {edge}"
+                    sequence = constraints.parse_sequence(spec, context.cell, where)
+                    state = constraints.match_state(states, sequence.levels, where)
+                    sides.append((side, sequence, state))
+                checks.append({"source": source, "entry": entry, "edge": edge, "slews": (x, y),
+                               "value": value, "bound": bound(value), "sides": sides})
+    return checks
+
+
+def run_brackets(context, checks, runner, load_ff):
+    work = []
+    for check in checks:
+        far = constraints.far_offset(context, check["entry"], check["slews"], load_ff)
+        for side, sequence, state in check["sides"]:
+            for offset in (far, check["value"] + check["bound"], check["value"] - check["bound"]):
+                job, line, what = constraints.point_job(context, state, sequence, check["entry"], check["edge"],
+                                                        side, check["slews"], offset, load_ff, "bracket")
+                work.append((check, side, offset == far, job, line, what, sequence))
+    outputs = runner.run([item[3] for item in work], "constraint brackets")
+    found = {}
+    for (check, side, is_far, _, line, what, sequence), plots in zip(work, outputs):
+        passed, delay = constraints.judge(plots[0], sequence, line, context.vdd, what)
+        found.setdefault((id(check), side), []).append((is_far, passed, delay))
+    broken = 0
+    for check in checks:
+        where = (f"{check['source']}: {context.cell.name} {check['entry']['timing_type']} {check['entry']['pin']} "
+                 f"{check['edge']}")
+        sides = [[(passed, delay) for _, passed, delay in found[(id(check), side)]] for side, _, _ in check["sides"]]
+        check["broken"] = not bracket_held(sides, where)
+        broken += check["broken"]
+        print(f"{check['source']} {check['entry']['timing_type']} {check['entry']['pin']} {check['edge']} at "
+              f"{'/'.join(f'{s:g}' for s in check['slews'] if s is not None)} ps: value {check['value']:.2f} ps, "
+              f"bound {check['bound']:.2f} ps, {'BROKEN' if check['broken'] else 'held'}", file=sys.stderr)
+    return broken
+
+
+def bracket_held(sides, where):
+    """Every side state works above the value, and at least one fails below it.
+
+    sides: per side state, the (passed, delay) of the far run, the run above and the run below.
+    """
+    works_above, fails_below = True, False
+    for far, above, below in sides:
+        if not far[0]:
+            raise AtlasError(f"{where} fails at the far offset")
+        works_above &= passes(above, far[1])
+        fails_below |= not passes(below, far[1])
+    return works_above and fails_below
+
+
+def passes(outcome, reference):
+    passed, delay = outcome
+    if passed and delay is not None and delay > (1.0 + constraints.PUSH_SHARE) * reference:
+        return False
+    return passed
+
+
+def full_searches(context, checks, runner, load_ff):
+    """Searched values at a few bracket points, as error over bound."""
+    chosen = []
+    for check in (checks[0], checks[-1]) if len(checks) > 1 else checks[:1]:
+        if check not in chosen:
+            chosen.append(check)
+    points = []
+    for number_, check in enumerate(chosen[:SEARCHED_PER_CELL]):
+        for side, sequence, state in check["sides"]:
+            far = constraints.far_offset(context, check["entry"], check["slews"], load_ff)
+            search = constraints.Search((number_, side), far, constraints.is_pulse(check["entry"]))
+            points.append(constraints.Point(context, number_, check["entry"], check["edge"], side, sequence, state,
+                                            0, 0, check["slews"], load_ff, search))
+    constraints.run_searches(points, runner, tag="search")
+    ratios = []
+    for number_, check in enumerate(chosen[:SEARCHED_PER_CELL]):
+        searched = max(p.search.value for p in points if p.entry_index == number_)
+        ratio = abs(searched - check["value"]) / check["bound"]
+        ratios.append(ratio)
+        print(f"{check['source']} {check['entry']['timing_type']} {check['entry']['pin']} {check['edge']}: "
+              f"searched {searched:.2f} ps, table {check['value']:.2f} ps, ratio {ratio:.3f}", file=sys.stderr)
+    return max(ratios)
+
+
+def prove(cell, build, liberty_dir, library, workers):
+    env = environment()
+    project = config.load_project()
+    corner = project.corner(env["SIGNOFF_CORNER"])
+    if abs(corner.vdd - float(env["SIGNOFF_VDD"])) > 1e-6:
+        raise AtlasError(f"signoff's supply {env['SIGNOFF_VDD']} V differs from {corner.name}")
+    description = project.cell(cell)
+    load = float(project.timing["constraint_load_ff"])
+
+    sources = [("liberty", liberty_constraints(Path(liberty_dir) / f"{library}_{corner.name}.lib", cell))]
+    if corner.name == project.sample["corner"] and cell in project.sample["cells"]:
+        path = Path(build) / "results" / corner.name / f"{cell}.json"
+        try:
+            table = json.loads(path.read_text())
+            sources.append(("build", table["timing"]["constraints"]))
+        except (OSError, ValueError, KeyError):
+            raise AtlasError(f"{path}: no fresh constraint tables of the CI sample") from None
+
+    folder = Path(env["SIGNOFF_DIR"]) / "constraints"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = cell_text(env["SIGNOFF_NETLIST"], cell)
+    flat = folder / f"{cell}.sp"
+    flat.write_text(netlist.flatten(text, cell))
+    context = BenchContext(netlist.Cell(cell, text), corner, description, env["SIGNOFF_HEADER"], flat.resolve())
+    runner = Runner(folder / "work", find_osdi(), workers=workers)
+    states = margins.read_states(context, runner.run(margins.state_jobs(context), "reachable states"))
+
+    checks = []
+    for source, tables in sources:
+        checks += bracket_points(context, tables, source, states)
+    if not checks:
+        raise AtlasError(f"{cell} at {corner.name}: no constraint table to prove")
+    broken = run_brackets(context, checks, runner, load)
+    ratio = full_searches(context, [c for c in checks if c["source"] == "liberty"], runner, load)
+    print(f"brackets = {len(checks)}")
+    print(f"broken = {broken}")
+    print(f"runs = {runner.summary.runs}")
+    print(f"error_ratio = {ratio:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m margin_atlas.proof_constraints")
+    parser.add_argument("cell")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--liberty", default="liberty")
+    parser.add_argument("--library", default="margin_atlas_rvt")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        prove(args.cell, args.build, args.liberty, args.library, args.jobs)
+    except AtlasError as error:
+        print(f"constraint proof: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,286 @@
+import itertools
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from margin_atlas import AtlasError, constraints, proof_constraints
+from margin_atlas.constraints import Search
+
+PS = 1e-12
+VDD = 0.7
+CASES = Path(__file__).parent / "cases"
+
+
+class Cell:
+    name = "FAKE"
+    inputs = ["CLK", "D", "RESETN"]
+
+    def output_ports(self):
+        return ["QN"]
+
+
+class Plot:
+    def __init__(self, t, vectors):
+        self.scale = t
+        self.vectors = vectors
+
+    def __getitem__(self, name):
+        return self.vectors[name]
+
+
+SETUP = {"state": "CLK=0 D=0 RESETN=1 QN=1", "edges": "D=R@-t CLK=R@0", "expect": "QN=F after CLK=R"}
+
+
+# sequences
+
+def test_a_setup_sequence_is_read():
+    sequence = constraints.parse_sequence(SETUP, Cell(), "here")
+    assert sequence.edges == (("D", "R", -1), ("CLK", "R", 0))
+    assert (sequence.output, sequence.target, sequence.after) == ("QN", 0, ("CLK", "R"))
+    held = constraints.parse_sequence(dict(SETUP, expect="QN=1"), Cell(), "here")
+    assert held.holds_level and held.target == 1
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"edges": "D=F@-t CLK=R@0"}, "starts from the level"),
+    ({"edges": "X=R@-t CLK=R@0"}, "on an input"),
+    ({"edges": "D=R@-2t CLK=R@0"}, "on an input"),
+    ({"edges": "D=R@0 CLK=R@0"}, "no edge moves with t"),
+    ({"expect": "QN=F after D=F"}, "not among the edges"),
+    ({"expect": "QN=R after CLK=R"}, "starts at the level"),
+    ({"expect": "Q=1"}, "not an output"),
+    ({"expect": "QN falls"}, "must be"),
+    ({"state": "CLK=0 D=0 QN=1"}, "leaves RESETN unset"),
+])
+def test_garbled_sequences_fail(change, message):
+    with pytest.raises(AtlasError, match=message):
+        constraints.parse_sequence(dict(SETUP, **change), Cell(), "here")
+
+
+def test_a_sequence_needs_its_three_keys():
+    with pytest.raises(AtlasError, match="exactly"):
+        constraints.parse_sequence({"state": SETUP["state"], "edges": SETUP["edges"]}, Cell(), "here")
+
+
+# waveforms
+
+def test_a_wide_pulse_reaches_the_rail_and_a_narrow_one_is_a_triangle():
+    wide = constraints.pin_waveform(0, [(10.0, 40.0, 1), (110.0, 40.0, -1)], VDD)
+    assert max(v for _, v in wide) == pytest.approx(VDD)
+    assert wide[-1][1] == pytest.approx(0.0)
+    # 50% points 20 ps apart with 40 ps ramps: the pulse peaks at half the supply
+    narrow = constraints.pin_waveform(0, [(10.0, 40.0, 1), (30.0, 40.0, -1)], VDD)
+    assert max(v for _, v in narrow) == pytest.approx(0.5 * VDD)
+    times = [t for t, _ in narrow]
+    assert times == sorted(times)
+
+
+def test_edges_are_placed_at_their_fifty_percent_points():
+    class Context:
+        vdd = VDD
+
+        class cell:
+            inputs = ["CLK", "D", "RESETN"]
+
+    sequence = constraints.parse_sequence(SETUP, Cell(), "here")
+    entry = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"}
+    line = constraints.timeline(Context, sequence, entry, (40.0, 8.0), 30.0, 0.72)
+    # D ramps over 50 ps, CLK over 10 ps; the D ramp starts at the quiet time
+    assert line.marks[("D", "R")] == pytest.approx(constraints.QUIET_PS + 25.0)
+    assert line.marks[("CLK", "R")] - line.marks[("D", "R")] == pytest.approx(30.0)
+    assert line.stop_ps > line.marks[("CLK", "R")] + 5.0
+
+
+# judging one run
+
+def falling_output(delay_ps, mark_ps=50.0, stop_ps=400.0, end=0.0):
+    t = np.linspace(0, stop_ps, 4001) * PS
+    at = (mark_ps + delay_ps) * PS
+    v = np.where(t < at - 5 * PS, VDD, np.where(t > at + 5 * PS, end, VDD / 2 - (t - at) / (10 * PS) * VDD))
+    return Plot(t, {"v(QN)": np.clip(v, min(0.0, end), VDD)})
+
+
+def line_for(mark_ps=50.0, stop_ps=400.0):
+    return constraints.Timeline([], {("CLK", "R"): mark_ps, ("D", "R"): 20.0}, stop_ps, 1.0)
+
+
+def test_an_output_edge_is_timed_from_its_reference_edge():
+    sequence = constraints.parse_sequence(SETUP, Cell(), "here")
+    passed, delay = constraints.judge(falling_output(23.0), sequence, line_for(), VDD, "here")
+    assert passed and delay == pytest.approx(23.0, abs=0.05)
+
+
+def test_an_output_that_does_not_settle_fails():
+    sequence = constraints.parse_sequence(SETUP, Cell(), "here")
+    passed, _ = constraints.judge(falling_output(23.0, end=0.2), sequence, line_for(), VDD, "here")
+    assert not passed
+
+
+def test_a_held_level_fails_when_the_output_crosses_half_the_supply():
+    sequence = constraints.parse_sequence(dict(SETUP, expect="QN=1"), Cell(), "here")
+    t = np.linspace(0, 400, 4001) * PS
+    dip = VDD - 0.6 * VDD * np.exp(-(((t / PS) - 100.0) / 10.0) ** 2)
+    assert not constraints.judge(Plot(t, {"v(QN)": dip}), sequence, line_for(), VDD, "here")[0]
+    small = VDD - 0.4 * VDD * np.exp(-(((t / PS) - 100.0) / 10.0) ** 2)
+    assert constraints.judge(Plot(t, {"v(QN)": small}), sequence, line_for(), VDD, "here") == (True, None)
+
+
+def test_a_short_or_wrongly_started_run_is_an_error():
+    sequence = constraints.parse_sequence(SETUP, Cell(), "here")
+    with pytest.raises(AtlasError, match="ended"):
+        constraints.judge(falling_output(23.0, stop_ps=300.0), sequence, line_for(), VDD, "here")
+    low = falling_output(23.0)
+    low.vectors["v(QN)"] = np.zeros_like(low.scale)
+    with pytest.raises(AtlasError, match="starts at"):
+        constraints.judge(low, sequence, line_for(), VDD, "here")
+
+
+# searches
+
+def drive(search, limit_ps, reference=30.0, slope=0.0):
+    """Run a search against a cell that works from limit_ps up, with a delay growing near it."""
+    while not search.done:
+        outcomes = {}
+        for offset in search.probes():
+            passed = offset >= limit_ps
+            delay = reference + (slope / max(offset - limit_ps, 1e-3) if passed else 0.0)
+            outcomes[offset] = (passed, delay if passed else None)
+        search.record(outcomes, "here")
+    return search.value
+
+
+@pytest.mark.parametrize("limit", [-37.3, -0.2, 0.0, 12.34, 151.0])
+def test_a_search_ends_within_its_resolution_above_the_limit(limit):
+    search = Search("key", 200.0, pulse=False)
+    search.start()
+    value = drive(search, limit)
+    assert limit <= value <= limit + constraints.RESOLUTION_PS
+
+
+def test_a_search_started_from_a_neighbour_widens_both_ways():
+    for limit in (-80.0, 3.0, 150.0):
+        search = Search("key", 200.0, pulse=False)
+        search.start(guess=10.0, spread=5.0)
+        assert limit <= drive(search, limit) <= limit + constraints.RESOLUTION_PS
+
+
+def test_a_delay_just_past_ten_percent_fails_and_just_under_passes():
+    search = Search("key", 100.0, pulse=False)
+    search.pending = [100.0, 20.0, 10.0]
+    search.record({100.0: (True, 50.0), 20.0: (True, 54.9), 10.0: (True, 55.1)}, "here")
+    assert (search.passing, search.failing) == (20.0, 10.0)
+
+
+def test_a_search_that_never_fails_or_fails_at_the_far_offset_is_an_error():
+    search = Search("key", 100.0, pulse=False)
+    search.start()
+    with pytest.raises(AtlasError, match="no failing offset"):
+        drive(search, -1e9)
+    search = Search("key", 100.0, pulse=False)
+    search.start()
+    with pytest.raises(AtlasError, match="far offset"):
+        search.record({100.0: (False, None), -100.0: (False, None)}, "here")
+    search = Search("key", 100.0, pulse=True)
+    search.start()
+    with pytest.raises(AtlasError, match="zero width"):
+        search.record({100.0: (True, 10.0), 0.0: (True, 10.0)}, "here")
+
+
+def test_a_pass_below_a_fail_is_an_error():
+    search = Search("key", 100.0, pulse=False)
+    search.start(guess=10.0, spread=5.0)
+    with pytest.raises(AtlasError, match="not one edge"):
+        search.record({100.0: (True, 20.0), 5.0: (True, 20.0), 15.0: (False, None)}, "here")
+
+
+def test_tables_keep_the_greatest_side_state_at_each_point():
+    class Context:
+        class cell:
+            name = "FAKE"
+
+        description = {"constraint": [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+                                       "rise": [SETUP, SETUP]}]}
+
+    defaults = {"constraint_transition_ps": [5, 40]}
+    points = []
+    for side, first in ((0, 3.0), (1, -3.0)):
+        for i, j in itertools.product(range(2), range(2)):
+            search = Search((0, "rise", side, i, j), 100.0, False)
+            # side state 0 needs more in the first row, side state 1 in the second
+            search.value = 10.0 * i + j + (first if i == 0 else -first)
+            search.runs = 7
+            points.append(constraints.Point(Context, 0, None, "rise", side, None, None, i, j, (0, 0), 0.72, search))
+    table = constraints.constraint_tables(Context, points, defaults)[0]
+    assert table["rise_constraint"] == [[3.0, 4.0], [13.0, 14.0]]
+    assert "fall_constraint" not in table and table["runs"] == 56
+    with pytest.raises(AtlasError, match="not searched"):
+        constraints.constraint_tables(Context, points[:-1], defaults)
+
+
+# the proof bench
+
+def test_interpolation_between_and_beyond_the_middle_of_a_table_whose_corners_differ():
+    index_1, index_2 = [5, 40, 320], [5, 40, 320]
+    table = [[1.0, 2.0, 7.0], [3.0, 5.0, 11.0], [13.0, 17.0, 29.0]]
+    # middle of the first interval in both axes
+    assert proof_constraints.interpolate(table, index_1, index_2, 22.5, 22.5) == pytest.approx(2.75)
+    # last interval in both axes, off the middle
+    u, w = (180 - 40) / 280, (250 - 40) / 280
+    hand = (1 - u) * (1 - w) * 5 + u * (1 - w) * 17 + (1 - u) * w * 11 + u * w * 29
+    assert proof_constraints.interpolate(table, index_1, index_2, 180, 250) == pytest.approx(hand)
+    # one axis on the grid, the other off it
+    assert proof_constraints.interpolate(table, index_1, index_2, 40, 180) == pytest.approx(8.0)
+    assert proof_constraints.interpolate([2.0, 6.0, 20.0], index_1, None, 180) == pytest.approx(13.0)
+    with pytest.raises(AtlasError, match="outside"):
+        proof_constraints.interpolate(table, index_1, index_2, 400, 22.5)
+    with pytest.raises(AtlasError, match="values on indexes"):
+        proof_constraints.interpolate(table[:2], index_1, index_2, 22.5, 22.5)
+
+
+def test_off_grid_points_are_the_first_and_last_interval_middles():
+    assert proof_constraints.off_grid([5, 40, 320]) == [22.5, 180.0]
+    assert proof_constraints.off_grid([5, 40]) == [22.5]
+
+
+def test_the_bound_is_five_percent_or_two_ps():
+    assert proof_constraints.bound(39.0) == pytest.approx(2.0)
+    assert proof_constraints.bound(-41.0) == pytest.approx(2.05)
+
+
+def test_a_bracket_holds_only_when_every_side_works_above_and_one_fails_below():
+    far, works, fails = (True, 30.0), (True, 31.0), (False, None)
+    slow = (True, 33.5)
+    held = proof_constraints.bracket_held
+    assert held([(far, works, fails), (far, works, works)], "here")
+    assert held([(far, works, works), (far, works, fails)], "here")
+    assert not held([(far, works, works), (far, works, works)], "here")
+    assert not held([(far, works, fails), (far, fails, fails)], "here")
+    assert not held([(far, fails, fails), (far, works, fails)], "here")
+    # a delay pushed past 10% counts as a failure on either side
+    assert not held([(far, slow, fails)], "here")
+    assert held([(far, works, slow)], "here")
+    with pytest.raises(AtlasError, match="far offset"):
+        held([((False, None), works, fails)], "here")
+
+
+def test_liberty_constraint_tables_are_read_and_garbled_ones_fail(tmp_path):
+    tables = proof_constraints.liberty_constraints(CASES / "constraint_tables.lib", "FAKE")
+    setup = [t for t in tables if t["timing_type"] == "setup_rising"][0]
+    assert setup["index_1"] == [5, 40] and setup["index_2"] == [5, 40, 320]
+    assert setup["rise_constraint"] == [[1.5, 2.5, 3.5], [4.5, 5.5, 6.5]]
+    assert setup["fall_constraint"] == [[-1.0, -2.0, -3.0], [-4.0, -5.0, -6.0]]
+    pulse = [t for t in tables if t["timing_type"] == "min_pulse_width"][0]
+    assert pulse["fall_constraint"] == [30.0, 40.0, 70.0] and "index_2" not in pulse
+    text = (CASES / "constraint_tables.lib").read_text()
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text.replace('"4.5, 5.5, 6.5"', '"4.5, 5.5"'))
+    with pytest.raises(AtlasError, match="do not fill"):
+        proof_constraints.liberty_constraints(garbled, "FAKE")
+    garbled.write_text(text.replace('"1.5, 2.5, 3.5"', '"1.5, x, 3.5"'))
+    with pytest.raises(AtlasError, match="other than numbers"):
+        proof_constraints.liberty_constraints(garbled, "FAKE")
+    with pytest.raises(AtlasError, match="missing"):
+        proof_constraints.liberty_constraints(tmp_path / "none.lib", "FAKE")
+    with pytest.raises(AtlasError, match="0 cells"):
+        proof_constraints.liberty_constraints(CASES / "constraint_tables.lib", "OTHER")
