@@ -49,7 +49,13 @@ def table(body):
 
 
 def pin(text, cell, name):
-    return group(group(text, f"cell ({cell})"), f"pin ({name})")
+    """The cell's own pin group, not the one of its test_cell."""
+    body = group(text, f"cell ({cell})")
+    found = [(len(indent), inner) for indent, inner
+             in re.findall(rf"^( *)pin \({name}\) \{{\n(.*?)^\1\}}", body, re.M | re.S)]
+    top = [inner for indent, inner in found if indent == min(found)[0]]
+    assert len(top) == 1, f"{len(top)} groups 'pin ({name})' in {cell}"
+    return top[0]
 
 
 # voltage groups
@@ -156,6 +162,14 @@ def test_result_table_without_a_step_fails(step):
         write(cells)
 
 
+@pytest.mark.parametrize("key", ["capacitance", "arcs"])
+def test_timing_results_without_a_part_fail(key):
+    cells = copy.deepcopy(CASE["cells"])
+    del cells[0]["timing"][key]
+    with pytest.raises(AtlasError, match=f"FLOP: the timing results hold no {key}"):
+        write(cells)
+
+
 def test_pin_without_capacitance_fails():
     cells = copy.deepcopy(CASE["cells"])
     del cells[0]["timing"]["capacitance"]["D"]
@@ -169,3 +183,352 @@ def test_pin_without_margins_fails(name):
     del cells[0]["margins"]["pins"][name]
     with pytest.raises(AtlasError, match=f"FLOP pin {name}: no noise margins"):
         write(cells)
+
+
+# the six cells
+
+SIX = json.loads((Path(__file__).resolve().parent / "cases" / "liberty_results_six.json").read_text())
+WRITTEN_KEYS = ("clock_gating_integrated_cell", "ff", "latch", "statetable", "pins")
+
+
+def write_six(cells=None, descriptions=None):
+    return liberty.write_library("atlas_six", Corner(**SIX["corner"]), SIX["cells"] if cells is None else cells,
+                                 SIX["descriptions"] if descriptions is None else descriptions, SIX["areas"], "test")
+
+
+def six_cell(name):
+    return next(c for c in SIX["cells"] if c["cell"] == name)
+
+
+def index(body, number):
+    found = re.findall(rf'^ *index_{number} \("(.*)"\);$', body, re.M)
+    return [numbers(text) for text in found]
+
+
+def one_d(body):
+    return {"index_1": numbers(re.search(r'^ *index_1 \("(.*)"\);$', body, re.M).group(1)),
+            "values": numbers(re.search(r'^ *values \("(.*)"\);$', body, re.M).group(1))}
+
+
+def constraint_timing(text, cell, entry):
+    found = [body for body in groups(pin(text, cell, entry["pin"]), "timing ()")
+             if attributes(body)["timing_type"] == entry["timing_type"]
+             and attributes(body)["related_pin"] == f'"{entry["related_pin"]}"']
+    assert len(found) == 1
+    return found[0]
+
+
+def test_six_cell_descriptions_are_the_project_ones(project):
+    for name, description in SIX["descriptions"].items():
+        assert description == {k: v for k, v in project.cell(name).items() if k in WRITTEN_KEYS}
+
+
+def test_six_cell_table_entries_are_distinct():
+    entries = []
+    for cell in SIX["cells"]:
+        timing = cell["timing"]
+        for entry in timing["arcs"] + timing["constraints"]:
+            for key, value in entry.items():
+                if key.startswith(("cell_", "rise_", "fall_")) and not key.endswith("side_states"):
+                    entries += [v for row in value for v in (row if isinstance(row, list) else [row])]
+        entries += [state["power"] for state in cell["leakage"]["states"]]
+    assert len(entries) == len(set(entries))
+
+
+@pytest.mark.parametrize("cell", [c["cell"] for c in SIX["cells"]])
+def test_constraint_groups_hold_their_tables(cell):
+    text = write_six()
+    for entry in six_cell(cell)["timing"]["constraints"]:
+        body = constraint_timing(text, cell, entry)
+        assert "timing_sense" not in attributes(body)
+        pulse = entry["timing_type"] == "min_pulse_width"
+        for kind in ("rise_constraint", "fall_constraint"):
+            heads = re.findall(rf"^ *{kind} \((\w+)\) \{{$", body, re.M)
+            if kind not in entry:
+                assert heads == []
+                continue
+            (template,) = heads
+            written = group(body, f"{kind} ({template})")
+            template_body = group(text, f"lu_table_template ({template})")
+            variables = attributes(template_body)
+            if pulse:
+                assert template.startswith("pulse_template_")
+                assert variables == {"variable_1": "related_pin_transition"}
+                assert one_d(written) == {"index_1": entry["index_1"], "values": entry[kind]}
+                assert (index(template_body, 1), index(template_body, 2)) == ([entry["index_1"]], [])
+            else:
+                assert template.startswith("constraint_template_")
+                assert variables == {"variable_1": "constrained_pin_transition",
+                                     "variable_2": "related_pin_transition"}
+                assert table(written) == {"index_1": entry["index_1"], "index_2": entry["index_2"],
+                                          "values": entry[kind]}
+                assert (index(template_body, 1), index(template_body, 2)) == \
+                    ([entry["index_1"]], [entry["index_2"]])
+
+
+def test_pulse_width_sits_on_its_own_pin():
+    text = write_six()
+    body = constraint_timing(text, "DFFASRHQNx1_ASAP7_75t_R",
+                             {"pin": "SETN", "related_pin": "SETN", "timing_type": "min_pulse_width"})
+    assert re.findall(r"^ *(\w+_constraint) \(", body, re.M) == ["fall_constraint"]
+
+
+def test_each_constraint_grid_has_its_own_template():
+    text = write_six()
+    names = re.findall(r"^ *lu_table_template \((\w+)\) \{$", text, re.M)
+    assert sorted(n for n in names if not n.startswith("delay")) == [
+        "constraint_template_3x3", "constraint_template_4x3", "pulse_template_3", "pulse_template_3_1"]
+    setup = constraint_timing(text, "DFFASRHQNx1_ASAP7_75t_R",
+                              {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"})
+    assert "rise_constraint (constraint_template_4x3)" in setup
+    pulse = group(text, "lu_table_template (pulse_template_3_1)")
+    assert (index(pulse, 1), index(pulse, 2)) == ([[5, 80, 320]], [])
+    width = constraint_timing(text, "DFFASRHQNx1_ASAP7_75t_R",
+                              {"pin": "RESETN", "related_pin": "RESETN", "timing_type": "min_pulse_width"})
+    assert "fall_constraint (pulse_template_3_1)" in width
+
+    # same size, other values: a second 3x3 template
+    cells = copy.deepcopy(SIX["cells"])
+    hold = next(e for e in cells[0]["timing"]["constraints"] if e["timing_type"] == "hold_rising")
+    hold["index_2"] = [5, 40, 300]
+    text = write_six(cells)
+    assert "constraint_template_3x3_1" in re.findall(r"^ *lu_table_template \((\w+)\) \{$", text, re.M)
+    body = constraint_timing(text, cells[0]["cell"], hold)
+    assert table(group(body, "rise_constraint (constraint_template_3x3_1)"))["index_2"] == [5, 40, 300]
+    assert table(group(text, "lu_table_template (constraint_template_3x3_1)"))["index_2"] == [5, 40, 300]
+
+
+def test_one_edge_arcs_write_only_their_tables():
+    text = write_six()
+    timings = groups(pin(text, "DFFASRHQNx1_ASAP7_75t_R", "QN"), "timing ()")
+    found = {attributes(body)["related_pin"]: body for body in timings}
+    expected = {'"CLK"': ("rising_edge", '"SETN & RESETN"', TABLES),
+                '"SETN"': ("clear", '"RESETN"', ("cell_fall", "fall_transition")),
+                '"RESETN"': ("preset", '"SETN"', ("cell_rise", "rise_transition"))}
+    assert sorted(found) == sorted(expected)
+    arcs = {f'"{a["related_pin"]}"': a for a in six_cell("DFFASRHQNx1_ASAP7_75t_R")["timing"]["arcs"]}
+    for related, (kind, when, tables) in expected.items():
+        body = found[related]
+        assert attributes(body)["timing_type"] == kind
+        assert attributes(body)["when"] == when
+        heads = re.findall(r"^ *(\w+) \((delay_template_\w+)\) \{$", body, re.M)
+        assert [name for name, _ in heads] == list(tables)
+        for name, template in heads:
+            assert table(group(body, f"{name} ({template})"))["values"] == arcs[related][name]
+    assert "side_states" not in text
+
+
+def test_state_groups_keep_enums_bare():
+    text = write_six()
+    ff = group(group(text, "cell (DFFASRHQNx1_ASAP7_75t_R)"), "ff (IQ, IQN)")
+    assert attributes(ff) == {"clocked_on": '"CLK"', "next_state": '"D"', "clear": '"!RESETN"',
+                              "preset": '"!SETN"', "clear_preset_var1": "H", "clear_preset_var2": "L"}
+    latch = group(group(text, "cell (DLLx1_ASAP7_75t_R)"), "latch (IQ, IQN)")
+    assert attributes(latch) == {"enable": '"!CLK"', "data_in": '"D"'}
+    scan = groups(group(text, "cell (SDFLx1_ASAP7_75t_R)"), "ff (IQ, IQN)")
+    assert [attributes(body)["next_state"] for body in scan] == ['"(SE & SI) | (!SE & D)"', '"D"']
+    assert {attributes(body)["clocked_on"] for body in scan} == {'"!CLK"'}
+
+
+def test_clock_gate_cell_has_its_statetable_and_gate_pins():
+    text = write_six()
+    cell = group(text, "cell (ICGx1_ASAP7_75t_R)")
+    assert attributes(cell)["clock_gating_integrated_cell"] == '"latch_posedge_precontrol"'
+    statetable = group(cell, 'statetable ("CLK ENA SE", "IQ")')
+    rows = re.search(r'table : "(.*)";', statetable, re.S).group(1)
+    assert [row.strip() for row in rows.replace("\\\n", "").split(",")] == \
+        SIX["descriptions"]["ICGx1_ASAP7_75t_R"]["statetable"]["table"]
+    gate_pins = {"CLK": "clock_gate_clock_pin", "ENA": "clock_gate_enable_pin", "SE": "clock_gate_test_pin",
+                 "GCLK": "clock_gate_out_pin"}
+    for name, flag in gate_pins.items():
+        found = attributes(pin(text, "ICGx1_ASAP7_75t_R", name))
+        assert [k for k in found if k.startswith("clock_gate_")] == [flag]
+        assert found[flag] == "true"
+    gclk = attributes(pin(text, "ICGx1_ASAP7_75t_R", "GCLK"))
+    assert (gclk["state_function"], gclk["internal_node"]) == ('"CLK & IQ"', '"IQ"')
+    assert "function" not in gclk
+    # a scan enable outside a clock gate is a plain input
+    assert "clock_gate_" not in group(text, "cell (SDFLx1_ASAP7_75t_R)")
+    assert text.count("clock_gating_integrated_cell") == 1 and text.count("statetable") == 1
+
+
+def test_scan_flop_has_a_test_cell():
+    text = write_six()
+    assert text.count("test_cell ()") == 1
+    test_cell = group(group(text, "cell (SDFLx1_ASAP7_75t_R)"), "test_cell ()")
+    found = {name: attributes(group(test_cell, f"pin ({name})")) for name in ("CLK", "D", "SE", "SI", "QN")}
+    assert found["SI"] == {"direction": "input", "signal_type": "test_scan_in"}
+    assert found["SE"] == {"direction": "input", "signal_type": "test_scan_enable"}
+    assert found["CLK"] == found["D"] == {"direction": "input"}
+    assert found["QN"] == {"direction": "output", "function": '"IQN"', "signal_type": "test_scan_out_inverted"}
+    assert attributes(group(test_cell, "ff (IQ, IQN)")) == {"clocked_on": '"!CLK"', "next_state": '"D"'}
+
+
+def test_leakage_is_the_mean_and_one_group_per_state():
+    text = write_six()
+    for cell in SIX["cells"]:
+        body = group(text, f"cell ({cell['cell']})")
+        assert attributes(body)["cell_leakage_power"] == liberty.fmt(cell["leakage"]["mean"])
+        written = [attributes(g) for g in groups(body, "leakage_power ()")]
+        assert written == [{"when": f'"{s["when"]}"', "value": liberty.fmt(s["power"])}
+                           for s in cell["leakage"]["states"]]
+
+
+def test_cell_without_leakage_gets_neither():
+    cells = copy.deepcopy(SIX["cells"])
+    del cells[2]["leakage"]
+    body = group(write_six(cells), f"cell ({cells[2]['cell']})")
+    assert "leakage" not in body
+    assert "cell_leakage_power" in group(write_six(cells), f"cell ({cells[1]['cell']})")
+
+
+# refused six-cell inputs
+
+def changed(cell, change):
+    cells = copy.deepcopy(SIX["cells"])
+    change(next(c for c in cells if c["cell"] == cell))
+    return cells
+
+
+def arc(cell, related):
+    return next(a for a in cell["timing"]["arcs"] if a["related_pin"] == related)
+
+
+def constraint(cell, name, timing_type):
+    return next(c for c in cell["timing"]["constraints"] if c["pin"] == name and c["timing_type"] == timing_type)
+
+
+FLOP = "DFFHQNx2_ASAP7_75t_R"
+SET_RESET = "DFFASRHQNx1_ASAP7_75t_R"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda c: arc(c, "CLK").pop("rise_transition"), "cell_rise without rise_transition"),
+    (lambda c: arc(c, "CLK").pop("cell_fall"), "fall_transition without cell_fall"),
+    (lambda c: [arc(c, "CLK").pop(k) for k in TABLES], "no delay tables"),
+    (lambda c: arc(c, "CLK").pop("index_2"), "an arc has no index_2"),
+    (lambda c: arc(c, "CLK")["cell_rise"].append([1, 2, 3, 4]), "cell_rise must be 3 rows of 4 numbers"),
+    (lambda c: arc(c, "CLK")["cell_rise"].pop(), "cell_rise must be 3 rows of 4 numbers"),
+    (lambda c: arc(c, "CLK")["fall_transition"][1].append(5), "fall_transition must be 3 rows of 4"),
+    (lambda c: arc(c, "CLK")["fall_transition"][1].pop(), "fall_transition must be 3 rows of 4"),
+    (lambda c: arc(c, "CLK")["cell_fall"][2].__setitem__(0, float("nan")), "cell_fall holds a value that is not"),
+    (lambda c: arc(c, "CLK")["cell_fall"][2].__setitem__(0, None), "cell_fall holds a value that is not"),
+    (lambda c: arc(c, "CLK")["cell_fall"][2].__setitem__(0, "61.5"), "cell_fall holds a value that is not"),
+    (lambda c: arc(c, "CLK").__setitem__("index_1", [5, 40, 40]), r"index_1 \[5, 40, 40\] does not increase"),
+    (lambda c: arc(c, "CLK").__setitem__("index_2", []), "index_2 must be a non-empty list"),
+    (lambda c: arc(c, "CLK").__setitem__("pin", "CLK"), "CLK is not an output"),
+    (lambda c: arc(c, "CLK").__setitem__("related_pin", "CK"), "CK is not a pin"),
+])
+def test_garbled_arc_fails(change, message):
+    with pytest.raises(AtlasError, match=f"{FLOP}.*{message}"):
+        write_six(changed(FLOP, change))
+
+
+def copy_edge(arc, source, target):
+    for a, b in zip(liberty.EDGE_TABLES[source], liberty.EDGE_TABLES[target]):
+        arc[b] = arc[a]
+
+
+@pytest.mark.parametrize("related, source, target, message", [
+    ("SETN", "fall", "rise", "a clear arc only falls"),
+    ("RESETN", "rise", "fall", "a preset arc only rises"),
+])
+def test_asynchronous_arc_with_the_other_edge_fails(related, source, target, message):
+    cells = changed(SET_RESET, lambda c: copy_edge(arc(c, related), source, target))
+    with pytest.raises(AtlasError, match=f"{SET_RESET} {related}->QN: {message}"):
+        write_six(cells)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda c: constraint(c, "D", "setup_rising").__setitem__("timing_type", "setup"), "unknown constraint type"),
+    (lambda c: [constraint(c, "D", "hold_rising").pop(k) for k in ("rise_constraint", "fall_constraint")],
+     "neither rise_constraint nor fall_constraint"),
+    (lambda c: constraint(c, "D", "hold_rising").pop("index_2"), "hold_rising D by CLK: no index_2"),
+    (lambda c: constraint(c, "D", "hold_rising").pop("index_1"), "a constraint has no index_1"),
+    (lambda c: constraint(c, "D", "setup_rising")["rise_constraint"].append([1, 2, 3]),
+     "rise_constraint must be 3 rows of 3"),
+    (lambda c: constraint(c, "D", "setup_rising")["fall_constraint"][0].pop(), "fall_constraint must be 3 rows"),
+    (lambda c: constraint(c, "D", "setup_rising")["rise_constraint"][0].__setitem__(1, float("inf")),
+     "rise_constraint holds a value that is not"),
+    (lambda c: constraint(c, "D", "setup_rising").__setitem__("index_2", [40, 5, 320]), "does not increase"),
+    (lambda c: constraint(c, "CLK", "min_pulse_width").__setitem__("index_2", [5, 40, 320]),
+     "a pulse width table has no index_2"),
+    (lambda c: constraint(c, "CLK", "min_pulse_width")["rise_constraint"].append(7.5),
+     "rise_constraint must be 3 numbers"),
+    (lambda c: constraint(c, "CLK", "min_pulse_width")["fall_constraint"].pop(), "fall_constraint must be 3"),
+    (lambda c: constraint(c, "CLK", "min_pulse_width").__setitem__("fall_constraint", [[1, 2, 3]] * 3),
+     "fall_constraint must be 3 numbers"),
+    (lambda c: constraint(c, "CLK", "min_pulse_width").__setitem__("related_pin", "D"),
+     "a pulse width is related to its own pin"),
+    (lambda c: constraint(c, "D", "setup_rising").__setitem__("pin", "QN"), "QN is not an input"),
+    (lambda c: constraint(c, "D", "setup_rising").__setitem__("related_pin", "CK"), "CK is not an input"),
+])
+def test_garbled_constraint_fails(change, message):
+    with pytest.raises(AtlasError, match=f"{FLOP}.*{message}"):
+        write_six(changed(FLOP, change))
+
+
+def leakage_mean(value):
+    return lambda c: c["leakage"].__setitem__("mean", value)
+
+
+LEAST, GREATEST = 1080.5, 1110.5
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda c: c["leakage"].pop("mean"), "leakage has no mean"),
+    (leakage_mean(None), "leakage has no mean"),
+    (leakage_mean(LEAST - 0.01), "mean 1080.49 pW lies outside its states"),
+    (leakage_mean(GREATEST + 0.01), "mean 1110.51 pW lies outside its states"),
+    (lambda c: c["leakage"].__setitem__("states", []), "leakage needs a list of states"),
+    (lambda c: c["leakage"].pop("states"), "leakage needs a list of states"),
+    (lambda c: c.__setitem__("leakage", 1095.5), "leakage needs a list of states"),
+    (lambda c: c["leakage"]["states"][1].pop("when"), "a leakage state has no condition"),
+    (lambda c: c["leakage"]["states"][1].__setitem__("when", " "), "a leakage state has no condition"),
+    (lambda c: c["leakage"]["states"][2].pop("power"), 'when "!CLK & D & !SETN & !RESETN" has no power'),
+    (lambda c: c["leakage"]["states"][2].__setitem__("power", float("nan")), "has no power figure"),
+    (lambda c: c["leakage"]["states"][3].__setitem__("when", c["leakage"]["states"][0]["when"]),
+     "is given twice"),
+])
+def test_garbled_leakage_fails(change, message):
+    with pytest.raises(AtlasError, match=f"{SET_RESET}: .*{message}"):
+        write_six(changed(SET_RESET, change))
+
+
+@pytest.mark.parametrize("mean", [LEAST, GREATEST])
+def test_leakage_mean_may_equal_a_state(mean):
+    text = write_six(changed(SET_RESET, leakage_mean(mean)))
+    assert attributes(group(text, f"cell ({SET_RESET})"))["cell_leakage_power"] == liberty.fmt(mean)
+
+
+def changed_description(cell, change):
+    descriptions = copy.deepcopy(SIX["descriptions"])
+    change(descriptions[cell])
+    return descriptions
+
+
+@pytest.mark.parametrize("cell, change, message", [
+    ("ICGx1_ASAP7_75t_R", lambda d: d["statetable"]["table"].__setitem__(1, "L H : - : H"),
+     "statetable row 'L H : - : H' does not fit 3 inputs and 1 internal"),
+    ("ICGx1_ASAP7_75t_R", lambda d: d["statetable"]["table"].__setitem__(3, "H - - : - : N : L"),
+     "does not fit 3 inputs"),
+    ("ICGx1_ASAP7_75t_R", lambda d: d["statetable"].pop("internal"), "a statetable needs inputs, internal"),
+    ("ICGx1_ASAP7_75t_R", lambda d: d["pins"]["GCLK"].pop("state_function"),
+     "pin GCLK: an output needs a function or a state_function"),
+    (SET_RESET, lambda d: d["ff"].__setitem__("clear_preset_var1", "Q"),
+     "clear_preset_var1 is 'Q', but Liberty takes one of L, H, N, T, X"),
+    (SET_RESET, lambda d: d["ff"].__setitem__("clear_preset_var2", "h"), "clear_preset_var2 is 'h'"),
+])
+def test_garbled_description_fails(cell, change, message):
+    with pytest.raises(AtlasError, match=f"{cell}.*{message}"):
+        write_six(descriptions=changed_description(cell, change))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["pins"]["SI"].__setitem__("role", "data"), "a scan flop needs one scan_in"),
+    (lambda d: d["pins"]["QN"].__setitem__("function", "!IQ"), "scan output QN must give IQ or IQN"),
+])
+def test_scan_flop_that_does_not_fit_a_test_cell_fails(change, message):
+    with pytest.raises(AtlasError, match=message):
+        write_six(descriptions=changed_description("SDFLx1_ASAP7_75t_R", change))
+
