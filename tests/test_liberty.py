@@ -1,6 +1,8 @@
 import copy
 import json
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -532,3 +534,63 @@ def test_scan_flop_that_does_not_fit_a_test_cell_fails(change, message):
     with pytest.raises(AtlasError, match=message):
         write_six(descriptions=changed_description("SDFLx1_ASAP7_75t_R", change))
 
+
+# the written library in OpenSTA and Yosys
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def run_tool(command, cwd):
+    if shutil.which(command[0]) is None:
+        pytest.fail(f"{command[0]} is not installed, so the library was not read")
+    done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
+    return done.returncode, (done.stdout + done.stderr).splitlines()
+
+
+def sta_lines(tmp_path, text, script):
+    (tmp_path / "atlas.lib").write_text(text)
+    (tmp_path / "read.tcl").write_text("read_liberty atlas.lib\n" + script)
+    code, lines = run_tool(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], tmp_path)
+    assert code == 0, lines
+    return lines
+
+
+def yosys_lines(tmp_path, text):
+    (tmp_path / "atlas.lib").write_text(text)
+    return run_tool(["yosys", "-p", "read_liberty -lib atlas.lib"], tmp_path)
+
+
+def complaints(lines):
+    return [line for line in lines if re.search(r"warning|error", line, re.I)]
+
+
+def test_opensta_reads_the_six_cells_without_a_word(tmp_path):
+    lines = sta_lines(tmp_path, write_six(), 'puts "CELLS [llength [get_lib_cells */*]]"\n')
+    assert lines == ["CELLS 6"]
+
+
+def test_yosys_reads_the_six_cells_without_a_warning(tmp_path):
+    code, lines = yosys_lines(tmp_path, write_six())
+    assert code == 0 and complaints(lines) == []
+    assert "Imported 6 cell types from liberty file." in lines
+
+
+def test_tool_complaints_are_seen(tmp_path):
+    text = write_six().replace("clear_preset_var1 : H;", "clear_preset_var1 : Q;")
+    lines = sta_lines(tmp_path, text, "")
+    assert len(complaints(lines)) == 1 and "clear_preset_var1 value Q not recognized" in lines[0]
+    code, lines = yosys_lines(tmp_path, write_six().replace("direction : input;", "direction : in;", 1))
+    assert code != 0 and complaints(lines) == ["ERROR: Missing or invalid direction for pin CLK on cell "
+                                               "DFFHQNx2_ASAP7_75t_R."]
+
+
+def test_opensta_takes_the_clock_gate_as_one(tmp_path):
+    script = f"""read_verilog {CASES / 'clock_gate_top.v'}
+link_design clock_gate_top
+create_clock -name clk -period 2000 [get_ports clk]
+puts "gate [get_property [get_cells gate] is_clock_gate]"
+puts "flop [get_property [get_cells data_flop] is_clock_gate]"
+puts "clocks [get_full_name [get_property [get_pins data_flop/CLK] clocks]]"
+"""
+    lines = sta_lines(tmp_path, write_six(), script)
+    assert lines == ["gate 1", "flop 0", "clocks clk"]
