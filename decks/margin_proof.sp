@@ -6,7 +6,9 @@ margin-atlas margin proof: $cell at $corner, $what
 vdd VDD 0 $vdd
 vss VSS 0 0
 $sources
+* transient operating point where Newton fails, as in transfer_curve.sp
 .control
+optran 1 1 1 10p 10n 0
 dc $sweep
 let gain = abs(deriv($output))
 meas dc first_input when gain=1 cross=1

@@ -96,12 +96,15 @@ def plan_curves(context, states, active_low):
     cell = context.cell
     curves, dropped = [], []
 
+    # states with set and reset released come first, so that they fix the levels of pins off the stage
+    ordered = sorted(states, key=lambda s: sum(s.get(p) == 0 for p in active_low))
+
     def add(pin, kind, stage, swept, descending):
         followers = cell.followers(swept, stage)
         side = [n for n in stage.inputs if n != swept and n not in followers]
         others = [p for p in cell.inputs if p != swept]
         seen = set()
-        for state in states:
+        for state in ordered:
             key = tuple((n, state[n]) for n in side)
             if any(v is None for _, v in key):
                 dropped.append(f"{pin} S{stage.index}: side input between the rails in state "
@@ -110,6 +113,10 @@ def plan_curves(context, states, active_low):
             if key in seen:
                 continue
             seen.add(key)
+            if not cell.controlled_outputs(swept, stage, dict(key)):
+                dropped.append(f"{pin} S{stage.index}: does not switch the stage in state "
+                               + " ".join(f"{n}={v}" for n, v in key))
+                continue
             # pins off the stage only need some consistent level
             pins = tuple((p, state[p]) for p in others)
             held = tuple((n, v) for n, v in key if n not in cell.inputs)

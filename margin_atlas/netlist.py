@@ -203,6 +203,64 @@ class Cell:
                         grew = True
         return reached
 
+    def switch_levels(self, stage, levels):
+        """Logic level of each stage output from its gate levels, traced through conducting devices.
+
+        An output that reaches neither rail, or both, or sits behind a gate of unknown
+        level, is None.
+        """
+        conducting = []
+        for device in stage.devices:
+            gate = levels.get(device.gate)
+            if gate is None:
+                return {output: None for output in stage.outputs}
+            if gate == (1 if device.polarity == "n" else 0):
+                conducting.append(device)
+
+        def reached(rail):
+            found, grew = {rail}, True
+            while grew:
+                grew = False
+                for device in conducting:
+                    ends = {device.drain, device.source}
+                    if ends & found and not ends <= found:
+                        new = ends - found - set(SUPPLIES)
+                        if new:
+                            found |= new
+                            grew = True
+            return found
+
+        high, low = reached("VDD"), reached("VSS")
+        return {output: (1 if output in high else 0) if (output in high) != (output in low) else None
+                for output in stage.outputs}
+
+    def controlled_outputs(self, net, stage, levels):
+        """Outputs of the stage that a net switches, with the other gates at the given levels.
+
+        Nets that follow the net alone take their levels from it, so a pin that also drives
+        the stage through an inverter (SE and SEn of SDFLx1) is evaluated as one input.
+        """
+        followers = self.followers(net, stage)
+        ends = []
+        for level in (0, 1):
+            known = dict(levels, **{net: level})
+            for name in followers - {net}:
+                known.pop(name, None)
+            grew = True
+            while grew:
+                grew = False
+                for other in self.stages:
+                    if other.index == stage.index or not set(other.inputs) <= followers:
+                        continue
+                    if any(n not in known for n in other.inputs):
+                        continue
+                    for output, value in self.switch_levels(other, known).items():
+                        if output in followers and output not in known and value is not None:
+                            known[output] = value
+                            grew = True
+            ends.append(self.switch_levels(stage, known))
+        return [o for o in stage.outputs if None not in (ends[0][o], ends[1][o]) and ends[0][o] != ends[1][o]]
+
     def storage_loops(self):
         """Pairs of stages that drive each other, with the net from the first to the second."""
         loops = []
