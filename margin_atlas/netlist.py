@@ -241,6 +241,9 @@ class Cell:
         the stage through an inverter (SE and SEn of SDFLx1) is evaluated as one input.
         """
         followers = self.followers(net, stage)
+        missing = [n for n in stage.inputs if n not in followers and n not in levels]
+        if missing:
+            raise AtlasError(f"{self.name}: no level for {', '.join(missing)} at stage S{stage.index}")
         ends = []
         for level in (0, 1):
             known = dict(levels, **{net: level})

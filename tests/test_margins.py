@@ -1,9 +1,10 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from margin_atlas import AtlasError, margins
+from margin_atlas import AtlasError, config, margins
 from margin_atlas.margins import Curve
 
 VDD = 0.7
@@ -133,3 +134,84 @@ def test_short_sweep_raises():
 @pytest.mark.parametrize("value, level", [(0.069, 0), (0.071, None), (0.629, None), (0.631, 1)])
 def test_logic_level_limits(value, level):
     assert margins.logic_level(value, VDD) == level
+
+
+def test_single_unity_point_names_the_curve():
+    # slope 2x/VDD crosses 1 once, and the curve still swings the whole supply
+    curve = Curve("SE", "input", 5, "SE", ("11",), (("CLK", 1), ("D", 1)), (("9", 1),), False)
+    plot = FakePlot({"v(se)": SWEEP, "v(y)": SWEEP ** 2 / VDD})
+    with pytest.raises(AtlasError, match=r"FAKE pin SE, stage S5 output 11, side inputs .*'CLK': 1.*'9': 1.*1 point"):
+        margins.reduce_curve(FakeContext, curve, plot, "v(se)", ["v(y)"])
+
+
+# switch-level control, no ngspice
+
+@pytest.fixture(scope="module")
+def sdflx1(project, kit):
+    from margin_atlas import kit as kitlib, netlist
+    return netlist.Cell("SDFLx1_ASAP7_75t_R", kitlib.cut_cell(kit.netlist, "SDFLx1_ASAP7_75t_R"))
+
+
+@pytest.mark.parametrize("clock, switched", [({"4": 0, "9": 1}, ["11"]), ({"4": 1, "9": 0}, [])])
+def test_se_switches_the_mux_only_while_the_master_is_open(sdflx1, clock, switched):
+    mux = sdflx1.stages[5]
+    levels = dict(clock, **{"10": 1, "D": 1, "SI": 0})
+    assert sdflx1.controlled_outputs("SE", mux, levels) == switched
+
+
+def test_se_does_not_switch_the_mux_when_d_equals_si(sdflx1):
+    mux = sdflx1.stages[5]
+    for level in (0, 1):
+        assert sdflx1.controlled_outputs("SE", mux, {"4": 0, "9": 1, "10": 1, "D": level, "SI": level}) == []
+
+
+def test_missing_side_level_raises(sdflx1):
+    with pytest.raises(AtlasError, match="no level for SI"):
+        sdflx1.controlled_outputs("SE", sdflx1.stages[5], {"4": 0, "9": 1, "10": 1, "D": 1})
+
+
+# new cells at tt_0p70v_25c, a handful of decks
+
+CURVES = {c["name"]: c for c in config.read_toml(Path(__file__).parent / "cases" / "new_cell_curves.toml")["curve"]}
+
+
+def run_curves(context_of, kit, names):
+    from margin_atlas.jobs import Runner
+    planned = []
+    for name in names:
+        entry = CURVES[name]
+        context, build = context_of("tt_0p70v_25c", entry["cell"])
+        stage = context.cell.stages[entry["stage"]]
+        curve = Curve(entry["pin"], "input", entry["stage"], entry["pin"], stage.outputs,
+                      tuple(entry["pins"].items()), tuple(entry["held"].items()), entry["descending"])
+        planned.append((name, entry, context, curve, *margins.curve_job(context, curve)))
+    results = Runner(build, kit.osdi, workers=3).run([job for _, _, _, _, job, _, _ in planned])
+    figures = {}
+    for (name, entry, context, curve, job, swept, measured), plots in zip(planned, results):
+        plot = plots[0]
+        vector = measured[curve.outputs.index(entry["output"])]
+        found = [f for f in margins.reduce_curve(context, curve, plot, swept, measured) if f["output"] == entry["output"]]
+        assert len(found) == 1, f"{name}: output {entry['output']} does not swing 90% of the supply"
+        figures[name] = dict(found[0], x=plot[swept], y=plot[vector])
+    return figures
+
+
+def test_sdflx1_se_curve_is_non_inverting(context_of, kit):
+    figures = run_curves(context_of, kit, ["sdflx1_se_mux_d1_si0", "sdflx1_se_mux_d0_si1", "sdflx1_se_inverter"])
+    rising = figures["sdflx1_se_mux_d1_si0"]
+    assert rising["y"][-1] - rising["y"][0] > 0.9 * VDD
+    assert figures["sdflx1_se_mux_d0_si1"]["y"][0] - figures["sdflx1_se_mux_d0_si1"]["y"][-1] > 0.9 * VDD
+    for name, entry in figures.items():
+        assert entry["vil"] < entry["vih"] and entry["vol"] < entry["voh"], name
+    pin = margins.worst(list(figures.values()))
+    assert pin["nml"] == pytest.approx(0.28, abs=0.02)
+    assert pin["nmh"] == pytest.approx(0.28, abs=0.02)
+
+
+def test_dffasrhqnx1_set_and_reset_curves_have_two_unity_points(context_of, kit):
+    figures = run_curves(context_of, kit, ["dffasrhqnx1_resetn_nand", "dffasrhqnx1_setn_slave"])
+    for name, entry in figures.items():
+        # swept down from the released level
+        assert entry["x"][0] == pytest.approx(VDD) and entry["x"][-1] == pytest.approx(0.0), name
+        assert 0.2 < entry["vil"] < entry["vih"] < 0.5, name
+        assert entry["vol"] < 0.1 and entry["voh"] > 0.6, name
