@@ -2,14 +2,16 @@
 
 The cache holds raw files only, under a hash of the rendered deck, of every file it
 includes or loads and of the ngspice version. Each entry starts with a digest of its
-raw bytes, and an entry that fails it is discarded and run again. Reduction always
-runs again from the cached vectors, so a change to the reduction code shows in every
-output.
+raw bytes and the CPU seconds of the run that made it, and an entry that fails the
+digest is discarded and run again. Reduction always runs again from the cached
+vectors, so a change to the reduction code shows in every output.
 """
 
 import concurrent.futures
 import contextlib
+import csv
 import dataclasses
+import io
 import hashlib
 import os
 import re
@@ -45,10 +47,21 @@ class Job:
 
 
 @dataclasses.dataclass
+class Record:
+    """One job as the log keeps it; made_cpu is what the raw file cost when it was run."""
+    name: str
+    hit: bool
+    cpu: float
+    wall: float
+    made_cpu: float | None
+
+
+@dataclasses.dataclass
 class Summary:
     runs: int = 0
     hits: int = 0
     discarded: list = dataclasses.field(default_factory=list)
+    records: list = dataclasses.field(default_factory=list)
     ngspice_cpu: float = 0.0
     ngspice_wall: float = 0.0
     worker_wall: float = 0.0
@@ -114,18 +127,92 @@ class FileHashes:
 
 # cache entries
 
-def entry_bytes(raw):
-    return ENTRY_HEAD + hashlib.sha256(raw).hexdigest().encode() + b"\n" + raw
+def entry_bytes(raw, cpu=None):
+    head = ENTRY_HEAD + hashlib.sha256(raw).hexdigest().encode()
+    if cpu is not None:
+        head += f" cpu {cpu:.3f}".encode()
+    return head + b"\n" + raw
+
+
+def read_entry(blob):
+    """Raw bytes and CPU seconds of a cache entry, or None when its head or digest fails.
+
+    Entries written before the CPU field was added have a head of the digest alone and
+    are read with a cost of None.
+    """
+    head, _, raw = blob.partition(b"\n")
+    if not head.startswith(ENTRY_HEAD):
+        return None
+    fields = head[len(ENTRY_HEAD):].split(b" ")
+    if fields[0] != hashlib.sha256(raw).hexdigest().encode():
+        return None
+    if len(fields) == 1:
+        return raw, None
+    if len(fields) != 3 or fields[1] != b"cpu":
+        return None
+    try:
+        cpu = float(fields[2])
+    except ValueError:
+        return None
+    if not (cpu >= 0 and cpu < float("inf")):
+        return None
+    return raw, cpu
 
 
 def entry_raw(blob):
     """The raw bytes of a cache entry, or None when its digest does not match."""
-    head, _, raw = blob.partition(b"\n")
-    if not head.startswith(ENTRY_HEAD):
-        return None
-    if head[len(ENTRY_HEAD):] != hashlib.sha256(raw).hexdigest().encode():
-        return None
-    return raw
+    entry = read_entry(blob)
+    return None if entry is None else entry[0]
+
+
+# job log
+
+LOG_FIELDS = ("job", "cache_hit", "cpu_s", "wall_s", "made_cpu_s")
+
+
+def job_log_text(summary):
+    stream = io.StringIO()
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(LOG_FIELDS)
+    for record in summary.records:
+        made = "" if record.made_cpu is None else f"{record.made_cpu:.3f}"
+        writer.writerow([record.name, int(record.hit), f"{record.cpu:.3f}", f"{record.wall:.3f}", made])
+    return stream.getvalue()
+
+
+def write_job_log(path, summary):
+    """Every job of the command in the order it ended, as CSV."""
+    return write_atomic(path, job_log_text(summary))
+
+
+def read_job_log(path):
+    """The records of a job log; a garbled line raises and names its line number."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise AtlasError(f"job log {path}: {error.strerror}") from None
+    rows = list(csv.reader(io.StringIO(text)))
+    if not rows or tuple(rows[0]) != LOG_FIELDS:
+        raise AtlasError(f"job log {path}: the first line must be {','.join(LOG_FIELDS)}")
+    records = []
+    for number, row in enumerate(rows[1:], start=2):
+        where = f"job log {path} line {number}"
+        if len(row) != len(LOG_FIELDS):
+            raise AtlasError(f"{where}: {len(row)} fields, not {len(LOG_FIELDS)}")
+        name, hit, cpu, wall, made = row
+        if hit not in ("0", "1"):
+            raise AtlasError(f"{where}: cache_hit is {hit!r}, not 0 or 1")
+        try:
+            cpu, wall = float(cpu), float(wall)
+            made = None if made == "" else float(made)
+        except ValueError:
+            raise AtlasError(f"{where}: a time is not a number") from None
+        if any(not (value >= 0 and value < float("inf")) for value in (cpu, wall, 0 if made is None else made)):
+            raise AtlasError(f"{where}: a time is negative or not finite")
+        if made is None and hit == "0":
+            raise AtlasError(f"{where}: a run without its CPU seconds")
+        records.append(Record(name, hit == "1", cpu, wall, made))
+    return records
 
 
 class Progress:
@@ -281,10 +368,10 @@ class Runner:
             return None
         except OSError as error:
             raise AtlasError(f"cache entry {path} of {job.name}: {error.strerror}") from None
-        raw = entry_raw(blob)
-        if raw is not None:
+        entry = read_entry(blob)
+        if entry is not None:
             with contextlib.suppress(AtlasError):
-                return parse_raw(raw, path)
+                return parse_raw(entry[0], path), entry[1]
         path.unlink(missing_ok=True)
         with self._lock:
             self.summary.discarded.append(job.name)
@@ -298,12 +385,13 @@ class Runner:
             raise Interrupted("interrupted")
         began = time.monotonic()
         key = self.key(job.deck)
-        plots = self._cached(job, key)
-        if plots is not None:
+        cached = self._cached(job, key)
+        if cached is not None:
             with self._lock:
                 self.summary.hits += 1
                 self.summary.worker_wall += time.monotonic() - began
-            return plots, True
+                self.summary.records.append(Record(job.name, True, 0.0, 0.0, cached[1]))
+            return cached[0], True
         if self.cache_only:
             raise AtlasError(f"no cached raw file for {job.name}: run 'margin-atlas run' before 'reduce'")
 
@@ -317,10 +405,12 @@ class Runner:
         raw = folder / "out.raw"
         log = folder / "ngspice.log"
         status, usage, spawned, ended, expired = self._spawn(folder, deck, raw, log)
+        cpu = usage.ru_utime + usage.ru_stime
         with self._lock:
             self.summary.runs += 1
-            self.summary.ngspice_cpu += usage.ru_utime + usage.ru_stime
+            self.summary.ngspice_cpu += cpu
             self.summary.ngspice_wall += ended - spawned
+            self.summary.records.append(Record(job.name, False, cpu, ended - spawned, cpu))
         if self._stopping:
             shutil.rmtree(folder, ignore_errors=True)
             raise Interrupted("interrupted")
@@ -340,7 +430,7 @@ class Runner:
             plots = parse_raw(blob, raw)
         except AtlasError as error:
             raise AtlasError(f"ngspice run of {deck} left an unreadable raw file: {error}") from None
-        write_atomic(self.cache_path(key), entry_bytes(blob))
+        write_atomic(self.cache_path(key), entry_bytes(blob, cpu))
         shutil.rmtree(folder)
         with self._lock:
             self.summary.worker_wall += time.monotonic() - began

@@ -1,6 +1,7 @@
-"""Markdown reports: shipped corners and noise margins per corner."""
+"""Markdown reports: shipped corners, noise margins per corner and the run budget."""
 
-from margin_atlas import kit as kitlib
+from margin_atlas import AtlasError, kit as kitlib
+from margin_atlas.jobs import clock
 
 
 def millivolts(value):
@@ -49,4 +50,100 @@ def margins_report(generator, corner, cells, library):
               "| VIL | VIH | VOL | VOH | NML | NMH |", "|---|---|---|---|---|---|",
               f"| {millivolts(library['vil'])} | {millivolts(library['vih'])} | {millivolts(library['vol'])} | "
               f"{millivolts(library['voh'])} | {millivolts(library['nml'])} | {millivolts(library['nmh'])} |", ""]
+    return "\n".join(lines)
+
+
+# run budget
+
+# budget row, steps of the job names it covers, runs and core-seconds per corner
+BUDGET = (
+    ("margins", ("dc",), 200, 60),
+    ("delay and slew", ("tran",), 980, 780),
+    ("constraints", ("cons",), 2160, 1730),
+    ("pulse widths, capacitance, leakage", ("state", "cap", "leak"), 240, 170),
+)
+STEP_ROW = {step: row for row, steps, _, _ in BUDGET for step in steps}
+
+
+def step_totals(records):
+    """Runs, core-seconds and jobs of unknown cost per (corner, step).
+
+    A cached job counts with the CPU seconds of the run that made its raw file.
+    """
+    totals = {}
+    for record in records:
+        parts = record.name.split("/")
+        if len(parts) < 4 or not parts[0] or not parts[2]:
+            raise AtlasError(f"job {record.name!r} is not named corner/cell/step/label")
+        corner, step = parts[0], parts[2]
+        if step not in STEP_ROW:
+            raise AtlasError(f"job {record.name!r}: step '{step}' has no budget row "
+                             f"(known: {', '.join(STEP_ROW)})")
+        entry = totals.setdefault((corner, step), {"runs": 0, "core": 0.0, "unknown": 0})
+        entry["runs"] += 1
+        if record.made_cpu is None:
+            entry["unknown"] += 1
+        else:
+            entry["core"] += record.made_cpu
+    return totals
+
+
+def ratio(value, budget):
+    return value / budget
+
+
+def over_text(value, budget, unit):
+    return f"{value:,.0f} {unit} against {budget:,} ({100 * (ratio(value, budget) - 1):.0f}% over)"
+
+
+def budget_report(generator, rows, workers, wall_seconds):
+    """reports/budget.md from the job log of one command."""
+    totals = step_totals(rows)
+    if not totals:
+        raise AtlasError("the job log holds no job, so there is no budget to report")
+    ran = [r for r in rows if not r.hit]
+    cpu = sum(r.cpu for r in ran)
+    lines = [f"<!-- {generator} -->", "", "# Run budget", "",
+             "Runs and core-seconds are counted per corner from the job log and set against the budget "
+             "of the design. A job taken from the cache counts with the CPU seconds of the run that made "
+             "its raw file, so a warm cache reports the same cost as a cold one.", "",
+             f"The command took {clock(wall_seconds)} of wall time on {workers} worker"
+             f"{'' if workers == 1 else 's'}. It ran {len(ran)} of its {len(rows)} jobs and took the rest "
+             f"from the cache, and its own ngspice runs used {cpu:,.1f} core-seconds"
+             + (f", {100 * cpu / (workers * wall_seconds):.0f}% of what the workers could give in that time."
+                if wall_seconds > 0 else "."), ""]
+    overruns, gaps = [], []
+    for corner in sorted({c for c, _ in totals}):
+        lines += [f"## {corner}", "",
+                  "| budget row | steps | runs | budget | ratio | core-seconds | budget | ratio |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for row, steps, budget_runs, budget_core in BUDGET:
+            found = [(s, totals[(corner, s)]) for s in steps if (corner, s) in totals]
+            if not found:
+                lines.append(f"| {row} | not run | | {budget_runs:,} | | | {budget_core:,} | |")
+                continue
+            runs = sum(t["runs"] for _, t in found)
+            core = sum(t["core"] for _, t in found)
+            unknown = sum(t["unknown"] for _, t in found)
+            detail = ", ".join(f"{s} {t['runs']:,}" for s, t in found)
+            core_text = f"{core:,.1f}" + (f" and {unknown} of unknown cost" if unknown else "")
+            lines.append(f"| {row} | {detail} | {runs:,} | {budget_runs:,} | {ratio(runs, budget_runs):.2f} | "
+                         f"{core_text} | {budget_core:,} | {ratio(core, budget_core):.2f} |")
+            over = []
+            if runs > budget_runs:
+                over.append(over_text(runs, budget_runs, "runs"))
+            if core > budget_core:
+                over.append(over_text(core, budget_core, "core-seconds"))
+            if over:
+                overruns.append(f"At {corner}, {row} is over budget: {' and '.join(over)}.")
+            if unknown:
+                gaps.append(f"At {corner}, {unknown} cached job{'s' if unknown > 1 else ''} of {row} "
+                                f"came from cache entries without a CPU figure, so its core-seconds are a "
+                                f"lower bound.")
+        lines.append("")
+    if gaps:
+        lines += gaps + [""]
+    lines += ["## Over budget", ""]
+    lines += overruns or ["Every step of every corner ran within its budget of runs and core-seconds."]
+    lines.append("")
     return "\n".join(lines)
