@@ -97,6 +97,38 @@ divided by the supply. The first cycle leaves the cell in the state the static i
 give, so its own switching charge is not counted. Each input takes the greatest value
 over the levels of the other inputs.
 
+Leakage
+-------
+
+Leakage is taken in every reachable state in which every net sits at a rail. Each state
+is run as a 1 us transient with its inputs on DC sources and its storage nodes forced
+by ``.ic`` until time zero, and the figure is the mean current over the second half of
+the run. The means over the third and the fourth quarter must agree within 1%, or the
+run is an error. The deck is ``decks/leakage.sp``.
+
+We take the current that the cell returns through VSS and the input pins, and not the
+current of the VDD source. By KCL the two are the same, but on the extracted netlists
+the VDD branch current is off by about 30 pA in 300 pA. On DFFHQNx2 at tt_0p70v_25c the
+operating point gave 315.6 pA from VDD against 283.4 pA returned through VSS and the
+pins. Raising the netlist's three 1e-5 ohm resistors to 1e-2 ohm moved the VDD figure
+to 283.9 pA and left the returned current where it was, so we read the returned current.
+Leakage power is that current times the supply, in pW.
+
+A cell run with ``rshunt`` (SDFLx1) has a shunt from every node to ground. The shunts
+return their current to ground and not to VSS, so the returned current leaves them out.
+A pin held high feeds the shunts of its own net, which is a whole number of shunt
+currents (23 on the D net of DFFHQNx2), and the rest is the pin's gate current. The
+shunts still pull on nodes that only leakage holds, so a shunted run reads low. With
+``rshunt=1e10`` at tt_0p70v_25c the eight states of DFFHQNx2 read between 2.5% and
+12.7% below the same runs without shunts (5.9% on the mean), and the twenty states of
+DFFASRHQNx1 between 1.4% and 28.3% below (11.1% on the mean). SDFLx1's leakage carries
+an error of this kind.
+
+Liberty's ``when`` sees only pins, and two reachable states can share their input
+levels and differ in the stored value. Every input vector is therefore written once,
+with the mean of its stored states, and the result table keeps the least and greatest
+beside it. The cell's leakage is the plain mean over the written vectors.
+
 Jobs and the cache
 ------------------
 
@@ -117,10 +149,19 @@ cleanly with a raw file that reads back whole, and a plot with no points is refu
 entry's first line holds the SHA-256 digest of the raw bytes that follow, and the entry
 is written to a temporary file and renamed into place. On read, an entry whose digest
 does not match is deleted and the job runs again, and the run summary counts and names
-such entries. ``margin-atlas reduce`` starts no ngspice, so there a damaged entry is
+such entries. The entry's first line also holds the CPU seconds of the run that made
+it, and an entry from before that field is read with an unknown cost. ``margin-atlas
+reduce`` starts no ngspice, so there a damaged entry is
 deleted and the command stops with an error that asks for a new ``run``. The ngspice
 version of the key is read from ``ngspice -v`` by ``run`` and taken from the build
 folder's manifest by ``reduce``.
+
+The runner keeps a log of every job: its name, whether it came from the cache, the CPU
+and wall seconds of its ngspice process (0 for a cache hit) and the CPU seconds of the
+run that made its raw file. ``jobs.write_job_log`` writes it as ``build/job_log.csv``,
+and ``report.budget_report`` sums it per corner and step against the budget rows of the
+design (``dc`` for margins, ``tran`` for delay and slew, ``cons`` for constraints, and
+``state``, ``cap`` and ``leak`` for pulse widths, capacitance and leakage).
 
 A failed run raises an error naming its deck and keeps its folder. Every ngspice
 process runs in a session of its own under a watchdog of 10 minutes of wall time, more

@@ -11,8 +11,8 @@ import concurrent.futures
 import contextlib
 import csv
 import dataclasses
-import io
 import hashlib
+import io
 import os
 import re
 import shutil

@@ -2,10 +2,11 @@
 
 We take the cell's current as the current it returns through VSS and the input pins,
 not the current of the VDD source. On the kit's extracted netlists the VDD branch
-current is off by about 30 pA at a leakage of about 300 pA (1e-5 ohm resistors set
-its error), while KCL through the other sources closes to a fraction of a picoamp.
-The same sum also keeps the shunts of a cell run with rshunt out of the figure,
-because they return their current to ground and not to VSS.
+current is off by about 30 pA at a leakage of about 300 pA (raising the 1e-5 ohm
+resistors removes the error), while KCL through the other sources closes to a fraction
+of a picoamp. The same sum leaves out the shunts of a cell run with rshunt, because
+they return their current to ground and not to VSS. A shunted run still reads low,
+since the shunts pull on nodes that only leakage holds.
 """
 
 import re
