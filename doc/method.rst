@@ -124,6 +124,14 @@ shunts still pull on nodes that only leakage holds, so a shunted run reads low. 
 DFFASRHQNx1 between 1.4% and 28.3% below (11.1% on the mean). SDFLx1's leakage carries
 an error of this kind.
 
+On some states the supply currents chatter through the run by hundreds of picoamps
+around the settled value, and ngspice then takes small steps. At tt_0p70v_25c the 20
+runs of DFFASRHQNx1 cost 484 CPU seconds (160 s for the worst), against 2.7 s for the
+eight runs of DFFHQNx2, and one SDFLx1 run cost 174 s. In three DFFASRHQNx1 states the
+two quarter means then differ by 1.7% to 4.0%, and the settling check stops the run.
+Node voltages to 1 nV (``vntol=1e-9``) remove the chatter but cost about 50 CPU
+seconds per run, so the deck keeps the default.
+
 Liberty's ``when`` sees only pins, and two reachable states can share their input
 levels and differ in the stored value. Every input vector is therefore written once,
 with the mean of its stored states, and the result table keeps the least and greatest
