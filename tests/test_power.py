@@ -1,7 +1,10 @@
+import string
+
 import numpy as np
 import pytest
 
 from margin_atlas import AtlasError, margins, power
+from margin_atlas.jobs import Job, Runner
 from margin_atlas.rawfile import Plot
 
 VDD = 0.7
@@ -175,10 +178,6 @@ vD D 0 0
 
 
 def test_transient_leakage_matches_the_operating_point(context_of, kit):
-    import string
-
-    from margin_atlas.jobs import Job, Runner
-
     context, build = context_of("tt_0p70v_25c", "DFFHQNx2_ASAP7_75t_R")
     runner = Runner(build, kit.osdi, workers=2)
     cell = context.cell
@@ -203,8 +202,6 @@ def test_transient_leakage_matches_the_operating_point(context_of, kit):
 
 
 def test_every_reachable_state_of_a_flop_gets_one_run(context_of, kit):
-    from margin_atlas.jobs import Runner
-
     context, build = context_of("tt_0p70v_25c", "DFFHQNx2_ASAP7_75t_R")
     runner = Runner(build, kit.osdi, workers=2)
     states = margins.read_states(context, runner.run(margins.state_jobs(context)))
