@@ -171,8 +171,16 @@ def run(project, args, command):
         flow.update_manifest(build, corners_, cells, steps, version)
         written = write_outputs(project, kit, build, corners_, publishing)
         summary = runner.summary
-        lines = summary.lines() + [f"whole command {time.monotonic() - began:.1f} s on {runner.workers} workers"]
+        wall = time.monotonic() - began
+        lines = summary.lines() + [f"whole command {wall:.1f} s on {runner.workers} workers"]
         files.write_atomic(build / "run_summary.txt", f"{command}\n" + "\n".join(lines) + "\n")
+        jobs.write_job_log(build / "job_log.csv", summary)
+        budget = report.budget_report(generated(command, "the job log of its ngspice runs"), summary.records,
+                                      runner.workers, wall)
+        written.append(files.write_atomic(build / "reports" / "budget.md", budget))
+        if publishing and all(kind == "corner" for kind in publishing.values()) and \
+                {c.name for c in corners_} == {c.name for c in project.corners}:
+            written += files.replace_all([(project.root / "reports" / "budget.md", budget)])
     for path in written:
         print(f"wrote {path}")
     print("run summary: " + "; ".join(lines))

@@ -5,7 +5,7 @@ import hashlib
 import json
 from pathlib import Path
 
-from margin_atlas import AtlasError, constraints, kit as kitlib, margins, netlist, timing
+from margin_atlas import AtlasError, constraints, kit as kitlib, margins, netlist, power, timing
 from margin_atlas.files import write_atomic
 from margin_atlas.jobs import Runner
 
@@ -108,6 +108,9 @@ def characterise(contexts, runner, steps, timing_defaults):
             work += [(c, "transition", j, m) for j, m in zip(jobs, metas)]
             jobs, metas = timing.capacitance_jobs(c)
             work += [(c, "capacitance", j, m) for j, m in zip(jobs, metas)]
+            if not c.description.get("no_leakage"):
+                jobs, metas = power.leakage_jobs(c, state_batches[index])
+                work += [(c, "leakage", j, m) for j, m in zip(jobs, metas)]
     outputs = runner.run([item[2] for item in work], "curves, transitions and capacitance")
 
     for c in contexts:
@@ -124,6 +127,11 @@ def characterise(contexts, runner, steps, timing_defaults):
                 "capacitance": timing.reduce_capacitance(c, [m for k, m, p in mine if k == "capacitance"],
                                                          [p for k, m, p in mine if k == "capacitance"]),
             }
+            if not c.description.get("no_leakage"):
+                leakage = power.reduce_leakage(c, [m for k, m, p in mine if k == "leakage"],
+                                               [p for k, m, p in mine if k == "leakage"])
+                leakage["dropped"] = power.dropped_states(c, state_batches[contexts.index(c)])
+                entry["timing"]["leakage"] = leakage
 
     # third part: constraint searches, in rounds over every cell and corner
     if "timing" in steps:

@@ -36,6 +36,10 @@ FAILURE = re.compile(
     r"^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|no convergence|"
     r"iteration limit|solution failed|cannot open|could not find",
     re.IGNORECASE | re.MULTILINE)
+# a transient whose step collapsed after time zero; an operating point that fails is not retried
+COLLAPSED = re.compile(r"Timestep too small; time = ", re.IGNORECASE)
+TRAN = re.compile(r"^\.tran[ \t]+(\S+)[ \t]+(\S+)[ \t]+0[ \t]+(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+RETRY_DIVISORS = (4, 16)
 ENTRY_HEAD = b"margin-atlas raw sha256 "
 WATCHDOG_MINUTES = 10.0
 
@@ -61,6 +65,7 @@ class Summary:
     runs: int = 0
     hits: int = 0
     discarded: list = dataclasses.field(default_factory=list)
+    retried: list = dataclasses.field(default_factory=list)
     records: list = dataclasses.field(default_factory=list)
     ngspice_cpu: float = 0.0
     ngspice_wall: float = 0.0
@@ -82,6 +87,9 @@ class Summary:
         if self.discarded:
             lines.append(f"cache entries that failed their digest check, discarded and run again: "
                          f"{len(self.discarded)} ({', '.join(self.discarded)})")
+        if self.retried:
+            lines.append(f"transients run again with a smaller maximum step after the step collapsed: "
+                         f"{len(self.retried)} ({', '.join(self.retried)})")
         return lines
 
 
@@ -105,6 +113,32 @@ def ngspice_version():
                 raise AtlasError("ngspice -v printed no version")
             _version = match.group(0)
         return _version
+
+
+class StepCollapsed(AtlasError):
+    """A transient stopped with its time step collapsed."""
+
+
+def smaller_step(deck, divisor):
+    """The deck with its transient print and maximum steps divided, or None without a .tran line."""
+    match = TRAN.search(deck)
+    if not match:
+        return None
+    step = spice_number(match.group(1)) / divisor
+    maximum = spice_number(match.group(3)) / divisor
+    return deck[:match.start()] + f".tran {step:.6g} {match.group(2)} 0 {maximum:.6g}" + deck[match.end():]
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text):
+    try:
+        if text[-1:].lower() in SCALES:
+            return float(text[:-1]) * SCALES[text[-1].lower()]
+        return float(text)
+    except ValueError:
+        raise AtlasError(f"'{text}' is not a SPICE number") from None
 
 
 class FileHashes:
@@ -395,12 +429,36 @@ class Runner:
         if self.cache_only:
             raise AtlasError(f"no cached raw file for {job.name}: run 'margin-atlas run' before 'reduce'")
 
-        # a run folder of its own, never one another worker or command may hold
+        # The same deck with a smaller maximum step, when the step collapses mid-run
+        # (SDFLx1 at a few grid points). The ladder is fixed, so a deck always ends the same
+        # way and its entry is kept under the deck's own key.
+        text, attempt = job.deck, 0
+        while True:
+            try:
+                plots, blob, cpu = self._attempt(job, key, text)
+                break
+            except StepCollapsed as error:
+                if attempt == len(RETRY_DIVISORS):
+                    raise AtlasError(f"{error}, also with the maximum step divided by "
+                                     f"{' and '.join(map(str, RETRY_DIVISORS))}") from None
+                text = smaller_step(job.deck, RETRY_DIVISORS[attempt])
+                if text is None:
+                    raise AtlasError(str(error)) from None
+                with self._lock:
+                    self.summary.retried.append(f"{job.name} (step / {RETRY_DIVISORS[attempt]})")
+                attempt += 1
+        write_atomic(self.cache_path(key), entry_bytes(blob, cpu))
+        with self._lock:
+            self.summary.worker_wall += time.monotonic() - began
+        return plots, False
+
+    def _attempt(self, job, key, text):
+        """One ngspice run of the deck text in a folder of its own."""
         self.run_dir.mkdir(parents=True, exist_ok=True)
         safe = re.sub(r"[^A-Za-z0-9_.-]+", "_", job.name)[-80:]
         folder = Path(tempfile.mkdtemp(prefix=f"{safe}-{key[:12]}-", dir=self.run_dir))
         deck = folder / "deck.sp"
-        deck.write_text(job.deck)
+        deck.write_text(text)
         (folder / ".spiceinit").write_text(self.init_text)
         raw = folder / "out.raw"
         log = folder / "ngspice.log"
@@ -417,24 +475,24 @@ class Runner:
         if expired:
             raise AtlasError(f"ngspice ran past the watchdog of {self.watchdog_minutes:g} minutes on {deck} "
                              f"and was ended; see {log}")
-        text = log.read_text(errors="replace")
-        failed = FAILURE.search(text)
+        output = log.read_text(errors="replace")
+        failed = FAILURE.search(output)
         code = os.waitstatus_to_exitcode(status)
         if code != 0 or failed or not raw.exists():
             reason = failed.group(0).strip() if failed else f"exit code {code}"
             if not raw.exists() and not failed and code == 0:
                 reason = "no raw file written"
-            raise AtlasError(f"ngspice failed on {deck} ({reason}); see {log}")
+            message = f"ngspice failed on {deck} ({reason}); see {log}"
+            if COLLAPSED.search(output):
+                raise StepCollapsed(message)
+            raise AtlasError(message)
         blob = raw.read_bytes()
         try:
             plots = parse_raw(blob, raw)
         except AtlasError as error:
             raise AtlasError(f"ngspice run of {deck} left an unreadable raw file: {error}") from None
-        write_atomic(self.cache_path(key), entry_bytes(blob, cpu))
         shutil.rmtree(folder)
-        with self._lock:
-            self.summary.worker_wall += time.monotonic() - began
-        return plots, False
+        return plots, blob, cpu
 
     def _spawn(self, folder, deck, raw, log):
         """Start ngspice in a session of its own and wait for it under the watchdog.

@@ -202,6 +202,11 @@ def test_shell_line_that_sleeps_is_ended_with_its_children(kit, tmp_path):
     runner = Runner(tmp_path / "build", kit.osdi, workers=1, watchdog_minutes=0.05)
     with pytest.raises(AtlasError, match="watchdog"):
         runner.run([Job("sleeper", deck)])
+    # the kill reaches the group at once, but a loaded host may take a moment to end it
+    for _ in range(50):
+        if not sleepers(3001):
+            break
+        time.sleep(0.1)
     assert sleepers(3001) == []
 
 
@@ -282,3 +287,46 @@ def test_progress_redraws_one_line_on_a_terminal(monkeypatch):
     text = stream.getvalue()
     assert text.count("\r") == 3 and text.endswith("\n")
     assert "1 of 3 jobs, 0 from the cache, 40 s elapsed, about 1 min 20 s left" in text
+
+
+def test_a_smaller_step_divides_both_transient_steps_and_keeps_the_rest():
+    deck = "title\n.tran 8e-12 1.28e-09 0 8e-12\n.end\n"
+    assert jobs.smaller_step(deck, 4) == "title\n.tran 2e-12 1.28e-09 0 2e-12\n.end\n"
+    assert jobs.smaller_step("title\n.tran 5p 300p 0 5p\n", 4) == "title\n.tran 1.25e-12 300p 0 1.25e-12\n"
+    assert jobs.smaller_step("title\n.dc v1 0 1 0.001\n", 4) is None
+    with pytest.raises(AtlasError, match="not a SPICE number"):
+        jobs.smaller_step("title\n.tran 5q 300p 0 5p\n", 4)
+
+
+def test_a_collapsed_step_is_run_again_with_a_smaller_one_and_cached_under_the_deck(kit, tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    shutil.copy(CASES / "collapsing_ngspice", folder / "ngspice")
+    monkeypatch.setenv("REAL_NGSPICE", shutil.which("ngspice"))
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    deck = (CASES / "rc_lowpass.sp").read_text().replace(".tran 1p 50p", ".tran 1e-12 50p 0 1e-12")
+    runner = Runner(tmp_path / "build", kit.osdi, workers=1)
+    plot = runner.run([Job("rc", deck)])[0][0]
+    assert plot["v(out)"][-1] > 0.5
+    assert runner.summary.runs == 2 and runner.summary.retried == ["rc (step / 4)"]
+    assert any("smaller maximum step" in line for line in runner.summary.lines())
+    again = Runner(tmp_path / "build", kit.osdi, workers=1)
+    again.run([Job("rc", deck)])
+    assert (again.summary.hits, again.summary.runs) == (1, 0)
+
+
+def test_a_step_that_collapses_at_every_size_fails_naming_the_ladder(kit, tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text("#!/bin/sh\n[ \"$1\" = -v ] && echo ngspice-0-stand-in && exit 0\n"
+                                    "echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-11, timestep = 1e-23'\n"
+                                    "exit 1\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(jobs, "_version", None)
+    deck = (CASES / "rc_lowpass.sp").read_text().replace(".tran 1p 50p", ".tran 1e-12 50p 0 1e-12")
+    runner = Runner(tmp_path / "build", kit.osdi, workers=1)
+    with pytest.raises(AtlasError, match="also with the maximum step divided by 4 and 16"):
+        runner.run([Job("rc", deck)])
+    assert runner.summary.runs == 3
+    jobs._version = None
