@@ -26,8 +26,9 @@ Findings of the plan's review
        direction, VOH and VOL the higher and lower outputs there. The proof deck
        measures the absolute slope.
      - ``test_non_inverting_curve_reads_like_an_inverting_one``,
-       ``test_downward_sweep_gives_the_same_figures``; SDFLx1 SE in the margin proof
-       comes with SDFLx1 (``plan:cell:SDFLx1_ASAP7_75t_R``)
+       ``test_downward_sweep_gives_the_same_figures``, and the SDFLx1 SE curves run in
+       ``tests/test_margins.py``; SDFLx1 joins the margin proof in signoff with the
+       cell (``plan:cell:SDFLx1_ASAP7_75t_R``)
    * - R2
      - Active-low set and reset pins give flat curves, because the storage loop holds
        SS and MH of DFFASRHQNx1.
@@ -37,7 +38,8 @@ Findings of the plan's review
        curve without two unity-slope points is an error naming cell, pin, stage and
        side-input levels.
      - ``test_flat_curve_raises``, ``test_followers_open_the_loop_of_set_and_reset``
-       (tracing of DFFASRHQNx1); its SETN and RESETN curves come with that cell
+       (tracing of DFFASRHQNx1), the SETN and RESETN curves run in
+       ``tests/test_margins.py``, and ``spec:margin_proof_dffasrhqnx1`` at each corner
    * - R3
      - Cached figures hide planted faults and stale code.
      - high
@@ -72,8 +74,11 @@ Findings of the plan's review
    * - R7
      - Constraint work alone is four times the budget.
      - high
-     - Not built yet. Constraint tables start at 3 by 3.
-     - constraints (``plan:constraints``) and the budget report of the six-cell issue
+     - Constraint tables start at 3 by 3 (5, 40 and 320 ps) and gain points only where
+       the constraint proof misses. Each search starts from its finished neighbour, and
+       every open search runs in one batch a round.
+     - ``tests/test_constraints.py``; the constraint proof at each corner; runs and
+       core-seconds in ``reports/budget.md``
    * - R8
      - Noise work is three to four times the budget.
      - high
@@ -96,9 +101,9 @@ Findings of the plan's review
      - DFFHQNx2's operating point is NaN without KLU; SDFLx1 stops with "timestep
        too small" at default tolerances.
      - medium
-     - Every deck sets KLU, Gear, ``reltol=1e-3`` and ``trtol=0.15``.
-     - ``test_dffhqnx2_operating_point_under_the_solver_options``; the SDFLx1 transient
-       comes with SDFLx1
+     - Every deck sets KLU, Gear, ``reltol=1e-3`` and ``trtol=0.15``. SDFLx1 needs more
+       (C1 below) and stays out of the library for now.
+     - ``test_dffhqnx2_operating_point_under_the_solver_options``; C1 and C2 below
    * - R12
      - A planted fault is invisible to checks that run another checkout's code or read
        only committed files.
@@ -345,3 +350,66 @@ and fail on the mutations they were written for.
        ``test_slowest_point_settles_before_the_run_ends``, ``tests/test_liberty.py``;
        signoff's faults check on ``reduce_timing_second_plot`` and
        ``stop_time_minus_settle``
+
+Findings while building the six cells
+-------------------------------------
+
+These came up while DLLx1, ICGx1, SDFLx1 and DFFASRHQNx1 were added, with constraints
+and leakage, at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - finding and failing case
+     - status
+     - fix, or reason for none
+     - test or run that covers it
+   * - C1
+     - SDFLx1 has no operating point in 28 of its 64 settling runs at tt_0p70v_25c
+       ("timestep too small" at the CLK input gate ``n_m0_g``, with singular-matrix
+       warnings on a piece of SEn). Its mux stack holds three nodes the extraction left
+       out (``noxref_15``, ``noxref_17``, ``noxref_21``).
+     - open
+     - Its decks carry ``rshunt=1e10``, and then all 64 settle. Transients still
+       collapse at a few points, and a capacitance run at tt_0p70v_25c collapsed at its
+       own step and with the step divided by 8 and by 16, so the cell stays out of the
+       library (``plan:cell:SDFLx1_ASAP7_75t_R``). On 14 failing decks, the collapse
+       comes before any input moves, with no node changing, and no setting within the
+       solver rules made them run: tighter ``abstol``, ``vntol`` and ``chgtol`` passed
+       none, ``reltol=1e-4`` two, ``maxord=1`` three. A repeated option on the
+       ``.option`` line is ignored by ngspice, so a tighter setting must replace the
+       value and not follow it.
+     - the SDFLx1 margin tests in ``tests/test_margins.py``; the run that stopped on the
+       capacitance run
+   * - C2
+     - Transients of other cells collapse too, at single grid points (DLLx1 CLK to Q
+       rise, 320 ps into 46.08 fF at tt_0p70v_125c).
+     - fixed
+     - A transient whose step collapses after time zero runs again with its maximum
+       step divided by 8, then by 16, and its raw file is kept under the deck's key.
+     - ``test_a_collapsed_step_is_run_again_with_a_smaller_one_and_cached_under_the_deck``,
+       ``test_a_step_that_collapses_at_every_size_fails_naming_the_ladder``
+   * - C3
+     - DC sweeps without an operating point at single points (10 of 45 SDFLx1 decks and
+       one DFFASRHQNx1 deck at tt_0p70v_25c), also on the plain netlist.
+     - fixed
+     - The transfer-curve and proof decks fall back on ngspice's transient operating
+       point with a 10 ps step (``optran``). Side states in which the pin cannot switch
+       the stage are dropped before they run.
+     - ``tests/test_margins.py`` (SDFLx1 SE, DFFASRHQNx1 SETN and RESETN, switch level)
+   * - C4
+     - The VDD source current of an operating point is about 30 pA off KCL in 300 pA on
+       the extracted netlists (DFFHQNx2 at tt_0p70v_25c).
+     - fixed
+     - Leakage is read from the current returned through VSS and the input pins.
+     - ``test_power_is_the_returned_current_with_its_sign`` and the comparison of one
+       state with an operating point in ``tests/test_power.py``
+   * - C5
+     - A settled leakage run is not repeatable. The DHLx1 state CLK=0, D=1 at
+       tt_0p70v_25c moved 0.2% between the last two quarters of a 10 us run printed
+       every 10 ps and 7.6% printed every 100 ps, and a DFFHQNx2 state moved 1.1%.
+     - open
+     - No cell is written with leakage (``plan:power``).
+     - ``test_every_reachable_state_of_a_flop_gets_one_run`` (a listed miss)

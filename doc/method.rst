@@ -2,9 +2,10 @@ Method
 ======
 
 margin-atlas runs ngspice on the kit's extracted cell netlists and reduces the
-waveforms to noise margins and NLDM tables. This page describes the method as it is
-built today, for DFFHQNx2_ASAP7_75t_R and DHLx1_ASAP7_75t_R, and the rules that the
-parts still on ``signoff/pending`` must follow when they land. The method follows
+waveforms to noise margins, NLDM tables and constraints. This page describes the method
+as it is built today for the six cells (DFFHQNx2, DHLx1, DLLx1, ICGx1, SDFLx1 and
+DFFASRHQNx1, all ``_ASAP7_75t_R``), and the rules that the parts still on
+``signoff/pending`` must follow when they land. The method follows
 "Signal Integrity and Radiated Emission of High-Speed Digital Systems", Chapter 2:
 noise margins from the transfer curve (Section 2.1.1) and delay and 10-90% transition
 times (Section 2.2).
@@ -38,6 +39,14 @@ run, rounded to logic levels (within 10% of a rail), form the cell's reachable s
 these netlists (they hold floating stack nodes), gmin stepping takes over and the
 nodeset is lost, so every stored value came out the same.
 
+SDFLx1 needs more. Its mux stack holds three nodes that the extraction left out
+(``noxref_15``, ``noxref_17`` and ``noxref_21``), which float when the stack is off, and
+28 of its 64 settling runs at tt_0p70v_25c stopped with "timestep too small" on the CLK
+net. Its decks therefore carry ``rshunt=1e10``, a 10 Gohm shunt from every node to
+ground, given as ``spice_options`` in the cell description. With it all 64 runs settle.
+A failed gmin or source stepping is not an error by itself, because ngspice goes on to a
+transient operating point and reports an error only when that fails too.
+
 Static noise margins
 --------------------
 
@@ -54,6 +63,20 @@ any storage loop through the stage.
 
 For an output pin the input net of its driving stage is taken off that stage the same
 way and swept, and the figures are read at the pin.
+
+A side state is run only when the pin switches the stage in it at switch level, with
+the nets that follow the pin (SEn from SE in SDFLx1) taken at the pin's level. On
+SDFLx1 with CLK low, for example, the master is closed and SE cannot move the mux
+output, so that state is listed under ``dropped_states`` and not run. The curves of
+SDFLx1's SE on the mux stage rise with SE where D is high and SI low, and the same
+reading of VIL, VIH, VOL and VOH serves them. DFFASRHQNx1's RESETN and SETN curves come
+from states with the storage loop opened by the held gates (SS = NAND(SH, RESETN) with
+SH held high) and are swept down from the supply.
+
+Where Newton iteration finds no operating point at a sweep point, the deck falls back
+on ngspice's transient operating point (``optran 1 1 1 10p 10n 0``). The default 100 ns
+step of that fallback is what failed on SDFLx1, and with 10 ps every one of the eleven
+failing decks ran.
 
 Curves whose stage output swings less than 90% of the supply are left out (a closed
 tristate stage, for example). On each kept curve the slope of a cubic spline through
@@ -74,7 +97,11 @@ NLDM timing
 Each arc edge in ``cells/asap7_rvt.toml`` names the state before the measured ramp
 (outputs included where they pick the stored value) and the ramped pin, for example
 ``{ state = "CLK=0 D=0 QN=0", ramp = "CLK=R" }`` for the QN rise of DFFHQNx2. The state
-is looked up among the reachable states and must be unique. The deck starts in it by
+is looked up among the reachable states and must be unique. An edge may list several
+states, and the table then holds the slowest of them at each point, because an arc
+with no ``when`` may be timed in any of them (ICGx1's CLK to GCLK in every level of ENA
+and SE that opens or holds the gate, SDFLx1's CLK to QN in every level of SE, D and SI
+that stores the value). The preset and clear arcs of DFFASRHQNx1 have one edge each. The deck starts in it by
 ``.ic`` on the storage nodes and ramps the related pin after 10 ps. The ramp is a
 straight line whose 10-90% time is the table index, so the Liberty file declares no
 driver waveform. Delay runs from the input's 50% crossing to the output's last 50%
@@ -88,8 +115,7 @@ never less than 1 ps. With the solver's own step control (trtol 0.15) and steps 
 29.1 to 31.8 ps against 27.6 ps at 0.2 ps steps. At the chosen steps it is 27.6 ps.
 
 The index grids start from the kit's values (5 ps to 320 ps, 0.72 fF to 46.08 fF, seven
-points each). Signoff's check between grid points passed on this grid for both cells at
-all three corners, so no point was added.
+points each).
 
 Pin capacitance is charge over swing. The pin is ramped up, down, up and down in 20 ps
 with the other inputs static, and the source's charge over the third and fourth edges is
@@ -97,14 +123,47 @@ divided by the supply. The first cycle leaves the cell in the state the static i
 give, so its own switching charge is not counted. Each input takes the greatest value
 over the levels of the other inputs.
 
+Constraints
+-----------
+
+A constraint is found as the least time t at which a short sequence still works. The
+cell starts in a reachable state, and each edge of the sequence has its 50% point at 0,
+t or -t. The setup of D on DFFHQNx2, for example, is
+``{ state = "CLK=0 D=0 QN=1", edges = "D=R@-t CLK=R@0", expect = "QN=F after CLK=R" }``.
+Hold, recovery and removal put the moving edge after or before the clock the same way,
+and a pulse width moves the second edge of a pulse on one pin. The constrained pin
+ramps with the first index and the related pin with the second, and a pulse width has
+the one index of its pin.
+
+An expected output edge passes when the output ends at its new level and its last 50%
+crossing comes no later than 10% past the delay of the same sequence at a far offset,
+at which the cell has long settled between the edges. An expected level (``QN=1``, as
+in a removal or the setup of a disabling ENA on ICGx1) passes when the output never
+crosses half the supply. The output carries 0.72 fF.
+
+The search is a bisection to 0.5 ps, and the value kept is the passing end of the last
+bracket, so the cell works at every table value. The first point of a table starts from
+a bracket of the far offset either way (0 for a pulse width), and each other point from
+its finished neighbour, with a bracket of 4 ps plus 15% of the step in transition either
+way, widened until it holds a pass and a fail. A fail above a pass is an error, as is a
+run that fails at the far offset. Every open search runs one probe per round, and the
+rounds run all cells and corners together. A pin whose constraint has several
+sequences (SDFLx1's SE storing either level) takes the greatest value.
+
+Constraint tables start on 5, 40 and 320 ps in both axes. A point is added to an axis
+only where the constraint proof below misses, and the cell description then gives the
+entry its own ``transition_ps``.
+
 Leakage
 -------
 
 Leakage is taken in every reachable state in which every net sits at a rail. Each state
-is run as a 1 us transient with its inputs on DC sources and its storage nodes forced
-by ``.ic`` until time zero, and the figure is the mean current over the second half of
-the run. The means over the third and the fourth quarter must agree within 1%, or the
-run is an error. The deck is ``decks/leakage.sp``.
+is run as a 10 us transient with its inputs on DC sources and its storage nodes forced
+by ``.ic`` until time zero, and the figure is the time-weighted mean current over the
+second half of the run. The means over the third and the fourth quarter must agree
+within 1%, or the run is an error. Some nodes are held by leakage alone and settle over
+microseconds. In the DHLx1 state CLK=0, D=1 at tt_0p70v_25c the two quarter means of a
+1 us run differed by 1.8%, and those of a 10 us run by 0.2%. The deck is ``decks/leakage.sp``.
 
 We take the current that the cell returns through VSS and the input pins, and not the
 current of the VDD source. By KCL the two are the same, but on the extracted netlists
@@ -131,6 +190,15 @@ eight runs of DFFHQNx2, and one SDFLx1 run cost 174 s. In three DFFASRHQNx1 stat
 two quarter means then differ by 1.7% to 4.0%, and the settling check stops the run.
 Node voltages to 1 nV (``vntol=1e-9``) remove the chatter but cost about 50 CPU
 seconds per run, so the deck keeps the default.
+
+No cell is written with leakage yet, and each cell description gives its reason in
+``no_leakage``. The settled run is not repeatable enough. The DHLx1 state CLK=0, D=1 at
+tt_0p70v_25c moved by 0.2% between the last two quarters of a 10 us run printed every
+10 ps, and by 7.6% (190.4 pA to 177.0 pA) in the same run printed every 100 ps, so the
+figure depends on how ngspice happens to step. SDFLx1 cannot run without the shunts,
+and three states of DFFASRHQNx1 chattered past the check at 1 us. Leakage waits on
+``signoff/pending`` for a measurement from an operating point that holds the stored
+value.
 
 Liberty's ``when`` sees only pins, and two reachable states can share their input
 levels and differ in the stored value. Every input vector is therefore written once,
@@ -170,6 +238,15 @@ run that made its raw file. ``jobs.write_job_log`` writes it as ``build/job_log.
 and ``report.budget_report`` sums it per corner and step against the budget rows of the
 design (``dc`` for margins, ``tran`` for delay and slew, ``cons`` for constraints, and
 ``state``, ``cap`` and ``leak`` for pulse widths, capacitance and leakage).
+
+A transient whose time step collapses after time zero ("timestep too small; time =")
+is run again with its maximum step divided by 8, and then by 16. The ladder is fixed, so
+a deck always ends the same way, and its raw file is kept under the deck's own key. The
+run summary names every job run again. The outcome is not monotonic in the step. The
+SDFLx1 CLK to QN rise at 320 ps into 5.76 fF at tt_0p70v_25c collapsed at its own step
+of 1.35 ps and at a tenth of it, ran in about 70 s at an eighth and a sixth, and at a
+quarter was still running after 10 minutes. An operating point that fails is not run
+again.
 
 A failed run raises an error naming its deck and keeps its folder. Every ngspice
 process runs in a session of its own under a watchdog of 10 minutes of wall time, more

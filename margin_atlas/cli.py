@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -30,6 +31,10 @@ def parse(argv):
     reduce_ = commands.add_parser("reduce", help="rebuild every figure and output from the cached raw files")
     reduce_.add_argument("--build", default="build")
     reduce_.add_argument("--publish", action="store_true")
+
+    budget = commands.add_parser("budget", help="rewrite the budget report from the last run's job log")
+    budget.add_argument("--build", default="build")
+    budget.add_argument("--publish", action="store_true", help="copy it to reports/budget.md")
     return parser.parse_args(argv)
 
 
@@ -53,6 +58,8 @@ def main(argv=None):
             return corners(project, command, write=not args.no_write)
         if args.command == "run":
             return run(project, args, command)
+        if args.command == "budget":
+            return budget_again(project, args)
         return reduce(project, args, command)
     except AtlasError as error:
         print(f"margin-atlas: error: {error}", file=sys.stderr)
@@ -176,7 +183,7 @@ def run(project, args, command):
         files.write_atomic(build / "run_summary.txt", f"{command}\n" + "\n".join(lines) + "\n")
         jobs.write_job_log(build / "job_log.csv", summary)
         budget = report.budget_report(generated(command, "the job log of its ngspice runs"), summary.records,
-                                      runner.workers, wall)
+                                      runner.workers, wall, project.budget_why)
         written.append(files.write_atomic(build / "reports" / "budget.md", budget))
         if publishing and all(kind == "corner" for kind in publishing.values()) and \
                 {c.name for c in corners_} == {c.name for c in project.corners}:
@@ -284,6 +291,32 @@ def write_outputs(project, kit, build, corners, publishing):
         raise AtlasError(f"publishing: built {sorted(map(str, (p for p, _ in chosen)))}, expected "
                          f"{sorted(map(str, wanted))}; nothing was published")
     return written + files.replace_all([(project.root / path, text) for path, text in chosen])
+
+
+SUMMARY_END = re.compile(r"^whole command ([0-9.]+) s on ([0-9]+) workers?$", re.MULTILINE)
+
+
+def budget_again(project, args):
+    """The budget report of the last run, from its job log and summary, with today's reasons."""
+    build = Path(args.build)
+    summary = build / "run_summary.txt"
+    try:
+        text = summary.read_text()
+    except OSError as error:
+        raise AtlasError(f"{summary}: {error.strerror}; run 'margin-atlas run' first") from None
+    match = SUMMARY_END.search(text)
+    if not match or not text.strip():
+        raise AtlasError(f"{summary}: no 'whole command ... s on N workers' line")
+    command = text.splitlines()[0]
+    records = jobs.read_job_log(build / "job_log.csv")
+    budget = report.budget_report(generated(command, "the job log of its ngspice runs"), records,
+                                  int(match.group(2)), float(match.group(1)), project.budget_why)
+    written = [files.write_atomic(build / "reports" / "budget.md", budget)]
+    if args.publish:
+        written += files.replace_all([(project.root / "reports" / "budget.md", budget)])
+    for path in written:
+        print(f"wrote {path}")
+    return 0
 
 
 def margins_path(corner_name):

@@ -23,6 +23,7 @@ class Project:
     sample: dict
     timing: dict
     description: dict
+    budget_why: dict
 
     def corner(self, name):
         for corner in self.corners:
@@ -57,7 +58,8 @@ def load_project(root=ROOT, path=None):
             root=root, kit=data["kit"], flavour=data.get("flavour", "R"), library=data["library"],
             planned=list(data["planned"]), cells=list(data["cells"]), corners=corners,
             sample=dict(data["sample"]), timing=dict(data["timing"]),
-            description=read_toml(root / data["cells_file"]))
+            description=read_toml(root / data["cells_file"]),
+            budget_why=dict(data.get("budget", {}).get("why", {})))
     except KeyError as error:
         raise AtlasError(f"{path}: missing key {error}") from None
     check_description(project)

@@ -39,7 +39,7 @@ FAILURE = re.compile(
 # a transient whose step collapsed after time zero; an operating point that fails is not retried
 COLLAPSED = re.compile(r"Timestep too small; time = ", re.IGNORECASE)
 TRAN = re.compile(r"^\.tran[ \t]+(\S+)[ \t]+(\S+)[ \t]+0[ \t]+(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
-RETRY_DIVISORS = (4, 16)
+RETRY_DIVISORS = (8, 16)
 ENTRY_HEAD = b"margin-atlas raw sha256 "
 WATCHDOG_MINUTES = 10.0
 
@@ -440,7 +440,7 @@ class Runner:
             except StepCollapsed as error:
                 if attempt == len(RETRY_DIVISORS):
                     raise AtlasError(f"{error}, also with the maximum step divided by "
-                                     f"{' and '.join(map(str, RETRY_DIVISORS))}") from None
+                                     f"{', '.join(map(str, RETRY_DIVISORS[:-1]))} and {RETRY_DIVISORS[-1]}") from None
                 text = smaller_step(job.deck, RETRY_DIVISORS[attempt])
                 if text is None:
                     raise AtlasError(str(error)) from None

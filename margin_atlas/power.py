@@ -18,8 +18,10 @@ from margin_atlas.decks import number, render
 from margin_atlas.jobs import Job
 from margin_atlas.margins import logic_level, state_nets
 
-STOP_S = 1e-6
-MAX_STEP_S = 10e-9
+# Some nodes are held by leakage alone and settle over microseconds: at 1 us a state of
+# DHLx1 still moved by 1.8% between the last two quarters, at 10 us by 0.2%.
+STOP_S = 10e-6
+MAX_STEP_S = 100e-9
 # the later two quarters of the run must agree; the figure is the mean over both
 EARLY = (0.5, 0.75)
 LATE = (0.75, 1.0)

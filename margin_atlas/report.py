@@ -96,7 +96,7 @@ def over_text(value, budget, unit):
     return f"{value:,.0f} {unit} against {budget:,} ({100 * (ratio(value, budget) - 1):.0f}% over)"
 
 
-def budget_report(generator, rows, workers, wall_seconds):
+def budget_report(generator, rows, workers, wall_seconds, why=None):
     """reports/budget.md from the job log of one command."""
     totals = step_totals(rows)
     if not totals:
@@ -146,4 +146,12 @@ def budget_report(generator, rows, workers, wall_seconds):
     lines += ["## Over budget", ""]
     lines += overruns or ["Every step of every corner ran within its budget of runs and core-seconds."]
     lines.append("")
+    over_rows = [row for row, _, _, _ in BUDGET if any(f", {row} is over budget" in line for line in overruns)]
+    reasons = [f"{row[0].upper()}{row[1:]}: {(why or {})[row]}" for row in over_rows if row in (why or {})]
+    missing = [row for row in over_rows if row not in (why or {})]
+    if missing:
+        raise AtlasError(f"the budget report gives no reason for the overrun of {', '.join(missing)}; "
+                         f"add it under [budget.why] in the configuration")
+    if reasons:
+        lines += ["## Why", ""] + reasons + [""]
     return "\n".join(lines)

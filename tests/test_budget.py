@@ -1,6 +1,6 @@
 import pytest
 
-from margin_atlas import AtlasError, jobs, report
+from margin_atlas import AtlasError, cli, jobs, report
 from margin_atlas.jobs import Job, Record, Runner, Summary
 
 HAND_LOG = """job,cache_hit,cpu_s,wall_s,made_cpu_s
@@ -44,13 +44,35 @@ def test_row_just_over_budget_is_named():
     text = report.budget_report("g", at_limit, 8, 60.0)
     assert "ran within its budget" in text
     over = at_limit + [Record(name.format(200), True, 0.0, 0.0, 0.3)]
-    text = report.budget_report("g", over, 8, 60.0)
+    text = report.budget_report("g", over, 8, 60.0, {"margins": "one curve more."})
     assert "At tt_0p70v_25c, margins is over budget: 201 runs against 200 (0% over) and 60 core-seconds " \
            "against 60 (0% over)." in text
+    assert "## Why\n\nMargins: one curve more." in text
     heavy = [Record(name.format(i), False, 0.5, 0.5, 0.5) for i in range(150)]
-    text = report.budget_report("g", heavy, 8, 60.0)
+    text = report.budget_report("g", heavy, 8, 60.0, {"margins": "slow curves.", "constraints": "unused."})
     assert "margins is over budget: 75 core-seconds against 60 (25% over)." in text
     assert "| margins | dc 150 | 150 | 200 | 0.75 | 75.0 | 60 | 1.25 |" in text
+
+
+def test_an_overrun_without_its_reason_raises():
+    name = "tt_0p70v_25c/DFFHQNx2_ASAP7_75t_R/dc/curve {}"
+    over = [Record(name.format(i), False, 0.3, 0.3, 0.3) for i in range(201)]
+    with pytest.raises(AtlasError, match="no reason for the overrun of margins"):
+        report.budget_report("g", over, 8, 60.0, {"constraints": "not this row."})
+
+
+def test_the_budget_command_rewrites_the_report_from_the_saved_log(tmp_path, capsys):
+    summary = Summary()
+    summary.records = [Record("tt_0p70v_25c/DFFHQNx2_ASAP7_75t_R/dc/curve 1", False, 0.3, 0.3, 0.3)]
+    jobs.write_job_log(tmp_path / "job_log.csv", summary)
+    (tmp_path / "run_summary.txt").write_text("margin-atlas run --jobs 3\nruns 1, cache hits 0\n"
+                                              "whole command 12.5 s on 3 workers\n")
+    assert cli.main(["budget", "--build", str(tmp_path)]) == 0
+    text = (tmp_path / "reports" / "budget.md").read_text()
+    assert "'margin-atlas run --jobs 3'" in text and "on 3 workers" in text
+    (tmp_path / "run_summary.txt").write_text("margin-atlas run --jobs 3\n")
+    assert cli.main(["budget", "--build", str(tmp_path)]) == 2
+    assert "no 'whole command" in capsys.readouterr().err
 
 
 def test_old_cache_entries_make_a_lower_bound():

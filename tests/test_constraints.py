@@ -284,3 +284,16 @@ def test_liberty_constraint_tables_are_read_and_garbled_ones_fail(tmp_path):
         proof_constraints.liberty_constraints(tmp_path / "none.lib", "FAKE")
     with pytest.raises(AtlasError, match="0 cells"):
         proof_constraints.liberty_constraints(CASES / "constraint_tables.lib", "OTHER")
+
+
+def test_an_output_must_end_within_ten_percent_of_its_rail():
+    sequence = constraints.parse_sequence(SETUP, Cell(), "here")
+    assert constraints.judge(falling_output(23.0, end=0.069), sequence, line_for(), VDD, "here")[0]
+    assert not constraints.judge(falling_output(23.0, end=0.071), sequence, line_for(), VDD, "here")[0]
+
+
+def test_the_bench_fails_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert proof_constraints.main(["DFFHQNx2_ASAP7_75t_R"]) == 1
+    assert "run under signoff" in capsys.readouterr().err

@@ -308,7 +308,7 @@ def test_a_collapsed_step_is_run_again_with_a_smaller_one_and_cached_under_the_d
     runner = Runner(tmp_path / "build", kit.osdi, workers=1)
     plot = runner.run([Job("rc", deck)])[0][0]
     assert plot["v(out)"][-1] > 0.5
-    assert runner.summary.runs == 2 and runner.summary.retried == ["rc (step / 4)"]
+    assert runner.summary.runs == 2 and runner.summary.retried == ["rc (step / 8)"]
     assert any("smaller maximum step" in line for line in runner.summary.lines())
     again = Runner(tmp_path / "build", kit.osdi, workers=1)
     again.run([Job("rc", deck)])
@@ -326,7 +326,7 @@ def test_a_step_that_collapses_at_every_size_fails_naming_the_ladder(kit, tmp_pa
     monkeypatch.setattr(jobs, "_version", None)
     deck = (CASES / "rc_lowpass.sp").read_text().replace(".tran 1p 50p", ".tran 1e-12 50p 0 1e-12")
     runner = Runner(tmp_path / "build", kit.osdi, workers=1)
-    with pytest.raises(AtlasError, match="also with the maximum step divided by 4 and 16"):
+    with pytest.raises(AtlasError, match="also with the maximum step divided by 8 and 16"):
         runner.run([Job("rc", deck)])
     assert runner.summary.runs == 3
     jobs._version = None

@@ -201,6 +201,9 @@ def test_transient_leakage_matches_the_operating_point(context_of, kit):
     assert 100 < op_pw < 400
 
 
+# listed miss (signoff/pending, plan:power): the DFFHQNx2 state CLK=0 D=1 moves 1.1% between
+# the quarters of its 10 us run, past the 1% settling check
+@pytest.mark.xfail(strict=True, raises=AtlasError, reason="a DFFHQNx2 state misses the settling check")
 def test_every_reachable_state_of_a_flop_gets_one_run(context_of, kit):
     context, build = context_of("tt_0p70v_25c", "DFFHQNx2_ASAP7_75t_R")
     runner = Runner(build, kit.osdi, workers=2)

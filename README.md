@@ -3,15 +3,17 @@
 margin-atlas re-characterises ASAP7 sequential cells at corners that the kit's shipped
 Liberty files lack. It runs ngspice on the kit's extracted cell netlists through
 `bsimcmg.osdi`, reduces the waveforms to static noise margins (VIL, VIH, VOL, VOH, NML,
-NMH for every pin) and NLDM delay and slew tables, and writes one Liberty file per
-corner that OpenSTA and Yosys read. Every number comes from our own ngspice runs, and the
+NMH for every pin), NLDM delay and slew tables, setup, hold, recovery, removal and
+minimum pulse width tables, and leakage, and writes one Liberty file per corner that
+OpenSTA and Yosys read. Every number comes from our own ngspice runs, and the
 shipped Liberty files are read for their headers only. The method follows "Signal
 Integrity and Radiated Emission of High-Speed Digital Systems", Chapter 2, and is
 described in [doc/method.rst](doc/method.rst).
 
-Today the library holds DFFHQNx2_ASAP7_75t_R and DHLx1_ASAP7_75t_R at three corners.
-Constraints, power, the Thevenin driver model, glitch immunity and the other cells of
-the plan are listed in [signoff/pending](signoff/pending) until they land.
+Today the library holds five of the six cells of the plan at three corners. SDFLx1,
+leakage and internal power, the Thevenin driver model, glitch immunity, the atlas and
+the other parts of the plan are listed in [signoff/pending](signoff/pending) until they
+land.
 
 ## Commands
 
@@ -31,7 +33,7 @@ where the package is installed), with three subcommands:
 | command | what it does |
 |---|---|
 | `corners` | prints the kit roots, reads every Liberty header under the flow's ASAP7 `lib/NLDM`, prints the shipped corners, checks the configured ones and confirms the six planned cells in the kit's RVT netlist, then writes `reports/shipped_corners.md` |
-| `run` | characterises cells at corners into `build/` (`--corners`, `--cells`, `--steps margins,timing`, `--sample`, `--jobs N`, `--build DIR`, `--publish`) and ends with a run summary |
+| `run` | characterises cells at corners into `build/` (`--corners`, `--cells`, `--steps margins,timing`, `--sample`, `--jobs N`, `--build DIR`, `--publish`) and ends with a run summary; the timing step holds delay, slew, capacitance, leakage and constraints |
 | `reduce` | rebuilds every result table, Liberty file and report in `build/` from the cached raw files, without starting ngspice (it needs no ngspice on PATH) |
 
 A run shows its progress on the terminal (jobs done of the total, cache hits, elapsed
@@ -57,9 +59,10 @@ the variable that placed it. The path of `bsimcmg.osdi` may hold no whitespace,
 because ngspice's `osdi` command splits its argument at spaces even when it is
 quoted. The build folder may be any path, spaces included.
 
-`bash .ci/run` is the CI: it runs `make test`, builds the CI sample (both cells at
-tt_0p55v_25c, and the margins of all three corners) afresh into `build/`, runs
-`signoff run signoff/margin_atlas.toml` and prints `signoff/pending`.
+`bash .ci/run` is the CI: it runs `make test`, builds the CI sample (DFFHQNx2 and DHLx1
+at tt_0p55v_25c, every step, and the margins of every cell at all three corners) afresh
+into `build/`, runs `signoff run signoff/margin_atlas.toml` and prints `signoff/pending`.
+It fails when a row there names an accuracy check.
 
 ## Tools
 
@@ -80,10 +83,10 @@ Dask is not installed and the local worker pool is the only executor.
 |---|---|---|
 | DFFHQNx2_ASAP7_75t_R | rising-edge flop, QN output | built |
 | DHLx1_ASAP7_75t_R | latch, open while CLK is high | built |
-| DLLx1_ASAP7_75t_R | latch, open while CLK is low | pending |
-| ICGx1_ASAP7_75t_R | clock gate | pending |
-| SDFLx1_ASAP7_75t_R | falling-edge scan flop | pending |
-| DFFASRHQNx1_ASAP7_75t_R | rising-edge flop with set and reset | pending |
+| DLLx1_ASAP7_75t_R | latch, open while CLK is low | built |
+| ICGx1_ASAP7_75t_R | clock gate (`latch_posedge_precontrol`) | built |
+| SDFLx1_ASAP7_75t_R | falling-edge scan flop | described, margins run; out of the library until its transients converge |
+| DFFASRHQNx1_ASAP7_75t_R | rising-edge flop with set and reset | built |
 
 The kit has no ASYNC_DFFHx1, so DFFASRHQNx1, its flop with asynchronous set and reset,
 stands in for it. All six names are confirmed in `asap7sc7p5t_28_R.sp` on every run.
@@ -105,6 +108,7 @@ models carry no process token in their file names and are listed apart.
 | Liberty, one file per corner | `liberty/margin_atlas_rvt_<corner>.lib` |
 | Liberty of the CI sample | `liberty/margin_atlas_rvt_sample_tt_0p55v_25c.lib` |
 | noise margins | `reports/<corner>/margins.md` |
+| runs and core-seconds of the main run against the budget | `reports/budget.md` |
 | shipped corner table | `reports/shipped_corners.md` |
 | result tables, cache, run folders | `build/` (not committed) |
 
@@ -144,5 +148,6 @@ took 81 s for 338 ngspice runs on 2 workers, and the unit tests 39 s.
 - The margin proof takes its list of curves from the result table, so a reduction that
   drops a kept curve is not caught by it (finding N6 in
   [doc/design_review.rst](doc/design_review.rst)).
-- Setup, hold and pulse width are not in the Liberty files yet. Signoff notes them as
-  missing arcs, and `signoff/pending` lists them.
+- Leakage is measured but written for no cell (finding C5 in
+  [doc/design_review.rst](doc/design_review.rst)), and internal power is not built.
+- SDFLx1 stays out of the library because some of its transients collapse (finding C1).

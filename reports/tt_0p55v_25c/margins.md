@@ -12,6 +12,11 @@ Supply 0.55 V, 25 C, process TT. Each pin takes the worst of its curves: the lea
 | D | input | 258.7 | 297.8 | 14.4 | 534.8 | 244.3 | 237.0 | 2 |
 | QN | output | 257.0 | 300.9 | 14.1 | 535.4 | 242.9 | 234.5 | 1 |
 
+Side-input states left out because a side input lies between the rails:
+
+- D S4: does not switch the stage in state 4=0 6=1 7=1
+- D S4: does not switch the stage in state 4=0 6=1 7=0
+
 ## DHLx1_ASAP7_75t_R
 
 | pin | direction | VIL | VIH | VOL | VOH | NML | NMH | curves |
@@ -20,10 +25,70 @@ Supply 0.55 V, 25 C, process TT. Each pin takes the worst of its curves: the lea
 | D | input | 258.8 | 297.8 | 14.4 | 534.7 | 244.4 | 236.9 | 2 |
 | Q | output | 257.1 | 300.9 | 14.0 | 535.4 | 243.0 | 234.5 | 1 |
 
+Side-input states left out because a side input lies between the rails:
+
+- D S2: does not switch the stage in state 4=1 6=0 7=1
+- D S2: does not switch the stage in state 4=1 6=0 7=0
+
+## DLLx1_ASAP7_75t_R
+
+| pin | direction | VIL | VIH | VOL | VOH | NML | NMH | curves |
+|---|---|---|---|---|---|---|---|---|
+| CLK | input | 257.1 | 300.9 | 14.0 | 535.4 | 243.1 | 234.5 | 1 |
+| D | input | 258.8 | 297.8 | 14.4 | 534.8 | 244.4 | 237.0 | 2 |
+| Q | output | 257.1 | 300.9 | 14.0 | 535.4 | 243.0 | 234.5 | 1 |
+
+Side-input states left out because a side input lies between the rails:
+
+- D S2: does not switch the stage in state 4=0 6=1 7=1
+- D S2: does not switch the stage in state 4=0 6=1 7=0
+
+## ICGx1_ASAP7_75t_R
+
+| pin | direction | VIL | VIH | VOL | VOH | NML | NMH | curves |
+|---|---|---|---|---|---|---|---|---|
+| CLK | input | 251.5 | 319.9 | 15.8 | 534.3 | 235.7 | 214.4 | 4 |
+| ENA | input | 255.6 | 299.7 | 14.3 | 534.9 | 241.4 | 235.2 | 1 |
+| SE | input | 256.8 | 297.4 | 13.7 | 534.1 | 243.1 | 236.7 | 1 |
+| GCLK | output | 256.4 | 300.9 | 14.0 | 536.1 | 242.3 | 235.2 | 1 |
+
+Side-input states left out because a side input lies between the rails:
+
+- ENA S0: does not switch the stage in state SE=1
+- SE S0: does not switch the stage in state ENA=1
+- CLK S2: does not switch the stage in state 5=1 8=1
+- CLK S2: does not switch the stage in state 5=0 8=0
+- CLK S5: does not switch the stage in state 9=0
+
+## DFFASRHQNx1_ASAP7_75t_R
+
+| pin | direction | VIL | VIH | VOL | VOH | NML | NMH | curves |
+|---|---|---|---|---|---|---|---|---|
+| CLK | input | 256.5 | 300.9 | 14.0 | 535.9 | 242.5 | 235.1 | 1 |
+| D | input | 258.2 | 297.8 | 14.4 | 534.7 | 243.8 | 237.0 | 4 |
+| RESETN | input | 247.8 | 309.8 | 15.9 | 535.0 | 231.9 | 225.2 | 3 |
+| SETN | input | 258.9 | 301.3 | 15.0 | 534.8 | 243.9 | 233.5 | 6 |
+| QN | output | 257.0 | 300.9 | 14.0 | 535.5 | 243.0 | 234.6 | 1 |
+
+Side-input states left out because a side input lies between the rails:
+
+- D S4: does not switch the stage in state 4=0 6=1 7=1 RESETN=1
+- D S4: does not switch the stage in state 4=0 6=1 7=0 RESETN=1
+- D S4: does not switch the stage in state 4=0 6=1 7=0 RESETN=0
+- D S4: does not switch the stage in state 4=0 6=1 7=1 RESETN=0
+- RESETN S2: does not switch the stage in state 11=0
+- RESETN S4: does not switch the stage in state 4=1 6=0 7=0 D=0
+- RESETN S4: does not switch the stage in state 4=1 6=0 7=1 D=1
+- RESETN S4: does not switch the stage in state 4=0 6=1 7=0 D=0
+- RESETN S4: does not switch the stage in state 4=0 6=1 7=0 D=1
+- RESETN S4: does not switch the stage in state 4=1 6=0 7=1 D=0
+- SETN S5: does not switch the stage in state 12=0 4=1 6=0 9=0
+- SETN S5: does not switch the stage in state 12=0 4=0 6=1 9=0
+
 ## Library margin
 
 Between the worst driver (output pins) and the worst receiver (input pins) of the cells above.
 
 | VIL | VIH | VOL | VOH | NML | NMH |
 |---|---|---|---|---|---|
-| 257.0 | 300.9 | 14.1 | 535.4 | 242.9 | 234.5 |
+| 247.8 | 319.9 | 14.1 | 535.4 | 233.7 | 215.4 |

@@ -12,6 +12,11 @@ Supply 0.7 V, 125 C, process TT. Each pin takes the worst of its curves: the lea
 | D | input | 292.9 | 393.9 | 45.5 | 661.4 | 247.5 | 267.5 | 2 |
 | QN | output | 298.8 | 393.3 | 39.4 | 664.3 | 259.4 | 270.9 | 1 |
 
+Side-input states left out because a side input lies between the rails:
+
+- D S4: does not switch the stage in state 4=0 6=1 7=1
+- D S4: does not switch the stage in state 4=0 6=1 7=0
+
 ## DHLx1_ASAP7_75t_R
 
 | pin | direction | VIL | VIH | VOL | VOH | NML | NMH | curves |
@@ -20,10 +25,70 @@ Supply 0.7 V, 125 C, process TT. Each pin takes the worst of its curves: the lea
 | D | input | 292.9 | 394.0 | 45.5 | 661.4 | 247.4 | 267.4 | 2 |
 | Q | output | 298.8 | 393.1 | 38.9 | 664.3 | 259.9 | 271.2 | 1 |
 
+Side-input states left out because a side input lies between the rails:
+
+- D S2: does not switch the stage in state 4=1 6=0 7=1
+- D S2: does not switch the stage in state 4=1 6=0 7=0
+
+## DLLx1_ASAP7_75t_R
+
+| pin | direction | VIL | VIH | VOL | VOH | NML | NMH | curves |
+|---|---|---|---|---|---|---|---|---|
+| CLK | input | 298.9 | 393.1 | 38.9 | 664.3 | 260.0 | 271.3 | 1 |
+| D | input | 292.9 | 394.0 | 45.5 | 661.4 | 247.4 | 267.4 | 2 |
+| Q | output | 298.8 | 393.1 | 38.9 | 664.3 | 259.9 | 271.2 | 1 |
+
+Side-input states left out because a side input lies between the rails:
+
+- D S2: does not switch the stage in state 4=0 6=1 7=1
+- D S2: does not switch the stage in state 4=0 6=1 7=0
+
+## ICGx1_ASAP7_75t_R
+
+| pin | direction | VIL | VIH | VOL | VOH | NML | NMH | curves |
+|---|---|---|---|---|---|---|---|---|
+| CLK | input | 290.7 | 449.8 | 45.0 | 656.2 | 245.7 | 206.4 | 4 |
+| ENA | input | 286.2 | 379.7 | 40.7 | 662.9 | 245.5 | 283.2 | 1 |
+| SE | input | 289.1 | 387.7 | 38.4 | 661.2 | 250.7 | 273.6 | 1 |
+| GCLK | output | 298.9 | 393.1 | 39.0 | 664.3 | 259.9 | 271.2 | 1 |
+
+Side-input states left out because a side input lies between the rails:
+
+- ENA S0: does not switch the stage in state SE=1
+- SE S0: does not switch the stage in state ENA=1
+- CLK S2: does not switch the stage in state 5=1 8=1
+- CLK S2: does not switch the stage in state 5=0 8=0
+- CLK S5: does not switch the stage in state 9=0
+
+## DFFASRHQNx1_ASAP7_75t_R
+
+| pin | direction | VIL | VIH | VOL | VOH | NML | NMH | curves |
+|---|---|---|---|---|---|---|---|---|
+| CLK | input | 298.9 | 393.0 | 38.9 | 664.3 | 260.0 | 271.3 | 1 |
+| D | input | 292.8 | 394.0 | 45.6 | 661.3 | 247.3 | 267.3 | 4 |
+| RESETN | input | 274.3 | 440.3 | 47.7 | 658.4 | 226.6 | 218.1 | 3 |
+| SETN | input | 293.8 | 401.3 | 50.2 | 661.2 | 243.6 | 259.9 | 6 |
+| QN | output | 298.9 | 393.1 | 39.0 | 664.3 | 259.9 | 271.2 | 1 |
+
+Side-input states left out because a side input lies between the rails:
+
+- D S4: does not switch the stage in state 4=0 6=1 7=1 RESETN=1
+- D S4: does not switch the stage in state 4=0 6=1 7=0 RESETN=1
+- D S4: does not switch the stage in state 4=0 6=1 7=0 RESETN=0
+- D S4: does not switch the stage in state 4=0 6=1 7=1 RESETN=0
+- RESETN S2: does not switch the stage in state 11=0
+- RESETN S4: does not switch the stage in state 4=1 6=0 7=0 D=0
+- RESETN S4: does not switch the stage in state 4=1 6=0 7=1 D=1
+- RESETN S4: does not switch the stage in state 4=0 6=1 7=0 D=0
+- RESETN S4: does not switch the stage in state 4=0 6=1 7=0 D=1
+- RESETN S4: does not switch the stage in state 4=1 6=0 7=1 D=0
+- SETN S5: does not switch the stage in state 12=0 4=1 6=0 9=0
+- SETN S5: does not switch the stage in state 12=0 4=0 6=1 9=0
+
 ## Library margin
 
 Between the worst driver (output pins) and the worst receiver (input pins) of the cells above.
 
 | VIL | VIH | VOL | VOH | NML | NMH |
 |---|---|---|---|---|---|
-| 292.9 | 394.0 | 39.4 | 664.3 | 253.5 | 270.3 |
+| 274.3 | 449.8 | 39.4 | 664.3 | 234.9 | 214.5 |

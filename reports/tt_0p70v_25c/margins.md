@@ -12,6 +12,11 @@ Supply 0.7 V, 25 C, process TT. Each pin takes the worst of its curves: the leas
 | D | input | 311.4 | 377.2 | 27.9 | 674.1 | 283.5 | 296.9 | 2 |
 | QN | output | 312.7 | 379.2 | 25.7 | 675.5 | 287.0 | 296.3 | 1 |
 
+Side-input states left out because a side input lies between the rails:
+
+- D S4: does not switch the stage in state 4=0 6=1 7=1
+- D S4: does not switch the stage in state 4=0 6=1 7=0
+
 ## DHLx1_ASAP7_75t_R
 
 | pin | direction | VIL | VIH | VOL | VOH | NML | NMH | curves |
@@ -20,10 +25,70 @@ Supply 0.7 V, 25 C, process TT. Each pin takes the worst of its curves: the leas
 | D | input | 311.0 | 377.7 | 27.9 | 674.1 | 283.1 | 296.5 | 2 |
 | Q | output | 312.2 | 379.6 | 24.8 | 676.1 | 287.4 | 296.4 | 1 |
 
+Side-input states left out because a side input lies between the rails:
+
+- D S2: does not switch the stage in state 4=1 6=0 7=1
+- D S2: does not switch the stage in state 4=1 6=0 7=0
+
+## DLLx1_ASAP7_75t_R
+
+| pin | direction | VIL | VIH | VOL | VOH | NML | NMH | curves |
+|---|---|---|---|---|---|---|---|---|
+| CLK | input | 312.2 | 379.6 | 24.8 | 676.1 | 287.4 | 296.5 | 1 |
+| D | input | 311.4 | 377.2 | 28.1 | 674.1 | 283.2 | 296.9 | 2 |
+| Q | output | 312.2 | 379.6 | 24.8 | 676.1 | 287.4 | 296.4 | 1 |
+
+Side-input states left out because a side input lies between the rails:
+
+- D S2: does not switch the stage in state 4=0 6=1 7=1
+- D S2: does not switch the stage in state 4=0 6=1 7=0
+
+## ICGx1_ASAP7_75t_R
+
+| pin | direction | VIL | VIH | VOL | VOH | NML | NMH | curves |
+|---|---|---|---|---|---|---|---|---|
+| CLK | input | 305.3 | 415.0 | 29.1 | 672.6 | 276.2 | 257.6 | 4 |
+| ENA | input | 306.0 | 373.0 | 26.0 | 674.9 | 280.0 | 302.0 | 1 |
+| SE | input | 308.0 | 374.4 | 24.7 | 673.9 | 283.4 | 299.5 | 1 |
+| GCLK | output | 312.2 | 379.7 | 24.9 | 676.1 | 287.4 | 296.4 | 1 |
+
+Side-input states left out because a side input lies between the rails:
+
+- ENA S0: does not switch the stage in state SE=1
+- SE S0: does not switch the stage in state ENA=1
+- CLK S2: does not switch the stage in state 5=1 8=1
+- CLK S2: does not switch the stage in state 5=0 8=0
+- CLK S5: does not switch the stage in state 9=0
+
+## DFFASRHQNx1_ASAP7_75t_R
+
+| pin | direction | VIL | VIH | VOL | VOH | NML | NMH | curves |
+|---|---|---|---|---|---|---|---|---|
+| CLK | input | 311.6 | 379.0 | 25.4 | 676.7 | 286.2 | 297.6 | 1 |
+| D | input | 311.0 | 377.2 | 28.0 | 674.1 | 282.9 | 296.9 | 4 |
+| RESETN | input | 296.9 | 403.2 | 30.8 | 673.5 | 266.1 | 270.3 | 3 |
+| SETN | input | 311.3 | 382.6 | 30.8 | 674.1 | 280.5 | 291.5 | 6 |
+| QN | output | 312.4 | 379.6 | 24.8 | 675.9 | 287.5 | 296.3 | 1 |
+
+Side-input states left out because a side input lies between the rails:
+
+- D S4: does not switch the stage in state 4=0 6=1 7=1 RESETN=1
+- D S4: does not switch the stage in state 4=0 6=1 7=0 RESETN=1
+- D S4: does not switch the stage in state 4=0 6=1 7=0 RESETN=0
+- D S4: does not switch the stage in state 4=0 6=1 7=1 RESETN=0
+- RESETN S2: does not switch the stage in state 11=0
+- RESETN S4: does not switch the stage in state 4=1 6=0 7=0 D=0
+- RESETN S4: does not switch the stage in state 4=1 6=0 7=1 D=1
+- RESETN S4: does not switch the stage in state 4=0 6=1 7=0 D=0
+- RESETN S4: does not switch the stage in state 4=0 6=1 7=0 D=1
+- RESETN S4: does not switch the stage in state 4=1 6=0 7=1 D=0
+- SETN S5: does not switch the stage in state 12=0 4=1 6=0 9=0
+- SETN S5: does not switch the stage in state 12=0 4=0 6=1 9=0
+
 ## Library margin
 
 Between the worst driver (output pins) and the worst receiver (input pins) of the cells above.
 
 | VIL | VIH | VOL | VOH | NML | NMH |
 |---|---|---|---|---|---|
-| 311.0 | 379.6 | 25.7 | 675.5 | 285.3 | 295.9 |
+| 296.9 | 415.0 | 25.7 | 675.5 | 271.2 | 260.5 |
