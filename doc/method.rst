@@ -278,6 +278,25 @@ error over its bound, 5% of the value or 10 mV, whichever is larger. The proof
 shares no code with ``margins.py``. It takes the list of curves from the result table,
 so a curve that the reduction drops is not seen by this bench.
 
+Constraint proof
+----------------
+
+``python3 -m margin_atlas.proof_constraints CELL`` runs under signoff at each corner. It
+cuts the cell from signoff's netlist, finds its reachable states again with signoff's
+header, and reads every constraint table of the committed Liberty (and, at the sample
+corner, the fresh tables in ``build/``). Each table is read at the middle of its first
+interval and of its last interval, in both axes at once (22.5 ps and 180 ps on the
+5, 40, 320 ps index), by bilinear interpolation. The bound is 5% of the value or 2 ps,
+whichever is larger. A point holds when the cell works at the value plus the bound in
+every side state and fails at the value less the bound in at least one, by the same
+pass rule as the search, with the far offset run again for its delay. The bench prints
+the count of broken brackets (``broken``, which must be 0) and, for the first and last of
+those points searched in full, the worst error over the bound (``error_ratio``, at most
+1).
+
+The planted fault ``swap_constraint_edges`` files each constraint table under the other
+edge in the reduction, and the DFFHQNx2 bracket row must then fail.
+
 Parts not built yet
 -------------------
 

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from margin_atlas import AtlasError, Interrupted, __version__, config, files, flow, jobs, kit as kitlib, liberty, margins, report
+from margin_atlas import AtlasError, Interrupted, __version__, config, files, flow, jobs, kit as kitlib, liberty, margins, misses, report
 from margin_atlas.jobs import ngspice_version
 
 
@@ -341,4 +341,11 @@ def library_text(project, kit, corner, tables, generator, prefix, areas):
             width, height = kitlib.cell_size(kit.lef, table["cell"])
             areas[table["cell"]] = round(width * height, 6)
     descriptions = {t["cell"]: project.cell(t["cell"]) for t in tables}
-    return liberty.write_library(f"{prefix}_{corner.name}", corner, tables, descriptions, areas, generator)
+    left_out = misses.read_misses(project.root)
+    written = []
+    for table in tables:
+        timing = dict(table["timing"])
+        timing["constraints"] = misses.kept_constraints(corner.name, table["cell"], timing.get("constraints", []),
+                                                        left_out)
+        written.append(dict(table, timing=timing))
+    return liberty.write_library(f"{prefix}_{corner.name}", corner, written, descriptions, areas, generator)

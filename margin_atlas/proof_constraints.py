@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from margin_atlas import AtlasError, config, constraints, flow, margins, netlist
+from margin_atlas import AtlasError, config, constraints, flow, margins, misses, netlist
 from margin_atlas.jobs import Runner
 from margin_atlas.verify import cell_text, environment, find_osdi, groups
 
@@ -262,13 +262,20 @@ def prove(cell, build, liberty_dir, library, workers):
     load = float(project.timing["constraint_load_ff"])
 
     sources = [("liberty", liberty_constraints(Path(liberty_dir) / f"{library}_{corner.name}.lib", cell))]
+    left_out = misses.read_misses(project.root)
     if corner.name == project.sample["corner"] and cell in project.sample["cells"]:
         path = Path(build) / "results" / corner.name / f"{cell}.json"
         try:
             table = json.loads(path.read_text())
-            sources.append(("build", table["timing"]["constraints"]))
+            fresh = table["timing"]["constraints"]
         except (OSError, ValueError, KeyError):
             raise AtlasError(f"{path}: no fresh constraint tables of the CI sample") from None
+        # the fresh tables lose what the written library leaves out
+        sources.append(("build", misses.kept_constraints(corner.name, cell, fresh, left_out)))
+    listed = [key for key in left_out if key[:2] == (corner.name, cell)]
+    for key in listed:
+        if any((t["timing_type"], t["pin"]) == key[2:4] and f"{key[4]}_constraint" in t for t in sources[0][1]):
+            raise AtlasError(f"{'/'.join(key)} is listed as a miss but stands in the committed Liberty")
 
     folder = Path(env["SIGNOFF_DIR"]) / "constraints"
     folder.mkdir(parents=True, exist_ok=True)
@@ -286,6 +293,7 @@ def prove(cell, build, liberty_dir, library, workers):
         raise AtlasError(f"{cell} at {corner.name}: no constraint table to prove")
     broken = run_brackets(context, checks, runner, load)
     ratio = full_searches(context, [c for c in checks if c["source"] == "liberty"], runner, load)
+    print(f"left_out = {len(listed)}")
     print(f"brackets = {len(checks)}")
     print(f"broken = {broken}")
     print(f"runs = {runner.summary.runs}")

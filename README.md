@@ -134,10 +134,15 @@ its bound was 0.045 (DFFHQNx2) and 0.031 (DHLx1), and the planted VIL/VIH swap d
 it to 6.9. The two planted code mutations of the timing reduction and the transient
 stop time each made their unit test fail.
 
-The main run's summary is the project's benchmark. `make library JOBS=8` of 2026-12-20 on
-this machine, with 8 workers and an empty cache, made 1014 ngspice runs of 433 CPU
-seconds summed in 58 s of wall time, with a job-control overhead of 3.9% of the summed
-ngspice time.
+The main run's summary is the project's benchmark. `margin-atlas run --publish --jobs 8`
+of 2026-12-20 on this machine, with 8 workers, built the five cells at the three corners
+in 41 min 34 s of wall time. It made 10,248 ngspice runs of 17,813 CPU seconds summed
+and took 4,569 jobs from the cache of earlier runs, with a job-control overhead of 1.4%
+of the summed ngspice time. A second run then added the set and reset pulse widths over
+every level of CLK and D (791 runs, 1,365 CPU seconds, 279 s on 6 workers), and
+`margin-atlas reduce --publish` wrote the files. [reports/budget.md](reports/budget.md)
+sets the main run against the plan's budget per corner and step: constraints took 1.45
+to 1.8 times the runs and 2.9 to 4.4 times the core-seconds of the plan.
 
 `bash .ci/run` on a clean clone of 2026-12-20, held to two cores of this machine with
 `taskset -c 0,1` and an empty HOME, took 3 minutes 32 seconds. Of that, the CI sample
