@@ -150,9 +150,15 @@ run that fails at the far offset. Every open search runs one probe per round, an
 rounds run all cells and corners together. A pin whose constraint has several
 sequences (SDFLx1's SE storing either level) takes the greatest value.
 
-Constraint tables start on 5, 40 and 320 ps in both axes. A point is added to an axis
-only where the constraint proof below misses, and the cell description then gives the
-entry its own ``transition_ps``.
+Constraint tables start on 5, 40 and 320 ps in both axes. Where the constraint proof
+below misses, an index point is to be added to that axis, and the cell description then
+gives the entry its own ``transition_ps``. Until it is, the table edge is left out of
+that corner's Liberty and stands on ``signoff/pending`` as
+``miss:constraint:CORNER/CELL/TIMING_TYPE/PIN/EDGE`` with its measured error. The writer
+and the proof read that list, so the committed library and the fresh sample leave out
+the same tables. On the 3 by 3 index, 69 of the 111 table edges missed at the middle of
+the last interval (180 ps in both axes) or, for pulse widths, of the first (22.5 ps),
+in the signoff run of 2026-12-20 on the committed library.
 
 Leakage
 -------

@@ -146,8 +146,11 @@ class BenchContext:
                 "vdd": f"{self.corner.vdd:g}", "options": flow.spice_options(self.description)}
 
 
-def bracket_points(context, tables, source, states):
-    """Two runs a point and side state around the interpolated value, and the far run."""
+def bracket_points(context, tables, source, states, left_out=()):
+    """Two runs a point and side state around the interpolated value, and the far run.
+
+    left_out holds the (timing_type, pin, edge) that stand on signoff/pending as misses.
+    """
     checks = []
     entries = context.description.get("constraint", [])
     for table in tables:
@@ -163,7 +166,7 @@ def bracket_points(context, tables, source, states):
         for edge in ("rise", "fall"):
             specs = constraints.sequences(entry, edge)
             if f"{edge}_constraint" not in table:
-                if specs:
+                if specs and (entry["timing_type"], entry["pin"], edge) not in left_out:
                     raise AtlasError(f"{source}: {context.cell.name} {entry['timing_type']} {entry['pin']} "
                                      f"has no {edge}_constraint table")
                 continue
@@ -288,7 +291,7 @@ def prove(cell, build, liberty_dir, library, workers):
 
     checks = []
     for source, tables in sources:
-        checks += bracket_points(context, tables, source, states)
+        checks += bracket_points(context, tables, source, states, {key[2:] for key in listed})
     if not checks:
         raise AtlasError(f"{cell} at {corner.name}: no constraint table to prove")
     broken = run_brackets(context, checks, runner, load)

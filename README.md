@@ -153,6 +153,10 @@ took 81 s for 338 ngspice runs on 2 workers, and the unit tests 39 s.
 - The margin proof takes its list of curves from the result table, so a reduction that
   drops a kept curve is not caught by it (finding N6 in
   [doc/design_review.rst](doc/design_review.rst)).
+- 69 of the 111 constraint table edges (per corner and cell) missed the constraint proof
+  between grid points on the 3 by 3 index and are left out of the Liberty files. Each
+  stands on `signoff/pending` as `miss:constraint:...` with its measured error, until
+  index points are added where it missed.
 - Leakage is measured but written for no cell (finding C5 in
   [doc/design_review.rst](doc/design_review.rst)), and internal power is not built.
 - SDFLx1 stays out of the library because some of its transients collapse (finding C1).
