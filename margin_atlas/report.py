@@ -42,7 +42,7 @@ def margins_report(generator, corner, cells, library):
                          f"{millivolts(f['nmh'])} | {len(f['curves'])} |")
         dropped = cell.get("dropped_states", [])
         if dropped:
-            lines += ["", "Side-input states left out because a side input lies between the rails:", ""]
+            lines += ["", "Side-input states left out, with the reason:", ""]
             lines += [f"- {d}" for d in dropped]
         lines.append("")
     lines += ["## Library margin", "",

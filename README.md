@@ -114,25 +114,38 @@ models carry no process token in their file names and are listed apart.
 
 ## Results
 
-Noise margins of the library, between the worst output pin and the worst input pin, from
-the main run `make library` of 2026-12-20 (`reports/<corner>/margins.md`):
+Noise margins of the library, between the worst output pin and the worst input pin of
+the five cells (`reports/<corner>/margins.md`, from the main run of 2026-12-20):
 
 | corner | NML | NMH |
 |---|---|---|
-| tt_0p70v_25c | 285.3 mV | 295.9 mV |
-| tt_0p55v_25c | 242.9 mV | 234.5 mV |
-| tt_0p70v_125c | 253.5 mV | 270.3 mV |
+| tt_0p70v_25c | 271.2 mV | 260.5 mV |
+| tt_0p55v_25c | 233.7 mV | 215.4 mV |
+| tt_0p70v_125c | 234.9 mV | 214.5 mV |
 
 `signoff run signoff/margin_atlas.toml` on the committed files, in the clean-clone CI run
-of 2026-12-20 quoted below, ended in `SIGNOFF PASS`. It re-simulated 72 delay and slew items (one grid point and one point
-between grid points per table) and 12 capacitances of the three Liberty files. The
-worst delay or slew error was 1.6 ps, 0.40 of its bound of 5% or 2 ps (DHLx1 CLK to Q
-fall between grid points at tt_0p55v_25c), and every capacitance lay within its factor
-of 1.35. The median error of our delay and slew tables against the kit's own at
-tt_0p70v_25c was 3.73% over 560 entries (bar: 25%). The margin proof's worst error over
-its bound was 0.045 (DFFHQNx2) and 0.031 (DHLx1), and the planted VIL/VIH swap drove
-it to 6.9. The two planted code mutations of the timing reduction and the transient
-stop time each made their unit test fail.
+of 2026-12-20 quoted below, passed 15 of 15 logic items, 273 of 273 arcs items (delay,
+slew, capacitance, and setup, hold, recovery, removal and pulse width at a grid point),
+57 liberty items and the rebuilt sample. The median error of our delay and slew tables
+against the kit's own at tt_0p70v_25c was 3.64% over 1,540 entries (bar: 25%). Our
+constraint tables lie 29% from the kit's at the median, which signoff prints and does
+not judge, because the definitions differ (ours push the output 10% late).
+An earlier run had failed one arcs item, the SETN pulse width of DFFASRHQNx1 at
+tt_0p70v_125c, which signoff found too short with CLK high. The set and reset pulse
+widths have covered every level of CLK and D since.
+
+Our own benches, in signoff runs of 2026-12-20 on the committed library:
+
+| bench | figure | worst | bar |
+|---|---|---|---|
+| margin proof | worst VIL, VIH, VOL or VOH error over 5% or 10 mV | 0.053 (ICGx1, tt_0p55v_25c) | 1 |
+| constraint proof | broken brackets between grid points | 0 | 0 |
+| constraint proof | worst searched error over 5% or 2 ps | 0.952 (ICGx1, tt_0p70v_125c) | 1 |
+
+The constraint proof judges the 42 table edges that stand in the Liberty files. The
+other 69 missed it on the 3 by 3 index and are listed in `signoff/pending`. The planted
+faults (`swap_vil_vih`, `swap_constraint_edges` and the two code mutations of the timing
+reduction) each turned their row from pass to fail.
 
 The main run's summary is the project's benchmark. `margin-atlas run --publish --jobs 8`
 of 2026-12-20 on this machine, with 8 workers, built the five cells at the three corners
@@ -144,9 +157,11 @@ every level of CLK and D (791 runs, 1,365 CPU seconds, 279 s on 6 workers), and
 sets the main run against the plan's budget per corner and step: constraints took 1.45
 to 1.8 times the runs and 2.9 to 4.4 times the core-seconds of the plan.
 
-`bash .ci/run` on a clean clone of 2026-12-20, held to two cores of this machine with
-`taskset -c 0,1` and an empty HOME, took 3 minutes 32 seconds. Of that, the CI sample
-took 81 s for 338 ngspice runs on 2 workers, and the unit tests 39 s.
+`bash .ci/run` on a clean clone of 2026-12-20 (commit of the constraint-proof fix), held
+to two cores of this machine with `taskset -c 0,1` and an empty HOME, took 40 minutes and
+ended in `SIGNOFF PASS` (the lock was not applicable in that clone, which has no
+`../shared`). The CI sample took 895 s for 1,514 ngspice runs on 2 workers, the margins
+of every cell at the three corners 101 s for 400 runs, and signoff's benches 812 s.
 
 ## Known limits
 

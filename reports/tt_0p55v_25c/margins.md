@@ -12,7 +12,7 @@ Supply 0.55 V, 25 C, process TT. Each pin takes the worst of its curves: the lea
 | D | input | 258.7 | 297.8 | 14.4 | 534.8 | 244.3 | 237.0 | 2 |
 | QN | output | 257.0 | 300.9 | 14.1 | 535.4 | 242.9 | 234.5 | 1 |
 
-Side-input states left out because a side input lies between the rails:
+Side-input states left out, with the reason:
 
 - D S4: does not switch the stage in state 4=0 6=1 7=1
 - D S4: does not switch the stage in state 4=0 6=1 7=0
@@ -25,7 +25,7 @@ Side-input states left out because a side input lies between the rails:
 | D | input | 258.8 | 297.8 | 14.4 | 534.7 | 244.4 | 236.9 | 2 |
 | Q | output | 257.1 | 300.9 | 14.0 | 535.4 | 243.0 | 234.5 | 1 |
 
-Side-input states left out because a side input lies between the rails:
+Side-input states left out, with the reason:
 
 - D S2: does not switch the stage in state 4=1 6=0 7=1
 - D S2: does not switch the stage in state 4=1 6=0 7=0
@@ -38,7 +38,7 @@ Side-input states left out because a side input lies between the rails:
 | D | input | 258.8 | 297.8 | 14.4 | 534.8 | 244.4 | 237.0 | 2 |
 | Q | output | 257.1 | 300.9 | 14.0 | 535.4 | 243.0 | 234.5 | 1 |
 
-Side-input states left out because a side input lies between the rails:
+Side-input states left out, with the reason:
 
 - D S2: does not switch the stage in state 4=0 6=1 7=1
 - D S2: does not switch the stage in state 4=0 6=1 7=0
@@ -52,7 +52,7 @@ Side-input states left out because a side input lies between the rails:
 | SE | input | 256.8 | 297.4 | 13.7 | 534.1 | 243.1 | 236.7 | 1 |
 | GCLK | output | 256.4 | 300.9 | 14.0 | 536.1 | 242.3 | 235.2 | 1 |
 
-Side-input states left out because a side input lies between the rails:
+Side-input states left out, with the reason:
 
 - ENA S0: does not switch the stage in state SE=1
 - SE S0: does not switch the stage in state ENA=1
@@ -70,7 +70,7 @@ Side-input states left out because a side input lies between the rails:
 | SETN | input | 258.9 | 301.3 | 15.0 | 534.8 | 243.9 | 233.5 | 6 |
 | QN | output | 257.0 | 300.9 | 14.0 | 535.5 | 243.0 | 234.6 | 1 |
 
-Side-input states left out because a side input lies between the rails:
+Side-input states left out, with the reason:
 
 - D S4: does not switch the stage in state 4=0 6=1 7=1 RESETN=1
 - D S4: does not switch the stage in state 4=0 6=1 7=0 RESETN=1

@@ -12,7 +12,7 @@ Supply 0.7 V, 125 C, process TT. Each pin takes the worst of its curves: the lea
 | D | input | 292.9 | 393.9 | 45.5 | 661.4 | 247.5 | 267.5 | 2 |
 | QN | output | 298.8 | 393.3 | 39.4 | 664.3 | 259.4 | 270.9 | 1 |
 
-Side-input states left out because a side input lies between the rails:
+Side-input states left out, with the reason:
 
 - D S4: does not switch the stage in state 4=0 6=1 7=1
 - D S4: does not switch the stage in state 4=0 6=1 7=0
@@ -25,7 +25,7 @@ Side-input states left out because a side input lies between the rails:
 | D | input | 292.9 | 394.0 | 45.5 | 661.4 | 247.4 | 267.4 | 2 |
 | Q | output | 298.8 | 393.1 | 38.9 | 664.3 | 259.9 | 271.2 | 1 |
 
-Side-input states left out because a side input lies between the rails:
+Side-input states left out, with the reason:
 
 - D S2: does not switch the stage in state 4=1 6=0 7=1
 - D S2: does not switch the stage in state 4=1 6=0 7=0
@@ -38,7 +38,7 @@ Side-input states left out because a side input lies between the rails:
 | D | input | 292.9 | 394.0 | 45.5 | 661.4 | 247.4 | 267.4 | 2 |
 | Q | output | 298.8 | 393.1 | 38.9 | 664.3 | 259.9 | 271.2 | 1 |
 
-Side-input states left out because a side input lies between the rails:
+Side-input states left out, with the reason:
 
 - D S2: does not switch the stage in state 4=0 6=1 7=1
 - D S2: does not switch the stage in state 4=0 6=1 7=0
@@ -52,7 +52,7 @@ Side-input states left out because a side input lies between the rails:
 | SE | input | 289.1 | 387.7 | 38.4 | 661.2 | 250.7 | 273.6 | 1 |
 | GCLK | output | 298.9 | 393.1 | 39.0 | 664.3 | 259.9 | 271.2 | 1 |
 
-Side-input states left out because a side input lies between the rails:
+Side-input states left out, with the reason:
 
 - ENA S0: does not switch the stage in state SE=1
 - SE S0: does not switch the stage in state ENA=1
@@ -70,7 +70,7 @@ Side-input states left out because a side input lies between the rails:
 | SETN | input | 293.8 | 401.3 | 50.2 | 661.2 | 243.6 | 259.9 | 6 |
 | QN | output | 298.9 | 393.1 | 39.0 | 664.3 | 259.9 | 271.2 | 1 |
 
-Side-input states left out because a side input lies between the rails:
+Side-input states left out, with the reason:
 
 - D S4: does not switch the stage in state 4=0 6=1 7=1 RESETN=1
 - D S4: does not switch the stage in state 4=0 6=1 7=0 RESETN=1

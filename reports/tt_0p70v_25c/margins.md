@@ -12,7 +12,7 @@ Supply 0.7 V, 25 C, process TT. Each pin takes the worst of its curves: the leas
 | D | input | 311.4 | 377.2 | 27.9 | 674.1 | 283.5 | 296.9 | 2 |
 | QN | output | 312.7 | 379.2 | 25.7 | 675.5 | 287.0 | 296.3 | 1 |
 
-Side-input states left out because a side input lies between the rails:
+Side-input states left out, with the reason:
 
 - D S4: does not switch the stage in state 4=0 6=1 7=1
 - D S4: does not switch the stage in state 4=0 6=1 7=0
@@ -25,7 +25,7 @@ Side-input states left out because a side input lies between the rails:
 | D | input | 311.0 | 377.7 | 27.9 | 674.1 | 283.1 | 296.5 | 2 |
 | Q | output | 312.2 | 379.6 | 24.8 | 676.1 | 287.4 | 296.4 | 1 |
 
-Side-input states left out because a side input lies between the rails:
+Side-input states left out, with the reason:
 
 - D S2: does not switch the stage in state 4=1 6=0 7=1
 - D S2: does not switch the stage in state 4=1 6=0 7=0
@@ -38,7 +38,7 @@ Side-input states left out because a side input lies between the rails:
 | D | input | 311.4 | 377.2 | 28.1 | 674.1 | 283.2 | 296.9 | 2 |
 | Q | output | 312.2 | 379.6 | 24.8 | 676.1 | 287.4 | 296.4 | 1 |
 
-Side-input states left out because a side input lies between the rails:
+Side-input states left out, with the reason:
 
 - D S2: does not switch the stage in state 4=0 6=1 7=1
 - D S2: does not switch the stage in state 4=0 6=1 7=0
@@ -52,7 +52,7 @@ Side-input states left out because a side input lies between the rails:
 | SE | input | 308.0 | 374.4 | 24.7 | 673.9 | 283.4 | 299.5 | 1 |
 | GCLK | output | 312.2 | 379.7 | 24.9 | 676.1 | 287.4 | 296.4 | 1 |
 
-Side-input states left out because a side input lies between the rails:
+Side-input states left out, with the reason:
 
 - ENA S0: does not switch the stage in state SE=1
 - SE S0: does not switch the stage in state ENA=1
@@ -70,7 +70,7 @@ Side-input states left out because a side input lies between the rails:
 | SETN | input | 311.3 | 382.6 | 30.8 | 674.1 | 280.5 | 291.5 | 6 |
 | QN | output | 312.4 | 379.6 | 24.8 | 675.9 | 287.5 | 296.3 | 1 |
 
-Side-input states left out because a side input lies between the rails:
+Side-input states left out, with the reason:
 
 - D S4: does not switch the stage in state 4=0 6=1 7=1 RESETN=1
 - D S4: does not switch the stage in state 4=0 6=1 7=0 RESETN=1
