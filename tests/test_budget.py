@@ -3,7 +3,7 @@ import pytest
 from margin_atlas import AtlasError, cli, jobs, report
 from margin_atlas.jobs import Job, Record, Runner, Summary
 
-HAND_LOG = """job,cache_hit,cpu_s,wall_s,made_cpu_s
+WRITTEN_LOG = """job,cache_hit,cpu_s,wall_s,made_cpu_s
 tt_0p55v_25c/DHLx1_ASAP7_75t_R/state/CLK=0 D=0 2~0,0,0.300,0.350,0.300
 tt_0p55v_25c/DHLx1_ASAP7_75t_R/state/CLK=0 D=0 2~1,1,0.000,0.000,0.300
 tt_0p55v_25c/DHLx1_ASAP7_75t_R/dc/D stage S1 swept D [CLK=1],0,0.400,0.450,0.400
@@ -21,15 +21,15 @@ def write_log(tmp_path, text):
     return path
 
 
-def test_step_sums_of_a_hand_made_log(tmp_path):
-    records = jobs.read_job_log(write_log(tmp_path, HAND_LOG))
+def test_step_sums_of_a_written_log(tmp_path):
+    records = jobs.read_job_log(write_log(tmp_path, WRITTEN_LOG))
     totals = report.step_totals(records)
     low = "tt_0p55v_25c"
     assert totals[(low, "state")] == {"runs": 2, "core": pytest.approx(0.6), "unknown": 0}
     assert totals[(low, "tran")]["runs"] == 2 and totals[(low, "tran")]["core"] == pytest.approx(2.0)
     assert totals[(low, "dc")]["core"] == pytest.approx(0.4)
     assert totals[("tt_0p70v_25c", "cons")] == {"runs": 1, "core": pytest.approx(1.0), "unknown": 0}
-    text = report.budget_report("made by hand", records, 2, 4.0)
+    text = report.budget_report("test generator line", records, 2, 4.0)
     # state, cap and leak share a row: 4 runs and 0.3 + 0.3 + 0.5 + 0.6 core-seconds
     assert "| pulse widths, capacitance, leakage | state 2, cap 1, leak 1 | 4 | 240 | 0.02 | 1.7 | 170 | 0.01 |" in text
     assert "| delay and slew | tran 2 | 2 | 980 | 0.00 | 2.0 | 780 | 0.00 |" in text
@@ -91,7 +91,7 @@ def test_old_cache_entries_make_a_lower_bound():
     ("a/b/dc/x,0,0.1,0.1,", "without its CPU"),
 ])
 def test_garbled_log_line_raises(tmp_path, line, message):
-    path = write_log(tmp_path, HAND_LOG + line + "\n")
+    path = write_log(tmp_path, WRITTEN_LOG + line + "\n")
     with pytest.raises(AtlasError, match=f"line 10: .*{message}"):
         jobs.read_job_log(path)
 
@@ -100,7 +100,7 @@ def test_missing_or_headless_log_raises(tmp_path):
     with pytest.raises(AtlasError, match="job log"):
         jobs.read_job_log(tmp_path / "none.csv")
     with pytest.raises(AtlasError, match="first line"):
-        jobs.read_job_log(write_log(tmp_path, HAND_LOG.split("\n", 1)[1]))
+        jobs.read_job_log(write_log(tmp_path, WRITTEN_LOG.split("\n", 1)[1]))
 
 
 @pytest.mark.parametrize("name, message", [("tt/X/glitch/a", "no budget row"), ("tt/X/dc", "not named")])
