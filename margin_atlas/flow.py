@@ -113,7 +113,7 @@ def characterise(contexts, runner, steps, timing_defaults):
                 work += [(c, "leakage", j, m) for j, m in zip(jobs, metas)]
     outputs = runner.run([item[2] for item in work], "curves, transitions and capacitance")
 
-    for c in contexts:
+    for index, c in enumerate(contexts):
         entry = results[(c.corner.name, c.cell.name)]
         mine = [(kind, meta, plots) for (owner, kind, _, meta), plots in zip(work, outputs) if owner is c]
         if "margins" in steps:
@@ -130,7 +130,7 @@ def characterise(contexts, runner, steps, timing_defaults):
             if not c.description.get("no_leakage"):
                 leakage = power.reduce_leakage(c, [m for k, m, p in mine if k == "leakage"],
                                                [p for k, m, p in mine if k == "leakage"])
-                leakage["dropped"] = power.dropped_states(c, state_batches[contexts.index(c)])
+                leakage["dropped"] = power.dropped_states(c, state_batches[index])
                 entry["timing"]["leakage"] = leakage
 
     # third part: constraint searches, in rounds over every cell and corner

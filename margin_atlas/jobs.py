@@ -430,7 +430,7 @@ class Runner:
             raise AtlasError(f"no cached raw file for {job.name}: run 'margin-atlas run' before 'reduce'")
 
         # The same deck with a smaller maximum step, when the step collapses mid-run
-        # (SDFLx1 at a few grid points). The ladder is fixed, so a deck always ends the same
+        # (one ICGx1 hold run in the main run). The ladder is fixed, so a deck always ends the same
         # way and its entry is kept under the deck's own key.
         text, attempt = job.deck, 0
         while True:

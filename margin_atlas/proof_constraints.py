@@ -83,14 +83,14 @@ def liberty_constraints(path, cell):
                 found = groups(body, f"{edge}_constraint")
                 if not found:
                     continue
-                table.update(read_table(found[0][1], f"{path}: {cell} {pin} {kind.group(1)} {edge}", table))
+                table.update(read_table(found[0][1], edge, f"{path}: {cell} {pin} {kind.group(1)} {edge}", table))
             if "rise_constraint" not in table and "fall_constraint" not in table:
                 raise AtlasError(f"{path}: {cell} pin {pin} {kind.group(1)} holds no constraint table")
             tables.append(table)
     return tables
 
 
-def read_table(body, where, table):
+def read_table(body, edge, where, table):
     def numbers(name):
         match = re.search(r"\b%s\s*\(\s*\"([^\"]*)\"\s*\)" % name, body)
         if not match:
@@ -108,7 +108,6 @@ def read_table(body, where, table):
         values = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', rows.group(1))]
     except ValueError:
         raise AtlasError(f"{where}: values hold something other than numbers") from None
-    edge = "rise" if "rise" in where.rsplit(" ", 1)[-1] else "fall"
     out = {"index_1": first}
     if second is None:
         if len(values) != 1 or len(values[0]) != len(first):
