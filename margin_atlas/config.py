@@ -92,9 +92,21 @@ def check_description(project):
             if "rise" not in entry and "fall" not in entry:
                 raise AtlasError(f"{name}: constraint {entry['timing_type']} of {entry['pin']} has neither "
                                  f"'rise' nor 'fall'")
+            for key in ("transition_ps", "related_transition_ps"):
+                if key in entry:
+                    check_index(entry[key], f"{name}: constraint {entry['timing_type']} of {entry['pin']} {key}")
+    check_index(project.timing.get("constraint_transition_ps"), "[timing] constraint_transition_ps")
     sample = project.sample
     if sample.get("corner") not in [c.name for c in project.corners]:
         raise AtlasError(f"sample corner {sample.get('corner')!r} is not a configured corner")
     for name in sample.get("cells", []):
         if name not in project.cells:
             raise AtlasError(f"sample cell {name} is not a built cell")
+
+
+def check_index(values, where):
+    """A table index: two or more positive numbers, rising."""
+    if (not isinstance(values, list) or len(values) < 2
+            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0 for v in values)
+            or any(b <= a for a, b in zip(values, values[1:]))):
+        raise AtlasError(f"{where} must be two or more positive numbers, rising, not {values!r}")

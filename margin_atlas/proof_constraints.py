@@ -1,6 +1,7 @@
 """Constraint proof run by signoff: python3 -m margin_atlas.proof_constraints CELL.
 
-Every constraint table of the cell is read at points between its grid points and held
+Every constraint table of the cell is read between its grid points, at the middle of
+every interval of both axes at once, the last interval included, and held
 by brackets on signoff's netlist: the cell must work at the interpolated value plus the
 bound in every side state and fail at the value less the bound in at least one. A few
 points are also searched in full, to give a measured error over the bound.
@@ -51,9 +52,16 @@ def interpolate(table, index_1, index_2, x, y=None):
 
 
 def off_grid(index):
-    """The middle of the first interval and of the last one."""
-    middles = [0.5 * (index[0] + index[1]), 0.5 * (index[-2] + index[-1])]
-    return list(dict.fromkeys(middles))
+    """The middle of every interval of an axis, the last one included."""
+    if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
+        raise AtlasError(f"index {list(index)} must hold two or more rising values")
+    return [0.5 * (a + b) for a, b in zip(index, index[1:])]
+
+
+def paired(first, second):
+    """Points that step both axes at once; the shorter axis stays on its last middle."""
+    count = max(len(first), len(second))
+    return [(first[min(k, len(first) - 1)], second[min(k, len(second) - 1)]) for k in range(count)]
 
 
 # Liberty reading
@@ -169,7 +177,7 @@ def bracket_points(context, tables, source, states, left_out=()):
                     raise AtlasError(f"{source}: {context.cell.name} {entry['timing_type']} {entry['pin']} "
                                      f"has no {edge}_constraint table")
                 continue
-            for x, y in zip(first, second):
+            for x, y in paired(first, second):
                 value = interpolate(table[f"{edge}_constraint"], table["index_1"], table.get("index_2"), x, y)
                 sides = []
                 for side, spec in enumerate(specs):

@@ -128,3 +128,19 @@ def test_followers_open_the_loop_of_set_and_reset(kit):
     other = [n for n in nand.inputs if n != "RESETN"][0]
     # SH reaches SS's NAND only through the storage loop, so it is held and not followed
     assert other not in cell.followers("RESETN", nand)
+
+
+@pytest.mark.parametrize("index", [[5, 40, 40], [40, 5], [5], [0, 40], "5, 40", [5, "40"]])
+def test_constraint_index_must_rise(index):
+    with pytest.raises(AtlasError, match="two or more positive numbers, rising"):
+        config.check_index(index, "constraint_transition_ps")
+    config.check_index([5, 40, 160, 320], "constraint_transition_ps")
+
+
+def test_described_constraint_index_is_checked(project):
+    import copy
+    import dataclasses
+    description = copy.deepcopy(project.description)
+    description["DFFHQNx2_ASAP7_75t_R"]["constraint"][0]["transition_ps"] = [5, 160, 40, 320]
+    with pytest.raises(AtlasError, match="DFFHQNx2_ASAP7_75t_R: constraint setup_rising of D transition_ps"):
+        config.check_description(dataclasses.replace(project, description=description))

@@ -238,9 +238,24 @@ def test_interpolation_between_and_beyond_the_middle_of_a_table_whose_corners_di
         proof_constraints.interpolate(table[:2], index_1, index_2, 22.5, 22.5)
 
 
-def test_off_grid_points_are_the_first_and_last_interval_middles():
+def test_off_grid_points_are_the_middle_of_every_interval():
     assert proof_constraints.off_grid([5, 40, 320]) == [22.5, 180.0]
+    assert proof_constraints.off_grid([5, 40, 160, 320]) == [22.5, 100.0, 240.0]
     assert proof_constraints.off_grid([5, 40]) == [22.5]
+
+
+def test_paired_points_reach_the_last_interval_of_both_axes():
+    assert proof_constraints.paired([22.5, 180.0], [22.5, 100.0, 240.0]) == [
+        (22.5, 22.5), (180.0, 100.0), (180.0, 240.0)]
+    assert proof_constraints.paired([22.5, 100.0, 240.0], [22.5, 180.0]) == [
+        (22.5, 22.5), (100.0, 180.0), (240.0, 180.0)]
+    assert proof_constraints.paired([22.5, 180.0], [None]) == [(22.5, None), (180.0, None)]
+
+
+@pytest.mark.parametrize("index", [[5], [5, 40, 40], [40, 5]])
+def test_off_grid_refuses_an_index_that_does_not_rise(index):
+    with pytest.raises(AtlasError):
+        proof_constraints.off_grid(index)
 
 
 def test_the_bound_is_five_percent_or_two_ps():
