@@ -290,9 +290,10 @@ Constraint proof
 ``python3 -m margin_atlas.proof_constraints CELL`` runs under signoff at each corner. It
 cuts the cell from signoff's netlist, finds its reachable states again with signoff's
 header, and reads every constraint table of the committed Liberty (and, at the sample
-corner, the fresh tables in ``build/``). Each table is read at the middle of its first
-interval and of its last interval, in both axes at once (22.5 ps and 180 ps on the
-5, 40, 320 ps index), by bilinear interpolation. The bound is 5% of the value or 2 ps,
+corner, the fresh tables in ``build/``). Each table is read at the middle of every
+interval, in both axes at once, by bilinear interpolation. On the 5, 40, 160, 320 ps
+index these points are 22.5/22.5, 100/100 and 240/240 ps. Where the two axes differ in
+length, the shorter one stays on its last middle. The bound is 5% of the value or 2 ps,
 whichever is larger. A point holds when the cell works at the value plus the bound in
 every side state and fails at the value less the bound in at least one, by the same
 pass rule as the search, with the far offset run again for its delay. The bench prints
