@@ -180,8 +180,8 @@ def check_cell(cell, description):
         check_arc(name, arc, pins)
     for entry in cell["timing"].get("constraints", []):
         check_constraint(name, entry, pins)
-    if "leakage" in cell:
-        check_leakage(name, cell["leakage"])
+    if "leakage" in cell["timing"]:
+        check_leakage(name, cell["timing"]["leakage"])
     if "statetable" in description:
         check_statetable(name, description["statetable"])
     for group in ("ff", "latch"):
@@ -374,9 +374,10 @@ def write_cell(w, cell, description, area, templates):
     gate = "clock_gating_integrated_cell" in description
     if gate:
         w.attribute("clock_gating_integrated_cell", f'"{description["clock_gating_integrated_cell"]}"')
-    if "leakage" in cell:
-        w.attribute("cell_leakage_power", fmt(cell["leakage"]["mean"]))
-        for state in cell["leakage"]["states"]:
+    leakage = cell["timing"].get("leakage")
+    if leakage is not None:
+        w.attribute("cell_leakage_power", fmt(leakage["mean"]))
+        for state in leakage["states"]:
             w.open("leakage_power ()")
             w.attribute("when", f'"{state["when"]}"')
             w.attribute("value", fmt(state["power"]))

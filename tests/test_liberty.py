@@ -233,7 +233,7 @@ def test_six_cell_table_entries_are_distinct():
             for key, value in entry.items():
                 if key.startswith(("cell_", "rise_", "fall_")) and not key.endswith("side_states"):
                     entries += [v for row in value for v in (row if isinstance(row, list) else [row])]
-        entries += [state["power"] for state in cell["leakage"]["states"]]
+        entries += [state["power"] for state in cell["timing"]["leakage"]["states"]]
     assert len(entries) == len(set(entries))
 
 
@@ -370,15 +370,15 @@ def test_leakage_is_the_mean_and_one_group_per_state():
     text = write_six()
     for cell in SIX["cells"]:
         body = group(text, f"cell ({cell['cell']})")
-        assert attributes(body)["cell_leakage_power"] == liberty.fmt(cell["leakage"]["mean"])
+        assert attributes(body)["cell_leakage_power"] == liberty.fmt(cell["timing"]["leakage"]["mean"])
         written = [attributes(g) for g in groups(body, "leakage_power ()")]
         assert written == [{"when": f'"{s["when"]}"', "value": liberty.fmt(s["power"])}
-                           for s in cell["leakage"]["states"]]
+                           for s in cell["timing"]["leakage"]["states"]]
 
 
 def test_cell_without_leakage_gets_neither():
     cells = copy.deepcopy(SIX["cells"])
-    del cells[2]["leakage"]
+    del cells[2]["timing"]["leakage"]
     body = group(write_six(cells), f"cell ({cells[2]['cell']})")
     assert "leakage" not in body
     assert "cell_leakage_power" in group(write_six(cells), f"cell ({cells[1]['cell']})")
@@ -471,25 +471,25 @@ def test_garbled_constraint_fails(change, message):
 
 
 def leakage_mean(value):
-    return lambda c: c["leakage"].__setitem__("mean", value)
+    return lambda c: c["timing"]["leakage"].__setitem__("mean", value)
 
 
 LEAST, GREATEST = 1080.5, 1110.5
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda c: c["leakage"].pop("mean"), "leakage has no mean"),
+    (lambda c: c["timing"]["leakage"].pop("mean"), "leakage has no mean"),
     (leakage_mean(None), "leakage has no mean"),
     (leakage_mean(LEAST - 0.01), "mean 1080.49 pW lies outside its states"),
     (leakage_mean(GREATEST + 0.01), "mean 1110.51 pW lies outside its states"),
-    (lambda c: c["leakage"].__setitem__("states", []), "leakage needs a list of states"),
-    (lambda c: c["leakage"].pop("states"), "leakage needs a list of states"),
-    (lambda c: c.__setitem__("leakage", 1095.5), "leakage needs a list of states"),
-    (lambda c: c["leakage"]["states"][1].pop("when"), "a leakage state has no condition"),
-    (lambda c: c["leakage"]["states"][1].__setitem__("when", " "), "a leakage state has no condition"),
-    (lambda c: c["leakage"]["states"][2].pop("power"), 'when "!CLK & D & !SETN & !RESETN" has no power'),
-    (lambda c: c["leakage"]["states"][2].__setitem__("power", float("nan")), "has no power figure"),
-    (lambda c: c["leakage"]["states"][3].__setitem__("when", c["leakage"]["states"][0]["when"]),
+    (lambda c: c["timing"]["leakage"].__setitem__("states", []), "leakage needs a list of states"),
+    (lambda c: c["timing"]["leakage"].pop("states"), "leakage needs a list of states"),
+    (lambda c: c["timing"].__setitem__("leakage", 1095.5), "leakage needs a list of states"),
+    (lambda c: c["timing"]["leakage"]["states"][1].pop("when"), "a leakage state has no condition"),
+    (lambda c: c["timing"]["leakage"]["states"][1].__setitem__("when", " "), "a leakage state has no condition"),
+    (lambda c: c["timing"]["leakage"]["states"][2].pop("power"), 'when "!CLK & D & !SETN & !RESETN" has no power'),
+    (lambda c: c["timing"]["leakage"]["states"][2].__setitem__("power", float("nan")), "has no power figure"),
+    (lambda c: c["timing"]["leakage"]["states"][3].__setitem__("when", c["timing"]["leakage"]["states"][0]["when"]),
      "is given twice"),
 ])
 def test_garbled_leakage_fails(change, message):
@@ -594,3 +594,19 @@ puts "clocks [get_full_name [get_property [get_pins data_flop/CLK] clocks]]"
 """
     lines = sta_lines(tmp_path, write_six(), script)
     assert lines == ["gate 1", "flop 0", "clocks clk"]
+
+
+def test_opensta_weighs_leakage_by_its_when_conditions(tmp_path):
+    # D of enable_flop held high leaves the two states with D, each half the time
+    script = f"""read_verilog {CASES / 'clock_gate_top.v'}
+link_design clock_gate_top
+create_clock -name clk -period 2000 [get_ports clk]
+set_power_activity -input_ports enable -activity 0 -duty 1
+report_power -instances [get_cells enable_flop] -digits 6
+"""
+    lines = sta_lines(tmp_path, write_six(), script)
+    states = {s["when"]: s["power"] for s in six_cell("DFFHQNx2_ASAP7_75t_R")["timing"]["leakage"]["states"]}
+    expected = (states["!CLK & D"] + states["CLK & D"]) / 2 * 1e-12
+    (row,) = [line.split() for line in lines if line.endswith("enable_flop")]
+    assert float(row[2]) == pytest.approx(expected, rel=1e-6)
+    assert float(row[2]) != pytest.approx(six_cell("DFFHQNx2_ASAP7_75t_R")["timing"]["leakage"]["mean"] * 1e-12)
