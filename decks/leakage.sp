@@ -7,7 +7,7 @@ margin-atlas leakage: $cell at $corner, $state
 vdd VDD 0 $vdd
 vss VSS 0 0
 $sources
-$initial
+$nodesets
 .save $vectors
-.tran $tran
+.op
 .end

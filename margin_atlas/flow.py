@@ -109,9 +109,20 @@ def characterise(contexts, runner, steps, timing_defaults):
             jobs, metas = timing.capacitance_jobs(c)
             work += [(c, "capacitance", j, m) for j, m in zip(jobs, metas)]
             if not c.description.get("no_leakage"):
-                jobs, metas = power.leakage_jobs(c, state_batches[index])
-                work += [(c, "leakage", j, m) for j, m in zip(jobs, metas)]
+                jobs, metas = power.settle_jobs(c, state_batches[index])
+                work += [(c, "settle", j, m) for j, m in zip(jobs, metas)]
     outputs = runner.run([item[2] for item in work], "curves, transitions and capacitance")
+
+    # leakage operating points, started from the settled states
+    points = []
+    for c in contexts:
+        settled = [(meta, plots) for (owner, kind, _, meta), plots in zip(work, outputs)
+                   if owner is c and kind == "settle"]
+        if settled:
+            metas = [meta for meta, _ in settled]
+            jobs = power.point_jobs(c, metas, [plots for _, plots in settled])
+            points += [(c, meta, job) for meta, job in zip(metas, jobs)]
+    point_outputs = runner.run([job for _, _, job in points], "leakage operating points") if points else []
 
     for index, c in enumerate(contexts):
         entry = results[(c.corner.name, c.cell.name)]
@@ -128,8 +139,8 @@ def characterise(contexts, runner, steps, timing_defaults):
                                                          [p for k, m, p in mine if k == "capacitance"]),
             }
             if not c.description.get("no_leakage"):
-                leakage = power.reduce_leakage(c, [m for k, m, p in mine if k == "leakage"],
-                                               [p for k, m, p in mine if k == "leakage"])
+                held = [(meta, plots) for (owner, meta, _), plots in zip(points, point_outputs) if owner is c]
+                leakage = power.reduce_leakage(c, [m for m, p in held], [p for m, p in held])
                 leakage["dropped"] = power.dropped_states(c, state_batches[index])
                 entry["timing"]["leakage"] = leakage
 

@@ -1,4 +1,4 @@
-"""Leakage power in every reachable state, from long settled transients.
+"""Leakage power in every reachable state, from a DC operating point that holds the state.
 
 We take the cell's current as the current it returns through VSS and the input pins,
 not the current of the VDD source. On the kit's extracted netlists the VDD branch
@@ -11,22 +11,18 @@ since the shunts pull on nodes that only leakage holds.
 
 import re
 
-import numpy as np
-
 from margin_atlas import AtlasError
 from margin_atlas.decks import number, render
 from margin_atlas.jobs import Job
-from margin_atlas.margins import logic_level, state_nets
+from margin_atlas.margins import state_nets
 
-# Some nodes are held by leakage alone and settle over microseconds: at 1 us a state of
-# DHLx1 still moved by 1.8% between the last two quarters, at 10 us by 0.2%.
-STOP_S = 10e-6
-MAX_STEP_S = 100e-9
-# the later two quarters of the run must agree; the figure is the mean over both
-EARLY = (0.5, 0.75)
-LATE = (0.75, 1.0)
-MEASURED = (0.5, 1.0)
-SETTLED_SHARE = 0.01
+# A .nodeset on the state nets alone let Newton fall into the other stored value in
+# some DFFASRHQNx1 states, because the stack nodes between series devices start at 0 V.
+# So a short settling run comes first and every node of the operating point starts
+# from its final voltage. Only the last steps are kept, because every node is saved.
+SETTLE_S = 1e-9
+SETTLE_KEPT_S = 20e-12
+SETTLE_STEP_S = 5e-12
 # a pin's gate current must stay well below one shunt's current to be told apart
 GATE_SHARE = 0.25
 PICO = 1e12
@@ -77,8 +73,8 @@ def dropped_states(context, states):
     return dropped
 
 
-def leakage_jobs(context, states):
-    """One settled run per distinct reachable state in which every net is at a rail."""
+def settle_jobs(context, states):
+    """One short settling run per distinct reachable state in which every net is at a rail."""
     cell = context.cell
     values = context.deck_values()
     ohms = shunt_ohms(values["options"])
@@ -95,36 +91,80 @@ def leakage_jobs(context, states):
         label += "".join(f" {n}~{v}" for n, v in stored.items())
         sources = "\n".join(f"v{p} {p} 0 {number(v * context.vdd)}" for p, v in levels.items())
         initial = "\n".join(f".ic v({cell.probe_node(n)})={number(v * context.vdd)}" for n, v in stored.items())
-        vectors = ["i(vss)"] + [f"i(v{p})" for p in order] + [f"v({cell.probe_node(n)})" for n in nets]
-        deck = render("leakage.sp", state=label, sources=sources, initial=initial, vectors=" ".join(vectors),
-                      tran=f"{number(MAX_STEP_S / 1000)} {number(STOP_S)} 0 {number(MAX_STEP_S)}", **values)
-        jobs.append(Job(f"{context.corner.name}/{cell.name}/leak/{label}", deck))
-        metas.append({"what": f"{cell.name} at {context.corner.name}, leakage {label}", "levels": levels,
-                      "state": dict(state), "shunt_ohms": ohms, "stop_s": STOP_S,
+        deck = render("leakage_settle.sp", state=label, sources=sources, initial=initial,
+                      tran=f"{number(SETTLE_STEP_S)} {number(SETTLE_S)} {number(SETTLE_S - SETTLE_KEPT_S)} "
+                           f"{number(SETTLE_STEP_S)}", **values)
+        jobs.append(Job(f"{context.corner.name}/{cell.name}/leak/settle {label}", deck))
+        metas.append({"what": f"{cell.name} at {context.corner.name}, leakage {label}", "label": label,
+                      "levels": levels, "state": dict(state), "shunt_ohms": ohms,
                       "probes": {n: cell.probe_node(n) for n in nets}})
     if not jobs:
         raise AtlasError(f"{cell.name} at {context.corner.name}: no reachable state is whole, so no leakage run")
     return jobs, metas
 
 
-def window_mean(t, values, share):
-    window = (t >= share[0] * t[-1]) & (t <= share[1] * t[-1])
-    if window.sum() < 2:
-        raise AtlasError("fewer than two points in an averaging window")
-    return float(np.trapezoid(values[window], t[window]) / (t[window][-1] - t[window][0]))
+def check_state(plot, meta, vdd, point, run):
+    """Refuse a run in which a net of the state ends on the wrong side of half the supply."""
+    for net, expected in meta["state"].items():
+        value = float(plot[f"v({meta['probes'][net]})"][point])
+        if (value > vdd / 2) != bool(expected) or value == vdd / 2:
+            raise AtlasError(f"{meta['what']}: net {net} ends at {value:.4g} V in the {run}, on the wrong side "
+                             f"of half the supply for level {expected}; the state was lost")
 
 
-def returned_current(plot, levels, vdd, ohms, share, where):
+def seed_voltages(plot, held):
+    """Final node voltages of a settling run, without the nodes held by sources."""
+    seeds = {}
+    for name in plot.variables:
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        # device-internal nodes of the OSDI model take no .nodeset
+        if "#" in node or node in held:
+            continue
+        seeds[node] = float(plot[name][-1])
+    if not seeds:
+        raise AtlasError("the settling run holds no node voltage to start the operating point from")
+    return seeds
+
+
+def point_jobs(context, metas, results):
+    """One operating point per settled state, every node set by .nodeset to its settled voltage."""
+    if len(metas) != len(results) or not metas:
+        raise AtlasError(f"{context.cell.name} at {context.corner.name}: {len(results)} settling results "
+                         f"for {len(metas)} runs")
+    values = context.deck_values()
+    held = {"vdd", "vss"} | {p.lower() for p in context.cell.inputs}
+    jobs = []
+    for meta, plots in zip(metas, results):
+        if not plots:
+            raise AtlasError(f"{meta['what']}: the settling run left no plot")
+        plot = plots[0]
+        check_state(plot, meta, context.vdd, -1, "settling run")
+        try:
+            seeds = seed_voltages(plot, held)
+        except AtlasError as error:
+            raise AtlasError(f"{meta['what']}: {error}") from None
+        levels = meta["levels"]
+        sources = "\n".join(f"v{p} {p} 0 {number(v * context.vdd)}" for p, v in levels.items())
+        nodesets = "\n".join(f".nodeset v({node})={number(volts)}" for node, volts in seeds.items())
+        vectors = ["i(vss)"] + [f"i(v{p})" for p in levels] + [f"v({probe})" for probe in meta["probes"].values()]
+        deck = render("leakage.sp", state=meta["label"], sources=sources, nodesets=nodesets,
+                      vectors=" ".join(vectors), **values)
+        jobs.append(Job(f"{context.corner.name}/{context.cell.name}/leak/{meta['label']}", deck))
+    return jobs
+
+
+def returned_current(plot, levels, vdd, ohms, where):
     """Current the cell returns through VSS and its input pins, in amperes.
 
     With shunts, a pin held high also feeds the shunts of its net, a whole number of
     rshunt currents. We take that number from the pin current and keep the rest,
     which is the gate current, and refuse a pin where the two cannot be told apart.
     """
-    t = plot.scale
-    total = window_mean(t, plot["i(vss)"], share)
+    total = float(plot["i(vss)"][0])
     for pin, level in levels.items():
-        current = window_mean(t, plot[f"i(v{pin})"], share)
+        current = float(plot[f"i(v{pin})"][0])
         if ohms is not None and level:
             one = vdd / ohms
             count = round(-current / one)
@@ -138,25 +178,15 @@ def returned_current(plot, levels, vdd, ohms, share, where):
 
 
 def measure_leakage(plot, meta, vdd):
-    """Settled leakage power in pW of one run, with the ratio of its two late windows."""
+    """Leakage power in pW of one operating point."""
     what = meta["what"]
-    t = plot.scale
-    if len(t) < 4 or t[-1] < meta["stop_s"] * (1 - 1e-6):
-        raise AtlasError(f"{what}: transient ended at {t[-1]:.4g} s, before {meta['stop_s']:.4g} s")
-    for net, expected in meta["state"].items():
-        level = logic_level(float(plot[f"v({meta['probes'][net]})"][-1]), vdd)
-        if level != expected:
-            raise AtlasError(f"{what}: net {net} ended at level {level}, not {expected}; the run left its state")
-    early = returned_current(plot, meta["levels"], vdd, meta["shunt_ohms"], EARLY, what)
-    late = returned_current(plot, meta["levels"], vdd, meta["shunt_ohms"], LATE, what)
-    if late <= 0:
-        raise AtlasError(f"{what}: the cell returns {late * PICO:.3f} pA, not a positive current")
-    settling = early / late
-    if abs(settling - 1) > SETTLED_SHARE:
-        raise AtlasError(f"{what}: not settled, the current moves from {early * PICO:.2f} pA to "
-                         f"{late * PICO:.2f} pA between the last two quarters of the run")
-    current = returned_current(plot, meta["levels"], vdd, meta["shunt_ohms"], MEASURED, what)
-    return {"power": vdd * current * PICO, "settling": settling}
+    if len(plot) != 1:
+        raise AtlasError(f"{what}: {len(plot)} points where an operating point has one")
+    check_state(plot, meta, vdd, 0, "operating point")
+    current = returned_current(plot, meta["levels"], vdd, meta["shunt_ohms"], what)
+    if current <= 0:
+        raise AtlasError(f"{what}: the cell returns {current * PICO:.3f} pA, not a positive current")
+    return vdd * current * PICO
 
 
 def reduce_leakage(context, metas, results):
@@ -170,16 +200,12 @@ def reduce_leakage(context, metas, results):
                          f"for {len(metas)} runs")
     order = pin_order(context)
     vectors = {}
-    worst_settling = 1.0
     for meta, plots in zip(metas, results):
         if not plots:
             raise AtlasError(f"{meta['what']}: the run left no plot")
-        figures = measure_leakage(plots[0], meta, context.vdd)
         key = when_text(meta["levels"], order)
-        vectors.setdefault(key, []).append(figures["power"])
-        if abs(figures["settling"] - 1) > abs(worst_settling - 1):
-            worst_settling = figures["settling"]
-    entries = [{"when": key, "power": float(np.mean(powers)), "stored_states": len(powers),
+        vectors.setdefault(key, []).append(measure_leakage(plots[0], meta, context.vdd))
+    entries = [{"when": key, "power": sum(powers) / len(powers), "stored_states": len(powers),
                 "least": min(powers), "greatest": max(powers)} for key, powers in vectors.items()]
-    return {"states": entries, "mean": float(np.mean([e["power"] for e in entries])),
-            "settling": worst_settling, "shunt_ohms": metas[0]["shunt_ohms"]}
+    return {"states": entries, "mean": sum(e["power"] for e in entries) / len(entries),
+            "shunt_ohms": metas[0]["shunt_ohms"]}

@@ -9,7 +9,6 @@ from margin_atlas.rawfile import Plot
 
 VDD = 0.7
 PICO = 1e-12
-STOP = 1e-6
 
 
 def test_when_of_active_low_and_several_pins():
@@ -43,75 +42,72 @@ def test_shunt_value_that_cannot_be_read_raises(options):
         power.shunt_ohms(options)
 
 
-# measurement from hand-made plots
+# reading hand-made operating points
 
 NETS = {"CLK": "CLK", "D": "D", "9": "N_M9_g", "QN": "QN"}
 STATE = {"CLK": 0, "D": 1, "9": 1, "QN": 0}
 
 
 def meta(shunt=None, state=STATE):
-    return {"what": "hand", "levels": {"CLK": state["CLK"], "D": state["D"]}, "state": dict(state),
-            "shunt_ohms": shunt, "stop_s": STOP, "probes": NETS}
+    return {"what": "hand", "label": "hand", "levels": {"CLK": state["CLK"], "D": state["D"]},
+            "state": dict(state), "shunt_ohms": shunt, "probes": NETS}
 
 
-def plot(vss, clk, d, vdd=-15e-9, drift=0.0, stop=STOP, levels=None, points=401):
-    t = np.linspace(0, stop, points)
-    # a current that creeps by drift over the run, as an unsettled node would make it
-    creep = 1 + drift * t / STOP
-    columns = {"time": t, "i(vdd)": np.full_like(t, vdd), "i(vss)": vss * creep,
-               "i(vclk)": np.full_like(t, clk), "i(vd)": np.full_like(t, d)}
+def operating_point(vss, clk, d, volts=None, points=1):
+    columns = {"i(vdd)": -15e-9, "i(vss)": vss, "i(vclk)": clk, "i(vd)": d}
     for net, probe in NETS.items():
-        columns[f"v({probe})"] = np.full_like(t, VDD * (levels or STATE)[net])
+        columns[f"v({probe})"] = VDD * STATE[net] if volts is None or net not in volts else volts[net]
     names = [n.lower() for n in columns]
-    return Plot("Transient Analysis", "real", names, np.column_stack(list(columns.values())))
+    data = np.tile(np.array(list(columns.values()), dtype=float), (points, 1))
+    return Plot("Operating Point", "real", names, data)
 
 
 def test_power_is_the_returned_current_with_its_sign():
     # VSS returns 280 pA, the low CLK pin 1 pA, and the high D pin feeds 2 pA into the cell;
     # the VDD source reads a wild figure that must not be used
-    figures = power.measure_leakage(plot(280 * PICO, 1 * PICO, -2 * PICO), meta(), VDD)
-    assert figures["power"] == pytest.approx(0.7 * 279, rel=1e-9)
-    assert figures["settling"] == pytest.approx(1.0)
+    assert power.measure_leakage(operating_point(280 * PICO, 1 * PICO, -2 * PICO), meta(), VDD) == \
+        pytest.approx(0.7 * 279, rel=1e-9)
     # a cell whose currents all flow the wrong way returns a negative current
     with pytest.raises(AtlasError, match="not a positive current"):
-        power.measure_leakage(plot(-280 * PICO, -1 * PICO, 2 * PICO), meta(), VDD)
+        power.measure_leakage(operating_point(-280 * PICO, -1 * PICO, 2 * PICO), meta(), VDD)
 
 
 def test_shunted_high_pin_keeps_its_gate_current_only():
     one = VDD / 1e10
     # 23 shunts on the D net and 2 pA of gate current; the low CLK pin feeds no shunt
-    figures = power.measure_leakage(plot(265 * PICO, 1 * PICO, -2 * PICO - 23 * one), meta(1e10), VDD)
-    assert figures["power"] == pytest.approx(0.7 * 264, rel=1e-9)
+    run = operating_point(265 * PICO, 1 * PICO, -2 * PICO - 23 * one)
+    assert power.measure_leakage(run, meta(1e10), VDD) == pytest.approx(0.7 * 264, rel=1e-9)
     # a gate current just past a quarter of one shunt's current cannot be told apart
     with pytest.raises(AtlasError, match="no whole number"):
-        power.measure_leakage(plot(265 * PICO, 1 * PICO, -0.26 * one - 23 * one), meta(1e10), VDD)
-    power.measure_leakage(plot(265 * PICO, 1 * PICO, -0.24 * one - 23 * one), meta(1e10), VDD)
+        power.measure_leakage(operating_point(265 * PICO, 1 * PICO, -0.26 * one - 23 * one), meta(1e10), VDD)
+    power.measure_leakage(operating_point(265 * PICO, 1 * PICO, -0.24 * one - 23 * one), meta(1e10), VDD)
 
 
-def test_settling_limit_in_both_directions():
-    # the window means differ by about a quarter of the drift over the run
-    for drift, settled in ((0.038, True), (-0.038, True), (0.042, False), (-0.042, False)):
-        run = plot(280 * PICO, 0.0, 0.0, drift=drift)
-        if settled:
+@pytest.mark.parametrize("net, volts, kept", [
+    ("9", 0.5 * VDD + 1e-3, True),
+    ("9", 0.5 * VDD - 1e-3, False),
+    ("9", 0.5 * VDD, False),
+    ("QN", 0.5 * VDD - 1e-3, True),
+    ("QN", 0.5 * VDD + 1e-3, False),
+])
+def test_net_just_past_half_the_supply(net, volts, kept):
+    run = operating_point(280 * PICO, 0.0, 0.0, volts={net: volts})
+    if kept:
+        power.measure_leakage(run, meta(), VDD)
+    else:
+        with pytest.raises(AtlasError, match=f"net {net} ends at .* wrong side of half the supply"):
             power.measure_leakage(run, meta(), VDD)
-        else:
-            with pytest.raises(AtlasError, match="not settled"):
-                power.measure_leakage(run, meta(), VDD)
 
 
-def test_run_that_ends_early_or_leaves_its_state_raises():
-    with pytest.raises(AtlasError, match="ended"):
-        power.measure_leakage(plot(280 * PICO, 0.0, 0.0, stop=0.9 * STOP), meta(), VDD)
-    with pytest.raises(AtlasError, match="net 9 ended at level 0"):
-        power.measure_leakage(plot(280 * PICO, 0.0, 0.0, levels=dict(STATE, **{"9": 0})), meta(), VDD)
-
-
-def test_plot_without_the_vss_current_raises():
-    run = plot(280 * PICO, 0.0, 0.0)
+def test_missing_or_garbled_operating_point_raises():
+    run = operating_point(280 * PICO, 0.0, 0.0)
     kept = [i for i, name in enumerate(run.variables) if name != "i(vss)"]
-    garbled = Plot(run.name, run.flags, [run.variables[i] for i in kept], run.data[:, kept])
+    missing = Plot(run.name, run.flags, [run.variables[i] for i in kept], run.data[:, kept])
     with pytest.raises(AtlasError, match=r"no vector i\(vss\)"):
-        power.measure_leakage(garbled, meta(), VDD)
+        power.measure_leakage(missing, meta(), VDD)
+    # a transient handed in where an operating point belongs
+    with pytest.raises(AtlasError, match="3 points where an operating point has one"):
+        power.measure_leakage(operating_point(280 * PICO, 0.0, 0.0, points=3), meta(), VDD)
 
 
 # reduction to when entries and the cell's mean
@@ -127,14 +123,20 @@ class Context:
     class corner:
         name = "tt"
 
+    @staticmethod
+    def deck_values():
+        return {"cell": "FAKE", "corner": "tt", "model": "card.pm", "netlist": "fake.sp", "temp": "25",
+                "vdd": "0.7", "options": ""}
+
 
 def runs(powers):
-    """Runs of the given pW in the given (CLK, D, 9, QN) states."""
+    """Operating points of the given pW in the given (CLK, D, 9, QN) states."""
     metas, results = [], []
     for (clk, d, stored, qn), pw in powers:
         state = {"CLK": clk, "D": d, "9": stored, "QN": qn}
         metas.append(meta(state=state))
-        results.append([plot(pw / 0.7 * PICO, 0.0, 0.0, levels=state)])
+        volts = {net: VDD * level for net, level in state.items()}
+        results.append([operating_point(pw / 0.7 * PICO, 0.0, 0.0, volts=volts)])
     return metas, results
 
 
@@ -159,9 +161,87 @@ def test_missing_results_raise():
         power.reduce_leakage(Context, metas, [results[0], []])
 
 
-# against a second simulation: the operating point of one state of DFFHQNx2
+# operating-point decks from hand-made settling runs
 
-OP_DECK = """margin-atlas leakage check by operating point: $cell at $corner
+def settled(volts=None, extra=()):
+    """The last two points of a settling run of STATE, with a stack node and a device-internal node."""
+    columns = {"time": [0.98e-9, 1e-9], "v(vdd)": [VDD, VDD], "v(vss)": [0.0, 0.0], "v(clk)": [0.0, 0.0],
+               "v(d)": [VDD, VDD], "v(n_m9_g)": [VDD, VDD], "v(qn)": [0.0, 0.0], "v(n_m4_s)": [0.31, 0.3125],
+               "v(nm4#di)": [0.1, 0.1], "i(vss)": [1e-10, 1e-10]}
+    for name in extra:
+        columns.pop(name)
+    if volts:
+        columns.update(volts)
+    return Plot("Transient Analysis", "real", list(columns), np.array(list(columns.values())).T)
+
+
+def test_every_free_node_starts_from_its_settled_voltage():
+    (job,) = power.point_jobs(Context, [meta()], [[settled()]])
+    nodesets = [line for line in job.deck.splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(n_m9_g)=0.7", ".nodeset v(qn)=0", ".nodeset v(n_m4_s)=0.3125"]
+    assert ".op" in job.deck.splitlines() and ".tran" not in job.deck
+    assert job.name == "tt/FAKE/leak/hand"
+
+
+def test_settling_run_that_lost_its_state_or_holds_no_node_raises():
+    with pytest.raises(AtlasError, match="net 9 ends at 0.2 V in the settling run"):
+        power.point_jobs(Context, [meta()], [[settled({"v(n_m9_g)": [VDD, 0.2]})]])
+    # only nodes held by sources and a device-internal node are left
+    pins_only = dict(meta(), state={"CLK": 0, "D": 1})
+    with pytest.raises(AtlasError, match="no node voltage"):
+        power.point_jobs(Context, [pins_only], [[settled(extra=("v(n_m9_g)", "v(qn)", "v(n_m4_s)"))]])
+    with pytest.raises(AtlasError, match="1 settling results for 2 runs"):
+        power.point_jobs(Context, [meta(), meta()], [[settled()]])
+    with pytest.raises(AtlasError, match="settling run left no plot"):
+        power.point_jobs(Context, [meta()], [[]])
+
+
+# ngspice runs
+
+def held_states(context, runner, wanted):
+    """Settled states whose label holds every text of wanted, run to their operating points."""
+    states = margins.read_states(context, runner.run(margins.state_jobs(context)))
+    jobs, metas = power.settle_jobs(context, states)
+    chosen = [(j, m) for j, m in zip(jobs, metas) if all(text in m["label"] for text in wanted)]
+    settled_runs = runner.run([j for j, _ in chosen])
+    return [m for _, m in chosen], power.point_jobs(context, [m for _, m in chosen], settled_runs)
+
+
+def test_every_reachable_state_of_a_flop_gets_one_operating_point(context_of, kit):
+    context, build = context_of("tt_0p70v_25c", "DFFHQNx2_ASAP7_75t_R")
+    runner = Runner(build, kit.osdi, workers=2)
+    states = margins.read_states(context, runner.run(margins.state_jobs(context)))
+    between = dict(states[0], QN=None)
+    jobs, metas = power.settle_jobs(context, states + [between, states[0]])
+    assert len(jobs) == len(states) == 8
+    assert all(j.name.split("/")[2] == "leak" for j in jobs)
+    assert "rshunt" not in jobs[0].deck and "vntol" not in jobs[0].deck
+    (dropped,) = power.dropped_states(context, states + [between])
+    assert "QN between the rails" in dropped
+    points = power.point_jobs(context, metas, runner.run(jobs))
+    out = power.reduce_leakage(context, metas, runner.run(points))
+    assert {e["when"] for e in out["states"]} == {"!CLK & !D", "!CLK & D", "CLK & !D", "CLK & D"}
+    assert out["mean"] == pytest.approx(np.mean([e["power"] for e in out["states"]]))
+
+
+@pytest.mark.parametrize("name, tight", [("reltol", "reltol=1e-4"), ("abstol", "abstol=1e-14")])
+def test_operating_point_does_not_move_with_solver_tolerances(context_of, kit, name, tight):
+    # the DHLx1 state whose settled transient moved 7.6% with the print step
+    context, build = context_of("tt_0p70v_25c", "DHLx1_ASAP7_75t_R")
+    runner = Runner(build, kit.osdi, workers=2)
+    metas, points = held_states(context, runner, ["CLK=0 D=1", "7~1"])
+    assert len(points) == 1
+    deck = points[0].deck
+    assert "reltol=1e-3" in deck
+    tightened = deck.replace("reltol=1e-3", "reltol=1e-4" if name == "reltol" else f"reltol=1e-3 {tight}")
+    assert tight in tightened
+    usual, other = runner.run([points[0], Job(points[0].name + f" {name}", tightened)])
+    first = power.measure_leakage(usual[0], metas[0], VDD)
+    second = power.measure_leakage(other[0], metas[0], VDD)
+    assert second == pytest.approx(first, rel=1e-3)
+
+
+TRAN_DECK = """margin-atlas leakage check by a long settled run: $cell at $corner
 .include "$model"
 .include "$netlist"
 .option klu method=gear reltol=1e-3 trtol=0.15$options
@@ -169,52 +249,40 @@ OP_DECK = """margin-atlas leakage check by operating point: $cell at $corner
 vdd VDD 0 $vdd
 vss VSS 0 0
 vCLK CLK 0 0
-vD D 0 0
-.nodeset v(QN)=$vdd
+vD D 0 $vdd
+.ic v($node)=$stored
 .save i(vss) i(vCLK) i(vD) $vectors
-.op
+.tran 10p 200n 0 10p
 .end
 """
 
 
-def test_transient_leakage_matches_the_operating_point(context_of, kit):
-    context, build = context_of("tt_0p70v_25c", "DFFHQNx2_ASAP7_75t_R")
+def window_mean(t, values, start, stop):
+    window = (t >= start * t[-1]) & (t <= stop * t[-1])
+    return float(np.trapezoid(values[window], t[window]) / (t[window][-1] - t[window][0]))
+
+
+def test_operating_point_matches_a_long_settled_transient(context_of, kit):
+    context, build = context_of("tt_0p70v_25c", "DHLx1_ASAP7_75t_R")
     runner = Runner(build, kit.osdi, workers=2)
     cell = context.cell
     nets = margins.state_nets(cell)
+    storage = cell.storage_nodes()[0]
     vectors = " ".join(f"v({cell.probe_node(n)})" for n in nets)
-    deck = string.Template(OP_DECK).substitute(context.deck_values(), vectors=vectors)
-    (op,) = runner.run([Job("tt_0p70v_25c/DFFHQNx2_ASAP7_75t_R/leak/op check", deck)])[0]
-    landed = {n: margins.logic_level(float(op[f"v({cell.probe_node(n)})"][0]), VDD) for n in nets}
-    assert None not in landed.values()
-    op_pw = VDD * (op["i(vss)"][0] + op["i(vCLK)"][0] + op["i(vD)"][0]) / PICO
-
-    states = margins.read_states(context, runner.run([j for j in margins.state_jobs(context)
-                                                      if "CLK=0 D=0" in j.name]))
-    assert landed in states
-    jobs, metas = power.leakage_jobs(context, [landed])
-    (runs,) = runner.run(jobs)
-    figures = power.measure_leakage(runs[0], metas[0], VDD)
-    assert abs(figures["settling"] - 1) < power.SETTLED_SHARE
-    assert figures["power"] == pytest.approx(op_pw, rel=0.02)
-    # about 200 pW at 0.7 V, so a factor of 2 or a sign would show
-    assert 100 < op_pw < 400
-
-
-# listed miss (signoff/pending, plan:power): the DFFHQNx2 state CLK=0 D=1 moves 1.1% between
-# the quarters of its 10 us run, past the 1% settling check
-@pytest.mark.xfail(strict=True, raises=AtlasError, reason="a DFFHQNx2 state misses the settling check")
-def test_every_reachable_state_of_a_flop_gets_one_run(context_of, kit):
-    context, build = context_of("tt_0p70v_25c", "DFFHQNx2_ASAP7_75t_R")
-    runner = Runner(build, kit.osdi, workers=2)
-    states = margins.read_states(context, runner.run(margins.state_jobs(context)))
-    between = dict(states[0], QN=None)
-    jobs, metas = power.leakage_jobs(context, states + [between, states[0]])
-    assert len(jobs) == len(states)
-    assert all(j.name.split("/")[2] == "leak" for j in jobs)
-    assert "rshunt" not in jobs[0].deck and "vntol" not in jobs[0].deck
-    (dropped,) = power.dropped_states(context, states + [between])
-    assert "QN between the rails" in dropped
-    out = power.reduce_leakage(context, metas, runner.run(jobs))
-    assert {e["when"] for e in out["states"]} == {"!CLK & !D", "!CLK & D", "CLK & !D", "CLK & D"}
-    assert out["mean"] == pytest.approx(np.mean([e["power"] for e in out["states"]]))
+    found = {}
+    for stored in (0, 1):
+        metas, points = held_states(context, runner, ["CLK=0 D=1", f"{storage}~{stored}"])
+        ((point,),) = runner.run(points)
+        deck = string.Template(TRAN_DECK).substitute(context.deck_values(), node=cell.probe_node(storage),
+                                                     stored=VDD * stored, vectors=vectors)
+        ((run,),) = runner.run([Job(f"tt_0p70v_25c/{cell.name}/leak/long {stored}", deck)])
+        power.check_state(run, metas[0], VDD, -1, "long run")
+        current = run["i(vss)"] + run["i(vCLK)"] + run["i(vD)"]
+        third, fourth = (window_mean(run.scale, current, *share) for share in ((0.5, 0.75), (0.75, 1.0)))
+        assert fourth == pytest.approx(third, rel=1e-3)
+        late = VDD * window_mean(run.scale, current, 0.5, 1.0) / PICO
+        found[stored] = (power.measure_leakage(point, metas[0], VDD), late)
+    for by_point, by_run in found.values():
+        assert by_point == pytest.approx(by_run, rel=0.02)
+    # the two stored values differ by far more than the bound, so a swapped state would show
+    assert abs(found[0][0] / found[1][0] - 1) > 0.1
