@@ -163,13 +163,25 @@ in the signoff run of 2026-12-20 on the committed library.
 Leakage
 -------
 
-Leakage is taken in every reachable state in which every net sits at a rail. Each state
-is run as a 10 us transient with its inputs on DC sources and its storage nodes forced
-by ``.ic`` until time zero, and the figure is the time-weighted mean current over the
-second half of the run. The means over the third and the fourth quarter must agree
-within 1%, or the run is an error. Some nodes are held by leakage alone and settle over
-microseconds. In the DHLx1 state CLK=0, D=1 at tt_0p70v_25c the two quarter means of a
-1 us run differed by 1.8%, and those of a 10 us run by 0.2%. The deck is ``decks/leakage.sp``.
+Leakage is taken in every reachable state in which every net sits at a rail, as the DC
+operating point of that state. A stored state is a stable equilibrium, so Newton lands
+on it when it starts close enough. Each state gets two runs. A 1 ns settling run holds
+the inputs on DC sources and forces the storage nodes by ``.ic`` until time zero, and it
+keeps only its last 20 ps (``decks/leakage_settle.sp``). The operating point
+(``decks/leakage.sp``) then sets every node of the netlist by ``.nodeset`` to its final
+voltage in the settling run and runs ``.op``. The run is an error when any net of the
+state (inputs, traced internal nets and outputs) ends on the wrong side of half the
+supply in either run, and an operating point that does not converge leaves no output and
+fails in the job layer.
+
+We first set only the state nets by ``.nodeset``, at their rails. That held 152 of the
+156 states of the five built cells at the three corners. The other four were DFFASRHQNx1
+states with CLK=0, SETN=1, RESETN=1 and the slave's true node high, in which Newton fell
+into the other stored value (one at tt_0p70v_25c, one at tt_0p55v_25c, two at
+tt_0p70v_125c). Raising ``itl1`` to 500 saved the one at tt_0p70v_25c only. In one of
+them, setting the stack nodes between series devices as well, at their voltages in a
+settled run, was enough. Starting every node from the settling run held all 156 states,
+so that is what the flow does.
 
 We take the current that the cell returns through VSS and the input pins, and not the
 current of the VDD source. By KCL the two are the same, but on the extracted netlists
@@ -179,6 +191,35 @@ pins. Raising the netlist's three 1e-5 ohm resistors to 1e-2 ohm moved the VDD f
 to 283.9 pA and left the returned current where it was, so we read the returned current.
 Leakage power is that current times the supply, in pW.
 
+The figure does not depend on how ngspice steps, which is why the earlier settled
+transient was dropped. That transient, 10 us long, moved the DHLx1 state CLK=0, D=1 at
+tt_0p70v_25c by 7.6% between its last two quarters with a 100 ps print step and by 0.2%
+with 10 ps. The operating point of the same state (121.44 pW) moves by 0.023% with
+``reltol=1e-4`` instead of 1e-3 and by 0.008% with ``abstol=1e-14`` instead of 1e-12. A
+200 ns transient of both stored values of that input vector, stepped every 10 ps, gives
+121.47 pW and 147.27 pW over its second half, against 121.44 pW and 147.27 pW from the
+operating points. ``tests/test_power.py`` holds both checks, with bounds of 0.1% and 2%.
+
+Liberty's ``when`` sees only pins, and two reachable states can share their input
+levels and differ in the stored value. Every input vector is therefore written once,
+with the mean of its stored states, and the result table keeps the least and greatest
+beside it. The cell's leakage (``cell_leakage_power``) is the plain mean over the
+written vectors. The table below was made by ``python3 tools/leakage.py --build
+/tmp/leakbuild --jobs 2``.
+
+=============  ===============  ===============  ===============
+cell           tt_0p70v_25c     tt_0p55v_25c     tt_0p70v_125c
+=============  ===============  ===============  ===============
+DFFHQNx2       204.07 pW        124.72 pW        11764.03 pW
+DHLx1          138.41 pW        84.87 pW         8036.68 pW
+DLLx1          138.42 pW        84.88 pW         8036.69 pW
+ICGx1          228.66 pW        139.51 pW        12983.26 pW
+DFFASRHQNx1    208.87 pW        127.25 pW        12050.06 pW
+=============  ===============  ===============  ===============
+
+Per corner that took 112 state runs (shared with the other steps), 52 settling runs of
+16 to 22 CPU seconds in all and 52 operating points of about 3 CPU seconds in all.
+
 A cell run with ``rshunt`` (SDFLx1) has a shunt from every node to ground. The shunts
 return their current to ground and not to VSS, so the returned current leaves them out.
 A pin held high feeds the shunts of its own net, which is a whole number of shunt
@@ -186,30 +227,9 @@ currents (23 on the D net of DFFHQNx2), and the rest is the pin's gate current. 
 shunts still pull on nodes that only leakage holds, so a shunted run reads low. With
 ``rshunt=1e10`` at tt_0p70v_25c the eight states of DFFHQNx2 read between 2.5% and
 12.7% below the same runs without shunts (5.9% on the mean), and the twenty states of
-DFFASRHQNx1 between 1.4% and 28.3% below (11.1% on the mean). SDFLx1's leakage carries
-an error of this kind.
-
-On some states the supply currents chatter through the run by hundreds of picoamps
-around the settled value, and ngspice then takes small steps. At tt_0p70v_25c the 20
-runs of DFFASRHQNx1 cost 484 CPU seconds (160 s for the worst), against 2.7 s for the
-eight runs of DFFHQNx2, and one SDFLx1 run cost 174 s. In three DFFASRHQNx1 states the
-two quarter means then differ by 1.7% to 4.0%, and the settling check stops the run.
-Node voltages to 1 nV (``vntol=1e-9``) remove the chatter but cost about 50 CPU
-seconds per run, so the deck keeps the default.
-
-No cell is written with leakage yet, and each cell description gives its reason in
-``no_leakage``. The settled run is not repeatable enough. The DHLx1 state CLK=0, D=1 at
-tt_0p70v_25c moved by 0.2% between the last two quarters of a 10 us run printed every
-10 ps, and by 7.6% (190.4 pA to 177.0 pA) in the same run printed every 100 ps, so the
-figure depends on how ngspice happens to step. SDFLx1 cannot run without the shunts,
-and three states of DFFASRHQNx1 chattered past the check at 1 us. Leakage waits on
-``signoff/pending`` for a measurement from an operating point that holds the stored
-value.
-
-Liberty's ``when`` sees only pins, and two reachable states can share their input
-levels and differ in the stored value. Every input vector is therefore written once,
-with the mean of its stored states, and the result table keeps the least and greatest
-beside it. The cell's leakage is the plain mean over the written vectors.
+DFFASRHQNx1 between 1.4% and 28.3% below (11.1% on the mean). Those figures came from
+settled transients. SDFLx1 therefore keeps ``no_leakage`` in its cell description and
+is written without leakage.
 
 Jobs and the cache
 ------------------

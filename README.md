@@ -11,7 +11,7 @@ Integrity and Radiated Emission of High-Speed Digital Systems", Chapter 2, and i
 described in [doc/method.rst](doc/method.rst).
 
 Today the library holds five of the six cells of the plan at three corners. SDFLx1,
-leakage and internal power, the Thevenin driver model, glitch immunity, the atlas and
+internal power, the Thevenin driver model, glitch immunity, the atlas and
 the other parts of the plan are listed in [signoff/pending](signoff/pending) until they
 land.
 
