@@ -47,6 +47,48 @@ ground, given as ``spice_options`` in the cell description. With it all 64 runs 
 A failed gmin or source stepping is not an error by itself, because ngspice goes on to a
 transient operating point and reports an error only when that fails too.
 
+The shunts are not enough for the transients of SDFLx1, so the cell stays out of
+``cells``. We ran its timing step at tt_0p70v_25c with the cell put back. All 64 state
+runs settled, and seven decks of the curve, transition and capacitance batch collapsed
+at their own step. Six of them then ran at an eighth of the step. The CLK capacitance
+run with SE, D and SI low collapsed at 10 ps, before CLK moves, and again at an eighth
+and a sixteenth, which stopped the flow after at least 382 of the 424 jobs of that batch.
+The constraint searches were never reached. The node that ngspice names (``n_m0_g``) is
+only the first node of the matrix. A 1e15 ohm resistor from ``n_m15_d`` to ground placed
+ahead of the netlist moved the message to ``n_m15_d`` at the same time point, so the
+name does not say where the solution fails.
+
+We ran the seven decks again by hand at their own step, each time with one change to the
+deck, and counted the decks that ran through. Not every change was tried on every deck.
+
+=================================  ============
+Change                             Ran through
+=================================  ============
+none                               0 of 7
+``method=trap``                    6 of 7
+``maxord=1``                       3 of 7
+``rshunt=1e9``                     3 of 7
+``rshunt=1e8``                     3 of 4
+``reltol=1e-4``                    2 of 6
+``gmin=1e-10``                     1 of 5
+``gmin=1e-15``                     1 of 4
+``noopiter``                       0 of 1
+``uic`` on the ``.tran`` line      3 of 4
+print step divided by 10           2 of 3
+``sparse`` in place of ``klu``     4 of 7
+=================================  ============
+
+No change ran all seven. The CLK to QN rise at 320 ps into 5.76 fF collapsed with every
+change tried on it except the Sparse solver, and with ``method=trap`` and ``uic``
+together. It ran with ``sparse`` and ``method=trap`` together, a pair that was tried on
+that deck only. The CLK capacitance run with ``sparse`` was stopped unfinished after
+240 s and is counted as failed. ``uic`` would not do in any
+case, because every node without an ``.ic`` then starts at 0 V and the stored value is
+no longer the one the deck sets. A copy of the model card with the gate-to-channel
+tunnelling current turned off (``igcmod=0``) ran 5 of the 7. That points at the gate
+current of the BSIM-CMG model, but it is no remedy, because signoff runs the kit's own
+card.
+
 Static noise margins
 --------------------
 
