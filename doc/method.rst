@@ -76,18 +76,18 @@ none                               0 of 7
 ``uic`` on the ``.tran`` line      3 of 4
 print step divided by 10           2 of 3
 ``sparse`` in place of ``klu``     4 of 7
+supply ramped from 0 V over 20 ps  0 of 1
 =================================  ============
 
 No change ran all seven. The CLK to QN rise at 320 ps into 5.76 fF collapsed with every
 change tried on it except the Sparse solver, and with ``method=trap`` and ``uic``
 together. It ran with ``sparse`` and ``method=trap`` together, a pair that was tried on
 that deck only. The CLK capacitance run with ``sparse`` was stopped unfinished after
-240 s and is counted as failed. ``uic`` would not do in any
-case, because every node without an ``.ic`` then starts at 0 V and the stored value is
-no longer the one the deck sets. A copy of the model card with the gate-to-channel
-tunnelling current turned off (``igcmod=0``) ran 5 of the 7. That points at the gate
-current of the BSIM-CMG model, but it is no remedy, because signoff runs the kit's own
-card.
+240 s and is counted as failed. ``uic`` would not do in any case, because every node
+without an ``.ic`` then starts at 0 V and the stored value is no longer the one the deck
+sets. A copy of the model card with the gate-to-channel tunnelling current turned off
+(``igcmod=0``) ran 5 of the 7. That points at the gate current of the BSIM-CMG model,
+but it is no remedy, because signoff runs the kit's own card.
 
 Static noise margins
 --------------------
