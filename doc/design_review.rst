@@ -76,7 +76,9 @@ Findings of the plan's review
      - high
      - Constraint tables start at 3 by 3 (5, 40 and 320 ps) and gain points only where
        the constraint proof misses. Each search starts from its finished neighbour, and
-       every open search runs in one batch a round.
+       every open search runs in one batch a round. The proof asked for points in every
+       two-axis table and in five pulse widths, so constraints now take 2.9 to 3.7 times
+       the planned runs and 6 to 9.7 times the planned core-seconds a corner.
      - ``tests/test_constraints.py``; the constraint proof at each corner; runs and
        core-seconds in ``reports/budget.md``
    * - R8
@@ -368,21 +370,24 @@ and leakage, at the three corners.
      - test or run that covers it
    * - C1
      - SDFLx1 has no operating point in 28 of its 64 settling runs at tt_0p70v_25c
-       ("timestep too small" at the CLK input gate ``n_m0_g``, with singular-matrix
-       warnings on a piece of SEn). Its mux stack holds three nodes the extraction left
-       out (``noxref_15``, ``noxref_17``, ``noxref_21``).
+       ("timestep too small", with singular-matrix warnings on a piece of SEn). Its mux
+       stack holds three nodes the extraction left out (``noxref_15``, ``noxref_17``,
+       ``noxref_21``).
      - open
-     - Its decks carry ``rshunt=1e10``, and then all 64 settle. Transients still
-       collapse at a few points, and a capacitance run at tt_0p70v_25c collapsed at its
-       own step and with the step divided by 8 and by 16, so the cell stays out of the
-       library (``plan:cell:SDFLx1_ASAP7_75t_R``). On 14 failing decks, the collapse
-       comes before any input moves, with no node changing, and no setting within the
-       solver rules made them run: tighter ``abstol``, ``vntol`` and ``chgtol`` passed
-       none, ``reltol=1e-4`` two, ``maxord=1`` three. A repeated option on the
-       ``.option`` line is ignored by ngspice, so a tighter setting must replace the
-       value and not follow it.
+     - Its decks carry ``rshunt=1e10``, and then all 64 settle. Seven transients at
+       tt_0p70v_25c still collapse, and the CLK capacitance run collapsed at its own
+       step and with the step divided by 8 and by 16, so the cell stays out of the
+       library (``plan:cell:SDFLx1_ASAP7_75t_R``). One change at a time on those seven
+       decks, ``method=trap`` ran six, the Sparse solver four, ``maxord=1``,
+       ``rshunt=1e9`` and ``uic`` three each, and no change ran all seven. The node
+       ngspice names in the message is only the first of the matrix (a resistor placed
+       ahead of the netlist moved the name). A copy of the model card with gate
+       tunnelling off (``igcmod=0``) ran five of the seven, which points at the gate
+       current, but signoff runs the kit's own card, so that is no remedy. A repeated
+       option on the ``.option`` line is ignored by ngspice, so a changed setting must
+       replace the value and not follow it.
      - the SDFLx1 margin tests in ``tests/test_margins.py``; the run that stopped on the
-       capacitance run
+       capacitance run; the trials listed in ``doc/method.rst``
    * - C2
      - Transients of other cells collapse too, at single grid points (DLLx1 CLK to Q
        rise, 320 ps into 46.08 fF at tt_0p70v_125c).
@@ -410,6 +415,11 @@ and leakage, at the three corners.
      - A settled leakage run is not repeatable. The DHLx1 state CLK=0, D=1 at
        tt_0p70v_25c moved 0.2% between the last two quarters of a 10 us run printed
        every 10 ps and 7.6% printed every 100 ps, and a DFFHQNx2 state moved 1.1%.
-     - open
-     - No cell is written with leakage (``plan:power``).
-     - ``test_every_reachable_state_of_a_flop_gets_one_run`` (a listed miss)
+     - fixed
+     - Leakage is the operating point of the state, started by ``.nodeset`` from a 1 ns
+       settling run. Nodesets on the state nets alone lost four DFFASRHQNx1 states to
+       the other stored value, so every node is set. The same DHLx1 state moved by
+       0.03% with ``reltol`` and ``abstol`` tightened, and agreed with a 200 ns settled
+       transient within 0.03%.
+     - ``test_operating_point_does_not_move_with_solver_tolerances``,
+       ``test_operating_point_matches_a_long_settled_transient``

@@ -41,9 +41,9 @@ nodeset is lost, so every stored value came out the same.
 
 SDFLx1 needs more. Its mux stack holds three nodes that the extraction left out
 (``noxref_15``, ``noxref_17`` and ``noxref_21``), which float when the stack is off, and
-28 of its 64 settling runs at tt_0p70v_25c stopped with "timestep too small" on the CLK
-net. Its decks therefore carry ``rshunt=1e10``, a 10 Gohm shunt from every node to
-ground, given as ``spice_options`` in the cell description. With it all 64 runs settle.
+28 of its 64 settling runs at tt_0p70v_25c stopped with "timestep too small". Its
+decks therefore carry ``rshunt=1e10``, a 10 Gohm shunt from every node to ground,
+given as ``spice_options`` in the cell description. With it all 64 runs settle.
 A failed gmin or source stepping is not an error by itself, because ngspice goes on to a
 transient operating point and reports an error only when that fails too.
 
@@ -77,12 +77,15 @@ none                               0 of 7
 print step divided by 10           2 of 3
 ``sparse`` in place of ``klu``     4 of 7
 supply ramped from 0 V over 20 ps  0 of 1
+``method=trap`` with ``sparse``    5 of 7
 =================================  ============
 
 No change ran all seven. The CLK to QN rise at 320 ps into 5.76 fF collapsed with every
 change tried on it except the Sparse solver, and with ``method=trap`` and ``uic``
-together. It ran with ``sparse`` and ``method=trap`` together, a pair that was tried on
-that deck only. The CLK capacitance run with ``sparse`` was stopped unfinished after
+together. It ran with ``sparse`` and ``method=trap`` together. That pair then ran five
+of the seven, each with QN ending at its expected rail, and the other two (the CLK to QN
+fall at 320 ps into 0.72 fF, and the CLK capacitance run) were still crawling at steps
+near 1e-17 s when their 600 s limit stopped them. The CLK capacitance run with ``sparse`` was stopped unfinished after
 240 s and is counted as failed. ``uic`` would not do in any case, because every node
 without an ``.ic`` then starts at 0 V and the stored value is no longer the one the deck
 sets. A copy of the model card with the gate-to-channel tunnelling current turned off
@@ -193,14 +196,40 @@ rounds run all cells and corners together. A pin whose constraint has several
 sequences (SDFLx1's SE storing either level) takes the greatest value.
 
 Constraint tables start on 5, 40 and 320 ps in both axes. Where the constraint proof
-below misses, an index point is to be added to that axis, and the cell description then
-gives the entry its own ``transition_ps``. Until it is, the table edge is left out of
-that corner's Liberty and stands on ``signoff/pending`` as
-``miss:constraint:CORNER/CELL/TIMING_TYPE/PIN/EDGE`` with its measured error. The writer
-and the proof read that list, so the committed library and the fresh sample leave out
-the same tables. On the 3 by 3 index, 69 of the 111 table edges missed at the middle of
-the last interval (180 ps in both axes) or, for pulse widths, of the first (22.5 ps),
-in the signoff run of 2026-12-20 on the committed library.
+below misses, an index point is added to that axis (to both axes of a two-axis table),
+and the cell description gives the entry its own ``transition_ps``. The points were
+added in three rounds, each judged by a signoff run of the constraint proof on the
+rewritten library:
+
+.. list-table::
+   :header-rows: 1
+
+   * - index of the entries that missed
+     - table edges missed
+     - where
+   * - 5, 40, 320 ps (every entry)
+     - 69 of 111
+     - 180/180 ps, or 22.5 ps for a pulse width
+   * - 160 ps added to every two-axis entry of the five cells, 20 ps to five pulse widths
+     - 13 of 111
+     - 100/100 ps, and 180 ps for two pulse widths
+   * - 80 ps added to six two-axis entries, 160 ps to two pulse widths
+     - 5 of 111
+     - 100 ps, the CLK high pulse of DFFHQNx2 and DFFASRHQNx1
+   * - 80 ps added to those two pulse widths
+     - 1 of 111
+     - 120 ps, the CLK high pulse of DFFHQNx2 at tt_0p55v_25c
+
+The first row comes from the signoff run of 2026-12-20, the others from those of
+2026-12-21. A table edge that still misses is left out of that corner's Liberty and
+stands on ``signoff/pending`` as ``miss:constraint:CORNER/CELL/TIMING_TYPE/PIN/EDGE``
+with its measured error. The writer and the proof read that list, so the committed
+library and the fresh sample leave out the same tables.
+
+The CLK pulse widths of the two flops show why. The high pulse of DFFHQNx2 at
+tt_0p70v_25c stays near 53 ps up to 40 ps of transition (55.4 ps at 40 ps), and from
+there it grows with the transition, to 68.1 ps at 80 ps, 126.3 ps at 160 ps and
+238.5 ps at 320 ps. A straight line over 40 to 320 ps or 40 to 160 ps misses that bend.
 
 Leakage
 -------

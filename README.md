@@ -134,28 +134,36 @@ An earlier run had failed one arcs item, the SETN pulse width of DFFASRHQNx1 at
 tt_0p70v_125c, which signoff found too short with CLK high. The set and reset pulse
 widths have covered every level of CLK and D since.
 
-Our own benches, in signoff runs of 2026-12-20 on the committed library:
+Our own benches, in the signoff run of the constraint proof of 2026-12-21 (`signoff run
+signoff/margin_atlas.toml --only spec`, before the one miss below was left out):
 
 | bench | figure | worst | bar |
 |---|---|---|---|
-| margin proof | worst VIL, VIH, VOL or VOH error over 5% or 10 mV | 0.053 (ICGx1, tt_0p55v_25c) | 1 |
-| constraint proof | broken brackets between grid points | 0 | 0 |
-| constraint proof | worst searched error over 5% or 2 ps | 0.952 (ICGx1, tt_0p70v_125c) | 1 |
+| margin proof | worst VIL, VIH, VOL or VOH error over 5% or 10 mV | 0.053 | 1 |
+| constraint proof | broken brackets between grid points | 2 (one table edge, judged in the committed and the fresh sample table) | 0 |
+| constraint proof | worst searched error over 5% or 2 ps | 0.550 (DFFASRHQNx1 SETN pulse width, tt_0p55v_25c) | 1 |
 
-The constraint proof judges the 42 table edges that stand in the Liberty files. The
-other 69 missed it on the 3 by 3 index and are listed in `signoff/pending`. The planted
-faults (`swap_vil_vih`, `swap_constraint_edges` and the two code mutations of the timing
+The constraint proof judged 420 brackets at the middle of every interval of the 111
+constraint table edges (per corner and cell). Constraint tables start on 5, 40 and
+320 ps, and the proof asked for more points in three rounds (`doc/method.rst`,
+Constraints). One edge still misses, the CLK high pulse width of DFFHQNx2 at
+tt_0p55v_25c at 120 ps, and it is left out of that corner's Liberty and listed in
+`signoff/pending`. Leakage is written for every reachable state of the five cells, and
+signoff's arcs check compares three states a cell with its own runs. The planted faults
+(`swap_vil_vih`, `swap_constraint_edges` and the two code mutations of the timing
 reduction) each turned their row from pass to fail.
 
 The main run's summary is the project's benchmark. `margin-atlas run --publish --jobs 8`
-of 2026-12-20 on this machine, with 8 workers, built the five cells at the three corners
-in 41 min 34 s of wall time. It made 10,248 ngspice runs of 17,813 CPU seconds summed
-and took 4,569 jobs from the cache of earlier runs, with a job-control overhead of 1.4%
-of the summed ngspice time. A second run then added the set and reset pulse widths over
-every level of CLK and D (791 runs, 1,365 CPU seconds, 279 s on 6 workers), and
-`margin-atlas reduce --publish` wrote the files. [reports/budget.md](reports/budget.md)
-sets the main run against the plan's budget per corner and step: constraints took 1.45
-to 1.8 times the runs and 2.9 to 4.4 times the core-seconds of the plan.
+of 2026-12-20 on this machine built the five cells at the three corners in 41 min 34 s
+of wall time with 8 workers (10,248 ngspice runs of 17,813 CPU seconds summed, 4,569
+jobs from the cache, job-control overhead 1.4%). The constraint points were added by
+three later runs of the same command, which took their unchanged points from the cache:
+12,100 runs of 23,907 CPU seconds in 82 min on 6 workers, 6,840 runs of 13,937 CPU
+seconds in 35 min on 8 workers, and 912 runs of 1,901 CPU seconds in 6 min on 8
+workers. A run of 312 jobs added leakage. [reports/budget.md](reports/budget.md) counts
+every job of the library, cached or not, against the plan's budget per corner and step:
+constraints take 2.9 to 3.7 times the runs and 6.0 to 9.7 times the core-seconds of the
+plan, because the tables grew and a search costs more than planned.
 
 `bash .ci/run` on a clean clone of 2026-12-20 (commit of the constraint-proof fix), held
 to two cores of this machine with `taskset -c 0,1` and an empty HOME, took 40 minutes and
@@ -168,10 +176,8 @@ of every cell at the three corners 101 s for 400 runs, and signoff's benches 812
 - The margin proof takes its list of curves from the result table, so a reduction that
   drops a kept curve is not caught by it (finding N6 in
   [doc/design_review.rst](doc/design_review.rst)).
-- 69 of the 111 constraint table edges (per corner and cell) missed the constraint proof
-  between grid points on the 3 by 3 index and are left out of the Liberty files. Each
-  stands on `signoff/pending` as `miss:constraint:...` with its measured error, until
-  index points are added where it missed.
-- Leakage is measured but written for no cell (finding C5 in
-  [doc/design_review.rst](doc/design_review.rst)), and internal power is not built.
+- One constraint table edge (the CLK high pulse width of DFFHQNx2 at tt_0p55v_25c)
+  misses the constraint proof at 120 ps and is left out of that corner's Liberty. It
+  stands on `signoff/pending` as `miss:constraint:...` with its measured error.
+- Internal power is not built.
 - SDFLx1 stays out of the library because some of its transients collapse (finding C1).
