@@ -41,8 +41,15 @@ def copy(tmp_path_factory):
     text = text.replace('cells = ["DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"]', f'cells = ["{CELL}"]')
     text = text.replace("input_transition_ps = [5, 10, 20, 40, 80, 160, 320]", "input_transition_ps = [5, 40]")
     text = text.replace("output_load_ff = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]", "output_load_ff = [0.72, 5.76]")
+    text = text.replace("constraint_transition_ps = [5, 40, 320]", "constraint_transition_ps = [5, 40]")
     assert text.count(f'cells = ["{CELL}"]') == 2 and "[5, 40]" in text and "[0.72, 5.76]" in text
+    assert "constraint_transition_ps = [5, 40]" in text
     (copy / "margin_atlas.toml").write_text(text)
+
+    # small constraint tables too: the entries' own index points go
+    cells = copy / "cells" / "asap7_rvt.toml"
+    kept = [line for line in cells.read_text().splitlines() if not line.startswith("transition_ps = ")]
+    cells.write_text("\n".join(kept) + "\n")
     original = published(copy)
     result = margin_atlas(copy, "run", "--corners", CORNER, "--publish", "--jobs", "2")
     assert result.returncode == 0, result.stderr
