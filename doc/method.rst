@@ -58,8 +58,8 @@ only the first node of the matrix. A 1e15 ohm resistor from ``n_m15_d`` to groun
 ahead of the netlist moved the message to ``n_m15_d`` at the same time point, so the
 name does not say where the solution fails.
 
-We ran the seven decks again by hand at their own step, each time with one change to the
-deck, and counted the decks that ran through. Not every change was tried on every deck.
+We ran the seven decks again with ``ngspice -b``, outside the flow, at their own step,
+each time with one change to the deck, and counted the decks that ran through. Not every change was tried on every deck.
 
 =================================  ============
 Change                             Ran through
@@ -275,17 +275,17 @@ Liberty's ``when`` sees only pins, and two reachable states can share their inpu
 levels and differ in the stored value. Every input vector is therefore written once,
 with the mean of its stored states, and the result table keeps the least and greatest
 beside it. The cell's leakage (``cell_leakage_power``) is the plain mean over the
-written vectors. The table below was made by ``python3 tools/leakage.py --build
-/tmp/leakbuild --jobs 2``.
+written vectors. The table below gives ``cell_leakage_power`` of the Liberty files
+written by ``margin-atlas run --publish --jobs 7`` of 2026-12-21.
 
 =============  ===============  ===============  ===============
 cell           tt_0p70v_25c     tt_0p55v_25c     tt_0p70v_125c
 =============  ===============  ===============  ===============
-DFFHQNx2       204.07 pW        124.72 pW        11764.03 pW
-DHLx1          138.41 pW        84.87 pW         8036.68 pW
-DLLx1          138.42 pW        84.88 pW         8036.69 pW
-ICGx1          228.66 pW        139.51 pW        12983.26 pW
-DFFASRHQNx1    208.87 pW        127.25 pW        12050.06 pW
+DFFHQNx2       204.066 pW       124.719 pW       11764 pW
+DHLx1          138.41 pW        84.8702 pW       8036.68 pW
+DLLx1          138.418 pW       84.8836 pW       8036.69 pW
+ICGx1          228.665 pW       139.509 pW       12983.3 pW
+DFFASRHQNx1    208.87 pW        127.251 pW       12050.1 pW
 =============  ===============  ===============  ===============
 
 Per corner that took 112 state runs (shared with the other steps), 52 settling runs of
