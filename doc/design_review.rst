@@ -88,10 +88,12 @@ Findings of the plan's review
      - glitch immunity, propagated glitches and the atlas
    * - R9
      - CI overruns 60 minutes on two cores.
-     - high
+     - open
      - CI rebuilds only the two-cell sample at tt_0p55v_25c and the margins of the
        three corners. Signoff judges the committed library, and the fault's build is
-       ``reduce``.
+       ``reduce``. The clean-clone run of 2026-12-21 took 69 minutes on two cores, because the constraint points the proof asked for grew the sample to
+       2,569 runs (1,387 s), signoff's arcs check to 674 s and the constraint proof
+       benches. It stands on ``signoff/pending`` as ``ci:two_core_minutes``.
      - ``.ci/run`` prints its minutes; the clean-clone run is quoted in the README
    * - R10
      - Full-vector raw files overrun the disk.

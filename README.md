@@ -124,15 +124,14 @@ the five cells (`reports/<corner>/margins.md`, from the main run of 2026-12-20):
 | tt_0p70v_125c | 234.9 mV | 214.5 mV |
 
 `signoff run signoff/margin_atlas.toml` on the committed files, in the clean-clone CI run
-of 2026-12-20 quoted below, passed 15 of 15 logic items, 273 of 273 arcs items (delay,
-slew, capacitance, and setup, hold, recovery, removal and pulse width at a grid point),
-57 liberty items and the rebuilt sample. The median error of our delay and slew tables
-against the kit's own at tt_0p70v_25c was 3.64% over 1,540 entries (bar: 25%). Our
-constraint tables lie 29% from the kit's at the median, which signoff prints and does
-not judge, because the definitions differ (ours push the output 10% late).
-An earlier run had failed one arcs item, the SETN pulse width of DFFASRHQNx1 at
-tt_0p70v_125c, which signoff found too short with CLK high. The set and reset pulse
-widths have covered every level of CLK and D since.
+of 2026-12-21 quoted below, passed 15 of 15 logic items, 394 of 394 arcs items (delay,
+slew, capacitance, leakage, and setup, hold, recovery, removal and pulse width at a grid
+point), 57 liberty items and the rebuilt sample. The median error of our delay and slew
+tables against the kit's own at tt_0p70v_25c is 3.64% over 1,540 entries (bar: 25%, from
+signoff's reference table of that run). Our constraint tables lie 16% from the kit's at
+the median,
+which signoff prints and does not judge, because the definitions differ (ours push the
+output 10% late).
 
 Our own benches, in the signoff run of the constraint proof of 2026-12-21 (`signoff run
 signoff/margin_atlas.toml --only spec`, before the one miss below was left out):
@@ -165,11 +164,12 @@ every job of the library, cached or not, against the plan's budget per corner an
 constraints take 2.9 to 3.7 times the runs and 6.0 to 9.7 times the core-seconds of the
 plan, because the tables grew and a search costs more than planned.
 
-`bash .ci/run` on a clean clone of 2026-12-20 (commit of the constraint-proof fix), held
-to two cores of this machine with `taskset -c 0,1` and an empty HOME, took 40 minutes and
-ended in `SIGNOFF PASS` (the lock was not applicable in that clone, which has no
-`../shared`). The CI sample took 895 s for 1,514 ngspice runs on 2 workers, the margins
-of every cell at the three corners 101 s for 400 runs, and signoff's benches 812 s.
+`bash .ci/run` on a clean clone of 2026-12-21 (the commit that added the last index
+points and leakage), held to two cores of this machine with `taskset -c 0,1` and an empty
+HOME, ended in `SIGNOFF PASS` with exit 0 but took 69 minutes, over the 60-minute limit
+(`ci:two_core_minutes` in `signoff/pending`). The CI sample took 1,387 s for
+2,569 ngspice runs on 2 workers, the margins of every cell at the three corners 89 s for
+400 runs, signoff's arcs check 674 s, its benches 1,993 s and its planted faults 368 s.
 
 ## Known limits
 
