@@ -1,11 +1,4 @@
-"""ngspice jobs: one deck, one process, one thread, one run folder; raw vectors cached.
-
-The cache holds raw files only, under a hash of the rendered deck, of every file it
-includes or loads and of the ngspice version. Each entry starts with a digest of its
-raw bytes and the CPU seconds of the run that made it, and an entry that fails the
-digest is discarded and run again. Reduction always runs again from the cached
-vectors, so a change to the reduction code shows in every output.
-"""
+"""ngspice jobs: one deck, one process, one thread, one run folder; raw vectors cached."""
 
 import concurrent.futures
 import contextlib
@@ -24,7 +17,7 @@ import threading
 import time
 from pathlib import Path
 
-from margin_atlas import AtlasError, Interrupted
+from margin_atlas import AtlasError, Interrupted, Signalled, stop_text
 from margin_atlas.files import write_atomic
 from margin_atlas.rawfile import parse_raw
 
@@ -39,9 +32,15 @@ FAILURE = re.compile(
 # a transient whose step collapsed after time zero; an operating point that fails is not retried
 COLLAPSED = re.compile(r"Timestep too small; time = ", re.IGNORECASE)
 TRAN = re.compile(r"^\.tran[ \t]+(\S+)[ \t]+(\S+)[ \t]+0[ \t]+(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+ANALYSIS = re.compile(r"^[ \t]*\.?(tran|dc)[ \t]+([^\n]*)$", re.IGNORECASE | re.MULTILINE)
 RETRY_DIVISORS = (8, 16)
-ENTRY_HEAD = b"margin-atlas raw sha256 "
+ENTRY_HEAD = b"margin-atlas raw "
 WATCHDOG_MINUTES = 10.0
+# The longest run here is the 200 ns leakage cross-check of the tests, and the most
+# points are the 20,000 of that run. A deck past these limits is a rendering mistake
+# (a stop time in seconds, a step in seconds), refused before ngspice starts.
+MAX_STOP_S = 1e-6
+MAX_POINTS = 100_000
 
 
 @dataclasses.dataclass
@@ -85,7 +84,7 @@ class Summary:
             f"job-control overhead {self.overhead_pct:.1f}% of summed ngspice time",
         ]
         if self.discarded:
-            lines.append(f"cache entries that failed their digest check, discarded and run again: "
+            lines.append(f"cache entries damaged or filed under another key, discarded and run again: "
                          f"{len(self.discarded)} ({', '.join(self.discarded)})")
         if self.retried:
             lines.append(f"transients run again with a smaller maximum step after the step collapsed: "
@@ -101,14 +100,25 @@ _version_lock = threading.Lock()
 _version = None
 
 
-def ngspice_version():
+def ngspice_version(watchdog_minutes=WATCHDOG_MINUTES):
     global _version
     with _version_lock:
         if _version is None:
             if shutil.which("ngspice") is None:
                 raise AtlasError("ngspice is not on PATH")
-            result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-            match = re.search(r"ngspice-\S+", result.stdout + result.stderr)
+            process = subprocess.Popen(["ngspice", "-v"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                       stdin=subprocess.DEVNULL, text=True, start_new_session=True)
+            try:
+                output, _ = process.communicate(timeout=60.0 * watchdog_minutes)
+            except subprocess.TimeoutExpired:
+                _kill(process.pid)
+                process.communicate()
+                raise AtlasError(f"'ngspice -v' gave no answer within the watchdog of {watchdog_minutes:g} minutes "
+                                 f"and was ended") from None
+            except BaseException:
+                _kill(process.pid)
+                raise
+            match = re.search(r"ngspice-\S+", output)
             if not match:
                 raise AtlasError("ngspice -v printed no version")
             _version = match.group(0)
@@ -117,6 +127,44 @@ def ngspice_version():
 
 class StepCollapsed(AtlasError):
     """A transient stopped with its time step collapsed."""
+
+
+class Skipped(Exception):
+    """A job that did not start, or was ended, because its batch had stopped."""
+
+
+def check_extent(job):
+    """Refuse a deck whose transient or DC sweep is longer than any measurement needs."""
+    title = job.deck.split("\n", 1)[0].strip()
+    where = f"deck of {job.name} ('{title}')"
+    for kind, text in ANALYSIS.findall(job.deck):
+        fields = text.split()
+        if kind.lower() == "tran":
+            if len(fields) < 2:
+                raise AtlasError(f"{where}: '{kind} {text.strip()}' needs a step and a stop time")
+            step, stop = spice_number(fields[0]), spice_number(fields[1])
+            numbers = [f for f in fields[2:4] if f.lower() != "uic"]
+            maximum = spice_number(numbers[1]) if len(numbers) == 2 else step
+            finest = min(step, maximum)
+            if not (stop > 0 and finest > 0):
+                raise AtlasError(f"{where}: '{kind} {text.strip()}' needs a positive step and stop time")
+            if stop > MAX_STOP_S * (1 + 1e-9):
+                raise AtlasError(f"{where}: stop time {stop:.6g} s is past the {MAX_STOP_S * 1e6:g} us that any "
+                                 f"measurement here needs")
+            points = stop / finest
+        else:
+            points = 1.0
+            for at in range(1, len(fields), 4):
+                sweep = fields[at:at + 3]
+                if len(sweep) != 3:
+                    raise AtlasError(f"{where}: '{kind} {text.strip()}' needs a source, start, stop and step")
+                start, end, increment = (spice_number(f) for f in sweep)
+                if increment == 0:
+                    raise AtlasError(f"{where}: '{kind} {text.strip()}' has a step of 0")
+                points *= abs(end - start) / abs(increment) + 1
+        if points > MAX_POINTS * (1 + 1e-9):
+            raise AtlasError(f"{where}: '{kind} {text.strip()}' takes {points:,.0f} steps, past the "
+                             f"{MAX_POINTS:,} that any measurement here needs")
 
 
 def smaller_step(deck, divisor):
@@ -161,41 +209,52 @@ class FileHashes:
 
 # cache entries
 
-def entry_bytes(raw, cpu=None):
-    head = ENTRY_HEAD + hashlib.sha256(raw).hexdigest().encode()
-    if cpu is not None:
-        head += f" cpu {cpu:.3f}".encode()
-    return head + b"\n" + raw
+def entry_digest(key, raw):
+    return hashlib.sha256(key.encode() + b"\n" + raw).hexdigest()
 
 
-def read_entry(blob):
-    """Raw bytes and CPU seconds of a cache entry, or None when its head or digest fails.
+def entry_bytes(key, raw, cpu):
+    head = f"key {key} sha256 {entry_digest(key, raw)} cpu {cpu:.3f}"
+    return ENTRY_HEAD + head.encode() + b"\n" + raw
 
-    Entries written before the CPU field was added have a head of the digest alone and
-    are read with a cost of None.
+
+def entry_problem(blob, key):
+    """(raw bytes, CPU seconds, None) of a good entry, or (None, None, what is wrong with it).
+
+    The digest covers the key and the raw bytes, so an entry copied under another key
+    fails as surely as a damaged one. Entries of the older heads, which named no key,
+    are refused the same way.
     """
     head, _, raw = blob.partition(b"\n")
-    if not head.startswith(ENTRY_HEAD):
-        return None
-    fields = head[len(ENTRY_HEAD):].split(b" ")
-    if fields[0] != hashlib.sha256(raw).hexdigest().encode():
-        return None
-    if len(fields) == 1:
-        return raw, None
-    if len(fields) != 3 or fields[1] != b"cpu":
-        return None
+    fields = head[len(ENTRY_HEAD):].split(b" ") if head.startswith(ENTRY_HEAD) else []
+    if len(fields) != 6 or fields[0::2] != [b"key", b"sha256", b"cpu"]:
+        return None, None, "has no head of this margin-atlas"
+    if fields[1] != key.encode():
+        return None, None, "is filed under another key"
+    if fields[3] != entry_digest(key, raw).encode():
+        return None, None, "failed its digest check"
     try:
-        cpu = float(fields[2])
+        cpu = float(fields[5])
     except ValueError:
-        return None
+        return None, None, "has a garbled cost"
     if not (cpu >= 0 and cpu < float("inf")):
-        return None
-    return raw, cpu
+        return None, None, "has a garbled cost"
+    return raw, cpu, None
+
+
+def read_entry(blob, key):
+    """Raw bytes and CPU seconds of the entry filed under key, or None when it is refused."""
+    raw, cpu, problem = entry_problem(blob, key)
+    return None if problem else (raw, cpu)
 
 
 def entry_raw(blob):
-    """The raw bytes of a cache entry, or None when its digest does not match."""
-    entry = read_entry(blob)
+    """The raw bytes of an entry that passes under the key its own head names, else None."""
+    head = blob.partition(b"\n")[0]
+    fields = head[len(ENTRY_HEAD):].split(b" ")
+    if len(fields) < 2:
+        return None
+    entry = read_entry(blob, fields[1].decode(errors="replace"))
     return None if entry is None else entry[0]
 
 
@@ -299,19 +358,24 @@ def clock(seconds):
 class Runner:
     """Runs jobs on a pool of workers, each starting one ngspice process at a time.
 
-    An interrupt ends the running ngspice processes and starts no new job. A process that
-    runs past the watchdog is ended and its job fails.
+    After a failed job no worker starts another job of the batch. An interrupt, a signal
+    or a run past the watchdog also ends the running ngspice processes.
     """
 
     def __init__(self, build_dir, osdi_path, workers=None, cache_only=False, version=None,
                  watchdog_minutes=WATCHDOG_MINUTES, progress=None):
         if workers is not None and workers < 1:
             raise AtlasError(f"the worker count must be 1 or more, not {workers}")
+        if not watchdog_minutes > 0:
+            raise AtlasError(f"the watchdog must be a positive number of minutes, not {watchdog_minutes}")
         self.build_dir = Path(build_dir)
         self.cache_dir = self.build_dir / "cache"
         self.run_dir = self.build_dir / "runs"
         self.init_text = spiceinit(osdi_path)
-        self.workers = workers or len(os.sched_getaffinity(0)) or 1
+        self.cores = len(os.sched_getaffinity(0)) or 1
+        self.asked = workers
+        self.workers = min(workers or self.cores, self.cores)
+        self.most_used = 0
         self.cache_only = cache_only
         self.version = version
         self.watchdog_minutes = watchdog_minutes
@@ -321,11 +385,27 @@ class Runner:
         self._lock = threading.Lock()
         self._running = {}
         self._expired = set()
+        self._ended = set()
         self._stopping = False
+        self._closed = False
+        self._failures = []
+
+    def worker_lines(self):
+        """What the summary says of the worker count, when fewer were busy than were asked for."""
+        wanted = self.asked or self.cores
+        if self.most_used >= wanted:
+            return []
+        reasons = []
+        if wanted > self.cores:
+            reasons.append(f"the process may use {self.cores} cores")
+        if self.most_used < self.workers:
+            reasons.append(f"no batch held more than {self.most_used} jobs")
+        return [f"workers: {self.most_used} used of {wanted} {'asked' if self.asked else 'by default'}, because "
+                + " and ".join(reasons)]
 
     def key(self, deck):
         digest = hashlib.sha256()
-        digest.update((self.version or ngspice_version()).encode())
+        digest.update((self.version or ngspice_version(self.watchdog_minutes)).encode())
         digest.update(b"\0init\0" + self.init_text.encode())
         for path in OSDI.findall(self.init_text):
             digest.update(b"\0osdi\0" + self.hashes(path).encode())
@@ -345,39 +425,49 @@ class Runner:
 
     def run(self, jobs, label="jobs"):
         """Plots of every job, in order; the first failure raises after running jobs end."""
+        for job in jobs:
+            check_extent(job)
         start = time.monotonic()
         results = [None] * len(jobs)
         if self.progress:
             self.progress.start(label, len(jobs))
-        pool = concurrent.futures.ThreadPoolExecutor(max_workers=self.workers)
-        failure = None
+        self._closed = False
+        self._failures = []
+        size = max(1, min(self.workers, len(jobs)))
+        self.most_used = max(self.most_used, min(self.workers, len(jobs)))
+        pool = concurrent.futures.ThreadPoolExecutor(max_workers=size)
+        failures = []
         try:
-            futures = {pool.submit(self._one, job): i for i, job in enumerate(jobs)}
+            futures = {pool.submit(self._guarded, job): i for i, job in enumerate(jobs)}
             for future in concurrent.futures.as_completed(futures):
                 if future.cancelled():
                     continue
                 try:
                     results[futures[future]], hit = future.result()
-                except (AtlasError, Interrupted) as error:
-                    if failure is None:
-                        failure = error
+                except Exception as error:
+                    if not failures:
                         for other in futures:
                             other.cancel()
+                    failures.append(error)
                     continue
                 if self.progress:
                     self.progress.step(hit)
-        except KeyboardInterrupt:
+        except (KeyboardInterrupt, Signalled) as stop:
+            number = getattr(stop, "number", signal.SIGINT)
             ended = self.stop()
-            raise Interrupted(f"interrupted: ended {ended} running ngspice process"
-                              f"{'' if ended == 1 else 'es'} and started no new job") from None
+            raise Interrupted(f"{stop_text(number)}: ended {ended} running ngspice process"
+                              f"{'' if ended == 1 else 'es'} and started no new job", number) from None
         finally:
             pool.shutdown(wait=True, cancel_futures=True)
             if self.progress:
                 self.progress.end()
             with self._lock:
                 self.summary.wall += time.monotonic() - start
-        if failure is not None:
-            raise failure
+        # the first failure in time; jobs skipped or ended after it only follow it
+        if self._failures:
+            raise self._failures[0]
+        if failures:
+            raise failures[0]
         return results
 
     def stop(self):
@@ -389,10 +479,16 @@ class Runner:
             return len(self._running)
 
     def _expire(self, pid):
+        """The watchdog: end this process and every other running one, and close the batch."""
         with self._lock:
-            if pid in self._running:
-                self._expired.add(pid)
-                _kill(pid)
+            if pid not in self._running:
+                return
+            self._expired.add(pid)
+            self._closed = True
+            for other in self._running:
+                if other != pid:
+                    self._ended.add(other)
+                _kill(other)
 
     def _cached(self, job, key):
         path = self.cache_path(key)
@@ -402,21 +498,36 @@ class Runner:
             return None
         except OSError as error:
             raise AtlasError(f"cache entry {path} of {job.name}: {error.strerror}") from None
-        entry = read_entry(blob)
-        if entry is not None:
-            with contextlib.suppress(AtlasError):
-                return parse_raw(entry[0], path), entry[1]
+        raw, cpu, problem = entry_problem(blob, key)
+        if problem is None:
+            try:
+                return parse_raw(raw, path), cpu
+            except AtlasError:
+                problem = "holds an unreadable raw file"
         path.unlink(missing_ok=True)
         with self._lock:
             self.summary.discarded.append(job.name)
         if self.cache_only:
-            raise AtlasError(f"cache entry {path} of {job.name} failed its digest check and was discarded; "
+            raise AtlasError(f"cache entry {path} of {job.name} {problem} and was discarded; "
                              f"run 'margin-atlas run' to make it again")
         return None
 
-    def _one(self, job):
+    def _guarded(self, job):
+        """One job, unless the batch has stopped; a failure closes the batch before the worker goes on."""
         if self._stopping:
             raise Interrupted("interrupted")
+        if self._closed:
+            raise Skipped(job.name)
+        try:
+            return self._one(job)
+        except Exception as error:
+            with self._lock:
+                if not isinstance(error, (Skipped, Interrupted)):
+                    self._failures.append(error)
+                self._closed = True
+            raise
+
+    def _one(self, job):
         began = time.monotonic()
         key = self.key(job.deck)
         cached = self._cached(job, key)
@@ -447,22 +558,27 @@ class Runner:
                 with self._lock:
                     self.summary.retried.append(f"{job.name} (step / {RETRY_DIVISORS[attempt]})")
                 attempt += 1
-        write_atomic(self.cache_path(key), entry_bytes(blob, cpu))
+        write_atomic(self.cache_path(key), entry_bytes(key, blob, cpu))
         with self._lock:
             self.summary.worker_wall += time.monotonic() - began
         return plots, False
 
     def _attempt(self, job, key, text):
         """One ngspice run of the deck text in a folder of its own."""
-        self.run_dir.mkdir(parents=True, exist_ok=True)
+        if self._closed:
+            raise Skipped(job.name)
         safe = re.sub(r"[^A-Za-z0-9_.-]+", "_", job.name)[-80:]
-        folder = Path(tempfile.mkdtemp(prefix=f"{safe}-{key[:12]}-", dir=self.run_dir))
+        try:
+            self.run_dir.mkdir(parents=True, exist_ok=True)
+            folder = Path(tempfile.mkdtemp(prefix=f"{safe}-{key[:12]}-", dir=self.run_dir))
+        except OSError as error:
+            raise AtlasError(f"run folder in {self.run_dir} for {job.name}: {error.strerror}") from None
         deck = folder / "deck.sp"
-        deck.write_text(text)
-        (folder / ".spiceinit").write_text(self.init_text)
+        write_file(deck, text)
+        write_file(folder / ".spiceinit", self.init_text)
         raw = folder / "out.raw"
         log = folder / "ngspice.log"
-        status, usage, spawned, ended, expired = self._spawn(folder, deck, raw, log)
+        status, usage, spawned, ended, expired, halted = self._spawn(folder, deck, raw, log)
         cpu = usage.ru_utime + usage.ru_stime
         with self._lock:
             self.summary.runs += 1
@@ -474,8 +590,15 @@ class Runner:
             raise Interrupted("interrupted")
         if expired:
             raise AtlasError(f"ngspice ran past the watchdog of {self.watchdog_minutes:g} minutes on {deck} "
-                             f"and was ended; see {log}")
-        output = log.read_text(errors="replace")
+                             f"and was ended, with every other running job, and no new job was started; "
+                             f"see {log}")
+        if halted:
+            shutil.rmtree(folder, ignore_errors=True)
+            raise Skipped(job.name)
+        try:
+            output = log.read_text(errors="replace")
+        except OSError as error:
+            raise AtlasError(f"{log}: {error.strerror}") from None
         failed = FAILURE.search(output)
         code = os.waitstatus_to_exitcode(status)
         if code != 0 or failed or not raw.exists():
@@ -486,7 +609,10 @@ class Runner:
             if COLLAPSED.search(output):
                 raise StepCollapsed(message)
             raise AtlasError(message)
-        blob = raw.read_bytes()
+        try:
+            blob = raw.read_bytes()
+        except OSError as error:
+            raise AtlasError(f"{raw}: {error.strerror}") from None
         try:
             plots = parse_raw(blob, raw)
         except AtlasError as error:
@@ -501,7 +627,11 @@ class Runner:
         reused while an interrupt or the watchdog may still signal it.
         """
         environment = dict(os.environ, OMP_NUM_THREADS="1")
-        with open(log, "wb") as stream:
+        try:
+            stream = open(log, "wb")
+        except OSError as error:
+            raise AtlasError(f"{log}: cannot write ({error.strerror})") from None
+        with stream:
             spawned = time.monotonic()
             process = subprocess.Popen(["ngspice", "-b", "-r", raw.name, deck.name], cwd=folder,
                                        stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
@@ -509,7 +639,8 @@ class Runner:
         pid = process.pid
         with self._lock:
             self._running[pid] = process
-            if self._stopping:
+            if self._stopping or self._closed:
+                self._ended.add(pid)
                 _kill(pid)
         watchdog = threading.Timer(60.0 * self.watchdog_minutes, self._expire, (pid,))
         watchdog.daemon = True
@@ -521,12 +652,22 @@ class Runner:
             with self._lock:
                 del self._running[pid]
                 expired = pid in self._expired
+                halted = pid in self._ended
                 self._expired.discard(pid)
+                self._ended.discard(pid)
         # the group may hold children of a 'shell' line after ngspice itself ended
         _kill(pid)
         _, status, usage = os.wait4(pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-        return status, usage, spawned, time.monotonic(), expired
+        return status, usage, spawned, time.monotonic(), expired, halted
+
+
+def write_file(path, text):
+    """A run folder's deck or init file; a full disk names the file."""
+    try:
+        Path(path).write_text(text)
+    except OSError as error:
+        raise AtlasError(f"{path}: cannot write ({error.strerror})") from None
 
 
 def _kill(pid):

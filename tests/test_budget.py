@@ -1,3 +1,5 @@
+import hashlib
+
 import pytest
 
 from margin_atlas import AtlasError, cli, jobs, report
@@ -132,21 +134,32 @@ def test_cache_hit_carries_the_cpu_seconds_of_its_run(kit, tmp_path):
     assert hit.made_cpu == pytest.approx(made.cpu, abs=0.001)
 
 
-def test_entry_of_the_older_format_is_read_without_a_cost(kit, tmp_path):
+def test_entry_of_the_older_format_is_run_again(kit, tmp_path):
     deck = "rc old\nr1 a b 1k\nc1 b 0 1p\nv1 a 0 1\n.tran 1n 100n\n.end\n"
     Runner(tmp_path, kit.osdi, workers=1).run([Job("c/x/tran/rc", deck)])
     entry = next(tmp_path.glob("cache/**/*.entry"))
     raw = jobs.entry_raw(entry.read_bytes())
-    entry.write_bytes(jobs.entry_bytes(raw))
+    # the head of the entries before their key was bound
+    entry.write_bytes(b"margin-atlas raw sha256 " + hashlib.sha256(raw).hexdigest().encode() + b" cpu 1.000\n" + raw)
     runner = Runner(tmp_path, kit.osdi, workers=1)
     runner.run([Job("c/x/tran/rc", deck)])
-    assert runner.summary.records == [Record("c/x/tran/rc", True, 0.0, 0.0, None)]
+    assert (runner.summary.runs, runner.summary.discarded) == (1, ["c/x/tran/rc"])
 
 
-@pytest.mark.parametrize("head", [b" cpu fast", b" cpu -1.0", b" cpu", b" time 1.0", b" cpu nan"])
-def test_entry_with_a_garbled_cost_fails_like_a_bad_digest(head):
+@pytest.mark.parametrize("cost", [b"fast", b"-1.0", b"nan", b"inf"])
+def test_entry_with_a_garbled_cost_fails_like_a_bad_digest(cost):
     raw = b"Title: x\nBinary:\n" + bytes(range(16))
-    good = jobs.entry_bytes(raw, 1.5)
-    assert jobs.read_entry(good) == (raw, 1.5)
-    digest_line = jobs.entry_bytes(raw).split(b"\n", 1)[0]
-    assert jobs.read_entry(digest_line + head + b"\n" + raw) is None
+    key = "ab" * 32
+    good = jobs.entry_bytes(key, raw, 1.5)
+    assert jobs.read_entry(good, key) == (raw, 1.5)
+    head, _, _ = good.partition(b"\n")
+    garbled = head.rsplit(b" ", 1)[0] + b" " + cost + b"\n" + raw
+    assert jobs.entry_problem(garbled, key)[2] == "has a garbled cost"
+
+
+@pytest.mark.parametrize("head", [b" time 1.0", b"", b" cpu 1.0 more"])
+def test_entry_with_a_garbled_head_is_refused(head):
+    raw = b"Title: x\nBinary:\n" + bytes(range(16))
+    key = "ab" * 32
+    first = jobs.entry_bytes(key, raw, 1.5).partition(b"\n")[0].rsplit(b" cpu", 1)[0]
+    assert jobs.read_entry(first + head + b"\n" + raw, key) is None

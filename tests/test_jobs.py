@@ -1,3 +1,4 @@
+import errno
 import io
 import json
 import os
@@ -5,6 +6,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -126,10 +128,150 @@ def test_damaged_entry_stops_reduce_and_is_removed(kit, tmp_path):
 
 def test_entry_digest_limits():
     raw = b"Title: x\nBinary:\n" + bytes(range(16))
-    assert jobs.entry_raw(jobs.entry_bytes(raw)) == raw
-    assert jobs.entry_raw(raw) is None
-    assert jobs.entry_raw(jobs.entry_bytes(raw)[:-1]) is None
-    assert jobs.entry_raw(b"") is None
+    key, other = "ab" * 32, "cd" * 32
+    entry = jobs.entry_bytes(key, raw, 0.5)
+    assert jobs.read_entry(entry, key) == (raw, 0.5)
+    assert jobs.entry_raw(entry) == raw
+    assert jobs.entry_problem(entry, other)[2] == "is filed under another key"
+    assert jobs.entry_problem(entry[:-1], key)[2] == "failed its digest check"
+    # a head renamed to the other key still fails, because the digest covers the key
+    renamed = entry.replace(key.encode(), other.encode(), 1)
+    assert jobs.entry_problem(renamed, other)[2] == "failed its digest check"
+    assert jobs.read_entry(raw, key) is None
+    assert jobs.read_entry(b"", key) is None
+
+
+# an entry copied under another entry's key
+
+def two_entries(kit, build):
+    first = (CASES / "rc_lowpass.sp").read_text()
+    second = first.replace("r1 in out 1k", "r1 in out 3k")
+    runner = Runner(build, kit.osdi, workers=1)
+    clean = [plots[0] for plots in runner.run([Job("rc 1k", first), Job("rc 3k", second)])]
+    source, target = (runner.cache_path(runner.key(deck)) for deck in (first, second))
+    target.write_bytes(source.read_bytes())
+    return first, second, clean, target
+
+
+def test_entry_under_another_key_is_discarded_and_run_again(kit, tmp_path):
+    first, second, clean, target = two_entries(kit, tmp_path)
+    runner = Runner(tmp_path, kit.osdi, workers=1)
+    again = runner.run([Job("rc 3k", second)])[0][0]
+    assert np.array_equal(again.data, clean[1].data)
+    assert not np.array_equal(again.data, clean[0].data)
+    assert (runner.summary.runs, runner.summary.discarded) == (1, ["rc 3k"])
+    assert any("filed under another key, discarded and run again: 1 (rc 3k)" in line
+               for line in runner.summary.lines())
+
+
+def test_entry_under_another_key_stops_reduce_naming_it(kit, tmp_path):
+    first, second, clean, target = two_entries(kit, tmp_path)
+    with pytest.raises(AtlasError, match=rf"cache entry {target} of rc 3k is filed under another key"):
+        Runner(tmp_path, kit.osdi, workers=1, cache_only=True).run([Job("rc 3k", second)])
+    assert not target.exists()
+
+
+# decks longer than any measurement needs
+
+def test_a_stop_time_in_seconds_is_refused_before_ngspice_starts(kit, tmp_path):
+    deck = (CASES / "rc_lowpass.sp").read_text().replace(".tran 1p 50p", ".tran 5e-13 665.669 0 5e-13")
+    runner = Runner(tmp_path, kit.osdi, workers=1)
+    with pytest.raises(AtlasError, match=r"deck of rc \('raw reader check: RC low-pass'\): stop time 665\.669 s"):
+        runner.run([Job("rc", (CASES / "rc_lowpass.sp").read_text()), Job("rc", deck)])
+    assert runner.summary.runs == 0 and not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("line, refused", [
+    (".tran 10e-12 1e-6 0 10e-12", False),
+    (".tran 10e-12 1.001e-6 0 10e-12", True),
+    (".tran 10e-12 1e-6 0 9.99e-12", True),
+    (".tran 10e-12 1e-6 1e-9 10e-12", False),
+    (".tran 2e-12 10e-9 0 0.1e-12", False),
+    (".tran 2e-12 10e-9 0 0.099e-12", True),
+    (".tran 1p 50p", False),
+    (".dc v1 0 0.99999 1e-5", False),
+    (".dc v1 0 1 1e-5", True),
+    (".dc v1 0 1 0.01 v2 0 1 0.001", True),
+    ("tran 1p 200n", True),
+    ("tran 10p 200n", False),
+])
+def test_deck_extent_limits(line, refused):
+    job = Job("limits", f"title\nv1 a 0 1\n{line}\n.end\n")
+    if refused:
+        with pytest.raises(AtlasError, match="deck of limits \\('title'\\)"):
+            jobs.check_extent(job)
+    else:
+        jobs.check_extent(job)
+
+
+@pytest.mark.parametrize("line", [".tran 1p", ".tran 0 50p", ".tran 1q 50p", ".dc v1 0 1", ".dc v1 0 1 0"])
+def test_garbled_analysis_is_refused(line):
+    with pytest.raises(AtlasError):
+        jobs.check_extent(Job("garbled", f"title\n{line}\n.end\n"))
+
+
+# a full disk and the first failure
+
+def test_a_full_disk_names_the_file_it_could_not_write(kit, tmp_path, monkeypatch):
+    real = Path.write_text
+
+    def write_text(self, *args, **kwargs):
+        if self.name == "deck.sp":
+            # a failed write carries no file name, as from a full disk
+            raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
+        return real(self, *args, **kwargs)
+
+    monkeypatch.setattr(Path, "write_text", write_text)
+    runner = Runner(tmp_path, kit.osdi, workers=1)
+    with pytest.raises(AtlasError, match=r"runs/rc-[^ ]*/deck\.sp: cannot write \(No space left on device\)"):
+        runner.run([Job("rc", (CASES / "rc_lowpass.sp").read_text())])
+
+
+def test_the_first_failure_is_reported_when_a_later_one_is_a_plain_error(kit, tmp_path, monkeypatch):
+    runner = Runner(tmp_path, kit.osdi, workers=2)
+    runner._closed = False
+    both = threading.Barrier(2, timeout=60)
+
+    def one(job):
+        both.wait()
+        if job.name == "first":
+            raise AtlasError("first failure")
+        # the second job fails after the first has closed the batch, waiting by count
+        for _ in range(1000):
+            if runner._closed:
+                break
+            time.sleep(0.01)
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
+
+    monkeypatch.setattr(runner, "_one", one)
+    with pytest.raises(AtlasError, match="first failure"):
+        runner.run([Job("first", "x\n.end\n"), Job("second", "x\n.end\n")])
+
+
+def test_no_job_starts_after_a_failure(kit, tmp_path):
+    broken = (CASES / "unknown_subcircuit.sp").read_text()
+    good = (CASES / "rc_lowpass.sp").read_text()
+    runner = Runner(tmp_path, kit.osdi, workers=1)
+    with pytest.raises(AtlasError, match="ngspice failed"):
+        runner.run([Job("broken", broken)] + [Job(f"rc {k}", good.replace("1k", f"{k}k")) for k in range(2, 6)])
+    assert runner.summary.runs == 1
+
+
+# worker count
+
+def test_workers_are_at_most_the_cores_and_the_jobs(kit, tmp_path):
+    cores = len(os.sched_getaffinity(0))
+    runner = Runner(tmp_path, kit.osdi, workers=100000)
+    assert runner.workers == cores
+    deck = (CASES / "rc_lowpass.sp").read_text()
+    runner.run([Job("rc", deck)])
+    assert runner.most_used == 1
+    (line,) = runner.worker_lines()
+    assert "1 used of 100000 asked" in line
+    assert f"the process may use {cores} cores" in line and "no batch held more than 1 jobs" in line
+    one = Runner(tmp_path, kit.osdi, workers=1)
+    one.run([Job("rc", deck)])
+    assert one.worker_lines() == []
 
 
 # include paths with spaces
@@ -186,6 +328,36 @@ def test_hanging_run_is_ended_by_the_watchdog(kit, tmp_path, stand_in):
     assert not list((tmp_path / "build").glob("cache/**/*.entry"))
 
 
+@pytest.mark.parametrize("workers, count", [(1, 2), (2, 4)])
+def test_the_watchdog_ends_the_batch(kit, tmp_path, stand_in, workers, count):
+    runner = Runner(tmp_path / "build", kit.osdi, workers=workers, watchdog_minutes=0.01)
+    batch = [Job(f"hang {k}", f"never returns {k}\n.end\n") for k in range(count)]
+    with pytest.raises(AtlasError, match=r"watchdog of 0\.01 minutes on .*/hang_[0-9]-[^ ]*/deck\.sp and was ended"):
+        runner.run(batch)
+    started = [int(p.name) for p in stand_in.iterdir()]
+    # one process a worker, and no job after the first kill
+    assert len(started) == workers
+    assert not any(alive(pid) for pid in started)
+
+
+def test_the_version_probe_has_the_watchdog(stand_in, monkeypatch):
+    monkeypatch.setenv("FAKE_NGSPICE_HANG_VERSION", "1")
+    with pytest.raises(AtlasError, match=r"'ngspice -v' gave no answer within the watchdog of 0\.01 minutes"):
+        jobs.ngspice_version(0.01)
+    (pid,) = [int(p.name) for p in stand_in.iterdir()]
+    assert not alive(pid)
+
+
+def test_run_with_a_hung_version_probe_ends(tmp_path, stand_in):
+    environment = dict(os.environ, FAKE_NGSPICE_HANG_VERSION="1")
+    result = subprocess.run([sys.executable, "-m", "margin_atlas", "run", "--cells", "DHLx1_ASAP7_75t_R",
+                             "--corners", "tt_0p70v_25c", "--steps", "margins", "--watchdog", "0.01",
+                             "--build", str(tmp_path / "build")], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 2
+    assert "'ngspice -v' gave no answer within the watchdog of 0.01 minutes" in result.stderr
+
+
 def sleepers(seconds):
     found = []
     for status in Path("/proc").glob("[0-9]*/cmdline"):
@@ -210,9 +382,9 @@ def test_shell_line_that_sleeps_is_ended_with_its_children(kit, tmp_path):
     assert sleepers(3001) == []
 
 
-def start_hanging_run(build, pids):
+def start_hanging_run(build, pids, *extra):
     command = [sys.executable, "-m", "margin_atlas", "run", "--corners", "tt_0p70v_25c",
-               "--cells", "DHLx1_ASAP7_75t_R", "--steps", "margins", "--jobs", "2", "--build", str(build)]
+               "--cells", "DHLx1_ASAP7_75t_R", "--steps", "margins", "--jobs", "2", "--build", str(build), *extra]
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     for _ in range(600):
         if len(list(pids.iterdir())) >= 2 or process.poll() is not None:
@@ -244,6 +416,28 @@ def test_interrupt_ends_running_ngspice_and_starts_no_new_job(tmp_path, stand_in
     assert sorted(int(p.name) for p in stand_in.iterdir()) == sorted(started)
     assert not any(alive(pid) for pid in started)
     assert not (tmp_path / "build" / "results").exists()
+
+
+@pytest.mark.parametrize("number, code, name", [(signal.SIGTERM, 143, "SIGTERM"), (signal.SIGHUP, 129, "SIGHUP")])
+def test_a_signal_ends_running_ngspice_like_an_interrupt(tmp_path, stand_in, number, code, name):
+    _, process, started = start_hanging_run(tmp_path / "build", stand_in)
+    process.send_signal(number)
+    out, err = process.communicate(timeout=120)
+    assert process.returncode == code
+    assert err.strip().splitlines() == [
+        f"margin-atlas: stopped by {name}: ended 2 running ngspice processes and started no new job"]
+    assert sorted(int(p.name) for p in stand_in.iterdir()) == sorted(started)
+    assert not any(alive(pid) for pid in started)
+
+
+def test_the_watchdog_ends_a_command_after_one_period(tmp_path, stand_in):
+    _, process, started = start_hanging_run(tmp_path / "build", stand_in, "--watchdog", "0.02")
+    out, err = process.communicate(timeout=120)
+    assert process.returncode == 2
+    assert "watchdog of 0.02 minutes" in err and "/deck.sp" in err
+    # the states batch holds more jobs than workers, yet none started after the first kill
+    assert sorted(int(p.name) for p in stand_in.iterdir()) == sorted(started)
+    assert not any(alive(pid) for pid in started)
 
 
 # progress
