@@ -1,14 +1,21 @@
 """margin-atlas command line: corners, run and reduce."""
 
 import argparse
+import contextlib
 import os
 import re
+import signal
 import sys
+import threading
 import time
 from pathlib import Path
 
-from margin_atlas import AtlasError, Interrupted, __version__, config, files, flow, jobs, kit as kitlib, liberty, margins, misses, report
+from margin_atlas import (AtlasError, Interrupted, Signalled, __version__, config, files, flow, jobs, kit as kitlib,
+                          liberty, margins, misses, report, stop_text)
 from margin_atlas.jobs import ngspice_version
+
+# folders the publish step writes, which no build folder may hold or lie in
+PUBLISHED = ("liberty", "reports")
 
 
 def parse(argv):
@@ -27,6 +34,8 @@ def parse(argv):
     run.add_argument("--jobs", type=worker_count, help="workers, one ngspice process each (default: one per core)")
     run.add_argument("--build", default="build", help="build folder (default: build)")
     run.add_argument("--publish", action="store_true", help="copy Liberty files and reports into the project")
+    run.add_argument("--watchdog", type=minutes, default=jobs.WATCHDOG_MINUTES,
+                     help="minutes after which a hung ngspice ends the command (default: %(default)g)")
 
     reduce_ = commands.add_parser("reduce", help="rebuild every figure and output from the cached raw files")
     reduce_.add_argument("--build", default="build")
@@ -48,29 +57,73 @@ def worker_count(text):
     return value
 
 
+def minutes(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number of minutes") from None
+    if not 0 < value < float("inf"):
+        raise argparse.ArgumentTypeError(f"must be a positive number of minutes, not {text}")
+    return value
+
+
+@contextlib.contextmanager
+def signals_raised():
+    """SIGTERM and SIGHUP end the command as Ctrl-C does, while it runs."""
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+
+    def raise_signal(number, frame):
+        raise Signalled(number)
+
+    before = {number: signal.signal(number, raise_signal) for number in (signal.SIGTERM, signal.SIGHUP)}
+    try:
+        yield
+    finally:
+        for number, handler in before.items():
+            signal.signal(number, handler)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    try:
-        args = parse(argv)
-        project = config.load_project(path=args.config)
-        command = "margin-atlas " + " ".join(argv)
-        if args.command == "corners":
-            return corners(project, command, write=not args.no_write)
-        if args.command == "run":
-            return run(project, args, command)
-        if args.command == "budget":
-            return budget_again(project, args)
-        return reduce(project, args, command)
-    except AtlasError as error:
-        print(f"margin-atlas: error: {error}", file=sys.stderr)
-        return 2
-    except OSError as error:
-        where = f"{error.filename}: " if error.filename else ""
-        print(f"margin-atlas: error: {where}{error.strerror or error}", file=sys.stderr)
-        return 2
-    except (Interrupted, KeyboardInterrupt) as error:
-        print(f"margin-atlas: {str(error) or 'interrupted'}", file=sys.stderr)
-        return 130
+    with signals_raised():
+        try:
+            args = parse(argv)
+            project = config.load_project(path=args.config)
+            command = "margin-atlas " + " ".join(argv)
+            if args.command == "corners":
+                return corners(project, command, write=not args.no_write)
+            if args.command == "run":
+                return run(project, args, command)
+            if args.command == "budget":
+                return budget_again(project, args)
+            return reduce(project, args, command)
+        except AtlasError as error:
+            print(f"margin-atlas: error: {error}", file=sys.stderr)
+            return 2
+        except OSError as error:
+            where = f"{error.filename}: " if error.filename else ""
+            print(f"margin-atlas: error: {where}{error.strerror or error}", file=sys.stderr)
+            return 2
+        except Interrupted as error:
+            print(f"margin-atlas: {error}", file=sys.stderr)
+            return 128 + error.number
+        except (KeyboardInterrupt, Signalled) as error:
+            number = getattr(error, "number", signal.SIGINT)
+            print(f"margin-atlas: {stop_text(number)}", file=sys.stderr)
+            return 128 + number
+
+
+def check_build(project, build):
+    """Refuse a build folder that is or holds the project root or a published folder, or lies in one."""
+    place = Path(build).resolve()
+    root = project.root.resolve()
+    published = [root / name for name in PUBLISHED]
+    if root.is_relative_to(place) or any(p.is_relative_to(place) or place.is_relative_to(p) for p in published):
+        raise AtlasError(f"build folder {build} is refused: a build writes liberty/ and reports/ of its own, so it "
+                         f"may not be the project root, hold it, or hold or lie in "
+                         f"{' or '.join(f'{name}/' for name in PUBLISHED)} of {root}")
 
 
 def check_corners(project, kit):
@@ -163,27 +216,31 @@ def run(project, args, command):
         if refused:
             raise AtlasError(f"--publish refused: this run does not build every step of every cell at "
                              f"{', '.join(refused)}, so its Liberty files and reports would hold older tables")
+    build = Path(args.build)
+    check_build(project, build)
     kit = flow.open_kit(project)
     check_corners(project, kit)
-    build = Path(args.build)
     with files.build_lock(build, command):
         if flow.manifest_path(build).exists():
             flow.read_manifest(build)
-        version = ngspice_version()
+        version = ngspice_version(args.watchdog)
         stamp = stamp_of(command, version)
         contexts = flow.prepare(project, kit, corners_, cells, build)
-        runner = flow.make_runner(kit, build, args.jobs, version=version, progress=jobs.Progress())
+        runner = flow.make_runner(kit, build, args.jobs, version=version, progress=jobs.Progress(),
+                                  watchdog_minutes=args.watchdog)
         results = flow.characterise(contexts, runner, steps, project.timing)
         flow.save_results(build, results, stamp)
-        flow.update_manifest(build, corners_, cells, steps, version)
+        entries = flow.update_manifest(build, corners_, cells, steps, version)
         written = write_outputs(project, kit, build, corners_, publishing)
         summary = runner.summary
         wall = time.monotonic() - began
-        lines = summary.lines() + [f"whole command {wall:.1f} s on {runner.workers} workers"]
+        workers = max(runner.most_used, 1)
+        lines = summary.lines() + runner.worker_lines() + flow.version_lines(entries, version)
+        lines.append(f"whole command {wall:.1f} s on {workers} worker{'' if workers == 1 else 's'}")
         files.write_atomic(build / "run_summary.txt", f"{command}\n" + "\n".join(lines) + "\n")
         jobs.write_job_log(build / "job_log.csv", summary)
         budget = report.budget_report(generated(command, "the job log of its ngspice runs"), summary.records,
-                                      runner.workers, wall, project.budget_why)
+                                      workers, wall, project.budget_why)
         written.append(files.write_atomic(build / "reports" / "budget.md", budget))
         if publishing and all(kind == "corner" for kind in publishing.values()) and \
                 {c.name for c in corners_} == {c.name for c in project.corners}:
@@ -218,11 +275,14 @@ def publishable(project, corner, cells, steps):
 
 def reduce(project, args, command):
     began = time.monotonic()
+    build = Path(args.build)
+    check_build(project, build)
     kit = flow.open_kit(project)
     check_corners(project, kit)
-    build = Path(args.build)
-    with files.build_lock(build, command):
+    flow.read_manifest(build)
+    with files.build_lock(build, command, create=False):
         version, entries = flow.read_manifest(build)
+        flow.check_versions(build, entries)
         stamp = stamp_of(command, version)
         runner = flow.make_runner(kit, build, None, cache_only=True, version=version)
         steps = {}
@@ -299,21 +359,25 @@ SUMMARY_END = re.compile(r"^whole command ([0-9.]+) s on ([0-9]+) workers?$", re
 def budget_again(project, args):
     """The budget report of the last run, from its job log and summary, with today's reasons."""
     build = Path(args.build)
+    check_build(project, build)
     summary = build / "run_summary.txt"
-    try:
-        text = summary.read_text()
-    except OSError as error:
-        raise AtlasError(f"{summary}: {error.strerror}; run 'margin-atlas run' first") from None
-    match = SUMMARY_END.search(text)
-    if not match or not text.strip():
-        raise AtlasError(f"{summary}: no 'whole command ... s on N workers' line")
-    command = text.splitlines()[0]
-    records = jobs.read_job_log(build / "job_log.csv")
-    budget = report.budget_report(generated(command, "the job log of its ngspice runs"), records,
-                                  int(match.group(2)), float(match.group(1)), project.budget_why)
-    written = [files.write_atomic(build / "reports" / "budget.md", budget)]
-    if args.publish:
-        written += files.replace_all([(project.root / "reports" / "budget.md", budget)])
+    if not summary.is_file():
+        raise AtlasError(f"{summary} is missing; run 'margin-atlas run' first")
+    with files.build_lock(build, "margin-atlas budget", create=False):
+        try:
+            text = summary.read_text()
+        except OSError as error:
+            raise AtlasError(f"{summary}: {error.strerror}; run 'margin-atlas run' first") from None
+        match = SUMMARY_END.search(text)
+        if not match or not text.strip():
+            raise AtlasError(f"{summary}: no 'whole command ... s on N workers' line")
+        command = text.splitlines()[0]
+        records = jobs.read_job_log(build / "job_log.csv")
+        budget = report.budget_report(generated(command, "the job log of its ngspice runs"), records,
+                                      int(match.group(2)), float(match.group(1)), project.budget_why)
+        written = [files.write_atomic(build / "reports" / "budget.md", budget)]
+        if args.publish:
+            written += files.replace_all([(project.root / "reports" / "budget.md", budget)])
     for path in written:
         print(f"wrote {path}")
     return 0

@@ -59,9 +59,14 @@ def replace_all(files):
 
 
 @contextlib.contextmanager
-def build_lock(build, command):
-    """Hold the build folder for one command; a second command on it is refused."""
+def build_lock(build, command, create=True):
+    """Hold the build folder for one command; a second command on it is refused.
+
+    Without create, a missing folder is refused and nothing is made.
+    """
     build = Path(build)
+    if not create and not build.is_dir():
+        raise AtlasError(f"build folder {build} does not exist; run 'margin-atlas run' first")
     try:
         build.mkdir(parents=True, exist_ok=True)
         stream = open(build / "lock", "a+")

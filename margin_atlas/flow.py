@@ -7,7 +7,7 @@ from pathlib import Path
 
 from margin_atlas import AtlasError, constraints, kit as kitlib, margins, netlist, power, timing
 from margin_atlas.files import write_atomic
-from margin_atlas.jobs import Runner
+from margin_atlas.jobs import WATCHDOG_MINUTES, Runner
 
 STEPS = ("margins", "timing")
 
@@ -217,30 +217,75 @@ def manifest_path(build):
 
 
 def update_manifest(build, corners, cells, steps, version):
-    """Every (corner, cell, step) the build folder holds, and the ngspice version of its runs."""
+    """Every (corner, cell, step) the build folder holds, each with the ngspice version of its runs."""
     path = manifest_path(build)
     entries = read_manifest(build)[1] if path.exists() else []
     for corner in corners:
         for cell in cells:
             for step in steps:
                 item = {"corner": corner.name, "cell": cell, "step": step}
-                if item not in entries:
-                    entries.append(item)
+                entries = [e for e in entries if {k: e[k] for k in item} != item]
+                entries.append(dict(item, ngspice=version))
     write_atomic(path, json.dumps({"ngspice": version, "entries": entries}, indent=1) + "\n")
+    return entries
+
+
+REMEDY = ("delete it and run 'margin-atlas run' again for the corners and cells this folder should hold; "
+          "finished runs come back from the cache")
 
 
 def read_manifest(build):
+    """The last run's ngspice version and the entries; an entry of an older manifest takes the top version."""
     path = manifest_path(build)
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
         raise AtlasError(f"{path} is missing: run 'margin-atlas run' before 'reduce'") from None
-    except (OSError, json.JSONDecodeError) as error:
-        raise AtlasError(f"{path}: unreadable ({error})") from None
-    if not isinstance(data, dict) or not isinstance(data.get("entries"), list) or "ngspice" not in data:
-        raise AtlasError(f"{path}: not a manifest of this margin-atlas; remove the build folder and run again")
-    return data["ngspice"], data["entries"]
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise AtlasError(f"{path}: unreadable ({error}); {REMEDY}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("entries"), list) or \
+            not isinstance(data.get("ngspice"), str):
+        raise AtlasError(f"{path}: not a manifest of this margin-atlas; {REMEDY}")
+    entries = []
+    for entry in data["entries"]:
+        if not isinstance(entry, dict) or not all(isinstance(entry.get(k), str) for k in ("corner", "cell", "step")):
+            raise AtlasError(f"{path}: entry {entry!r} is not a corner, cell and step; {REMEDY}")
+        entries.append(dict(entry, ngspice=entry.get("ngspice", data["ngspice"])))
+    return data["ngspice"], entries
 
 
-def make_runner(kit, build, workers, cache_only=False, version=None, progress=None):
-    return Runner(build, kit.osdi, workers=workers, cache_only=cache_only, version=version, progress=progress)
+def version_groups(entries):
+    groups = {}
+    for entry in entries:
+        groups.setdefault(entry["ngspice"], []).append(entry)
+    return groups
+
+
+def describe(entries):
+    shown = ", ".join(f"{e['step']} of {e['cell']} at {e['corner']}" for e in entries[:2])
+    return shown + (f" and {len(entries) - 2} more" if len(entries) > 2 else "")
+
+
+def check_versions(build, entries):
+    """Refuse to reduce a build folder whose steps were run by more than one ngspice."""
+    groups = version_groups(entries)
+    if len(groups) > 1:
+        parts = "; ".join(f"{version}: {describe(found)}" for version, found in sorted(groups.items()))
+        raise AtlasError(f"the cache in {build} was made by {len(groups)} ngspice versions ({parts}); run "
+                         f"'margin-atlas run' again with one ngspice for every corner and cell, or use a build "
+                         f"folder of its own")
+
+
+def version_lines(entries, version):
+    """A summary line for steps of the build folder that another ngspice version made."""
+    older = [e for e in entries if e["ngspice"] != version]
+    if not older:
+        return []
+    return [f"the build folder also holds steps made by another ngspice version ({describe(older)}), which "
+            f"'reduce' refuses until they are run again with {version}"]
+
+
+def make_runner(kit, build, workers, cache_only=False, version=None, progress=None,
+                watchdog_minutes=WATCHDOG_MINUTES):
+    return Runner(build, kit.osdi, workers=workers, cache_only=cache_only, version=version, progress=progress,
+                  watchdog_minutes=watchdog_minutes)

@@ -1,4 +1,7 @@
 import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -6,6 +9,7 @@ import pytest
 from margin_atlas import cli, files
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def configuration(tmp_path, old, new):
@@ -139,3 +143,98 @@ def test_corners_names_where_the_kit_roots_come_from(capsys):
     out = capsys.readouterr().out
     assert "PDK_ROOT = " in out and "FLOW_HOME = " in out
     assert "matches asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz" in out
+
+
+# build folders over the project
+
+@pytest.mark.parametrize("place", [".", "..", "reports", "liberty", "reports/tt_0p70v_25c", "liberty/new"])
+@pytest.mark.parametrize("command", [
+    ["run", "--cells", "DHLx1_ASAP7_75t_R", "--corners", "tt_0p70v_25c", "--steps", "margins"],
+    ["reduce"], ["budget"]])
+def test_build_folder_over_the_project_is_refused(capsys, place, command):
+    before = {p: p.read_bytes() for p in (ROOT / "reports").rglob("*") if p.is_file()}
+    build = (ROOT / place).resolve() if place != ".." else ROOT.parent
+    assert cli.main([*command, "--build", str(build)]) == 2
+    assert f"build folder {build} is refused" in capsys.readouterr().err
+    assert {p: p.read_bytes() for p in (ROOT / "reports").rglob("*") if p.is_file()} == before
+    assert not (ROOT / "lock").exists() and not (ROOT / "reports" / "lock").exists()
+
+
+def test_build_folder_beside_the_published_ones_is_taken(project, tmp_path):
+    cli.check_build(project, ROOT / "build")
+    cli.check_build(project, ROOT / "build" / "reports")
+    cli.check_build(project, tmp_path / "reports")
+
+
+# commands that read a build folder create nothing
+
+@pytest.mark.parametrize("command", [["reduce"], ["budget"]])
+def test_a_mistyped_build_folder_is_refused_and_not_made(tmp_path, capsys, command):
+    build = tmp_path / "MISTYPED"
+    assert cli.main([*command, "--build", str(build)]) == 2
+    assert "run 'margin-atlas run'" in capsys.readouterr().err
+    assert not build.exists()
+    build.mkdir()
+    assert cli.main([*command, "--build", str(build)]) == 2
+    assert list(build.iterdir()) == []
+
+
+def test_budget_waits_for_the_build_folder(tmp_path, capsys):
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "run_summary.txt").write_text("margin-atlas run\nwhole command 1.0 s on 1 worker\n")
+    with files.build_lock(build, "margin-atlas run"):
+        assert cli.main(["budget", "--build", str(build)]) == 2
+    assert f"build folder {build} is in use by margin-atlas pid {os.getpid()}" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["{", "[]", '{"ngspice": "ngspice-45", "entries": [3]}', "\udcff"])
+@pytest.mark.parametrize("command", [["reduce"], ["run", "--cells", "DHLx1_ASAP7_75t_R", "--steps", "margins"]])
+def test_a_garbled_manifest_says_what_to_do(tmp_path, capsys, text, command):
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "manifest.json").write_text(text, errors="surrogateescape")
+    assert cli.main([*command, "--build", str(build)]) == 2
+    error = capsys.readouterr().err
+    assert f"{build / 'manifest.json'}: " in error
+    assert "delete it and run 'margin-atlas run' again for the corners and cells this folder should hold" in error
+
+
+# ngspice versions and worker counts of real runs
+
+def margin_atlas(*arguments, environment=None):
+    return subprocess.run([sys.executable, "-m", "margin_atlas", *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_reduce_names_another_ngspice_version(tmp_path):
+    build = str(tmp_path / "build")
+    first = margin_atlas("run", "--cells", "DHLx1_ASAP7_75t_R", "--corners", "tt_0p70v_25c", "--steps", "margins",
+                         "--build", build)
+    assert first.returncode == 0, first.stderr
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    shutil.copy(CASES / "other_version_ngspice", folder / "ngspice")
+    environment = dict(os.environ, PATH=f"{folder}:{os.environ['PATH']}", REAL_NGSPICE=shutil.which("ngspice"))
+    second = margin_atlas("run", "--cells", "DHLx1_ASAP7_75t_R", "--corners", "tt_0p55v_25c", "--steps", "margins",
+                          "--build", build, environment=environment)
+    assert second.returncode == 0, second.stderr
+    assert "also holds steps made by another ngspice version (margins of DHLx1_ASAP7_75t_R at tt_0p70v_25c)" \
+        in second.stdout
+    result = margin_atlas("reduce", "--build", build)
+    assert result.returncode == 2
+    assert "was made by 2 ngspice versions (ngspice-45: margins of DHLx1_ASAP7_75t_R at tt_0p70v_25c; " \
+           "ngspice-99-stand-in: margins of DHLx1_ASAP7_75t_R at tt_0p55v_25c)" in result.stderr
+
+
+def test_more_workers_than_cores_are_not_used_or_reported(tmp_path):
+    cores = len(os.sched_getaffinity(0))
+    build = tmp_path / "build"
+    result = margin_atlas("run", "--cells", "DHLx1_ASAP7_75t_R", "--corners", "tt_0p70v_25c", "--steps", "margins",
+                          "--jobs", "100000", "--build", str(build))
+    assert result.returncode == 0, result.stderr
+    used = min(cores, 8)
+    assert f"workers: {used} used of 100000 asked, because the process may use {cores} cores" in result.stdout
+    assert f"s on {used} worker" in result.stdout
+    budget = (build / "reports" / "budget.md").read_text()
+    assert f"on {used} worker" in budget and "100000 worker" not in budget
