@@ -38,7 +38,7 @@ def shunt_ohms(options):
     except ValueError:
         raise AtlasError(f"rshunt={found[-1]} is not a plain number of ohms") from None
     if not ohms > 0:
-        raise AtlasError(f"rshunt={found[-1]} must be positive")
+        raise AtlasError(f"rshunt={found[-1]} ohms must be positive")
     return ohms
 
 

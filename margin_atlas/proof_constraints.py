@@ -32,13 +32,17 @@ def bound(value):
 
 def interpolate(table, index_1, index_2, x, y=None):
     """Bilinear (or linear, for a 1-D table) value at x, y inside the grid."""
-    values = np.asarray(table, dtype=float)
-    first = np.asarray(index_1, dtype=float)
+    try:
+        values = np.asarray(table, dtype=float)
+        first = np.asarray(index_1, dtype=float)
+        second = None if values.ndim == 1 else np.asarray(index_2, dtype=float)
+    except (TypeError, ValueError) as error:
+        shape = "ragged rows" if "inhomogeneous" in str(error) else "an entry that is not a number"
+        raise AtlasError(f"not a table of numbers ({shape}): {table!r}") from None
     if values.ndim == 1:
         if values.shape != first.shape:
             raise AtlasError(f"a table of {values.shape} values on an index of {len(first)}")
         return float(np.interp(x, first, values, left=np.nan, right=np.nan))
-    second = np.asarray(index_2, dtype=float)
     if values.shape != (len(first), len(second)):
         raise AtlasError(f"a table of {values.shape} values on indexes of {len(first)} by {len(second)}")
     if not (first[0] <= x <= first[-1] and second[0] <= y <= second[-1]):

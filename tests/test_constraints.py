@@ -136,6 +136,12 @@ def test_a_short_or_wrongly_started_run_is_an_error():
         constraints.judge(low, sequence, line_for(), VDD, "here")
 
 
+def test_a_short_run_names_its_end_and_stop_in_seconds():
+    sequence = constraints.parse_sequence(SETUP, Cell(), "here")
+    with pytest.raises(AtlasError, match=r"here: transient ended at 3e-10 s, before 4e-10 s$"):
+        constraints.judge(falling_output(23.0, stop_ps=300.0), sequence, line_for(), VDD, "here")
+
+
 # searches
 
 def drive(search, limit_ps, reference=30.0, slope=0.0):
@@ -192,6 +198,31 @@ def test_a_pass_below_a_fail_is_an_error():
     search.start(guess=10.0, spread=5.0)
     with pytest.raises(AtlasError, match="not one edge"):
         search.record({100.0: (True, 20.0), 5.0: (True, 20.0), 15.0: (False, None)}, "here")
+
+
+def test_each_side_state_is_planned_from_its_own_sequence_and_state():
+    low = dict(SETUP, state="CLK=0 D=0 RESETN=0 QN=1")
+    held = {"state": "CLK=0 D=1 RESETN=1 QN=0", "edges": "D=F@-t CLK=R@0", "expect": "QN=R after CLK=R"}
+
+    class Context:
+        vdd = VDD
+        cell = Cell()
+        description = {"constraint": [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+                                       "rise": [SETUP, low], "fall": held}]}
+
+    # the first state matches no side
+    states = [{"CLK": 0, "D": 1, "RESETN": 1, "QN": 1, "9": 0}, {"CLK": 0, "D": 0, "RESETN": 0, "QN": 1, "9": 0},
+              {"CLK": 0, "D": 0, "RESETN": 1, "QN": 1, "9": 0}, {"CLK": 0, "D": 1, "RESETN": 1, "QN": 0, "9": 1}]
+    points = constraints.plan_points(Context, states, {"constraint_transition_ps": [5, 40], "constraint_load_ff": 0.72})
+    assert [(p.edge, p.side, p.slews) for p in points] == [
+        (edge, side, slews) for edge, side in (("rise", 0), ("rise", 1), ("fall", 0))
+        for slews in ((5, 5), (5, 40), (40, 5), (40, 40))]
+    chosen = {(p.edge, p.side): (p.sequence.levels, p.state) for p in points}
+    assert chosen == {("rise", 0): ({"CLK": 0, "D": 0, "RESETN": 1, "QN": 1}, states[2]),
+                      ("rise", 1): ({"CLK": 0, "D": 0, "RESETN": 0, "QN": 1}, states[1]),
+                      ("fall", 0): ({"CLK": 0, "D": 1, "RESETN": 1, "QN": 0}, states[3])}
+    with pytest.raises(AtlasError, match="setup_rising D fall: no reachable state has"):
+        constraints.plan_points(Context, states[:3], {"constraint_transition_ps": [5], "constraint_load_ff": 0.72})
 
 
 def test_tables_keep_the_greatest_side_state_at_each_point():

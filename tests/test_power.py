@@ -42,6 +42,14 @@ def test_shunt_value_that_cannot_be_read_raises(options):
         power.shunt_ohms(options)
 
 
+def test_the_last_shunt_value_counts_and_is_named_when_unreadable():
+    assert power.shunt_ohms(" rshunt=10g rshunt=1e10") == 1e10
+    with pytest.raises(AtlasError, match=r"^rshunt=10g is not a plain number of ohms$"):
+        power.shunt_ohms(" rshunt=1e10 gmin=1e-15 rshunt=10g")
+    with pytest.raises(AtlasError, match=r"^rshunt=-1e10 ohms must be positive$"):
+        power.shunt_ohms(" rshunt=1e10 rshunt=-1e10")
+
+
 # reading hand-made operating points
 
 NETS = {"CLK": "CLK", "D": "D", "9": "N_M9_g", "QN": "QN"}

@@ -97,6 +97,26 @@ def test_capacitance_takes_the_greatest_state_in_both_orders(monkeypatch):
         assert pins["A"]["rise"] == 0.45 and pins["A"]["fall"] == 0.52
 
 
+@pytest.mark.parametrize("rise, fall, kept", [
+    (0.0, 0.5, False),
+    (1e-6, 0.5, True),
+    (0.5, 0.0, False),
+    (0.5, 1e-6, True),
+])
+def test_capacitance_refuses_a_charge_of_zero(monkeypatch, rise, fall, kept):
+    monkeypatch.setattr(timing, "measure_capacitance", lambda plot, pin, vdd, meta: {"rise": rise, "fall": fall})
+
+    class Context:
+        vdd = VDD
+
+    metas = [{"pin": "A", "state": "X=0", "what": "hand"}]
+    if kept:
+        assert timing.reduce_capacitance(Context, metas, [[None]])["A"]["rise"] == rise
+    else:
+        with pytest.raises(AtlasError, match="non-positive charge"):
+            timing.reduce_capacitance(Context, metas, [[None]])
+
+
 @pytest.mark.parametrize("spec, message", [
     ({"state": "CLK=0 D=0", "ramp": "CLK=R"}, None),
     ({"state": "CLK=0", "ramp": "CLK=R"}, "leaves D unset"),
@@ -127,6 +147,44 @@ def test_state_match_needs_exactly_one_state():
         timing.match_state(states, {"CLK": 0, "D": 0}, "t")
     with pytest.raises(AtlasError, match="no reachable state"):
         timing.match_state(states, {"CLK": 1}, "t")
+
+
+class RampContext:
+    vdd = VDD
+
+    class cell:
+        name = "FAKE"
+        inputs = ["CLK", "D"]
+
+        @staticmethod
+        def output_ports():
+            return ["QN"]
+
+        @staticmethod
+        def storage_nodes():
+            return ["9"]
+
+        @staticmethod
+        def probe_node(net):
+            return f"N_{net}"
+
+    class corner:
+        name = "tt"
+
+    @staticmethod
+    def deck_values():
+        return {"cell": "FAKE", "corner": "tt", "model": "card.pm", "netlist": "fake.sp", "temp": "25",
+                "vdd": "0.7", "options": ""}
+
+
+def test_only_the_related_pin_may_ramp():
+    arc = {"pin": "QN", "related_pin": "CLK"}
+    state = {"9": 1}
+    job, _ = timing.transition_job(RampContext, state, arc, "fall", 10.0, 1.0, {"state": "CLK=0 D=0", "ramp": "CLK=R"})
+    assert re.search(r"^vCLK CLK 0 pwl\(", job.deck, re.MULTILINE)
+    assert re.search(r"^vD D 0 0$", job.deck, re.MULTILINE)
+    with pytest.raises(AtlasError, match="FAKE CLK->QN fall: the ramp must be on CLK"):
+        timing.transition_job(RampContext, state, arc, "fall", 10.0, 1.0, {"state": "CLK=0 D=0", "ramp": "D=R"})
 
 
 # table reduction from fake runs

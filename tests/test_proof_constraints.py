@@ -1,0 +1,109 @@
+import pytest
+
+from margin_atlas import AtlasError, proof_constraints
+
+
+class Cell:
+    name = "FAKE"
+    inputs = ["CLK", "D", "RESETN"]
+
+    def output_ports(self):
+        return ["QN"]
+
+
+SETUP_RISE = {"state": "CLK=0 D=0 RESETN=1 QN=1", "edges": "D=R@-t CLK=R@0", "expect": "QN=F after CLK=R"}
+SETUP_FALL = {"state": "CLK=0 D=1 RESETN=1 QN=0", "edges": "D=F@-t CLK=R@0", "expect": "QN=R after CLK=R"}
+PULSE_HIGH = {"state": "CLK=0 D=1 RESETN=1 QN=1", "edges": "CLK=R@0 CLK=F@t", "expect": "QN=F after CLK=R"}
+PULSE_LOW = {"state": "CLK=0 D=0 RESETN=1 QN=0", "edges": "CLK=R@0 CLK=F@t", "expect": "QN=R after CLK=R"}
+
+SETUP = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "rise": SETUP_RISE, "fall": SETUP_FALL}
+PULSE = {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "rise": [PULSE_HIGH, PULSE_LOW]}
+
+# reachable states; the first matches no side
+STATES = [
+    {"CLK": 1, "D": 0, "RESETN": 1, "QN": 1, "9": 0},
+    {"CLK": 0, "D": 0, "RESETN": 1, "QN": 0, "9": 1},
+    {"CLK": 0, "D": 1, "RESETN": 1, "QN": 1, "9": 0},
+    {"CLK": 0, "D": 0, "RESETN": 1, "QN": 1, "9": 0},
+    {"CLK": 0, "D": 1, "RESETN": 1, "QN": 0, "9": 1},
+]
+
+
+class Context:
+    cell = Cell()
+    description = {"constraint": [SETUP, PULSE]}
+
+
+def setup_table(**change):
+    table = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+             "index_1": [5, 40, 320], "index_2": [5, 20, 80, 320],
+             "rise_constraint": [[1, 2, 4, 8], [3, 7, 12, 20], [10, 18, 30, 50]],
+             "fall_constraint": [[-2, -1, 0, 3], [-5, -3, 1, 6], [-9, -4, 2, 11]]}
+    table.update(change)
+    return {k: v for k, v in table.items() if v is not None}
+
+
+PULSE_TABLE = {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",
+               "index_1": [5, 40, 160, 320], "rise_constraint": [30, 34, 45, 70]}
+
+
+def test_brackets_sit_in_the_middle_of_every_interval_of_both_axes():
+    checks = proof_constraints.bracket_points(Context, [setup_table(), PULSE_TABLE], "liberty", STATES)
+    found = [(c["entry"]["timing_type"], c["edge"], c["slews"], c["value"]) for c in checks]
+    # a middle value is the mean of its interval's corners
+    assert found == [
+        ("setup_rising", "rise", (22.5, 12.5), pytest.approx((1 + 2 + 3 + 7) / 4)),
+        ("setup_rising", "rise", (180.0, 50.0), pytest.approx((7 + 12 + 18 + 30) / 4)),
+        ("setup_rising", "rise", (180.0, 200.0), pytest.approx((12 + 20 + 30 + 50) / 4)),
+        ("setup_rising", "fall", (22.5, 12.5), pytest.approx((-2 - 1 - 5 - 3) / 4)),
+        ("setup_rising", "fall", (180.0, 50.0), pytest.approx((-3 + 1 - 4 + 2) / 4)),
+        ("setup_rising", "fall", (180.0, 200.0), pytest.approx((1 + 6 + 2 + 11) / 4)),
+        ("min_pulse_width", "rise", (22.5, None), pytest.approx(32.0)),
+        ("min_pulse_width", "rise", (100.0, None), pytest.approx(39.5)),
+        ("min_pulse_width", "rise", (240.0, None), pytest.approx(57.5)),
+    ]
+    assert all(c["source"] == "liberty" for c in checks)
+    # 5% of 57.5 ps is the only bound over 2 ps
+    assert [c["bound"] for c in checks] == [2.0] * 8 + [pytest.approx(2.875)]
+
+
+def test_each_side_carries_its_own_sequence_and_matching_state():
+    checks = proof_constraints.bracket_points(Context, [setup_table(), PULSE_TABLE], "liberty", STATES)
+    sides = [[(side, sequence.levels, sequence.edges, state) for side, sequence, state in c["sides"]]
+             for c in (checks[0], checks[3], checks[-1])]
+    assert sides == [
+        [(0, {"CLK": 0, "D": 0, "RESETN": 1, "QN": 1}, (("D", "R", -1), ("CLK", "R", 0)), STATES[3])],
+        [(0, {"CLK": 0, "D": 1, "RESETN": 1, "QN": 0}, (("D", "F", -1), ("CLK", "R", 0)), STATES[4])],
+        [(0, {"CLK": 0, "D": 1, "RESETN": 1, "QN": 1}, (("CLK", "R", 0), ("CLK", "F", 1)), STATES[2]),
+         (1, {"CLK": 0, "D": 0, "RESETN": 1, "QN": 0}, (("CLK", "R", 0), ("CLK", "F", 1)), STATES[1])],
+    ]
+
+
+@pytest.mark.parametrize("states, message", [
+    (STATES[:3] + STATES[4:], "no reachable state has"),
+    (STATES + [dict(STATES[3], **{"9": 1})], "2 reachable states have"),
+])
+def test_a_side_state_that_none_or_two_states_match_fails(states, message):
+    with pytest.raises(AtlasError, match=message):
+        proof_constraints.bracket_points(Context, [setup_table()], "liberty", states)
+
+
+def test_a_missing_table_fails_unless_it_stands_as_a_miss():
+    table = setup_table(fall_constraint=None)
+    with pytest.raises(AtlasError, match="setup_rising D has no fall_constraint table"):
+        proof_constraints.bracket_points(Context, [table], "liberty", STATES)
+    checks = proof_constraints.bracket_points(Context, [table], "liberty", STATES, {("setup_rising", "D", "fall")})
+    assert [c["edge"] for c in checks] == ["rise"] * 3
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"rise_constraint": [[1, 2, 4, 8], [3, 7, 12, 20]]}, "values on indexes of 3 by 4"),
+    ({"index_2": [5, 80, 20, 320]}, "two or more rising values"),
+    ({"index_1": [5]}, "two or more rising values"),
+    ({"timing_type": "hold_rising"}, "0 described constraints match hold_rising"),
+    ({"rise_constraint": [[1, 2, 4, 8], [3, 7, 12], [5, 9, 14, 24]]}, "ragged"),
+    ({"rise_constraint": [[1, 2, 4, 8], [3, 7, "x", 20], [5, 9, 14, 24]]}, "not a table of numbers"),
+])
+def test_a_garbled_table_fails(change, message):
+    with pytest.raises(AtlasError, match=message):
+        proof_constraints.bracket_points(Context, [setup_table(**change)], "liberty", STATES)
