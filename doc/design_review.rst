@@ -425,3 +425,178 @@ and leakage, at the three corners.
        transient within 0.03%.
      - ``test_operating_point_does_not_move_with_solver_tolerances``,
        ``test_operating_point_matches_a_long_settled_transient``
+Repairs of the six-cell landings
+--------------------------------
+
+These cases came from trying the landed code of 8c425dd as a new user and as a fault
+injector would, and from twelve code mutations drawn with seed 20261221. The tests
+named under E1 to E12 were run on a copy of 8c425dd, where each failed, except the
+``budget`` case of ``test_a_mistyped_build_folder_is_refused_and_not_made``, which
+passes there too because ``budget`` never made a folder. The tests under E13 to E15
+and E17 were run on copies of the code with each mutation applied, where each failed.
+All of them pass on the code as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - case
+     - status
+     - fix
+     - test
+   * - E1
+     - A cache entry copied over another entry's path passed its digest check. The ICGx1
+       entry of ``dc/CLK S2`` under the DHLx1 key of ``dc/CLK S0`` moved the DHLx1 CLK row
+       of ``margins.md`` (VIL 312.2 to 343.8 mV) with exit 0 and no word in the summary.
+     - fixed
+     - An entry's head holds its key, and its digest covers the key and the raw bytes. An
+       entry under another key, with a garbled head or of the older head is discarded and
+       run again by ``run``, which names it in the summary, and stops ``reduce`` with its
+       name.
+     - ``test_entry_under_another_key_is_discarded_and_run_again``,
+       ``test_entry_under_another_key_stops_reduce_naming_it``,
+       ``test_entry_digest_limits``, ``test_entry_of_the_older_format_is_run_again``,
+       ``test_entry_with_a_garbled_head_is_refused``
+   * - E2
+     - ``run ... --build .`` rewrote ``reports/budget.md``, and with all cells at one
+       corner ``reports/<corner>/margins.md``, without ``--publish``.
+     - fixed
+     - ``run``, ``reduce`` and ``budget`` refuse a build folder that is the project root,
+       holds it, or holds or lies in ``liberty/`` or ``reports/``, before anything runs.
+     - ``test_build_folder_over_the_project_is_refused`` (six places, three commands),
+       ``test_build_folder_beside_the_published_ones_is_taken``
+   * - E3
+     - A job past the watchdog was killed, but its worker had taken the next job, so a
+       hang cost two watchdog periods (12.4 s at 0.1 minute on one and two workers).
+     - fixed
+     - The first watchdog kill closes the batch: every running ngspice is ended by its
+       process group, no worker starts another job, and the command fails naming the
+       deck. Any failed job closes its batch in the worker before it takes another job.
+       ``run --watchdog`` sets the period.
+     - ``test_the_watchdog_ends_the_batch`` (one and two workers),
+       ``test_the_watchdog_ends_a_command_after_one_period``,
+       ``test_no_job_starts_after_a_failure``
+   * - E4
+     - SIGTERM and SIGHUP ended the command with -15 and -1, no message, and running
+       ngspice processes (and ``shell`` children) left behind.
+     - fixed
+     - The command line turns both signals into the path of Ctrl-C: running process
+       groups are ended, no new job starts, one line is printed and the exit code is 143
+       or 129.
+     - ``test_a_signal_ends_running_ngspice_like_an_interrupt`` (both signals)
+   * - E5
+     - ``ngspice -v`` had no time limit, so a hung ngspice hung the command at start-up.
+     - fixed
+     - The version probe runs in a session of its own under the watchdog.
+     - ``test_the_version_probe_has_the_watchdog``,
+       ``test_run_with_a_hung_version_probe_ends``
+   * - E6
+     - A stop time written in seconds (``.tran 5e-13 665.669 0 5e-13``) ran, and hung a
+       test for two watchdog periods.
+     - fixed
+     - Every deck of a batch is checked before the batch starts: a transient stops by
+       1 us, and a transient or DC sweep holds at most 100,000 points. The error names
+       the job and the deck's title.
+     - ``test_a_stop_time_in_seconds_is_refused_before_ngspice_starts``,
+       ``test_deck_extent_limits`` (each limit just inside and just past),
+       ``test_garbled_analysis_is_refused``
+   * - E7
+     - ``--jobs 100000`` was taken, and the summary reported 100000 workers and 0% of
+       what they could give.
+     - fixed
+     - A pool holds at most the cores of the CPU affinity and the jobs of the batch. The
+       summary and the budget report give the workers used, and the summary says why
+       when fewer were used than asked.
+     - ``test_workers_are_at_most_the_cores_and_the_jobs``,
+       ``test_more_workers_than_cores_are_not_used_or_reported``
+   * - E8
+     - On a full disk the message was "No space left on device" with no path, and it hid
+       the first failure (a cut raw file).
+     - fixed
+     - Writes in a run folder name their file. The batch reports the first failure in
+       time, and a later one, of any kind, only follows it.
+     - ``test_a_full_disk_names_the_file_it_could_not_write``,
+       ``test_the_first_failure_is_reported_when_a_later_one_is_a_plain_error``
+   * - E9
+     - ``reduce --build MISTYPED`` made the folder and a lock in it before failing.
+     - fixed
+     - ``reduce`` and ``budget`` refuse a missing folder, or one with no manifest or run
+       summary, and create nothing.
+     - ``test_a_mistyped_build_folder_is_refused_and_not_made``
+   * - E10
+     - ``budget`` took no lock while a run held the build folder.
+     - fixed
+     - ``budget`` holds the lock like every other command.
+     - ``test_budget_waits_for_the_build_folder``
+   * - E11
+     - A garbled ``manifest.json`` was reported without advice, and ``run`` and ``reduce``
+       stayed stuck until it was deleted.
+     - fixed
+     - The error says to delete it and run again for the corners and cells the folder
+       should hold, which loses nothing, because finished runs come back from the cache.
+       A manifest entry that is not a corner, cell and step is refused the same way.
+     - ``test_a_garbled_manifest_says_what_to_do`` (four texts, ``run`` and ``reduce``)
+   * - E12
+     - After the ngspice version changed, ``reduce`` said "no cached raw file ... run
+       'margin-atlas run'", because a later ``run`` of some steps wrote its version over
+       the manifest's.
+     - fixed
+     - The manifest keeps the version of every corner, cell and step. ``reduce`` refuses
+       a folder made by two versions and names each with its steps, and ``run`` says so
+       in its summary when it leaves such a folder.
+     - ``test_reduce_names_another_ngspice_version`` (a stand-in ngspice of another
+       version in ``tests/cases/other_version_ngspice``)
+   * - E13
+     - ``bracket_points`` of the constraint proof had no unit test, so swapping
+       ``spec`` and ``where`` or ``states`` and ``sequence.levels`` was caught only by
+       the bench crashing.
+     - fixed
+     - Tests on a fake cell with a table whose corners all differ. A ragged or
+       non-numeric table now fails with an error naming it, where numpy's own error
+       came out before.
+     - ``tests/test_proof_constraints.py``: interval middles of both axes at once and the
+       last interval, each side's own sequence and state, none or two matching states,
+       a missing table, garbled tables
+   * - E14
+     - ``figures["rise"] <= 0`` changed to ``< 0`` in the capacitance reduction survived.
+     - fixed
+     - A test just past the limit: a charge of exactly 0 is refused on either edge.
+     - ``test_capacitance_refuses_a_charge_of_zero``
+   * - E15
+     - ``found[-1]`` to ``found[0]`` in ``shunt_ohms`` and the stop time printed without
+       its unit factor in ``judge`` survived, because no test read the messages.
+     - fixed
+     - Tests that read each message for the refused value in its unit.
+     - ``test_the_last_shunt_value_counts_and_is_named_when_unreadable``,
+       ``test_a_short_run_names_its_end_and_stop_in_seconds``
+   * - E16
+     - ``4.0 + 4.0 * load_ff`` to ``4.0 - 4.0 * load_ff`` in the step of ``timeline``
+       moved the step at tt_0p55v_25c from 0.557 to 0.500 ps and no figure by more than
+       0.001 ps at four DHLx1 points.
+     - open
+     - Equivalent in effect: the mutant only lowers the maximum step, and only below
+       about 0.58 V and for ramps above about 11 ps, where the 0.5 ps floor does not
+       hold it. A test that pins the step rule comes with the trial-cost issue, which
+       replaces the rule with a measured one.
+     - none yet
+   * - E17
+     - Two mutations (the ramp pin check in ``transition_job`` and the state match in
+       ``plan_points``) were caught only by the flow failing inside the publish test's
+       setup.
+     - fixed
+     - A direct test of each rule.
+     - ``test_only_the_related_pin_may_ramp``,
+       ``test_each_side_state_is_planned_from_its_own_sequence_and_state``
+   * - E18
+     - A probe of DFFASRHQNx1 SETN at tt_0p55v_25c read VIL 256.34 mV on curves with
+       CLK=1 and net 9 high, where the Liberty's 258.86 mV matches the CLK=0 curves.
+     - no fault
+     - The state is reachable (20 states of 64 runs) and gets a curve of its own, because
+       nets 4 and 6, which CLK drives, are side inputs of stage S5. With the project's DC
+       deck it reads VIL 259.35 mV at net 11 and sets none of the pin's figures. A SETN
+       ramp over 100 ns reads 256.59 mV on the same curve and one over 1 us 259.22 mV, so
+       a sweep that is not yet static is one possible source of the probe's figure.
+       ``doc/method.rst`` (Static noise margins) gives the devices and figures.
+     - ``test_dffasrhqnx1_setn_curve_with_clk_high_is_run_and_sets_no_figure`` (passes on
+       8c425dd too, and fails with nets 4 and 6 dropped from the side-state key)

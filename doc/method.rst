@@ -118,6 +118,23 @@ reading of VIL, VIH, VOL and VOH serves them. DFFASRHQNx1's RESETN and SETN curv
 from states with the storage loop opened by the held gates (SS = NAND(SH, RESETN) with
 SH held high) and are swept down from the supply.
 
+Side states are told apart by the levels of every gate net of the stage, so a pin that
+reaches the stage only through other stages is told apart by the nets it drives there.
+CLK is not an input of DFFASRHQNx1's stage S5, but nets 4 and 6 are. With CLK high,
+NM9 and NM27 form a transmission gate that joins net 7 to net 11, and NM10 and NM26 cut
+off the slave feedback, so SETN drives net 11 through the NAND of NM7, NM8, NM23 and
+NM28. With CLK low, SETN drives net 11 through NM10 to NM12 and NM25 instead. The state
+that the cell holds with CLK high after a 0 is stored (net 9 high, QN high) therefore
+gets a curve of its own. At tt_0p55v_25c that curve reads VIL 259.35 mV at net 11,
+against the 258.86 mV of the CLK-low curve that sets the pin's VIL, and it sets none of
+the pin's four figures. Its VIH ties that of the CLK-low curves at net 7, which pass
+through the same NAND. ``test_dffasrhqnx1_setn_curve_with_clk_high_is_run_and_sets_no_figure``
+runs these curves. Pins off the stage take their levels from the first state with the
+stage's side levels. In the same decks those levels moved SETN's VIL at net 11 by up to
+0.77 mV with ``reltol=1e-3`` and by 0.01 mV with ``reltol=3e-4``, so they move the
+solver's tolerance and not the cell. A transient check needs a slow ramp, because a
+100 ns ramp of SETN read 256.59 mV on the CLK-high curve and a 1 us ramp read 259.22 mV.
+
 Where Newton iteration finds no operating point at a sweep point, the deck falls back
 on ngspice's transient operating point (``optran 1 1 1 10p 10n 0``). The default 100 ns
 step of that fallback is what failed on SDFLx1, and with 10 ps every one of the eleven
@@ -310,24 +327,32 @@ in a run folder of its own. The folder is made afresh for each run with a unique
 so two workers never share one, even for identical decks. The folder's ``.spiceinit``
 loads ``bsimcmg.osdi``, and every deck sets KLU, Gear, ``reltol=1e-3`` and
 ``trtol=0.15``. A deck saves only the vectors its measurement reads. A worker pool, one
-worker per core by default, runs the jobs in two batches: the state runs, then curves,
-transitions and capacitance runs.
+worker per core by default, runs the jobs in batches: the state runs, then curves,
+transitions, capacitance and leakage settling runs, then the leakage operating points,
+and last the constraint searches, one batch a round.
 
 The raw file, and nothing reduced from it, is cached under a hash of the ngspice
 version, the ``.spiceinit`` text, the OSDI binary, and the deck in which every included
 file is replaced by the hash of its content (quoted paths may hold spaces). Paths
 therefore do not enter the key, so a copy of the project (as signoff makes for a
 planted fault) finds the same entries. An entry is written only after ngspice exits
-cleanly with a raw file that reads back whole, and a plot with no points is refused. The
-entry's first line holds the SHA-256 digest of the raw bytes that follow, and the entry
-is written to a temporary file and renamed into place. On read, an entry whose digest
-does not match is deleted and the job runs again, and the run summary counts and names
-such entries. The entry's first line also holds the CPU seconds of the run that made
-it, and an entry from before that field is read with an unknown cost. ``margin-atlas
-reduce`` starts no ngspice, so there a damaged entry is
-deleted and the command stops with an error that asks for a new ``run``. The ngspice
-version of the key is read from ``ngspice -v`` by ``run`` and taken from the build
-folder's manifest by ``reduce``.
+cleanly with a raw file that reads back whole, and a plot with no points is refused.
+The entry's first line holds its own key, the SHA-256 digest of the key and the raw
+bytes that follow, and the CPU seconds of the run that made it. The entry is written to
+a temporary file and renamed into place. On read, an entry that names another key,
+fails its digest or has a garbled head is deleted and the job runs again, and the run
+summary counts and names such entries. An entry copied over another's path is caught
+this way, because before the key was in the head a digest of the raw bytes alone let
+the ICGx1 entry of ``dc/CLK S2`` pass as the DHLx1 entry of ``dc/CLK S0``. Entries made
+before the key was in the head are refused the same way and run again.
+``margin-atlas reduce`` starts no ngspice, so there a refused entry is deleted and the
+command stops with an error that names it and asks for a new ``run``.
+
+The manifest of a build folder lists every corner, cell and step it holds, each with
+the ngspice version of its runs (from ``ngspice -v`` when ``run`` made it). ``reduce``
+keys its cache look-ups on that version, and it refuses a folder whose steps were run by
+two versions, naming each, because a later ``run`` under a new ngspice remakes only the
+steps it was asked for. ``run`` says so in its summary when it leaves such a folder.
 
 The runner keeps a log of every job: its name, whether it came from the cache, the CPU
 and wall seconds of its ngspice process (0 for a cache hit) and the CPU seconds of the
@@ -345,22 +370,43 @@ of 1.35 ps and at a tenth of it, ran in about 70 s at an eighth and a sixth, and
 quarter was still running after 10 minutes. An operating point that fails is not run
 again.
 
-A failed run raises an error naming its deck and keeps its folder. Every ngspice
-process runs in a session of its own under a watchdog of 10 minutes of wall time, more
-than a thousand times the mean run of ``make library JOBS=8`` of 2026-12-20 (0.43 CPU
-seconds). A process past the watchdog is killed together with any child of a ``shell``
-line, and its job fails with an error naming the deck. An interrupt (Ctrl-C) kills the running processes the same way, lets
-no worker start another job and ends the command with exit code 130. Each process is
-waited for without reaping first, so its PID cannot be reused while the watchdog or an
-interrupt may still signal it.
+Before a batch starts, every deck's analysis is checked against what a measurement
+here can need: a transient stops by 1 us and a transient or DC sweep holds at most
+100,000 points (the longest run is the 200 ns leakage cross-check of the tests, at
+20,000 points). A deck past either limit, such as a stop time written in seconds where
+picoseconds were meant, is an error naming the job and the deck's title, and no ngspice
+starts.
+
+A failed run raises an error naming its deck and keeps its folder, and no worker starts
+another job of the batch, while jobs already running finish and keep their entries. The
+first failure is the one reported, and a file that cannot be written, as on a full
+disk, is named in it. Every ngspice process runs in a session of its own under a
+watchdog of 10 minutes of wall time (``run --watchdog`` sets another), more than a
+thousand times the mean run of ``make library JOBS=8`` of 2026-12-20 (0.43 CPU seconds).
+A process past the watchdog is killed together with any child of a ``shell`` line, the
+other running processes of the batch are killed the same way, no new job starts, and the
+command fails naming the deck, so a hung kit costs one watchdog period. ``ngspice -v``
+runs under the same watchdog. An interrupt (Ctrl-C), SIGTERM or SIGHUP kills the running
+processes the same way, lets no worker start another job, prints one line and ends the
+command with exit code 130, 143 or 129. Each process is waited for without reaping
+first, so its PID cannot be reused while the watchdog or a signal may still reach it.
+A pool never holds more workers than the cores the process may use (its CPU affinity)
+or the jobs of the batch, and the run summary says so when ``--jobs`` asked for more.
 
 A command holds the build folder through an advisory lock on ``build/lock`` and a second
-command on the same folder is refused. Result tables, the manifest, reports and Liberty
-files are written to a temporary file and renamed, so a kill or a full disk leaves the
-old file or the new one and never a cut one. Each step of a result table records the
-command that made it, and a Liberty file or report names every command its tables
-came from. Reduction always runs again, and ``margin-atlas reduce`` rebuilds every result
-table and output from the cache.
+command on the same folder is refused, ``budget`` included. ``reduce`` and ``budget``
+refuse a build folder that does not exist, or holds no manifest or run summary, and
+create nothing in it. A build folder that is the project root, holds it, or holds or
+lies in ``liberty/`` or ``reports/`` is refused before anything runs, because a build
+writes ``liberty/`` and ``reports/`` of its own (``--build .`` once rewrote
+``reports/budget.md``). Result tables, the manifest, reports and Liberty files are
+written to a temporary file and renamed, so a kill or a full disk leaves the old file or
+the new one and never a cut one. A garbled manifest stops ``run`` and ``reduce`` with
+the advice to delete it and run again, which loses nothing, because finished runs come
+back from the cache. Each step of a result table records the command that made it, and
+a Liberty file or report names every command its tables came from. Reduction always
+runs again, and ``margin-atlas reduce`` rebuilds every result table and output from the
+cache.
 
 Margin proof
 ------------

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from margin_atlas import AtlasError, config, margins
+from margin_atlas.jobs import Runner
 from margin_atlas.margins import Curve
 
 VDD = 0.7
@@ -176,7 +177,6 @@ CURVES = {c["name"]: c for c in config.read_toml(Path(__file__).parent / "cases"
 
 
 def run_curves(context_of, kit, names):
-    from margin_atlas.jobs import Runner
     planned = []
     for name in names:
         entry = CURVES[name]
@@ -215,3 +215,34 @@ def test_dffasrhqnx1_set_and_reset_curves_have_two_unity_points(context_of, kit)
         assert entry["x"][0] == pytest.approx(VDD) and entry["x"][-1] == pytest.approx(0.0), name
         assert 0.2 < entry["vil"] < entry["vih"] < 0.5, name
         assert entry["vol"] < 0.1 and entry["voh"] > 0.6, name
+
+
+# DFFASRHQNx1 SETN with CLK high after a 0 is stored, at tt_0p55v_25c
+
+def test_dffasrhqnx1_setn_curve_with_clk_high_is_run_and_sets_no_figure(context_of, kit):
+    context, build = context_of("tt_0p55v_25c", "DFFASRHQNx1_ASAP7_75t_R")
+    runner = Runner(build, kit.osdi, workers=4)
+    states = margins.read_states(context, runner.run(margins.state_jobs(context)))
+    assert any(s["CLK"] == 1 and s["RESETN"] == 1 and s["SETN"] == 1 and s["9"] == 1 and s["QN"] == 1
+               for s in states)
+
+    # CLK reaches S5 through nets 4 and 6, which are side inputs, so the state is not folded
+    curves, _ = margins.plan_curves(context, states, context.active_low())
+    setn = [c for c in curves if c.pin == "SETN"]
+    clock_high = [c for c in setn if dict(c.held) == {"12": 1, "4": 0, "6": 1, "9": 1}]
+    assert len(clock_high) == 1 and dict(clock_high[0].pins)["CLK"] == 1
+
+    jobs = [margins.curve_job(context, c) for c in setn]
+    high, low = [], []
+    for curve, (_, swept, measured), plots in zip(setn, jobs, runner.run([j for j, _, _ in jobs])):
+        found = margins.reduce_curve(context, curve, plots[0], swept, measured)
+        (high if curve in clock_high else low).extend(found)
+    at_11 = [f for f in high if f["output"] == "11"]
+    assert len(at_11) == 1
+    assert at_11[0]["vil"] == pytest.approx(0.25935, abs=5e-4)
+
+    # VIH ties the CLK-low curves at net 7 (the same NAND), so allow 0.01 mV
+    kept, every = margins.worst(low), margins.worst(low + high)
+    assert kept["vil"] == pytest.approx(0.25886, abs=5e-4)
+    for key in ("vil", "vih", "vol", "voh"):
+        assert every[key] == pytest.approx(kept[key], abs=1e-5), key

@@ -28,21 +28,27 @@ Set up and run the tests:
 
 Both create `.venv` with the pinned NumPy, SciPy and pytest of `requirements.txt`. The
 flow itself is `python3 -m margin_atlas` from the project root (or `margin-atlas`
-where the package is installed), with three subcommands:
+where the package is installed), with four subcommands:
 
 | command | what it does |
 |---|---|
 | `corners` | prints the kit roots, reads every Liberty header under the flow's ASAP7 `lib/NLDM`, prints the shipped corners, checks the configured ones and confirms the six planned cells in the kit's RVT netlist, then writes `reports/shipped_corners.md` |
-| `run` | characterises cells at corners into `build/` (`--corners`, `--cells`, `--steps margins,timing`, `--sample`, `--jobs N`, `--build DIR`, `--publish`) and ends with a run summary; the timing step holds delay, slew, capacitance, leakage and constraints |
+| `run` | characterises cells at corners into `build/` (`--corners`, `--cells`, `--steps margins,timing`, `--sample`, `--jobs N`, `--build DIR`, `--publish`, `--watchdog MINUTES`) and ends with a run summary; the timing step holds delay, slew, capacitance, leakage and constraints |
 | `reduce` | rebuilds every result table, Liberty file and report in `build/` from the cached raw files, without starting ngspice (it needs no ngspice on PATH) |
+| `budget` | rewrites `build/reports/budget.md` from the last run's job log (`--publish` copies it to `reports/`) |
 
 A run shows its progress on the terminal (jobs done of the total, cache hits, elapsed
 time and an estimate of the rest), and prints a plain line at every tenth of a batch
-when its output is not a terminal. Ctrl-C ends the running ngspice processes, starts no
-new job and exits with 130. Runs that finished stay in the cache, so the next run takes
-up from there. One command at a time may hold a build folder, and a second one is
-refused until the first ends. `--jobs` must be 1 or more, and an empty `--cells`,
-`--corners` or `--steps` list is an error.
+when its output is not a terminal. Ctrl-C, SIGTERM and SIGHUP end the running ngspice
+processes, start no new job and exit with 130, 143 and 129. An ngspice that runs past
+the watchdog (10 minutes unless `--watchdog` says otherwise) is ended with every other
+running one, and the command fails naming its deck. Runs that finished stay in the
+cache, so the next run takes up from there. One command at a time may hold a build
+folder, and a second one is refused until the first ends. `--jobs` must be 1 or more,
+and no more workers are used than the cores the process may use or the jobs of a batch.
+An empty `--cells`, `--corners` or `--steps` list is an error. A build folder may not be
+the project root, hold it, or hold or lie in `liberty/` or `reports/`, and `reduce` and
+`budget` create nothing when the folder they are given holds no run.
 
 `--publish` copies into `liberty/` and `reports/` only what the run itself built: every
 file of a corner when the run builds every step of every cell there, or the sample
