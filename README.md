@@ -170,12 +170,16 @@ every job of the library, cached or not, against the plan's budget per corner an
 constraints take 2.9 to 3.7 times the runs and 6.0 to 9.7 times the core-seconds of the
 plan, because the tables grew and a search costs more than planned.
 
-`bash .ci/run` on a clean clone of 2026-12-21 (the commit that added the last index
-points and leakage), held to two cores of this machine with `taskset -c 0,1` and an empty
-HOME, ended in `SIGNOFF PASS` with exit 0 but took 69 minutes, over the 60-minute limit
-(`ci:two_core_minutes` in `signoff/pending`). The CI sample took 1,387 s for
-2,569 ngspice runs on 2 workers, the margins of every cell at the three corners 89 s for
-400 runs, signoff's arcs check 674 s, its benches 1,993 s and its planted faults 368 s.
+`bash .ci/run` on a clean clone of 2026-12-21 (commit f545e36, the repairs of the job
+layer), held to two cores of this machine with `taskset -c 0,1` and an empty HOME, with
+nothing else running, ended in `SIGNOFF PASS` with exit 0 in 57 minutes (3,390 s). The
+unit tests took 163 s (428 passed), the CI sample 1,158 s for 2,569 ngspice runs of
+2,249 CPU seconds on 2 workers, and the margins of every cell at the three corners 77 s
+for 400 runs. Signoff's checks ran side by side in the remaining 33 minutes (its own
+timings: arcs 1,232 s, our benches 1,651 s, planted faults 318 s, logic 101 s). The
+same sample took 1,797 CPU seconds in a quiet run of the same code before these repairs
+(8c425dd), so the host ran about a quarter slower that day. The parts overrun the
+architecture's CI table (`ci:two_core_minutes` in `signoff/pending`).
 
 ## Known limits
 
