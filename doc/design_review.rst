@@ -600,3 +600,13 @@ All of them pass on the code as it now stands.
        ``doc/method.rst`` (Static noise margins) gives the devices and figures.
      - ``test_dffasrhqnx1_setn_curve_with_clk_high_is_run_and_sets_no_figure`` (passes on
        8c425dd too, and fails with nets 4 and 6 dropped from the side-state key)
+   * - E19
+     - Found by the second clean-clone CI of these repairs: ``make sample`` failed after
+       its margins run, because the 32 curves at tt_0p70v_25c took 63.3 core-seconds on
+       a slower host against the budget's 60, and the budget report refused a row over
+       budget without a reason in ``[budget.why]``. A limit by seconds had gated CI.
+     - fixed
+     - A row over in its count of runs still needs a reason. A row over in core-seconds
+       alone is reported with its mean core-seconds a run and does not stop the command.
+     - ``test_an_overrun_of_runs_without_its_reason_raises``,
+       ``test_an_overrun_of_core_seconds_alone_is_reported_without_a_reason``

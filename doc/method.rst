@@ -359,7 +359,14 @@ and wall seconds of its ngspice process (0 for a cache hit) and the CPU seconds 
 run that made its raw file. ``jobs.write_job_log`` writes it as ``build/job_log.csv``,
 and ``report.budget_report`` sums it per corner and step against the budget rows of the
 design (``dc`` for margins, ``tran`` for delay and slew, ``cons`` for constraints, and
-``state``, ``cap`` and ``leak`` for pulse widths, capacitance and leakage).
+``state``, ``cap`` and ``leak`` for pulse widths, capacitance and leakage). A row whose
+count of runs is over its budget needs a reason under ``[budget.why]`` in the
+configuration, and ``run`` fails without one. A row over in core-seconds alone is
+reported with its mean core-seconds a run and does not stop the command, because
+core-seconds follow the host. The margins of every corner in CI took 146.2 CPU seconds
+for 400 runs in one clean-clone run of 2026-12-21 and 204.6 in the next on the same
+code, where the 32 curves at tt_0p70v_25c took 63.3 core-seconds against the 60 of the
+budget and failed CI before this rule.
 
 A transient whose time step collapses after time zero ("timestep too small; time =")
 is run again with its maximum step divided by 8, and then by 16. The ladder is fixed, so

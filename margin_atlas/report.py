@@ -65,6 +65,17 @@ BUDGET = (
 STEP_ROW = {step: row for row, steps, _, _ in BUDGET for step in steps}
 
 
+def row_means(totals):
+    """(budget row, mean core-seconds a run over every corner) of the rows that ran."""
+    means = []
+    for row, steps, _, _ in BUDGET:
+        found = [t for (_, step), t in totals.items() if step in steps]
+        runs = sum(t["runs"] - t["unknown"] for t in found)
+        if runs:
+            means.append((row, sum(t["core"] for t in found) / runs))
+    return means
+
+
 def step_totals(records):
     """Runs, core-seconds and jobs of unknown cost per (corner, step).
 
@@ -112,7 +123,7 @@ def budget_report(generator, rows, workers, wall_seconds, why=None):
              f"from the cache, and its own ngspice runs used {cpu:,.1f} core-seconds"
              + (f", {100 * cpu / (workers * wall_seconds):.0f}% of what the workers could give in that time."
                 if wall_seconds > 0 else "."), ""]
-    overruns, gaps = [], []
+    overruns, gaps, counted = [], [], set()
     for corner in sorted({c for c, _ in totals}):
         lines += [f"## {corner}", "",
                   "| budget row | steps | runs | budget | ratio | core-seconds | budget | ratio |",
@@ -132,6 +143,7 @@ def budget_report(generator, rows, workers, wall_seconds, why=None):
             over = []
             if runs > budget_runs:
                 over.append(over_text(runs, budget_runs, "runs"))
+                counted.add(row)
             if core > budget_core:
                 over.append(over_text(core, budget_core, "core-seconds"))
             if over:
@@ -146,12 +158,19 @@ def budget_report(generator, rows, workers, wall_seconds, why=None):
     lines += ["## Over budget", ""]
     lines += overruns or ["Every step of every corner ran within its budget of runs and core-seconds."]
     lines.append("")
+    # A count of runs over its budget needs a written reason. Core-seconds alone follow the
+    # host, so an overrun of them without a reason is reported and does not stop the command.
+    why = why or {}
     over_rows = [row for row, _, _, _ in BUDGET if any(f", {row} is over budget" in line for line in overruns)]
-    reasons = [f"{row[0].upper()}{row[1:]}: {(why or {})[row]}" for row in over_rows if row in (why or {})]
-    missing = [row for row in over_rows if row not in (why or {})]
+    reasons = [f"{row[0].upper()}{row[1:]}: {why[row]}" for row in over_rows if row in why]
+    missing = [row for row in over_rows if row not in why and row in counted]
     if missing:
         raise AtlasError(f"the budget report gives no reason for the overrun of {', '.join(missing)}; "
                          f"add it under [budget.why] in the configuration")
+    reasons += [f"{row[0].upper()}{row[1:]}: over in core-seconds alone, for which the configuration gives no "
+                f"reason; core-seconds depend on the host, and these runs took {mean:.2f} core-seconds each on "
+                f"the mean."
+                for row, mean in row_means(totals) if row in over_rows and row not in why]
     if reasons:
         lines += ["## Why", ""] + reasons + [""]
     return "\n".join(lines)

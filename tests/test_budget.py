@@ -56,11 +56,24 @@ def test_row_just_over_budget_is_named():
     assert "| margins | dc 150 | 150 | 200 | 0.75 | 75.0 | 60 | 1.25 |" in text
 
 
-def test_an_overrun_without_its_reason_raises():
+def test_an_overrun_of_runs_without_its_reason_raises():
     name = "tt_0p70v_25c/DFFHQNx2_ASAP7_75t_R/dc/curve {}"
-    over = [Record(name.format(i), False, 0.3, 0.3, 0.3) for i in range(201)]
+    over = [Record(name.format(i), False, 0.2, 0.2, 0.2) for i in range(201)]
     with pytest.raises(AtlasError, match="no reason for the overrun of margins"):
         report.budget_report("g", over, 8, 60.0, {"constraints": "not this row."})
+
+
+def test_an_overrun_of_core_seconds_alone_is_reported_without_a_reason():
+    # 200 runs at 0.31 core-seconds: within the runs, 2 core-seconds over, as on a slow host
+    name = "tt_0p70v_25c/DFFHQNx2_ASAP7_75t_R/dc/curve {}"
+    slow = [Record(name.format(i), False, 0.31, 0.31, 0.31) for i in range(200)]
+    text = report.budget_report("g", slow, 8, 60.0, {"constraints": "not this row."})
+    assert "margins is over budget: 62 core-seconds against 60 (3% over)." in text
+    assert "Margins: over in core-seconds alone, for which the configuration gives no reason; core-seconds " \
+           "depend on the host, and these runs took 0.31 core-seconds each on the mean." in text
+    assert "Constraints" not in text.split("## Why")[1]
+    within = report.budget_report("g", slow[:193], 8, 60.0)
+    assert "ran within its budget" in within and "## Why" not in within
 
 
 def test_the_budget_command_rewrites_the_report_from_the_saved_log(tmp_path, capsys):
