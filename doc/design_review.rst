@@ -574,12 +574,13 @@ All of them pass on the code as it now stands.
      - ``4.0 + 4.0 * load_ff`` to ``4.0 - 4.0 * load_ff`` in the step of ``timeline``
        moved the step at tt_0p55v_25c from 0.557 to 0.500 ps and no figure by more than
        0.001 ps at four DHLx1 points.
-     - open
-     - Equivalent in effect: the mutant only lowers the maximum step, and only below
-       about 0.58 V and for ramps above about 11 ps, where the 0.5 ps floor does not
-       hold it. A test that pins the step rule comes with the trial-cost issue, which
-       replaces the rule with a measured one.
-     - none yet
+     - equivalent
+     - None. The mutant only lowers the maximum step, and only below about 0.58 V and
+       for ramps above about 11 ps, where the 0.5 ps floor does not hold it. A lower step
+       can only cut truncation error, so a searched figure moves by at most one 0.5 ps
+       step and only where a probe lies within about 0.001 ps of the cell's limit. The
+       trial-cost issue replaces the rule with a measured one and tests it.
+     - none
    * - E17
      - Two mutations (the ramp pin check in ``transition_job`` and the state match in
        ``plan_points``) were caught only by the flow failing inside the publish test's
