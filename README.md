@@ -177,9 +177,13 @@ unit tests took 163 s (428 passed), the CI sample 1,158 s for 2,569 ngspice runs
 2,249 CPU seconds on 2 workers, and the margins of every cell at the three corners 77 s
 for 400 runs. Signoff's checks ran side by side in the remaining 33 minutes (its own
 timings: arcs 1,232 s, our benches 1,651 s, planted faults 318 s, logic 101 s). The
-same sample took 1,797 CPU seconds in a quiet run of the same code before these repairs
-(8c425dd), so the host ran about a quarter slower that day. The parts overrun the
-architecture's CI table (`ci:two_core_minutes` in `signoff/pending`).
+same sample took 1,797 CPU seconds in a quiet run of the code before these repairs
+(8c425dd), so the host ran about a quarter slower that day. A later run of commit
+f655b5e under the same conditions also ended in `SIGNOFF PASS` but took 66 minutes
+(3,955 s), over the limit: unit tests 226 s (429 passed), CI sample 1,299 s
+(2,525 CPU seconds), margins 80 s, and signoff's arcs check 1,896 s on the same
+committed Liberty, so the host's speed varied by half between the runs. Both runs
+overrun the architecture's CI table (`ci:two_core_minutes` in `signoff/pending`).
 
 ## Known limits
 
