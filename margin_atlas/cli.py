@@ -279,7 +279,8 @@ def reduce(project, args, command):
     check_build(project, build)
     kit = flow.open_kit(project)
     check_corners(project, kit)
-    flow.read_manifest(build)
+    if not flow.manifest_path(build).is_file():
+        raise AtlasError(f"{flow.manifest_path(build)} is missing: run 'margin-atlas run' before 'reduce'")
     with files.build_lock(build, command, create=False):
         version, entries = flow.read_manifest(build)
         flow.check_versions(build, entries)

@@ -254,13 +254,6 @@ def read_manifest(build):
     return data["ngspice"], entries
 
 
-def version_groups(entries):
-    groups = {}
-    for entry in entries:
-        groups.setdefault(entry["ngspice"], []).append(entry)
-    return groups
-
-
 def describe(entries):
     shown = ", ".join(f"{e['step']} of {e['cell']} at {e['corner']}" for e in entries[:2])
     return shown + (f" and {len(entries) - 2} more" if len(entries) > 2 else "")
@@ -268,7 +261,9 @@ def describe(entries):
 
 def check_versions(build, entries):
     """Refuse to reduce a build folder whose steps were run by more than one ngspice."""
-    groups = version_groups(entries)
+    groups = {}
+    for entry in entries:
+        groups.setdefault(entry["ngspice"], []).append(entry)
     if len(groups) > 1:
         parts = "; ".join(f"{version}: {describe(found)}" for version, found in sorted(groups.items()))
         raise AtlasError(f"the cache in {build} was made by {len(groups)} ngspice versions ({parts}); run "

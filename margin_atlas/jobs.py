@@ -436,7 +436,7 @@ class Runner:
         size = max(1, min(self.workers, len(jobs)))
         self.most_used = max(self.most_used, min(self.workers, len(jobs)))
         pool = concurrent.futures.ThreadPoolExecutor(max_workers=size)
-        failures = []
+        skipped = None
         try:
             futures = {pool.submit(self._guarded, job): i for i, job in enumerate(jobs)}
             for future in concurrent.futures.as_completed(futures):
@@ -445,10 +445,10 @@ class Runner:
                 try:
                     results[futures[future]], hit = future.result()
                 except Exception as error:
-                    if not failures:
+                    if skipped is None:
+                        skipped = error
                         for other in futures:
                             other.cancel()
-                    failures.append(error)
                     continue
                 if self.progress:
                     self.progress.step(hit)
@@ -463,11 +463,11 @@ class Runner:
                 self.progress.end()
             with self._lock:
                 self.summary.wall += time.monotonic() - start
-        # the first failure in time; jobs skipped or ended after it only follow it
+        # the first failure in time, which _guarded recorded; skipped jobs only follow it
         if self._failures:
             raise self._failures[0]
-        if failures:
-            raise failures[0]
+        if skipped is not None:
+            raise skipped
         return results
 
     def stop(self):

@@ -123,7 +123,7 @@ def budget_report(generator, rows, workers, wall_seconds, why=None):
              f"from the cache, and its own ngspice runs used {cpu:,.1f} core-seconds"
              + (f", {100 * cpu / (workers * wall_seconds):.0f}% of what the workers could give in that time."
                 if wall_seconds > 0 else "."), ""]
-    overruns, gaps, counted = [], [], set()
+    overruns, gaps, over_rows, counted = [], [], set(), set()
     for corner in sorted({c for c, _ in totals}):
         lines += [f"## {corner}", "",
                   "| budget row | steps | runs | budget | ratio | core-seconds | budget | ratio |",
@@ -148,6 +148,7 @@ def budget_report(generator, rows, workers, wall_seconds, why=None):
                 over.append(over_text(core, budget_core, "core-seconds"))
             if over:
                 overruns.append(f"At {corner}, {row} is over budget: {' and '.join(over)}.")
+                over_rows.add(row)
             if unknown:
                 gaps.append(f"At {corner}, {unknown} cached job{'s' if unknown > 1 else ''} of {row} "
                                 f"came from cache entries without a CPU figure, so its core-seconds are a "
@@ -161,9 +162,9 @@ def budget_report(generator, rows, workers, wall_seconds, why=None):
     # A count of runs over its budget needs a written reason. Core-seconds alone follow the
     # host, so an overrun of them without a reason is reported and does not stop the command.
     why = why or {}
-    over_rows = [row for row, _, _, _ in BUDGET if any(f", {row} is over budget" in line for line in overruns)]
-    reasons = [f"{row[0].upper()}{row[1:]}: {why[row]}" for row in over_rows if row in why]
-    missing = [row for row in over_rows if row not in why and row in counted]
+    order = [row for row, _, _, _ in BUDGET if row in over_rows]
+    reasons = [f"{row[0].upper()}{row[1:]}: {why[row]}" for row in order if row in why]
+    missing = [row for row in order if row not in why and row in counted]
     if missing:
         raise AtlasError(f"the budget report gives no reason for the overrun of {', '.join(missing)}; "
                          f"add it under [budget.why] in the configuration")
