@@ -182,8 +182,10 @@ same sample took 1,797 CPU seconds in a quiet run of the code before these repai
 f655b5e under the same conditions also ended in `SIGNOFF PASS` but took 66 minutes
 (3,955 s), over the limit: unit tests 226 s (429 passed), CI sample 1,299 s
 (2,525 CPU seconds), margins 80 s, and signoff's arcs check 1,896 s on the same
-committed Liberty, so the host's speed varied by half between the runs. Both runs
-overrun the architecture's CI table (`ci:two_core_minutes` in `signoff/pending`).
+committed Liberty, so the host's speed varied by half between the runs. A third run,
+of commit 2db56ba, passed in 71 minutes (4,253 s: unit tests 275 s, CI sample 1,518 s,
+margins 98 s, arcs 1,539 s, benches 2,001 s, faults 323 s). Every run overruns the
+architecture's CI table (`ci:two_core_minutes` in `signoff/pending`).
 
 ## Known limits
 
