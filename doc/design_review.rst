@@ -5,6 +5,8 @@ The plan's review raised findings R1 to R12, and each is built into the project 
 below or waits for the part that will carry it. Findings N1 to N6 came up while the
 foundation was built, and S1 to S4 are the cases of the second review of the plan,
 each run as a short probe on one cell at tt_0p70v_25c (S2 also at tt_0p55v_25c).
+Case T1, the starting state of the timed runs, came from a random draw of constraint
+points at review.
 
 Findings of the plan's review
 -----------------------------
@@ -611,3 +613,38 @@ All of them pass on the code as it now stands.
        alone is reported with its mean core-seconds a run and does not stop the command.
      - ``test_an_overrun_of_runs_without_its_reason_raises``,
        ``test_an_overrun_of_core_seconds_alone_is_reported_without_a_reason``
+
+Starting state of the timed runs
+--------------------------------
+
+This case came from a random draw of eight off-grid constraint points at review (seed
+20261222), searched with decks and code written apart from the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - case
+     - status
+     - fix
+     - test
+   * - T1
+     - Constraint trials started from an operating point with only the storage nodes
+       forced, which leaves the floating stack nodes of the flops near 0.52 V where a
+       clock pulse leaves them near 0.17 V. Two ``setup_rising`` fall tables were
+       optimistic: DFFHQNx2 at tt_0p55v_25c, 224.98 / 269.79 ps, -26.56 ps in the
+       Liberty against -22.56 ps direct (2.00 of the bound), and DFFASRHQNx1 at
+       tt_0p70v_25c, 248.67 / 212.32 ps, -8.16 against -4.66 ps (1.75). The constraint
+       proof passed them because its brackets started the same way.
+     - fixed
+     - Every delay, slew, constraint and pulse-width run starts from the state a clock
+       pulse leaves, saved node by node from one settling run per state
+       (``margin_atlas/clocked.py``, ``doc/method.rst``, Clocked starts). The constraint
+       proof loads its state by the same sequence in each bracket deck. The library was
+       run again at the three corners.
+     - ``test_the_points_the_random_draw_found_land_within_the_bound`` (searched from
+       the operating-point start, the same points gave -26.78 and -8.68 ps, outside the
+       bound), ``test_a_trial_from_the_saved_state_matches_one_after_a_pulse_in_its_deck``,
+       ``test_the_saved_start_agrees_with_a_pulse_in_the_deck_at_a_half_picosecond_step``,
+       and the proof's searched points at 240 / 240 ps and at the two drawn points

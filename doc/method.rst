@@ -92,6 +92,60 @@ sets. A copy of the model card with the gate-to-channel tunnelling current turne
 (``igcmod=0``) ran 5 of the 7. That points at the gate current of the BSIM-CMG model,
 but it is no remedy, because signoff runs the kit's own card.
 
+Clocked starts
+--------------
+
+A delay, slew, constraint or pulse-width run starts from the state a running clock
+leaves (``margin_atlas/clocked.py``), not from an operating point with only the storage
+nodes forced. The two differ in the floating nodes between series devices. In DFFHQNx2
+the node between M17 and M18 sits at 0.524 V at DC and at 0.168 V after a clock pulse,
+and the node between M8 and M9 at 0.521 V and 0.378 V. After a pulse they relax towards
+DC over more than 200 ns, so a flop in a clocked design never reaches the DC state. A
+random draw of eight off-grid constraint points at review, searched with decks written
+apart from the project and each stored value loaded by a real CLK pulse, found the
+``setup_rising`` fall tables of DFFHQNx2 and DFFASRHQNx1 optimistic by up to twice the
+bound (DFFHQNx2 at tt_0p55v_25c, 224.98 / 269.79 ps: -26.56 ps in the Liberty of
+f3da72a against -22.56 ps direct; DFFASRHQNx1 at tt_0p70v_25c, 248.67 / 212.32 ps: -8.16
+against -4.66 ps).
+
+The loading sequence is planned on the cell's logic at DC, which the settling runs of
+the reachable states already give: from any stored values and input vector, the state
+the cell settles to. The clock pin (role ``clock`` in the cell description) makes one
+full pulse that ends at the run's clock level, with the other inputs at the levels that
+load the wanted state, those nearest the run's own levels first; then each other input
+moves to its run level, in pin order. A plan must load the state from the opposite
+stored values and from the same ones, and the loading run starts from the opposite
+ones, so the clock writes the value. The setup fall of DFFHQNx2 (``CLK=0 D=1 QN=0``)
+loads by ``CLK=R CLK=F`` with D high. Its hold rise (``CLK=0 D=0 QN=0``) loads with D
+high and then lowers D. A state that no pulse loads is an error naming it.
+
+Each edge of the sequence is a 20 ps ramp. The first starts at 100 ps, the next ones
+200 ps apart, and the run ends 500 ps after the last edge, all but the ramp scaled by
+(0.7 V / VDD)^2 (``decks/clocked_settle.sp``, at most 0.5 ps steps). The state is checked
+at the end like the leakage settling runs (every net of the state on its side of half
+the supply), and every node voltage of the last point is given back to each run of that
+state by ``.ic``, the supplies and input pins left out. One settling run serves every
+run of its state, so the sequence costs nothing per trial: the flow runs them in a batch
+of their own after the reachable states (99 runs for the five cells at three corners).
+
+Given every node, the start is the same as a pulse in the run's own deck. A CLK-to-QN
+delay of DFFHQNx2 at tt_0p70v_25c at a setup of 15 ps, 40 / 40 ps, agrees to 0.1 ps
+either way (``test_a_trial_from_the_saved_state_matches_one_after_a_pulse_in_its_deck``),
+and the searches of three fixed points, one per corner, agree to 0.5 ps with searches
+whose decks hold the pulse at a 0.5 ps step (``test_the_saved_start_agrees_with_a_pulse_in_the_deck_at_a_half_picosecond_step``).
+The two points of the random draw, searched from the saved start, land at -23.33 ps and
+-4.70 ps, within the bound of the direct values; from the old start the same searches
+gave -26.78 and -8.68 ps (probe of 2026-12-21 on this machine).
+
+Pin capacitance and leakage keep their own starts. A capacitance run toggles its pin
+twice before the measured edges and holds no stored value, and a leakage run is a DC
+operating point. A probe of 2026-12-21 ran every capacitance deck of DFFHQNx2 and DHLx1
+at tt_0p55v_25c again with every node started from the saved clocked start of each
+matching state: the charge moved by at most 0.0006 fF (0.15%, D of DFFHQNx2 with CLK
+high and D of DHLx1 with CLK low, in one stored value each), and the greatest value over
+states, which the Liberty takes, did not move at 0.0001 fF. It is a probe, not a test of
+the suite. Leakage was not compared.
+
 Static noise margins
 --------------------
 
@@ -163,8 +217,8 @@ is looked up among the reachable states and must be unique. An edge may list sev
 states, and the table then holds the slowest of them at each point, because an arc
 with no ``when`` may be timed in any of them (ICGx1's CLK to GCLK in every level of ENA
 and SE that opens or holds the gate, SDFLx1's CLK to QN in every level of SE, D and SI
-that stores the value). The preset and clear arcs of DFFASRHQNx1 have one edge each. The deck starts in it by
-``.ic`` on the storage nodes and ramps the related pin after 10 ps. The ramp is a
+that stores the value). The preset and clear arcs of DFFASRHQNx1 have one edge each. The deck starts in the
+state's saved clocked start (Clocked starts, above) and ramps the related pin after 10 ps. The ramp is a
 straight line whose 10-90% time is the table index, so the Liberty file declares no
 driver waveform. Delay runs from the input's 50% crossing to the output's last 50%
 crossing, and the slew is the output's 10% to 90% time around that crossing. An output
@@ -189,8 +243,8 @@ Constraints
 -----------
 
 A constraint is found as the least time t at which a short sequence still works. The
-cell starts in a reachable state, and each edge of the sequence has its 50% point at 0,
-t or -t. The setup of D on DFFHQNx2, for example, is
+cell starts in a reachable state, from its saved clocked start, and each edge of the
+sequence has its 50% point at 0, t or -t. The setup of D on DFFHQNx2, for example, is
 ``{ state = "CLK=0 D=0 QN=1", edges = "D=R@-t CLK=R@0", expect = "QN=F after CLK=R" }``.
 Hold, recovery and removal put the moving edge after or before the clock the same way,
 and a pulse width moves the second edge of a pulse on one pin. The constrained pin
@@ -327,9 +381,9 @@ in a run folder of its own. The folder is made afresh for each run with a unique
 so two workers never share one, even for identical decks. The folder's ``.spiceinit``
 loads ``bsimcmg.osdi``, and every deck sets KLU, Gear, ``reltol=1e-3`` and
 ``trtol=0.15``. A deck saves only the vectors its measurement reads. A worker pool, one
-worker per core by default, runs the jobs in batches: the state runs, then curves,
-transitions, capacitance and leakage settling runs, then the leakage operating points,
-and last the constraint searches, one batch a round.
+worker per core by default, runs the jobs in batches: the state runs, the clocked
+settling runs, then curves, transitions, capacitance and leakage settling runs, then the
+leakage operating points, and last the constraint searches, one batch a round.
 
 The raw file, and nothing reduced from it, is cached under a hash of the ngspice
 version, the ``.spiceinit`` text, the OSDI binary, and the deck in which every included
@@ -441,9 +495,16 @@ length, the shorter one stays on its last middle. The bound is 5% of the value o
 whichever is larger. A point holds when the cell works at the value plus the bound in
 every side state and fails at the value less the bound in at least one, by the same
 pass rule as the search, with the far offset run again for its delay. The bench prints
-the count of broken brackets (``broken``, which must be 0) and, for the first and last of
-those points searched in full, the worst error over the bound (``error_ratio``, at most
-1).
+the count of broken brackets (``broken``, which must be 0) and, for a few points
+searched in full, the worst error over the bound (``error_ratio``, at most 1). The
+searched points are those that ``[[proof.searched]]`` in ``margin_atlas.toml`` names for
+the cell and corner (the D setup fall of both flops at 240 / 240 ps at every corner, and
+the two points of the random draw), else the first and the last bracket point.
+
+Every bracket and searched run loads its state by the clock sequence of Clocked starts
+at the front of its own deck, where the flow's search starts its trials from the saved
+state. The proof so shares the plan of the sequence with the search, but not the way
+the state is carried into the trial.
 
 The planted fault ``swap_constraint_edges`` files each constraint table under the other
 edge in the reduction, and the DFFHQNx2 bracket row must then fail.

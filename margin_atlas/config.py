@@ -24,6 +24,7 @@ class Project:
     timing: dict
     description: dict
     budget_why: dict
+    proof_searched: list = dataclasses.field(default_factory=list)
 
     def corner(self, name):
         for corner in self.corners:
@@ -59,7 +60,8 @@ def load_project(root=ROOT, path=None):
             planned=list(data["planned"]), cells=list(data["cells"]), corners=corners,
             sample=dict(data["sample"]), timing=dict(data["timing"]),
             description=read_toml(root / data["cells_file"]),
-            budget_why=dict(data.get("budget", {}).get("why", {})))
+            budget_why=dict(data.get("budget", {}).get("why", {})),
+            proof_searched=list(data.get("proof", {}).get("searched", [])))
     except KeyError as error:
         raise AtlasError(f"{path}: missing key {error}") from None
     check_description(project)
@@ -96,12 +98,31 @@ def check_description(project):
                 if key in entry:
                     check_index(entry[key], f"{name}: constraint {entry['timing_type']} of {entry['pin']} {key}")
     check_index(project.timing.get("constraint_transition_ps"), "[timing] constraint_transition_ps")
+    check_searched(project)
     sample = project.sample
     if sample.get("corner") not in [c.name for c in project.corners]:
         raise AtlasError(f"sample corner {sample.get('corner')!r} is not a configured corner")
     for name in sample.get("cells", []):
         if name not in project.cells:
             raise AtlasError(f"sample cell {name} is not a built cell")
+
+
+SEARCHED_KEYS = {"corner", "cell", "timing_type", "pin", "edge", "slews"}
+
+
+def check_searched(project):
+    """Each [[proof.searched]] point names a corner, a built cell, a table and one or two transitions."""
+    for row in project.proof_searched:
+        if not isinstance(row, dict) or set(row) != SEARCHED_KEYS:
+            raise AtlasError(f"[[proof.searched]] {row!r} needs exactly {', '.join(sorted(SEARCHED_KEYS))}")
+        if not isinstance(row["corner"], str) or row["cell"] not in project.planned:
+            raise AtlasError(f"[[proof.searched]] {row!r}: corner must be a name and cell a planned cell")
+        if row["edge"] not in ("rise", "fall"):
+            raise AtlasError(f"[[proof.searched]] {row!r}: edge must be rise or fall")
+        slews = row["slews"]
+        if (not isinstance(slews, list) or len(slews) not in (1, 2)
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0 for v in slews)):
+            raise AtlasError(f"[[proof.searched]] {row!r}: slews must be one or two positive numbers")
 
 
 def check_index(values, where):

@@ -1,6 +1,7 @@
 """Setup, hold, recovery, removal and minimum pulse width by searches on an edge offset.
 
-A constraint point is a short sequence: the cell starts in a reachable state, each listed
+A constraint point is a short sequence: the cell starts in a reachable state, as a clock
+sequence leaves it (clocked.py), each listed
 edge has its 50% point at 0, t or -t, and the output must do what the entry expects. An
 output edge passes when it ends at its new level no later than 10% past its delay at a
 far offset; a held level passes when the output never crosses half the supply. The
@@ -128,10 +129,15 @@ class Timeline:
     marks: dict
     stop_ps: float
     step_ps: float
+    begin_ps: float = 0.0
 
 
-def timeline(context, sequence, entry, slews, t_ps, load_ff):
-    """Sources of one run with the edges placed for offset t, and the 50% time of each edge."""
+def timeline(context, sequence, entry, slews, t_ps, load_ff, start):
+    """Sources of one run with the edges placed for offset t, and the 50% time of each edge.
+
+    start (clocked.Start) gives each pin's level at time zero and any ramps of a loading
+    sequence in the same deck, which end by start.begin_ps; the trial's edges follow.
+    """
     vdd = context.vdd
     constrained, related = slews
 
@@ -141,22 +147,30 @@ def timeline(context, sequence, entry, slews, t_ps, load_ff):
         return related
 
     placed = [(pin, direction, sign * t_ps, ramp_length(slew_of(pin))) for pin, direction, sign in sequence.edges]
-    shift = QUIET_PS - min(at - length / 2 for _, _, at, length in placed)
+    shift = start.begin_ps + QUIET_PS - min(at - length / 2 for _, _, at, length in placed)
     sources, marks = [], {}
     for pin in context.cell.inputs:
-        mine = [(at + shift - length / 2, length, 1 if direction == "R" else -1)
-                for p, direction, at, length in placed if p == pin]
+        mine = start.ramps_of(pin) + [(at + shift - length / 2, length, 1 if direction == "R" else -1)
+                                      for p, direction, at, length in placed if p == pin]
+        level = final_level(start.level(pin), start.ramps_of(pin))
+        if level != sequence.levels[pin]:
+            raise AtlasError(f"{context.cell.name}: the start leaves {pin} at {level}, the sequence needs "
+                             f"{sequence.levels[pin]}")
         if mine:
-            sources.append(f"v{pin} {pin} 0 {pwl(pin_waveform(sequence.levels[pin], mine, vdd))}")
+            sources.append(f"v{pin} {pin} 0 {pwl(pin_waveform(start.level(pin), mine, vdd))}")
         else:
-            sources.append(f"v{pin} {pin} 0 {number(sequence.levels[pin] * vdd)}")
+            sources.append(f"v{pin} {pin} 0 {number(start.level(pin) * vdd)}")
     for pin, direction, at, _ in placed:
         marks[(pin, direction)] = at + shift
     last = max(at + shift + length / 2 for _, _, at, length in placed)
     settle = slowness(vdd) * (100.0 + 20.0 * load_ff)
     fastest = slowness(vdd) * (4.0 + 4.0 * load_ff)
     step = max(0.5, min([fastest] + [length for *_, length in placed]) / 20.0)
-    return Timeline(sources, marks, last + 2.0 * settle, step)
+    return Timeline(sources, marks, last + 2.0 * settle, step, start.begin_ps)
+
+
+def final_level(level, ramps):
+    return level + sum(sign for _, _, sign in ramps)
 
 
 def far_offset(context, entry, slews, load_ff):
@@ -167,10 +181,15 @@ def far_offset(context, entry, slews, load_ff):
     return sum(lengths) + slowness(context.vdd) * (150.0 + 20.0 * load_ff)
 
 
-def point_job(context, state, sequence, entry, edge, side, slews, t_ps, load_ff, tag):
+def point_job(context, start, sequence, entry, edge, side, slews, t_ps, load_ff, tag, step_ps=None):
+    """One trial deck; step_ps, when given, replaces the largest time step the timeline chose."""
     cell = context.cell
-    line = timeline(context, sequence, entry, slews, t_ps, load_ff)
-    initial = [f".ic v({cell.probe_node(net)})={number(state[net] * context.vdd)}" for net in cell.storage_nodes()]
+    if start is None:
+        raise AtlasError(f"{cell.name} {entry['timing_type']} {entry['pin']} {edge}: the trial has no start")
+    line = timeline(context, sequence, entry, slews, t_ps, load_ff, start)
+    if step_ps is not None:
+        line.step_ps = step_ps
+    initial = list(start.initial)
     axis = "-".join(number(s) for s in slews if s is not None)
     what = (f"{cell.name} {entry['timing_type']} {entry['pin']} by {entry['related_pin']} {edge}"
             f"{f' side state {side}' if side else ''}, transitions {axis} ps, t {number(t_ps)} ps")
@@ -192,8 +211,12 @@ def judge(plot, sequence, line, vdd, what):
         raise AtlasError(f"{what}: transient ended at {t[-1]:.4g} s, before {line.stop_ps * PS:.4g} s")
     v = plot[f"v({sequence.output})"]
     start = sequence.target if sequence.holds_level else 1 - sequence.target
-    if abs(float(v[0]) - start * vdd) > LEVEL_SHARE * vdd:
-        raise AtlasError(f"{what}: {sequence.output} starts at {float(v[0]):.4f} V, not at its state's level")
+    # the trial begins where a loading sequence in the same deck ends
+    at_begin = float(np.interp(line.begin_ps * PS, t, v))
+    if abs(at_begin - start * vdd) > LEVEL_SHARE * vdd:
+        raise AtlasError(f"{what}: {sequence.output} starts at {at_begin:.4f} V, not at its state's level")
+    trial = t >= line.begin_ps * PS
+    t, v = t[trial], v[trial]
     settled = abs(float(v[-1]) - sequence.target * vdd) <= LEVEL_SHARE * vdd
     if sequence.holds_level:
         moved = len(crossings(t, v, 0.5 * vdd, sequence.target == 0)) > 0
@@ -303,6 +326,8 @@ class Point:
     slews: tuple
     load_ff: float
     search: Search
+    start: object = None
+    step_ps: float = None
 
     def where(self):
         return (f"{self.context.corner.name} {self.context.cell.name} {self.entry['timing_type']} "
@@ -339,6 +364,10 @@ def run_searches(points, runner, tag="cons"):
             key = (id(point.context), point.search.key)
             if key in started:
                 continue
+            if point.search.pending:
+                # started by the caller, from a guess of its own
+                started.add(key)
+                continue
             before = neighbour(point.i, point.j)
             if before is None:
                 point.search.start()
@@ -357,8 +386,8 @@ def run_searches(points, runner, tag="cons"):
         work = []
         for point in active:
             for offset in point.search.probes():
-                job, line, what = point_job(point.context, point.state, point.sequence, point.entry, point.edge,
-                                            point.side, point.slews, offset, point.load_ff, tag)
+                job, line, what = point_job(point.context, point.start, point.sequence, point.entry, point.edge,
+                                            point.side, point.slews, offset, point.load_ff, tag, point.step_ps)
                 work.append((point, offset, job, line, what))
         outputs = runner.run([item[2] for item in work], f"constraint round {round_index}")
         outcomes = {}

@@ -5,7 +5,7 @@ import hashlib
 import json
 from pathlib import Path
 
-from margin_atlas import AtlasError, constraints, kit as kitlib, margins, netlist, power, timing
+from margin_atlas import AtlasError, clocked, constraints, kit as kitlib, margins, netlist, power, timing
 from margin_atlas.files import write_atomic
 from margin_atlas.jobs import WATCHDOG_MINUTES, Runner
 
@@ -84,14 +84,30 @@ def characterise(contexts, runner, steps, timing_defaults):
     results = {(c.corner.name, c.cell.name): {"corner": c.corner.name, "cell": c.cell.name} for c in contexts}
 
     # first batch: reachable states
-    state_batches = []
+    state_batches, logic = [], []
     if steps:
         jobs = [margins.state_jobs(c) for c in contexts]
         flat = runner.run([j for batch in jobs for j in batch], "reachable states")
         at = 0
         for c, batch in zip(contexts, jobs):
             state_batches.append(margins.read_states(c, flat[at:at + len(batch)]))
+            logic.append(margins.state_map(c, flat[at:at + len(batch)]))
             at += len(batch)
+
+    # transition and constraint runs start from the state a clock sequence leaves, saved once per state
+    cons_points, start_of = {}, {}
+    if "timing" in steps:
+        requests = []
+        for index, c in enumerate(contexts):
+            cons_points[index] = constraints.plan_points(c, state_batches[index], timing_defaults)
+            wanted = timing.arc_states(c, state_batches[index], c.description.get("arc", []))
+            wanted += [point.state for point in cons_points[index]]
+            requests += [(c, logic[index], state) for state in wanted]
+        for (c, _, state), start in zip(requests, clocked.saved_starts(requests, runner)):
+            start_of[(id(c), clocked.key_of(state))] = start
+        for index, c in enumerate(contexts):
+            for point in cons_points[index]:
+                point.start = start_of[(id(c), clocked.key_of(point.state))]
 
     # second batch: transfer curves, transitions, capacitance
     work = []
@@ -104,7 +120,8 @@ def characterise(contexts, runner, steps, timing_defaults):
             results[(c.corner.name, c.cell.name)]["dropped_states"] = dropped
         if "timing" in steps:
             arcs = c.description.get("arc", [])
-            jobs, metas = timing.timing_jobs(c, state_batches[index], arcs, timing_defaults)
+            jobs, metas = timing.timing_jobs(c, state_batches[index], arcs, timing_defaults,
+                                             lambda state, c=c: start_of[(id(c), clocked.key_of(state))])
             work += [(c, "transition", j, m) for j, m in zip(jobs, metas)]
             jobs, metas = timing.capacitance_jobs(c)
             work += [(c, "capacitance", j, m) for j, m in zip(jobs, metas)]
@@ -146,13 +163,10 @@ def characterise(contexts, runner, steps, timing_defaults):
 
     # third part: constraint searches, in rounds over every cell and corner
     if "timing" in steps:
-        points = {}
-        for index, c in enumerate(contexts):
-            points[index] = constraints.plan_points(c, state_batches[index], timing_defaults)
-        constraints.run_searches([p for batch in points.values() for p in batch], runner)
+        constraints.run_searches([p for batch in cons_points.values() for p in batch], runner)
         for index, c in enumerate(contexts):
             results[(c.corner.name, c.cell.name)]["timing"]["constraints"] = constraints.constraint_tables(
-                c, points[index], timing_defaults)
+                c, cons_points[index], timing_defaults)
     return results
 
 

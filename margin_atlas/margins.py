@@ -33,19 +33,25 @@ def state_jobs(context):
     cell = context.cell
     loops = cell.storage_loops()
     jobs = []
-    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
-        for stored in itertools.product((0, 1), repeat=len(loops)):
-            pins = dict(zip(cell.inputs, levels))
-            label = " ".join(f"{p}={v}" for p, v in pins.items())
-            label += "".join(f" {loop[2]}~{s}" for loop, s in zip(loops, stored))
-            sources = "\n".join(f"v{p} {p} 0 {number(v * context.vdd)}" for p, v in pins.items())
-            initial = "\n".join(
-                f".ic v({cell.probe_node(loop[2])})={number(s * context.vdd)}" for loop, s in zip(loops, stored))
-            deck = render("state.sp", state=label, sources=sources, initial=initial,
-                          vectors=" ".join(f"v({cell.probe_node(n)})" for n in state_nets(cell)),
-                          **context.deck_values())
-            jobs.append(Job(f"{context.corner.name}/{cell.name}/state/{label}", deck))
+    for pins, stored in state_vectors(cell):
+        label = " ".join(f"{p}={v}" for p, v in pins.items())
+        label += "".join(f" {loop[2]}~{s}" for loop, s in zip(loops, stored))
+        sources = "\n".join(f"v{p} {p} 0 {number(v * context.vdd)}" for p, v in pins.items())
+        initial = "\n".join(
+            f".ic v({cell.probe_node(loop[2])})={number(s * context.vdd)}" for loop, s in zip(loops, stored))
+        deck = render("state.sp", state=label, sources=sources, initial=initial,
+                      vectors=" ".join(f"v({cell.probe_node(n)})" for n in state_nets(cell)),
+                      **context.deck_values())
+        jobs.append(Job(f"{context.corner.name}/{cell.name}/state/{label}", deck))
     return jobs
+
+
+def state_vectors(cell):
+    """(input levels, forced values of the storage loops) of every settling run, in run order."""
+    loops = cell.storage_loops()
+    return [(dict(zip(cell.inputs, levels)), stored)
+            for levels in itertools.product((0, 1), repeat=len(cell.inputs))
+            for stored in itertools.product((0, 1), repeat=len(loops))]
 
 
 def state_nets(cell):
@@ -71,6 +77,26 @@ def read_states(context, results):
         if state not in states:
             states.append(state)
     return states
+
+
+def state_map(context, results):
+    """The state each settling run ends in, keyed by its input levels and forced loop values.
+
+    This is the cell's logic at DC: from the stored values and a new input vector, the
+    state the cell settles to. The clocked start walks it to plan a loading sequence.
+    """
+    cell = context.cell
+    vectors = state_vectors(cell)
+    if len(results) != len(vectors):
+        raise AtlasError(f"{cell.name} at {context.corner.name}: {len(results)} settling results for "
+                         f"{len(vectors)} runs")
+    mapping = {}
+    for (pins, stored), plots in zip(vectors, results):
+        plot = plots[0]
+        state = {net: logic_level(float(plot[f"v({cell.probe_node(net)})"][-1]), context.vdd)
+                 for net in state_nets(cell)}
+        mapping[(tuple(pins[p] for p in cell.inputs), stored)] = state
+    return mapping
 
 
 # curve plan

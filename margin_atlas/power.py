@@ -120,7 +120,7 @@ def seed_voltages(plot, held):
             continue
         node = name[2:-1]
         # device-internal nodes of the OSDI model take no .nodeset
-        if "#" in node or node in held:
+        if "#" in node or node.lower() in held:
             continue
         seeds[node] = float(plot[name][-1])
     if not seeds:

@@ -4,7 +4,9 @@ Every constraint table of the cell is read between its grid points, at the middl
 every interval of both axes at once, the last interval included, and held
 by brackets on signoff's netlist: the cell must work at the interpolated value plus the
 bound in every side state and fail at the value less the bound in at least one. A few
-points are also searched in full, to give a measured error over the bound.
+points are also searched in full, to give a measured error over the bound. Every run
+loads its state by a clock pulse in its own deck, where the flow's search starts from a
+saved state.
 """
 
 import argparse
@@ -16,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from margin_atlas import AtlasError, config, constraints, flow, margins, misses, netlist
+from margin_atlas import AtlasError, clocked, config, constraints, flow, margins, misses, netlist
 from margin_atlas.jobs import Runner
 from margin_atlas.verify import cell_text, environment, find_osdi, groups
 
@@ -157,20 +159,37 @@ class BenchContext:
                 "vdd": f"{self.corner.vdd:g}", "options": flow.spice_options(self.description)}
 
 
+def described_entry(context, table):
+    entries = context.description.get("constraint", [])
+    matching = [e for e in entries if (e["pin"], e["related_pin"], e["timing_type"])
+                == (table["pin"], table["related_pin"], table["timing_type"])]
+    if len(matching) != 1:
+        raise AtlasError(f"{context.cell.name}: {len(matching)} described constraints match "
+                         f"{table['timing_type']} of {table['pin']} by {table['related_pin']}")
+    return matching[0]
+
+
+def make_check(context, entry, table, edge, source, states, x, y):
+    """One point of a table to bracket or search: its value there and every side state."""
+    value = interpolate(table[f"{edge}_constraint"], table["index_1"], table.get("index_2"), x, y)
+    sides = []
+    for side, spec in enumerate(constraints.sequences(entry, edge)):
+        where = f"{context.cell.name} {entry['timing_type']} {entry['pin']} {edge}"
+        sequence = constraints.parse_sequence(spec, context.cell, where)
+        state = constraints.match_state(states, sequence.levels, where)
+        sides.append((side, sequence, state))
+    return {"source": source, "entry": entry, "edge": edge, "slews": (x, y),
+            "value": value, "bound": bound(value), "sides": sides}
+
+
 def bracket_points(context, tables, source, states, left_out=()):
     """Two runs a point and side state around the interpolated value, and the far run.
 
     left_out holds the (timing_type, pin, edge) that stand on signoff/pending as misses.
     """
     checks = []
-    entries = context.description.get("constraint", [])
     for table in tables:
-        matching = [e for e in entries if (e["pin"], e["related_pin"], e["timing_type"])
-                    == (table["pin"], table["related_pin"], table["timing_type"])]
-        if len(matching) != 1:
-            raise AtlasError(f"{context.cell.name}: {len(matching)} described constraints match "
-                             f"{table['timing_type']} of {table['pin']} by {table['related_pin']}")
-        entry = matching[0]
+        entry = described_entry(context, table)
         pulse = constraints.is_pulse(entry)
         first = off_grid(table["index_1"])
         second = [None] if pulse else off_grid(table["index_2"])
@@ -182,25 +201,22 @@ def bracket_points(context, tables, source, states, left_out=()):
                                      f"has no {edge}_constraint table")
                 continue
             for x, y in paired(first, second):
-                value = interpolate(table[f"{edge}_constraint"], table["index_1"], table.get("index_2"), x, y)
-                sides = []
-                for side, spec in enumerate(specs):
-                    where = f"{context.cell.name} {entry['timing_type']} {entry['pin']} {edge}"
-                    sequence = constraints.parse_sequence(spec, context.cell, where)
-                    state = constraints.match_state(states, sequence.levels, where)
-                    sides.append((side, sequence, state))
-                checks.append({"source": source, "entry": entry, "edge": edge, "slews": (x, y),
-                               "value": value, "bound": bound(value), "sides": sides})
+                checks.append(make_check(context, entry, table, edge, source, states, x, y))
     return checks
 
 
-def run_brackets(context, checks, runner, load_ff):
+def pulse_start(context, mapping, state):
+    return clocked.pulse_start(context, clocked.plan_load(context, mapping, state))
+
+
+def run_brackets(context, checks, runner, load_ff, mapping):
     work = []
     for check in checks:
         far = constraints.far_offset(context, check["entry"], check["slews"], load_ff)
         for side, sequence, state in check["sides"]:
+            start = pulse_start(context, mapping, state)
             for offset in (far, check["value"] + check["bound"], check["value"] - check["bound"]):
-                job, line, what = constraints.point_job(context, state, sequence, check["entry"], check["edge"],
+                job, line, what = constraints.point_job(context, start, sequence, check["entry"], check["edge"],
                                                         side, check["slews"], offset, load_ff, "bracket")
                 work.append((check, side, offset == far, job, line, what, sequence))
     outputs = runner.run([item[3] for item in work], "constraint brackets")
@@ -242,22 +258,49 @@ def passes(outcome, reference):
     return passed
 
 
-def full_searches(context, checks, runner, load_ff):
-    """Searched values at a few bracket points, as error over bound."""
+def chosen_checks(checks, named):
+    """The bracket points searched in full: those named, else the first and the last."""
+    if named:
+        return list(named)
     chosen = []
     for check in (checks[0], checks[-1]) if len(checks) > 1 else checks[:1]:
         if check not in chosen:
             chosen.append(check)
+    return chosen[:SEARCHED_PER_CELL]
+
+
+def named_checks(context, tables, states, rows):
+    """The points the project's [proof] table names for this cell and corner, read off the Liberty."""
+    found = []
+    for row in rows:
+        if (row["corner"], row["cell"]) != (context.corner.name, context.cell.name):
+            continue
+        picked = [t for t in tables if (t["timing_type"], t["pin"]) == (row["timing_type"], row["pin"])]
+        if len(picked) != 1 or f"{row['edge']}_constraint" not in picked[0]:
+            raise AtlasError(f"[proof] searched point {row}: the committed Liberty of {context.cell.name} at "
+                             f"{context.corner.name} holds no such table")
+        entry = described_entry(context, picked[0])
+        slews = list(row["slews"]) + [None] * (2 - len(row["slews"]))
+        if constraints.is_pulse(entry) != (slews[1] is None):
+            raise AtlasError(f"[proof] searched point {row}: give one transition for a pulse width, two otherwise")
+        found.append(make_check(context, entry, picked[0], row["edge"], "liberty", states, *slews))
+    return found
+
+
+def full_searches(context, checks, runner, load_ff, mapping, named=()):
+    """Searched values at a few bracket points, as error over bound."""
+    chosen = chosen_checks(checks, named)
     points = []
-    for number_, check in enumerate(chosen[:SEARCHED_PER_CELL]):
+    for number_, check in enumerate(chosen):
         for side, sequence, state in check["sides"]:
             far = constraints.far_offset(context, check["entry"], check["slews"], load_ff)
             search = constraints.Search((number_, side), far, constraints.is_pulse(check["entry"]))
             points.append(constraints.Point(context, number_, check["entry"], check["edge"], side, sequence, state,
-                                            0, 0, check["slews"], load_ff, search))
+                                            0, 0, check["slews"], load_ff, search,
+                                            pulse_start(context, mapping, state)))
     constraints.run_searches(points, runner, tag="search")
     ratios = []
-    for number_, check in enumerate(chosen[:SEARCHED_PER_CELL]):
+    for number_, check in enumerate(chosen):
         searched = max(p.search.value for p in points if p.entry_index == number_)
         ratio = abs(searched - check["value"]) / check["bound"]
         ratios.append(ratio)
@@ -298,15 +341,17 @@ def prove(cell, build, liberty_dir, library, workers):
     flat.write_text(netlist.flatten(text, cell))
     context = BenchContext(netlist.Cell(cell, text), corner, description, env["SIGNOFF_HEADER"], flat.resolve())
     runner = Runner(folder / "work", find_osdi(), workers=workers)
-    states = margins.read_states(context, runner.run(margins.state_jobs(context), "reachable states"))
+    settled = runner.run(margins.state_jobs(context), "reachable states")
+    states, mapping = margins.read_states(context, settled), margins.state_map(context, settled)
 
     checks = []
     for source, tables in sources:
         checks += bracket_points(context, tables, source, states, {key[2:] for key in listed})
     if not checks:
         raise AtlasError(f"{cell} at {corner.name}: no constraint table to prove")
-    broken = run_brackets(context, checks, runner, load)
-    ratio = full_searches(context, [c for c in checks if c["source"] == "liberty"], runner, load)
+    broken = run_brackets(context, checks, runner, load, mapping)
+    named = named_checks(context, sources[0][1], states, project.proof_searched)
+    ratio = full_searches(context, [c for c in checks if c["source"] == "liberty"], runner, load, mapping, named)
     print(f"left_out = {len(listed)}")
     print(f"brackets = {len(checks)}")
     print(f"broken = {broken}")

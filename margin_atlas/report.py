@@ -59,7 +59,7 @@ def margins_report(generator, corner, cells, library):
 BUDGET = (
     ("margins", ("dc",), 200, 60),
     ("delay and slew", ("tran",), 980, 780),
-    ("constraints", ("cons",), 2160, 1730),
+    ("constraints", ("cons", "clocked"), 2160, 1730),
     ("pulse widths, capacitance, leakage", ("state", "cap", "leak"), 240, 170),
 )
 STEP_ROW = {step: row for row, steps, _, _ in BUDGET for step in steps}

@@ -89,8 +89,12 @@ def crossings(t, v, level, rising):
 QUIET_PS = 10.0
 
 
-def transition_job(context, state, arc, edge, slew_ps, load_ff, spec, side=0):
-    """The cell starts in a reachable state found by operating points; the related pin ramps."""
+def transition_job(context, state, arc, edge, slew_ps, load_ff, spec, side=0, start=None):
+    """The cell starts in a reachable state; the related pin ramps.
+
+    Without a start (clocked.Start) the operating point holds the stored value by .ic on
+    the storage nodes; with one, its .ic lines give the state a clock sequence left.
+    """
     cell = context.cell
     where = f"{cell.name} {arc['related_pin']}->{arc['pin']} {edge}"
     levels, pin, direction = parse_edge(spec, cell, where)
@@ -107,7 +111,12 @@ def transition_job(context, state, arc, edge, slew_ps, load_ff, spec, side=0):
             sources.append(f"v{name} {name} 0 {pwl([(0, level), (QUIET_PS * PS, level), ((QUIET_PS + ramp_ps) * PS, target)])}")
         else:
             sources.append(f"v{name} {name} 0 {number(level)}")
-    sources += [f".ic v({cell.probe_node(net)})={number(state[net] * vdd)}" for net in cell.storage_nodes()]
+    if start is None:
+        sources += [f".ic v({cell.probe_node(net)})={number(state[net] * vdd)}" for net in cell.storage_nodes()]
+    else:
+        if start.begin_ps or start.ramps:
+            raise AtlasError(f"{where}: a transition run takes only a saved start")
+        sources += list(start.initial)
     loads = f"cload {arc['pin']} 0 {number(load_ff * FF)}"
     what = f"{where}, input {number(slew_ps)} ps, load {number(load_ff)} fF"
     step = max_step_ps(vdd, slew_ps, load_ff)
@@ -169,8 +178,24 @@ def side_states(entry, edge):
     return specs if isinstance(specs, list) else [specs]
 
 
-def timing_jobs(context, states, arcs, defaults):
-    """A run per grid point, edge and side state; the table keeps the slowest side state."""
+def arc_states(context, states, arcs):
+    """The reachable state of every arc edge and side state, in the order timing_jobs takes them."""
+    found = []
+    for arc in arcs:
+        for edge in ("rise", "fall"):
+            for spec in side_states(arc, edge):
+                where = f"{context.cell.name} {arc['related_pin']}->{arc['pin']} {edge}"
+                levels, _, _ = parse_edge(spec, context.cell, where)
+                found.append(match_state(states, levels, where))
+    return found
+
+
+def timing_jobs(context, states, arcs, defaults, start_of=None):
+    """A run per grid point, edge and side state; the table keeps the slowest side state.
+
+    start_of gives the saved clocked start of a state (clocked.py); without it the runs
+    start from operating points with the storage nodes forced.
+    """
     jobs, metas = [], []
     for arc_index, arc in enumerate(arcs):
         slews, loads = arc_grid(arc, defaults)
@@ -179,8 +204,9 @@ def timing_jobs(context, states, arcs, defaults):
                 where = f"{context.cell.name} {arc['related_pin']}->{arc['pin']} {edge}"
                 levels, _, _ = parse_edge(spec, context.cell, where)
                 state = match_state(states, levels, where)
+                start = start_of(state) if start_of else None
                 for slew, load in itertools.product(slews, loads):
-                    job, meta = transition_job(context, state, arc, edge, slew, load, spec, side)
+                    job, meta = transition_job(context, state, arc, edge, slew, load, spec, side, start)
                     meta.update(arc=arc_index, edge=edge, side=side, slew=slew, load=load)
                     jobs.append(job)
                     metas.append(meta)

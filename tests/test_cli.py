@@ -238,3 +238,19 @@ def test_more_workers_than_cores_are_not_used_or_reported(tmp_path):
     assert f"s on {used} worker" in result.stdout
     budget = (build / "reports" / "budget.md").read_text()
     assert f"on {used} worker" in budget and "100000 worker" not in budget
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('slews = [248.67, 212.32]', 'slews = []', "one or two positive numbers"),
+    ('slews = [248.67, 212.32]', 'slews = [248.67, -1]', "one or two positive numbers"),
+    ('slews = [248.67, 212.32]', 'slews = [1, 2, 3]', "one or two positive numbers"),
+    ('slews = [248.67, 212.32]', 'slews = [248.67, 212.32]\nload = 1', "needs exactly"),
+    ('cell = "DFFASRHQNx1_ASAP7_75t_R"\ntiming_type = "setup_rising"\npin = "D"\nedge = "fall"\nslews = [248.67',
+     'cell = "NOPEx1_ASAP7_75t_R"\ntiming_type = "setup_rising"\npin = "D"\nedge = "fall"\nslews = [248.67',
+     "a planned cell"),
+    ('edge = "fall"\nslews = [248.67', 'edge = "down"\nslews = [248.67', "edge must be rise or fall"),
+])
+def test_a_garbled_searched_point_is_refused(tmp_path, capsys, old, new, message):
+    path = configuration(tmp_path, old, new)
+    assert cli.main(["--config", path, "corners", "--no-write"]) == 2
+    assert message in capsys.readouterr().err

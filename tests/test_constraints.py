@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 from pathlib import Path
 
@@ -5,6 +6,7 @@ import numpy as np
 import pytest
 
 from margin_atlas import AtlasError, constraints, proof_constraints
+from margin_atlas.clocked import Start
 from margin_atlas.constraints import Search
 
 PS = 1e-12
@@ -85,11 +87,37 @@ def test_edges_are_placed_at_their_fifty_percent_points():
 
     sequence = constraints.parse_sequence(SETUP, Cell(), "here")
     entry = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"}
-    line = constraints.timeline(Context, sequence, entry, (40.0, 8.0), 30.0, 0.72)
+    start = Start("saved", (), (("CLK", 0), ("D", 0), ("RESETN", 1)), (), 0.0)
+    line = constraints.timeline(Context, sequence, entry, (40.0, 8.0), 30.0, 0.72, start)
     # D ramps over 50 ps, CLK over 10 ps; the D ramp starts at the quiet time
     assert line.marks[("D", "R")] == pytest.approx(constraints.QUIET_PS + 25.0)
     assert line.marks[("CLK", "R")] - line.marks[("D", "R")] == pytest.approx(30.0)
     assert line.stop_ps > line.marks[("CLK", "R")] + 5.0
+
+
+def test_a_loading_sequence_in_the_deck_comes_before_the_trial():
+    class Context:
+        vdd = VDD
+
+        class cell:
+            name = "FAKE"
+            inputs = ["CLK", "D", "RESETN"]
+
+    sequence = constraints.parse_sequence(SETUP, Cell(), "here")
+    entry = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"}
+    # D high while CLK pulses, then D falls: the trial's state has D low
+    ramps = (("CLK", ((100.0, 20.0, 1), (300.0, 20.0, -1))), ("D", ((500.0, 20.0, -1),)))
+    start = Start("pulse", (), (("CLK", 0), ("D", 1), ("RESETN", 1)), ramps, 1000.0)
+    line = constraints.timeline(Context, sequence, entry, (40.0, 8.0), 30.0, 0.72, start)
+    assert line.begin_ps == 1000.0
+    assert line.marks[("D", "R")] == pytest.approx(1000.0 + constraints.QUIET_PS + 25.0)
+    clk = [s for s in line.sources if s.startswith("vCLK")][0]
+    # the loading pulse, then the trial's edge, on one source
+    assert clk.count(" 0.7") >= 3 and "1e-10 0" in clk
+    # a start that leaves a pin at another level than the sequence needs is refused
+    wrong = Start("pulse", (), (("CLK", 0), ("D", 1), ("RESETN", 1)), ramps[:1], 1000.0)
+    with pytest.raises(AtlasError, match="leaves D at 1"):
+        constraints.timeline(Context, sequence, entry, (40.0, 8.0), 30.0, 0.72, wrong)
 
 
 # judging one run
@@ -134,6 +162,22 @@ def test_a_short_or_wrongly_started_run_is_an_error():
     low.vectors["v(QN)"] = np.zeros_like(low.scale)
     with pytest.raises(AtlasError, match="starts at"):
         constraints.judge(low, sequence, line_for(), VDD, "here")
+
+
+def test_a_run_with_a_loading_sequence_is_judged_from_where_the_trial_begins():
+    sequence = constraints.parse_sequence(SETUP, Cell(), "here")
+    # QN is low while the sequence loads it, rises at 200 ps and falls 23 ps after CLK at 550 ps
+    plot = falling_output(23.0, mark_ps=550.0, stop_ps=900.0)
+    plot.vectors["v(QN)"][plot.scale < 200 * PS] = 0.0
+    line = constraints.Timeline([], {("CLK", "R"): 550.0, ("D", "R"): 520.0}, 900.0, 1.0, 500.0)
+    passed, delay = constraints.judge(plot, sequence, line, VDD, "here")
+    assert passed and delay == pytest.approx(23.0, abs=0.05)
+    # judged from time zero, the same run starts at the wrong level
+    with pytest.raises(AtlasError, match="starts at 0.0000 V"):
+        constraints.judge(plot, sequence, dataclasses.replace(line, begin_ps=0.0), VDD, "here")
+    # and a trial that begins before the loading sequence has set QN is refused as well
+    with pytest.raises(AtlasError, match="starts at 0.0000 V"):
+        constraints.judge(plot, sequence, dataclasses.replace(line, begin_ps=150.0), VDD, "here")
 
 
 def test_a_short_run_names_its_end_and_stop_in_seconds():

@@ -107,3 +107,58 @@ def test_a_missing_table_fails_unless_it_stands_as_a_miss():
 def test_a_garbled_table_fails(change, message):
     with pytest.raises(AtlasError, match=message):
         proof_constraints.bracket_points(Context, [setup_table(**change)], "liberty", STATES)
+
+
+# points searched in full
+
+class NamedContext(Context):
+    class corner:
+        name = "tt_0p70v_25c"
+
+
+def row(**change):
+    found = {"corner": "tt_0p70v_25c", "cell": "FAKE", "timing_type": "setup_rising", "pin": "D",
+             "edge": "fall", "slews": [240, 200]}
+    found.update(change)
+    return found
+
+
+def test_a_named_point_is_read_off_the_table_in_the_last_interval_of_both_axes():
+    found = proof_constraints.named_checks(NamedContext, [setup_table(), PULSE_TABLE], STATES,
+                                           [row(), row(corner="tt_0p55v_25c"), row(cell="OTHER")])
+    # only the row of this cell and corner
+    assert len(found) == 1
+    check = found[0]
+    # the last interval of both axes: corners 1, 2 (at 80 ps) and 6, 11 (at 320 ps) of the fall table
+    u, w = (240 - 40) / 280, (200 - 80) / 240
+    expected = (1 - u) * (1 - w) * 1 + u * (1 - w) * 2 + (1 - u) * w * 6 + u * w * 11
+    assert check["slews"] == (240, 200) and check["value"] == pytest.approx(expected)
+    assert check["bound"] == 2.0 and check["edge"] == "fall"
+    assert [side for side, _, _ in check["sides"]] == [0]
+
+
+def test_named_points_replace_the_first_and_last_bracket_points():
+    checks = proof_constraints.bracket_points(Context, [setup_table()], "liberty", STATES)
+    assert proof_constraints.chosen_checks(checks, []) == [checks[0], checks[-1]]
+    named = proof_constraints.named_checks(NamedContext, [setup_table()], STATES, [row()])
+    assert proof_constraints.chosen_checks(checks, named) == named
+
+
+def test_a_named_pulse_width_takes_one_transition():
+    found = proof_constraints.named_checks(
+        NamedContext, [PULSE_TABLE], STATES,
+        [row(timing_type="min_pulse_width", pin="CLK", edge="rise", slews=[100])])
+    assert found[0]["slews"] == (100, None) and found[0]["value"] == pytest.approx(34 + 11 * 60 / 120)
+    with pytest.raises(AtlasError, match="one transition for a pulse width"):
+        proof_constraints.named_checks(NamedContext, [PULSE_TABLE], STATES,
+                                       [row(timing_type="min_pulse_width", pin="CLK", edge="rise")])
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"timing_type": "hold_rising"}, "holds no such table"),
+    ({"edge": "rise", "slews": [400, 200]}, "outside the table"),
+])
+def test_a_named_point_off_the_library_fails(change, message):
+    table = setup_table(rise_constraint=None) if change.get("edge") != "rise" else setup_table()
+    with pytest.raises(AtlasError, match=message):
+        proof_constraints.named_checks(NamedContext, [table], STATES, [row(**change)])
