@@ -648,3 +648,16 @@ This case came from a random draw of eight off-grid constraint points at review 
        bound), ``test_a_trial_from_the_saved_state_matches_one_after_a_pulse_in_its_deck``,
        ``test_the_saved_start_agrees_with_a_pulse_in_the_deck_at_a_half_picosecond_step``,
        and the proof's searched points at 240 / 240 ps and at the two drawn points
+   * - T2
+     - Found by signoff's arcs check on the library of the clocked start: four
+       constraint tables let the cell fail in signoff's own runs, which reach the state
+       without a clock pulse (DLLx1 D hold fall at tt_0p70v_125c, -16.38 ps in the table
+       against a fail at -14.38 ps; the RESETN removal of DFFASRHQNx1 at tt_0p55v_25c
+       and tt_0p70v_125c; its SETN removal at tt_0p70v_125c). Set against the
+       operating-point start of f3da72a, 18 table edges of the clocked start lie lower
+       by more than the bound.
+     - open
+     - The 18 edges are left out of the Liberty and listed as misses with their
+       measured gap. The searches must take the greatest value over a clocked and a DC
+       start (``plan:start_history`` in ``signoff/pending``).
+     - signoff's arcs check; the comparison of the two libraries is a probe, not a test

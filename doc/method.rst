@@ -137,6 +137,16 @@ The two points of the random draw, searched from the saved start, land at -23.33
 -4.70 ps, within the bound of the direct values; from the old start the same searches
 gave -26.78 and -8.68 ps (probe of 2026-12-21 on this machine).
 
+The clocked start is not the only history a cell can have. A flop held by a stopped
+clock (behind a clock gate) or by an asynchronous pin relaxes towards the DC state, and
+for some tables that state is the harder one. Against the operating-point start of the
+library of f3da72a, 18 of the 110 constraint table edges of the clocked start lie lower
+by more than the bound at some entry, by up to 14.7 ps (the RESETN removal of
+DFFASRHQNx1 at tt_0p55v_25c, 70.48 against 85.13 ps at 320 / 5 ps). Signoff's arcs check,
+which reaches its states without a clock pulse, found four of them at its grid points.
+Those 18 edges are left out of the Liberty and stand on ``signoff/pending`` as misses,
+until the searches take the greatest value over both starts (``plan:start_history``).
+
 Pin capacitance and leakage keep their own starts. A capacitance run toggles its pin
 twice before the measured edges and holds no stored value, and a leakage run is a DC
 operating point. A probe of 2026-12-21 ran every capacitance deck of DFFHQNx2 and DHLx1

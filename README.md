@@ -158,17 +158,18 @@ signoff's arcs check compares three states a cell with its own runs. The planted
 (`swap_vil_vih`, `swap_constraint_edges` and the two code mutations of the timing
 reduction) each turned their row from pass to fail.
 
-The main run's summary is the project's benchmark. `margin-atlas run --publish --jobs 8`
-of 2026-12-20 on this machine built the five cells at the three corners in 41 min 34 s
-of wall time with 8 workers (10,248 ngspice runs of 17,813 CPU seconds summed, 4,569
-jobs from the cache, job-control overhead 1.4%). The constraint points were added by
-three later runs of the same command, which took their unchanged points from the cache:
-12,100 runs of 23,907 CPU seconds in 82 min on 6 workers, 6,840 runs of 13,937 CPU
-seconds in 35 min on 8 workers, and 912 runs of 1,901 CPU seconds in 6 min on 8
-workers. A run of 312 jobs added leakage. [reports/budget.md](reports/budget.md) counts
-every job of the library, cached or not, against the plan's budget per corner and step:
-constraints take 2.9 to 3.7 times the runs and 6.0 to 9.7 times the core-seconds of the
-plan, because the tables grew and a search costs more than planned.
+The main run's summary is the project's benchmark. `margin-atlas run --publish --jobs 7`
+of 2026-12-21 (commit 177959d, every timed run from a clocked start) built the five
+cells at the three corners from an empty cache in 98 min 32 s of wall time with 7
+workers: 25,773 ngspice runs of 38,156 CPU seconds summed, job-control overhead 1.1%.
+Tests of the same change ran beside it for part of that time on the eighth core.
+[reports/budget.md](reports/budget.md) counts every job of the library against the
+plan's budget per corner and step: constraints take 2.9 to 3.8 times the runs and 5.4
+to 9.1 times the core-seconds of the plan, because the tables grew and a search costs
+more than planned. A constraint trial cost 1.5 to 2.0 core-seconds a run in that run.
+A single trial deck of DFFHQNx2 at tt_0p55v_25c, run alone, took 0.76 s from the saved
+clocked start and 0.90 s from the old operating-point start (1.30 s and 1.64 s at
+320 / 320 ps), so the clocked start itself makes a trial cheaper.
 
 `bash .ci/run` on a clean clone of 2026-12-21 (commit f545e36, the repairs of the job
 layer), held to two cores of this machine with `taskset -c 0,1` and an empty HOME, with

@@ -12,7 +12,7 @@ The command took 98 min 32 s of wall time on 7 workers. It ran 25773 of its 2577
 |---|---|---|---|---|---|---|---|
 | margins | dc 32 | 32 | 200 | 0.16 | 30.5 | 60 | 0.51 |
 | delay and slew | tran 1,324 | 1,324 | 980 | 1.35 | 873.7 | 780 | 1.12 |
-| constraints | cons 8,066, clocked 33 | 8,099 | 2,160 | 3.75 | 15,801.7 | 1,730 | 9.13 |
+| constraints | cons 8,066, clocked 33 | 8,099 | 2,160 | 3.75 | 15,801.6 | 1,730 | 9.13 |
 | pulse widths, capacitance, leakage | state 112, cap 56, leak 104 | 272 | 240 | 1.13 | 125.4 | 170 | 0.74 |
 
 ## tt_0p70v_125c
@@ -22,7 +22,7 @@ The command took 98 min 32 s of wall time on 7 workers. It ran 25773 of its 2577
 | margins | dc 32 | 32 | 200 | 0.16 | 24.3 | 60 | 0.41 |
 | delay and slew | tran 1,323 | 1,323 | 980 | 1.35 | 662.9 | 780 | 0.85 |
 | constraints | cons 6,287, clocked 33 | 6,320 | 2,160 | 2.93 | 9,412.3 | 1,730 | 5.44 |
-| pulse widths, capacitance, leakage | state 112, cap 56, leak 104 | 272 | 240 | 1.13 | 101.1 | 170 | 0.59 |
+| pulse widths, capacitance, leakage | state 112, cap 56, leak 104 | 272 | 240 | 1.13 | 101.2 | 170 | 0.60 |
 
 ## tt_0p70v_25c
 
@@ -48,5 +48,5 @@ At tt_0p70v_25c, pulse widths, capacitance, leakage is over budget: 272 runs aga
 ## Why
 
 Delay and slew: the arcs with several side states (ICGx1 CLK to GCLK in three and four states, DFFASRHQNx1's set and clear in four) run every grid point once per state, so a corner takes 1,323 runs where the plan counted one state per edge.
-Constraints: a search takes about 10 runs where the plan counted 6, because each bracket around the neighbour's value is bisected down to 0.5 ps from 8 ps or more and every point runs once at its far offset, and a constraint run costs 1.6 to 1.9 core-seconds where the plan counted 0.8, because a sequence holds two or three edges and settles after the last. Where the constraint proof asked for more index points, a table holds 16 or 25 points where the plan counted 9. The pulse widths are counted here as well.
+Constraints: a search takes about 10 runs where the plan counted 6, because each bracket around the neighbour's value is bisected down to 0.5 ps from 8 ps or more and every point runs once at its far offset, and a constraint run costs 1.5 to 2.0 core-seconds where the plan counted 0.8 (0.92 to 1.15 on a quiet machine with six workers, 1.5 to 2.0 in the run of seven workers that made this report), because a sequence holds two or three edges and settles after the last. Where the constraint proof asked for more index points, a table holds 16 or 25 points where the plan counted 9. The pulse widths are counted here as well, and so are the clocked settling runs, one for each state that a delay, slew or constraint run starts from (99 for the five cells at three corners).
 Pulse widths, capacitance, leakage: leakage takes two runs for each whole reachable state, a 1 ns settling run and the operating point started from it, where the plan counted one run.
