@@ -80,7 +80,7 @@ def walk(mapping, inputs, loops, vectors, stored):
 
 
 def plan_load(context, mapping, target):
-    """The clock sequence that loads the target state, by the rules of the module text."""
+    """The clock sequence that loads the target state (doc/method.rst, Clocked starts)."""
     cell = context.cell
     clock = clock_pin(context)
     inputs = list(cell.inputs)
