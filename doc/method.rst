@@ -137,6 +137,26 @@ The two points of the random draw, searched from the saved start, land at -23.33
 -4.70 ps, within the bound of the direct values; from the old start the same searches
 gave -26.78 and -8.68 ps (probe of 2026-12-21 on this machine).
 
+The clocked start moved these figures against the library of f3da72a (a comparison of
+the two Liberty files of every corner, entry by entry):
+
+=============  ========================  =======================  ===========================
+corner         delay, largest move       slew, largest move       constraint, largest move
+=============  ========================  =======================  ===========================
+tt_0p70v_25c   +1.02 ps (DHLx1 CLK-Q)    +0.32 ps (DFFASRHQNx1)   +13.40 ps (DFFASRHQNx1
+                                                                  RESETN recovery)
+tt_0p55v_25c   +2.52 ps (DFFASRHQNx1     +0.54 ps (DFFASRHQNx1)   +36.35 ps (DFFASRHQNx1
+               CLK-QN fall, of 382 ps)                            RESETN recovery)
+tt_0p70v_125c  +0.56 ps (DHLx1 CLK-Q)    +0.17 ps (DFFASRHQNx1)   +5.65 ps (DFFASRHQNx1
+                                                                  D setup fall)
+=============  ========================  =======================  ===========================
+
+No delay moved by more than 2.2% (DFFASRHQNx1 CLK to QN fall at tt_0p55v_25c, 94.67 to
+96.75 ps at 5 ps and 0.72 fF) and no slew by more than 1.3%. Of the 110 constraint
+table edges, 88 moved by more than 0.5 ps somewhere. The D setup fall tables of both
+flops rose by 3.4 to 6.0 ps, as the random draw foretold. Pin capacitance, leakage and
+the noise margins did not move.
+
 The clocked start is not the only history a cell can have. A flop held by a stopped
 clock (behind a clock gate) or by an asynchronous pin relaxes towards the DC state, and
 for some tables that state is the harder one. Against the operating-point start of the

@@ -121,7 +121,8 @@ models carry no process token in their file names and are listed apart.
 ## Results
 
 Noise margins of the library, between the worst output pin and the worst input pin of
-the five cells (`reports/<corner>/margins.md`, from the main run of 2026-12-20):
+the five cells (`reports/<corner>/margins.md`, from the main run of 2026-12-20 and the
+same in that of 2026-12-21):
 
 | corner | NML | NMH |
 |---|---|---|
@@ -130,33 +131,44 @@ the five cells (`reports/<corner>/margins.md`, from the main run of 2026-12-20):
 | tt_0p70v_125c | 234.9 mV | 214.5 mV |
 
 `signoff run signoff/margin_atlas.toml` on the committed files, in the clean-clone CI run
-of 2026-12-21 quoted below, passed 15 of 15 logic items, 394 of 394 arcs items (delay,
+of 5eb242a quoted below, passed 15 of 15 logic items, 375 of 375 arcs items (delay,
 slew, capacitance, leakage, and setup, hold, recovery, removal and pulse width at a grid
-point), 57 liberty items and the rebuilt sample. The median error of our delay and slew
-tables against the kit's own at tt_0p70v_25c is 3.64% over 1,540 entries (bar: 25%, from
-signoff's reference table of that run). Our constraint tables lie 16% from the kit's at
-the median,
-which signoff prints and does not judge, because the definitions differ (ours push the
-output 10% late).
+point), 57 liberty items, 15 of 15 spec items, 4 of 4 planted faults and the rebuilt
+sample, and ended in `SIGNOFF PASS`. The median error of our delay and slew tables
+against the kit's own at tt_0p70v_25c is 3.54% (bar: 25%, from signoff's reference
+table of that run). Our constraint tables lie 16.6% from the kit's at the median, which
+signoff prints and does not judge, because the definitions differ (ours push the output
+10% late).
 
-Our own benches, in the signoff run of the constraint proof of 2026-12-21 (`signoff run
-signoff/margin_atlas.toml --only spec`, before the one miss below was left out):
+Our own benches, in a signoff run of 2026-12-21 on the clocked-start library of 177959d
+(`signoff run signoff/margin_atlas.toml --only spec,arcs` on six cores, before the 19
+misses below were left out):
 
 | bench | figure | worst | bar |
 |---|---|---|---|
-| margin proof | worst VIL, VIH, VOL or VOH error over 5% or 10 mV | 0.053 | 1 |
-| constraint proof | broken brackets between grid points | 2 (one table edge, judged in the committed and the fresh sample table) | 0 |
-| constraint proof | worst searched error over 5% or 2 ps | 0.550 (DFFASRHQNx1 SETN pulse width, tt_0p55v_25c) | 1 |
+| margin proof | worst VIL, VIH, VOL or VOH error over 5% or 10 mV | 0.053 (ICGx1, tt_0p55v_25c) | 1 |
+| constraint proof | broken brackets between grid points | 1 (DFFASRHQNx1 CLK high pulse at 60 ps, tt_0p70v_125c) | 0 |
+| constraint proof | worst searched error over 5% or 2 ps | 0.557 (ICGx1 CLK low pulse, tt_0p70v_125c) | 1 |
 
-The constraint proof judged 420 brackets at the middle of every interval of the 111
-constraint table edges (per corner and cell). Constraint tables start on 5, 40 and
-320 ps, and the proof asked for more points in three rounds (`doc/method.rst`,
-Constraints). One edge still misses, the CLK high pulse width of DFFHQNx2 at
-tt_0p55v_25c at 120 ps, and it is left out of that corner's Liberty and listed in
-`signoff/pending`. Leakage is written for every reachable state of the five cells, and
-signoff's arcs check compares three states a cell with its own runs. The planted faults
-(`swap_vil_vih`, `swap_constraint_edges` and the two code mutations of the timing
-reduction) each turned their row from pass to fail.
+Every bracket and searched run of the constraint proof loads its state by a clock pulse
+in its own deck. The D setup fall tables of both flops, searched that way at 240 / 240 ps
+at every corner, differ from the Liberty by 0.08 to 0.26 of the bound, and the two points
+at which a random draw found the old start optimistic now agree with the values
+searched apart from the project: DFFHQNx2 at tt_0p55v_25c, 224.98 / 269.79 ps, -23.09 ps
+in the Liberty against -22.56 ps, and DFFASRHQNx1 at tt_0p70v_25c, 248.67 / 212.32 ps,
+-4.26 against -4.66 ps.
+
+Constraint tables start on 5, 40 and 320 ps, and the proof asked for more points in
+three rounds (`doc/method.rst`, Constraints). Twenty table edges stand on
+`signoff/pending` as misses and are left out of the Liberty: the CLK high pulse width of
+DFFHQNx2 at tt_0p55v_25c and of DFFASRHQNx1 at tt_0p70v_125c, which break a bracket, and
+18 edges that the clocked start puts lower than the DC start of the library of f3da72a
+by more than the bound (`doc/method.rst`, Clocked starts). Four of those 18 failed
+signoff's arcs check, which reaches its states without a clock pulse. Leakage is
+written for every reachable state of the five cells, and signoff's arcs check compares
+three states a cell with its own runs. The planted faults (`swap_vil_vih`,
+`swap_constraint_edges` and the two code mutations of the timing reduction) each turned
+their row from pass to fail in the CI run quoted below.
 
 The main run's summary is the project's benchmark. `margin-atlas run --publish --jobs 7`
 of 2026-12-21 (commit 177959d, every timed run from a clocked start) built the five
@@ -170,6 +182,13 @@ more than planned. A constraint trial cost 1.5 to 2.0 core-seconds a run in that
 A single trial deck of DFFHQNx2 at tt_0p55v_25c, run alone, took 0.76 s from the saved
 clocked start and 0.90 s from the old operating-point start (1.30 s and 1.64 s at
 320 / 320 ps), so the clocked start itself makes a trial cheaper.
+
+`bash .ci/run` on a clean clone of 5eb242a (the clocked starts), held to two cores with
+`taskset -c 0,1` and an empty HOME, ended in `SIGNOFF PASS` in 110 minutes, far over the
+60-minute limit: unit tests 381 s (466 passed), the CI sample 1,450 s for 2,590 runs of
+2,804 CPU seconds, the margins 90 s, and signoff's arcs 3,806 s, our benches 3,925 s and
+planted faults 684 s side by side. The proof benches now load each state by a clock
+pulse in every bracket deck. Nothing else of ours ran on the machine during it.
 
 `bash .ci/run` on a clean clone of 2026-12-21 (commit f545e36, the repairs of the job
 layer), held to two cores of this machine with `taskset -c 0,1` and an empty HOME, with
@@ -193,8 +212,10 @@ architecture's CI table (`ci:two_core_minutes` in `signoff/pending`).
 - The margin proof takes its list of curves from the result table, so a reduction that
   drops a kept curve is not caught by it (finding N6 in
   [doc/design_review.rst](doc/design_review.rst)).
-- One constraint table edge (the CLK high pulse width of DFFHQNx2 at tt_0p55v_25c)
-  misses the constraint proof at 120 ps and is left out of that corner's Liberty. It
-  stands on `signoff/pending` as `miss:constraint:...` with its measured error.
+- Twenty constraint table edges are left out of the Liberty and stand on
+  `signoff/pending` as `miss:constraint:...` with their measured error: two pulse widths
+  that break a bracket of the constraint proof, and 18 edges that a DC start puts higher
+  than the clocked start by more than the bound, until the searches take the worst of
+  both starts (`plan:start_history`).
 - Internal power is not built.
 - SDFLx1 stays out of the library because some of its transients collapse (finding C1).
