@@ -26,7 +26,6 @@ KEPT_PS = 2.0
 @dataclasses.dataclass(frozen=True)
 class Load:
     """A loading sequence: input levels before it, the loop values forced at its start, its edges."""
-    cell: str
     start: tuple
     forced: tuple
     edges: tuple
@@ -107,7 +106,7 @@ def plan_load(context, mapping, target):
                 vectors.append(dict(vectors[-1], **{pin: final[pin]}))
                 edges.append((pin, "R" if final[pin] else "F"))
         if all(walk(mapping, inputs, loops, vectors, stored) == target for stored in (opposite, wanted)):
-            return Load(cell.name, tuple((p, vectors[0][p]) for p in inputs),
+            return Load(tuple((p, vectors[0][p]) for p in inputs),
                         opposite, tuple(edges), key_of(target))
     raise AtlasError(f"{cell.name} at {context.corner.name}: no pulse of {clock} loads the state "
                      f"{describe(target)} from both stored values")
