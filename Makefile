@@ -18,5 +18,5 @@ library: $(VENV)/ready
 	$(PYTHON) -m margin_atlas run --publish $(if $(JOBS),--jobs $(JOBS))
 
 sample: $(VENV)/ready
-	$(PYTHON) -m margin_atlas run --sample $(if $(JOBS),--jobs $(JOBS))
-	$(PYTHON) -m margin_atlas run --steps margins $(if $(JOBS),--jobs $(JOBS))
+	$(PYTHON) -m margin_atlas run --sample --part sample $(if $(JOBS),--jobs $(JOBS))
+	$(PYTHON) -m margin_atlas run --steps margins --part margins $(if $(JOBS),--jobs $(JOBS))

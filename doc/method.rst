@@ -120,8 +120,15 @@ loads by ``CLK=R CLK=F`` with D high. Its hold rise (``CLK=0 D=0 QN=0``) loads w
 high and then lowers D. A state that no pulse loads is an error naming it.
 
 Each edge of the sequence is a 20 ps ramp. The first starts at 100 ps, the next ones
-200 ps apart, and the run ends 500 ps after the last edge, all but the ramp scaled by
-(0.7 V / VDD)^2 (``decks/clocked_settle.sp``, at most 0.5 ps steps). The state is checked
+200 ps apart, and the run ends 200 ps after the last edge, all but the ramp scaled by
+(0.7 V / VDD)^2 (``decks/clocked_settle.sp``, at most 0.5 ps steps). The rest after the
+last edge was 500 ps until the trial-cost rules below. A probe of 2026-12-21 searched
+four points to 1/64 ps at a 0.5 ps step after a rest of 500 and of 200 ps: the D setup
+fall of DFFHQNx2 at 240 / 240 ps moved by -0.106 ps at tt_0p55v_25c and by -0.012 ps in
+the proof's own deck at tt_0p70v_25c, and the RESETN removal (320 / 5 ps) and recovery
+(320 / 320 ps) of DFFASRHQNx1 at tt_0p55v_25c by -0.010 and -0.008 ps, each within a
+quarter of the search's resolution, while each deck of the constraint proof, which
+carries the sequence, got 300 ps times (0.7 V / VDD)^2 shorter. The state is checked
 at the end like the leakage settling runs (every net of the state on its side of half
 the supply), and every node voltage of the last point is given back to each run of that
 state by ``.ic``, the supplies and input pins left out. One settling run serves every
@@ -131,11 +138,13 @@ of their own after the reachable states (99 runs for the five cells at three cor
 Given every node, the start is the same as a pulse in the run's own deck. A CLK-to-QN
 delay of DFFHQNx2 at tt_0p70v_25c at a setup of 15 ps, 40 / 40 ps, agrees to 0.1 ps
 either way (``test_a_trial_from_the_saved_state_matches_one_after_a_pulse_in_its_deck``),
-and the searches of three fixed points, one per corner, agree to 0.5 ps with searches
-whose decks hold the pulse at a 0.5 ps step (``test_the_saved_start_agrees_with_a_pulse_in_the_deck_at_a_half_picosecond_step``).
-The two points of the random draw, searched from the saved start, land at -23.33 ps and
--4.70 ps, within the bound of the direct values; from the old start the same searches
-gave -26.78 and -8.68 ps (probe of 2026-12-21 on this machine).
+and at three fixed points, one per corner, a deck that holds the pulse at a 0.5 ps step
+works 0.5 ps above the flow's searched value and fails 0.5 ps below it
+(``test_the_flow_search_agrees_with_the_half_picosecond_step_and_the_full_window_and_a_pulse_in_the_deck``,
+Trial cost below). The two points of the random draw, searched from the saved start, land
+within the bound of the direct values in the suite; with the 500 ps rest and a 0.5 ps step
+they landed at -23.33 ps and -4.70 ps, and from the old start the same searches gave
+-26.78 and -8.68 ps (probe of 2026-12-21 on this machine).
 
 The clocked start moved these figures against the library of f3da72a (a comparison of
 the two Liberty files of every corner, entry by entry):
@@ -332,6 +341,78 @@ tt_0p70v_25c stays near 53 ps up to 40 ps of transition (55.4 ps at 40 ps), and 
 there it grows with the transition, to 68.1 ps at 80 ps, 126.3 ps at 160 ps and
 238.5 ps at 320 ps. A straight line over 40 to 320 ps or 40 to 160 ps misses that bend.
 
+Trial cost
+----------
+
+Constraint and pulse-width trials are most of the library's runs, so the cost of one
+trial is set by two rules, each with a test, and neither moves a table by more than a
+fraction of the search's 0.5 ps resolution.
+
+The largest time step of a trial deck is set per kind of deck: setup and hold,
+recovery and removal, pulse width, and the constraint proof's bracket deck, which loads
+its state by a clock pulse in the deck itself. ``python3 -m margin_atlas.steprule``
+searches each of 24 fixed points (``[[step_rule]]`` in ``margin_atlas.toml``, six a
+kind: all three corners, the 5 ps and the 320 ps transitions, both edges where the
+table has both) to 1/64 ps once with a tight reference (``reltol=1e-4`` and a 0.1 ps
+step) and once at each of 0.5, 1, 2 and 4 ps, every search over the full window and
+with its own far-offset run. A step is allowed for a kind when every point of that kind
+lies within 0.125 ps of the reference (a quarter of the resolution), and so does every
+smaller step. ``reports/step_rule.md`` holds every point; the worst errors were:
+
+================  =========  =========  =========  =========  ===========
+kind              at 0.5 ps  at 1 ps    at 2 ps    at 4 ps    chosen step
+================  =========  =========  =========  =========  ===========
+setup and hold    0.012 ps   0.082 ps   0.340 ps   1.324 ps   1 ps
+recovery and      0.047 ps   0.164 ps   0.387 ps   0.715 ps   0.5 ps
+removal
+pulse width       0.012 ps   0.047 ps   0.188 ps   0.621 ps   1 ps
+proof bracket     0.012 ps   0.035 ps   0.176 ps   0.703 ps   1 ps
+================  =========  =========  =========  =========  ===========
+
+The recovery and removal decks keep 0.5 ps because the RESETN removal of DFFASRHQNx1 at
+tt_0p55v_25c, 5 / 5 ps, moved by 0.164 ps at 1 ps. The steps stand in
+``[timing.trial_step_ps]``, and a test holds them against the report. A second
+simulation stays in the suite (``test_each_kind_at_its_step_lies_within_a_quarter_resolution_of_the_tight_reference``):
+at the cheapest point of each kind, 0.70 V and 5 ps edges, the value searched to 1/64 ps
+at the kind's step must be bracketed by the reference, which works 0.125 ps above it and
+fails 0.125 ps below it. The error control does not set the cost: on a DFFHQNx2 setup
+trial at tt_0p70v_25c ``trtol`` 0.15, 1 and 7 took the same 1,664 iterations at the
+0.5 ps step (probe of 2026-12-21 on 8c425dd).
+
+A trial runs only as long as its judge reads. The full window runs twice the settling
+time past the end of the last edge (``2 (0.7 V / VDD)^2 (100 + 20 C_load / fF)`` ps). A
+search's far-offset run gives the output's delay D and its settling tail S, from its
+last 50% crossing to its last moment outside 10% of the supply from the rail it ends at.
+A later trial whose reference edge (the edge its output is timed from) is also its last
+edge stops at the end of that edge plus 1.1 D plus 2 S, never later than the full window
+(``constraints.stop_ps``): a setup or a recovery with the data before the clock. A
+passing output has crossed by 1.1 D past the reference edge and has settled within the
+tail. A later crossing fails the pass rule in any window, seen or not, and an output
+still on its way to the rail at the stop fails as not settled
+(``test_a_trial_that_settles_late_fails_in_the_short_window``).
+
+Every other trial keeps the full window: the far run and the first trial beside it,
+a sequence that holds its level (a removal, a latch hold, a disabling ENA), whose judge
+reads the whole window for a move, and a sequence in which an edge follows the
+reference edge (a hold, a pulse width, a setup with the data after the clock), because
+that edge can undo the output late. The first library run under these rules gave the
+short stop to every trial whose output moves, and the SETN low pulse width of
+DFFASRHQNx1 at tt_0p55v_25c came out 1.36 ps lower at 5 ps. Searched both ways in the
+two CLK-high states, it was 52.12 and 52.37 ps with the short stop and 53.29 and
+53.61 ps with the full window: a 52.7 ps pulse sets QN 10.5 ps after SETN rises, and QN
+goes back 169 to 193 ps after it, because the master still holds the other value. That
+trial must now fail in the flow's deck
+(``test_a_pulse_whose_output_goes_back_late_fails_in_the_flow_deck``). What the short
+stop of a setup cannot see is an output that crosses in time and leaves its rail again
+past the stop with no later edge to cause it, which only a master still resolving at
+the clock edge could do.
+
+At three fixed points, one per corner, the flow's search (saved start, the kind's step,
+the short stop) agrees to 0.5 ps with a search from the same start at the 0.5 ps step
+over the full window, and a deck that loads the state by its own clock pulse at
+0.5 ps works 0.5 ps above the flow's value and fails 0.5 ps below it
+(``test_the_flow_search_agrees_with_the_half_picosecond_step_and_the_full_window_and_a_pulse_in_the_deck``).
+
 Leakage
 -------
 
@@ -442,8 +523,9 @@ The runner keeps a log of every job: its name, whether it came from the cache, t
 and wall seconds of its ngspice process (0 for a cache hit) and the CPU seconds of the
 run that made its raw file. ``jobs.write_job_log`` writes it as ``build/job_log.csv``,
 and ``report.budget_report`` sums it per corner and step against the budget rows of the
-design (``dc`` for margins, ``tran`` for delay and slew, ``cons`` for constraints, and
-``state``, ``cap`` and ``leak`` for pulse widths, capacitance and leakage). A row whose
+design (``dc`` for margins, ``tran`` for delay and slew, ``cons`` and ``clocked`` for
+constraints and pulse widths, and ``state``, ``cap`` and ``leak`` for capacitance and
+leakage), with the mean core-seconds a run of each row. A row whose
 count of runs is over its budget needs a reason under ``[budget.why]`` in the
 configuration, and ``run`` fails without one. A row over in core-seconds alone is
 reported with its mean core-seconds a run and does not stop the command, because
@@ -451,6 +533,15 @@ core-seconds follow the host. The margins of every corner in CI took 146.2 CPU s
 for 400 runs in one clean-clone run of 2026-12-21 and 204.6 in the next on the same
 code, where the 32 curves at tt_0p70v_25c took 63.3 core-seconds against the 60 of the
 budget and failed CI before this rule.
+
+A runner may be given a limit by count: it refuses to start an ngspice run past it and
+names the job, while the runs already made stay in the cache. CI gives each of its parts
+that runs ngspice a fixed count from ``[ci.runs]`` in ``margin_atlas.toml``: ``run
+--sample --part sample`` and ``run --steps margins --part margins`` in ``make sample``, and
+every proof bench for its cell and corner. ``tests/test_ci_budget.py`` sums those counts
+at the mean core-seconds a run of ``[ci.core_s_per_run]`` against the minutes that the
+design's CI table plans on two cores, and a part over its plan must stand on
+``signoff/pending`` as ``ci:part:ROW`` with its minutes.
 
 A transient whose time step collapses after time zero ("timestep too small; time =")
 is run again with its maximum step divided by 8, and then by 16. The ladder is fixed, so
@@ -510,7 +601,10 @@ pin's curves with its own code and compares VIL, VIH, VOL and VOH with the resul
 in ``build/`` and with the committed Liberty. The printed ``error_ratio`` is the worst
 error over its bound, 5% of the value or 10 mV, whichever is larger. The proof
 shares no code with ``margins.py``. It takes the list of curves from the result table,
-so a curve that the reduction drops is not seen by this bench.
+so a curve that the reduction drops is not seen by this bench. Its decks run one
+ngspice process per core the bench may use (the CPU affinity, as ``run`` takes it), and
+it refuses to start when the curves are more than ``[ci.runs]`` gives it for the cell
+and corner.
 
 Constraint proof
 ----------------
@@ -524,12 +618,19 @@ index these points are 22.5/22.5, 100/100 and 240/240 ps. Where the two axes dif
 length, the shorter one stays on its last middle. The bound is 5% of the value or 2 ps,
 whichever is larger. A point holds when the cell works at the value plus the bound in
 every side state and fails at the value less the bound in at least one, by the same
-pass rule as the search, with the far offset run again for its delay. The bench prints
+pass rule as the search, with the far offset run again for its delay. The runs go in
+rounds: the far runs first, whose delay and settling tail set the stop of the others
+(Trial cost, above), then every side state above the value and the first one below it,
+then each further side state below it only while none has failed there, in the order of
+the description. Every run takes the bracket deck's step (1 ps). The bench prints
 the count of broken brackets (``broken``, which must be 0) and, for a few points
 searched in full, the worst error over the bound (``error_ratio``, at most 1). The
 searched points are those that ``[[proof.searched]]`` in ``margin_atlas.toml`` names for
 the cell and corner (the D setup fall of both flops at 240 / 240 ps at every corner, and
-the two points of the random draw), else the first and the last bracket point.
+the two points of the random draw), else the first and the last bracket point. It also
+prints its count of ngspice runs and their core-seconds, and stops with an error before
+it would start more runs than ``[ci.runs]`` in ``margin_atlas.toml`` gives it for the
+cell and corner.
 
 Every bracket and searched run loads its state by the clock sequence of Clocked starts
 at the front of its own deck, where the flow's search starts its trials from the saved

@@ -31,6 +31,8 @@ def parse(argv):
     run.add_argument("--cells", help="comma-separated cell names (default: all built cells)")
     run.add_argument("--steps", default=",".join(flow.STEPS), help="margins,timing")
     run.add_argument("--sample", action="store_true", help="the CI sample: its cells at its corner")
+    run.add_argument("--part", default=None,
+                     help="a CI part of [ci.runs]: the run starts no more ngspice runs than its configured count")
     run.add_argument("--jobs", type=worker_count, help="workers, one ngspice process each (default: one per core)")
     run.add_argument("--build", default="build", help="build folder (default: build)")
     run.add_argument("--publish", action="store_true", help="copy Liberty files and reports into the project")
@@ -216,6 +218,7 @@ def run(project, args, command):
         if refused:
             raise AtlasError(f"--publish refused: this run does not build every step of every cell at "
                              f"{', '.join(refused)}, so its Liberty files and reports would hold older tables")
+    limit = None if args.part is None else project.ci_runs(args.part)
     build = Path(args.build)
     check_build(project, build)
     kit = flow.open_kit(project)
@@ -227,7 +230,7 @@ def run(project, args, command):
         stamp = stamp_of(command, version)
         contexts = flow.prepare(project, kit, corners_, cells, build)
         runner = flow.make_runner(kit, build, args.jobs, version=version, progress=jobs.Progress(),
-                                  watchdog_minutes=args.watchdog)
+                                  watchdog_minutes=args.watchdog, limit=limit)
         results = flow.characterise(contexts, runner, steps, project.timing)
         flow.save_results(build, results, stamp)
         entries = flow.update_manifest(build, corners_, cells, steps, version)

@@ -18,7 +18,7 @@ from margin_atlas.timing import PS, slowness
 RAMP_PS = 20.0
 FIRST_EDGE_PS = 100.0
 EDGE_GAP_PS = 200.0
-REST_PS = 500.0
+REST_PS = 200.0
 STEP_PS = 0.5
 KEPT_PS = 2.0
 

@@ -25,12 +25,27 @@ class Project:
     description: dict
     budget_why: dict
     proof_searched: list = dataclasses.field(default_factory=list)
+    step_rule: list = dataclasses.field(default_factory=list)
+    ci: dict = dataclasses.field(default_factory=dict)
 
     def corner(self, name):
         for corner in self.corners:
             if corner.name == name:
                 return corner
         raise AtlasError(f"unknown corner '{name}' (configured: {', '.join(c.name for c in self.corners)})")
+
+    def ci_runs(self, part, cell=None, corner=None):
+        """The configured count of ngspice runs a CI part may start ([ci.runs]); a bench's is per
+        cell and corner."""
+        runs = self.ci.get("runs", {}).get(part)
+        where = f"[ci.runs] {part}"
+        if cell is not None:
+            runs = (runs or {}).get(cell, {}).get(corner) if isinstance(runs, dict) else None
+            where += f" {cell} {corner}"
+        if isinstance(runs, bool) or not isinstance(runs, int) or runs < 1:
+            raise AtlasError(f"{where}: the configuration gives no count of ngspice runs ({runs!r}); every CI "
+                             f"part runs a fixed, configured count")
+        return runs
 
     def cell(self, name):
         if name not in self.description:
@@ -61,7 +76,9 @@ def load_project(root=ROOT, path=None):
             sample=dict(data["sample"]), timing=dict(data["timing"]),
             description=read_toml(root / data["cells_file"]),
             budget_why=dict(data.get("budget", {}).get("why", {})),
-            proof_searched=list(data.get("proof", {}).get("searched", [])))
+            proof_searched=list(data.get("proof", {}).get("searched", [])),
+            step_rule=list(data.get("step_rule", [])),
+            ci=dict(data.get("ci", {})))
     except KeyError as error:
         raise AtlasError(f"{path}: missing key {error}") from None
     check_description(project)
@@ -98,6 +115,9 @@ def check_description(project):
                 if key in entry:
                     check_index(entry[key], f"{name}: constraint {entry['timing_type']} of {entry['pin']} {key}")
     check_index(project.timing.get("constraint_transition_ps"), "[timing] constraint_transition_ps")
+    from margin_atlas import constraints
+    for kind in constraints.DECK_KINDS:
+        constraints.trial_step(project.timing, kind)
     check_searched(project)
     sample = project.sample
     if sample.get("corner") not in [c.name for c in project.corners]:
@@ -131,3 +151,42 @@ def check_index(values, where):
             or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0 for v in values)
             or any(b <= a for a, b in zip(values, values[1:]))):
         raise AtlasError(f"{where} must be two or more positive numbers, rising, not {values!r}")
+
+
+# CI parts with a configured count of ngspice runs, and the row of the design's CI table
+# whose minutes they share
+CI_PARTS = {"sample": "sample", "margins": "sample", "margin_proof": "benches", "constraint_proof": "benches"}
+BENCH_PARTS = {"margin_atlas.verify margins": "margin_proof", "margin_atlas.proof_constraints": "constraint_proof"}
+
+
+def bench_parts(signoff_config):
+    """(part, cell) of every [[bench]] of the signoff configuration."""
+    found = []
+    for bench in read_toml(signoff_config).get("bench", []):
+        command = bench.get("command", "")
+        parts = [part for text, part in BENCH_PARTS.items() if f"-m {text} " in command]
+        if len(parts) != 1 or not bench.get("cell"):
+            raise AtlasError(f"{signoff_config}: bench {bench.get('name')!r} runs {command!r}, which is no CI part "
+                             f"with a count of runs")
+        found.append((parts[0], bench["cell"]))
+    return found
+
+
+def ci_minutes(project, benches):
+    """Minutes of each row of the CI table on the configured cores: the configured count of
+    runs of each part at its measured mean core-seconds a run. A bench runs at every corner."""
+    cores = project.ci.get("cores")
+    costs = project.ci.get("core_s_per_run", {})
+    if isinstance(cores, bool) or not isinstance(cores, int) or cores < 1:
+        raise AtlasError(f"[ci] cores = {cores!r} must be a whole number of cores")
+    core_seconds = {}
+    counted = [(part, project.ci_runs(part)) for part in ("sample", "margins")]
+    counted += [(part, project.ci_runs(part, cell, corner.name)) for part, cell in benches
+                for corner in project.corners]
+    for part, runs in counted:
+        cost = costs.get(part)
+        if isinstance(cost, bool) or not isinstance(cost, (int, float)) or not cost > 0:
+            raise AtlasError(f"[ci.core_s_per_run] {part} = {cost!r} must be the measured core-seconds a run")
+        row = CI_PARTS[part]
+        core_seconds[row] = core_seconds.get(row, 0.0) + runs * cost
+    return {row: seconds / cores / 60.0 for row, seconds in core_seconds.items()}

@@ -97,6 +97,33 @@ def is_pulse(entry):
     return entry["timing_type"] == "min_pulse_width"
 
 
+# kinds of trial deck, each with its own largest time step ([timing.trial_step_ps]);
+# "bracket" is the constraint proof's deck, which loads its state by a clock pulse in itself
+DECK_KINDS = ("setup_hold", "recovery_removal", "pulse_width", "bracket")
+
+
+def deck_kind(timing_type):
+    """The kind of trial deck the flow runs for a constraint of this timing type."""
+    if timing_type == "min_pulse_width":
+        return "pulse_width"
+    if timing_type.startswith(("recovery", "removal")):
+        return "recovery_removal"
+    if timing_type.startswith(("setup", "hold")):
+        return "setup_hold"
+    raise AtlasError(f"no trial deck kind for timing type {timing_type!r}")
+
+
+def trial_step(defaults, kind):
+    """The largest time step of a kind of trial deck, from [timing.trial_step_ps]."""
+    steps = defaults.get("trial_step_ps")
+    if not isinstance(steps, dict) or kind not in steps:
+        raise AtlasError(f"[timing.trial_step_ps] gives no step for {kind} decks")
+    value = steps[kind]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise AtlasError(f"[timing.trial_step_ps] {kind} = {value!r} must be a positive number of ps")
+    return float(value)
+
+
 def grid(entry, defaults):
     """Constrained pin transitions and related pin transitions; one axis for a pulse width."""
     slews = list(entry.get("transition_ps", defaults["constraint_transition_ps"]))
@@ -132,11 +159,13 @@ class Timeline:
     begin_ps: float = 0.0
 
 
-def timeline(context, sequence, entry, slews, t_ps, load_ff, start):
+def timeline(context, sequence, entry, slews, t_ps, load_ff, start, deadline=None):
     """Sources of one run with the edges placed for offset t, and the 50% time of each edge.
 
     start (clocked.Start) gives each pin's level at time zero and any ramps of a loading
     sequence in the same deck, which end by start.begin_ps; the trial's edges follow.
+    deadline (the far run's delay and settling tail, in ps) shortens the stop of a
+    sequence whose output moves: see stop_ps.
     """
     vdd = context.vdd
     constrained, related = slews
@@ -160,13 +189,55 @@ def timeline(context, sequence, entry, slews, t_ps, load_ff, start):
             sources.append(f"v{pin} {pin} 0 {pwl(pin_waveform(start.level(pin), mine, vdd))}")
         else:
             sources.append(f"v{pin} {pin} 0 {number(start.level(pin) * vdd)}")
-    for pin, direction, at, _ in placed:
+    ends = {}
+    for pin, direction, at, length in placed:
         marks[(pin, direction)] = at + shift
-    last = max(at + shift + length / 2 for _, _, at, length in placed)
-    settle = slowness(vdd) * (100.0 + 20.0 * load_ff)
+        ends[(pin, direction)] = at + shift + length / 2
+    last = max(ends.values())
+    # the short stop is only for a trial whose reference edge ends last (see stop_ps)
+    if sequence.holds_level or ends[sequence.after] < last:
+        deadline = None
     fastest = slowness(vdd) * (4.0 + 4.0 * load_ff)
     step = max(0.5, min([fastest] + [length for *_, length in placed]) / 20.0)
-    return Timeline(sources, marks, last + 2.0 * settle, step, start.begin_ps)
+    return Timeline(sources, marks, stop_ps(vdd, load_ff, last, sequence, deadline), step, start.begin_ps)
+
+
+def stop_ps(vdd, load_ff, last_ps, sequence, deadline=None):
+    """When a trial may stop: what its judge reads, and no more.
+
+    The full window runs twice the settling time past the end of the last edge. Once the
+    far run has given the output's delay D and its settling tail S (from its 50% crossing
+    to its last moment outside 10% of the supply from the rail it ends at), a trial whose
+    reference edge (the one its output is timed from) is also its last edge stops at the
+    end of that edge plus 1.1 D plus 2 S: a passing output has crossed by 1.1 D past the
+    reference edge and has settled within the tail, while a later crossing fails the pass
+    rule whatever the window. The timeline gives no deadline to any other trial: when an
+    edge follows the reference edge (a hold, a pulse width, a setup with the data after
+    the clock), that edge can undo the output late. A SETN low pulse of DFFASRHQNx1 at
+    tt_0p55v_25c, 52.7 ps wide with CLK high, set QN 10.5 ps after SETN rose, and QN went
+    back 169 to 193 ps after it, inside the full window and past the short one. A
+    sequence that holds its level has no delay and keeps the full window too, because
+    the judge reads the whole of it for a move.
+    """
+    full = last_ps + 2.0 * slowness(vdd) * (100.0 + 20.0 * load_ff)
+    if deadline is None or sequence.holds_level:
+        return full
+    delay_ps, tail_ps = deadline
+    return min(full, last_ps + (1.0 + PUSH_SHARE) * delay_ps + 2.0 * tail_ps)
+
+
+def settling_tail(plot, sequence, line, vdd):
+    """ps from the output's last 50% crossing to its last moment outside 10% of the supply from its end rail."""
+    t, v = plot.scale, plot[f"v({sequence.output})"]
+    trial = t >= line.begin_ps * PS
+    t, v = t[trial], v[trial]
+    found = crossings(t, v, 0.5 * vdd, sequence.target == 1)
+    if len(found) == 0:
+        raise AtlasError(f"the far run's {sequence.output} never crosses half the supply")
+    outside = np.nonzero(np.abs(v - sequence.target * vdd) > LEVEL_SHARE * vdd)[0]
+    if len(outside) == 0 or outside[-1] + 1 >= len(t):
+        raise AtlasError(f"the far run's {sequence.output} does not settle within its window")
+    return float(t[outside[-1] + 1] / PS - found[-1] / PS)
 
 
 def final_level(level, ramps):
@@ -181,12 +252,14 @@ def far_offset(context, entry, slews, load_ff):
     return sum(lengths) + slowness(context.vdd) * (150.0 + 20.0 * load_ff)
 
 
-def point_job(context, start, sequence, entry, edge, side, slews, t_ps, load_ff, tag, step_ps=None):
-    """One trial deck; step_ps, when given, replaces the largest time step the timeline chose."""
+def point_job(context, start, sequence, entry, edge, side, slews, t_ps, load_ff, tag, step_ps=None,
+              deadline=None):
+    """One trial deck; step_ps, when given, replaces the largest time step the timeline chose,
+    and deadline (the far run's delay and settling tail) shortens its stop."""
     cell = context.cell
     if start is None:
         raise AtlasError(f"{cell.name} {entry['timing_type']} {entry['pin']} {edge}: the trial has no start")
-    line = timeline(context, sequence, entry, slews, t_ps, load_ff, start)
+    line = timeline(context, sequence, entry, slews, t_ps, load_ff, start, deadline)
     if step_ps is not None:
         line.step_ps = step_ps
     initial = list(start.initial)
@@ -233,8 +306,9 @@ def judge(plot, sequence, line, vdd, what):
 class Search:
     """Bisection for the least passing offset of one table point and side state."""
 
-    def __init__(self, key, far_ps, pulse):
+    def __init__(self, key, far_ps, pulse, resolution_ps=RESOLUTION_PS):
         self.key = key
+        self.resolution = resolution_ps
         self.far = far_ps
         self.pulse = pulse
         self.reference = None
@@ -244,6 +318,14 @@ class Search:
         self.runs = 0
         self.widenings = 0
         self.pending = []
+        self.tail = None
+
+    @property
+    def deadline(self):
+        """The far run's delay and settling tail, which shorten the later trials, once both are known."""
+        if self.reference is None or self.tail is None:
+            return None
+        return self.reference, self.tail
 
     def start(self, guess=None, spread=None):
         self.pending = [self.far]
@@ -287,7 +369,7 @@ class Search:
                 raise AtlasError(f"{where}: no failing offset down to {self.passing:.1f} ps")
             low = self.passing - max(self.far, 2 * abs(self.passing))
             return [max(low, 0.0) if self.pulse else low]
-        if self.passing - self.failing <= RESOLUTION_PS:
+        if self.passing - self.failing <= self.resolution:
             self.value = self.passing
             return []
         return [0.5 * (self.passing + self.failing)]
@@ -328,6 +410,7 @@ class Point:
     search: Search
     start: object = None
     step_ps: float = None
+    short_stop: bool = True
 
     def where(self):
         return (f"{self.context.corner.name} {self.context.cell.name} {self.entry['timing_type']} "
@@ -341,6 +424,7 @@ def plan_points(context, states, defaults):
     load = float(defaults["constraint_load_ff"])
     for entry_index, entry in enumerate(context.description.get("constraint", [])):
         first, second = grid(entry, defaults)
+        step = trial_step(defaults, deck_kind(entry["timing_type"]))
         for edge in ("rise", "fall"):
             for side, spec in enumerate(sequences(entry, edge)):
                 where = f"{context.cell.name} {entry['timing_type']} {entry['pin']} {edge}"
@@ -350,7 +434,8 @@ def plan_points(context, states, defaults):
                     slews = (a, b)
                     far = far_offset(context, entry, slews, load)
                     points.append(Point(context, entry_index, entry, edge, side, sequence, state, i, j, slews,
-                                        load, Search((entry_index, edge, side, i, j), far, is_pulse(entry))))
+                                        load, Search((entry_index, edge, side, i, j), far, is_pulse(entry)),
+                                        step_ps=step))
     return points
 
 
@@ -387,13 +472,16 @@ def run_searches(points, runner, tag="cons"):
         for point in active:
             for offset in point.search.probes():
                 job, line, what = point_job(point.context, point.start, point.sequence, point.entry, point.edge,
-                                            point.side, point.slews, offset, point.load_ff, tag, point.step_ps)
+                                            point.side, point.slews, offset, point.load_ff, tag, point.step_ps,
+                                            point.search.deadline if point.short_stop else None)
                 work.append((point, offset, job, line, what))
         outputs = runner.run([item[2] for item in work], f"constraint round {round_index}")
         outcomes = {}
         for (point, offset, _, line, what), plots in zip(work, outputs):
-            outcomes.setdefault(id(point), (point, {}))[1][offset] = judge(
-                plots[0], point.sequence, line, point.context.vdd, what)
+            outcome = judge(plots[0], point.sequence, line, point.context.vdd, what)
+            outcomes.setdefault(id(point), (point, {}))[1][offset] = outcome
+            if offset == point.search.far and outcome[1] is not None and point.search.tail is None:
+                point.search.tail = settling_tail(plots[0], point.sequence, line, point.context.vdd)
         for point, found in outcomes.values():
             point.search.record(found, point.where())
 

@@ -295,6 +295,6 @@ def version_lines(entries, version):
 
 
 def make_runner(kit, build, workers, cache_only=False, version=None, progress=None,
-                watchdog_minutes=WATCHDOG_MINUTES):
+                watchdog_minutes=WATCHDOG_MINUTES, limit=None):
     return Runner(build, kit.osdi, workers=workers, cache_only=cache_only, version=version, progress=progress,
-                  watchdog_minutes=watchdog_minutes)
+                  watchdog_minutes=watchdog_minutes, limit=limit)

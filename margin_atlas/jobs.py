@@ -363,9 +363,11 @@ class Runner:
     """
 
     def __init__(self, build_dir, osdi_path, workers=None, cache_only=False, version=None,
-                 watchdog_minutes=WATCHDOG_MINUTES, progress=None):
+                 watchdog_minutes=WATCHDOG_MINUTES, progress=None, limit=None):
         if workers is not None and workers < 1:
             raise AtlasError(f"the worker count must be 1 or more, not {workers}")
+        if limit is not None and (isinstance(limit, bool) or not isinstance(limit, int) or limit < 1):
+            raise AtlasError(f"the limit of ngspice runs must be a whole number of 1 or more, not {limit!r}")
         if not watchdog_minutes > 0:
             raise AtlasError(f"the watchdog must be a positive number of minutes, not {watchdog_minutes}")
         self.build_dir = Path(build_dir)
@@ -380,6 +382,9 @@ class Runner:
         self.version = version
         self.watchdog_minutes = watchdog_minutes
         self.progress = progress
+        # the configured count of ngspice runs this part may start; cache hits are not runs
+        self.limit = limit
+        self.started = 0
         self.hashes = FileHashes()
         self.summary = Summary()
         self._lock = threading.Lock()
@@ -578,6 +583,14 @@ class Runner:
         write_file(folder / ".spiceinit", self.init_text)
         raw = folder / "out.raw"
         log = folder / "ngspice.log"
+        with self._lock:
+            self.started += 1
+            number = self.started
+        if self.limit is not None and number > self.limit:
+            shutil.rmtree(folder, ignore_errors=True)
+            raise AtlasError(f"{job.name} would be ngspice run {number}, past this part's "
+                             f"configured limit of {self.limit} runs: the part has grown, so make it cheaper "
+                             f"or change its count in margin_atlas.toml [ci] with the measured cost")
         status, usage, spawned, ended, expired, halted = self._spawn(folder, deck, raw, log)
         cpu = usage.ru_utime + usage.ru_stime
         with self._lock:

@@ -209,26 +209,65 @@ def pulse_start(context, mapping, state):
     return clocked.pulse_start(context, clocked.plan_load(context, mapping, state))
 
 
-def run_brackets(context, checks, runner, load_ff, mapping):
-    work = []
+def run_brackets(context, checks, runner, load_ff, mapping, step_ps):
+    """Count the broken brackets, in rounds. The far runs go first, because their delay and
+    settling tail set the stop of the runs above and below the value (constraints.stop_ps).
+    Then every side state runs above the value, and the side states run below it one at a
+    time, in the order of the description, until one fails: one failure below is all a
+    bracket asks for."""
+    far_work = []
     for check in checks:
         far = constraints.far_offset(context, check["entry"], check["slews"], load_ff)
         for side, sequence, state in check["sides"]:
             start = pulse_start(context, mapping, state)
-            for offset in (far, check["value"] + check["bound"], check["value"] - check["bound"]):
-                job, line, what = constraints.point_job(context, start, sequence, check["entry"], check["edge"],
-                                                        side, check["slews"], offset, load_ff, "bracket")
-                work.append((check, side, offset == far, job, line, what, sequence))
-    outputs = runner.run([item[3] for item in work], "constraint brackets")
-    found = {}
-    for (check, side, is_far, _, line, what, sequence), plots in zip(work, outputs):
+            job, line, what = constraints.point_job(context, start, sequence, check["entry"], check["edge"], side,
+                                                    check["slews"], far, load_ff, "bracket", step_ps)
+            far_work.append((check, side, sequence, start, job, line, what))
+    far_outputs = runner.run([item[4] for item in far_work], "constraint brackets, far runs")
+    found, plans = {}, {}
+    for (check, side, sequence, start, _, line, what), plots in zip(far_work, far_outputs):
         passed, delay = constraints.judge(plots[0], sequence, line, context.vdd, what)
-        found.setdefault((id(check), side), []).append((is_far, passed, delay))
+        deadline = None
+        if passed and delay is not None:
+            deadline = (delay, constraints.settling_tail(plots[0], sequence, line, context.vdd))
+        found[(id(check), side)] = {"far": (passed, delay)}
+        plans[(id(check), side)] = (sequence, start, deadline)
+
+    def trial(check, side, offset):
+        sequence, start, deadline = plans[(id(check), side)]
+        job, line, what = constraints.point_job(context, start, sequence, check["entry"], check["edge"], side,
+                                                check["slews"], offset, load_ff, "bracket", step_ps, deadline)
+        return job, (line, what, sequence)
+
+    # every side above the value, and the first side below it
+    work = []
+    for check in checks:
+        for index, (side, _, _) in enumerate(check["sides"]):
+            work.append((check, side, "above", *trial(check, side, check["value"] + check["bound"])))
+            if index == 0:
+                work.append((check, side, "below", *trial(check, side, check["value"] - check["bound"])))
+    round_index = 1
+    while work:
+        outputs = runner.run([item[3] for item in work], f"constraint brackets, round {round_index}")
+        for (check, side, where, _, (line, what, sequence)), plots in zip(work, outputs):
+            found[(id(check), side)][where] = constraints.judge(plots[0], sequence, line, context.vdd, what)
+        work = []
+        for check in checks:
+            sides = [side for side, _, _ in check["sides"]]
+            tried = [side for side in sides if "below" in found[(id(check), side)]]
+            failed = any(not passes(found[(id(check), side)]["below"], found[(id(check), side)]["far"][1])
+                         for side in tried if found[(id(check), side)]["far"][0])
+            if not failed and len(tried) < len(sides):
+                side = sides[len(tried)]
+                work.append((check, side, "below", *trial(check, side, check["value"] - check["bound"])))
+        round_index += 1
+
     broken = 0
     for check in checks:
         where = (f"{check['source']}: {context.cell.name} {check['entry']['timing_type']} {check['entry']['pin']} "
                  f"{check['edge']}")
-        sides = [[(passed, delay) for _, passed, delay in found[(id(check), side)]] for side, _, _ in check["sides"]]
+        sides = [(found[(id(check), side)]["far"], found[(id(check), side)]["above"],
+                  found[(id(check), side)].get("below")) for side, _, _ in check["sides"]]
         check["broken"] = not bracket_held(sides, where)
         broken += check["broken"]
         print(f"{check['source']} {check['entry']['timing_type']} {check['entry']['pin']} {check['edge']} at "
@@ -240,14 +279,16 @@ def run_brackets(context, checks, runner, load_ff, mapping):
 def bracket_held(sides, where):
     """Every side state works above the value, and at least one fails below it.
 
-    sides: per side state, the (passed, delay) of the far run, the run above and the run below.
+    sides: per side state, the (passed, delay) of the far run, the run above and the run
+    below, which is None for a side state not run below because an earlier one failed.
     """
     works_above, fails_below = True, False
     for far, above, below in sides:
         if not far[0]:
             raise AtlasError(f"{where} fails at the far offset")
         works_above &= passes(above, far[1])
-        fails_below |= not passes(below, far[1])
+        if below is not None:
+            fails_below |= not passes(below, far[1])
     return works_above and fails_below
 
 
@@ -287,7 +328,7 @@ def named_checks(context, tables, states, rows):
     return found
 
 
-def full_searches(context, checks, runner, load_ff, mapping, named=()):
+def full_searches(context, checks, runner, load_ff, mapping, step_ps, named=()):
     """Searched values at a few bracket points, as error over bound."""
     chosen = chosen_checks(checks, named)
     points = []
@@ -297,7 +338,7 @@ def full_searches(context, checks, runner, load_ff, mapping, named=()):
             search = constraints.Search((number_, side), far, constraints.is_pulse(check["entry"]))
             points.append(constraints.Point(context, number_, check["entry"], check["edge"], side, sequence, state,
                                             0, 0, check["slews"], load_ff, search,
-                                            pulse_start(context, mapping, state)))
+                                            pulse_start(context, mapping, state), step_ps))
     constraints.run_searches(points, runner, tag="search")
     ratios = []
     for number_, check in enumerate(chosen):
@@ -340,7 +381,8 @@ def prove(cell, build, liberty_dir, library, workers):
     flat = folder / f"{cell}.sp"
     flat.write_text(netlist.flatten(text, cell))
     context = BenchContext(netlist.Cell(cell, text), corner, description, env["SIGNOFF_HEADER"], flat.resolve())
-    runner = Runner(folder / "work", find_osdi(), workers=workers)
+    runner = Runner(folder / "work", find_osdi(), workers=workers,
+                    limit=project.ci_runs("constraint_proof", cell, corner.name))
     settled = runner.run(margins.state_jobs(context), "reachable states")
     states, mapping = margins.read_states(context, settled), margins.state_map(context, settled)
 
@@ -349,13 +391,16 @@ def prove(cell, build, liberty_dir, library, workers):
         checks += bracket_points(context, tables, source, states, {key[2:] for key in listed})
     if not checks:
         raise AtlasError(f"{cell} at {corner.name}: no constraint table to prove")
-    broken = run_brackets(context, checks, runner, load, mapping)
+    step = constraints.trial_step(project.timing, "bracket")
+    broken = run_brackets(context, checks, runner, load, mapping, step)
     named = named_checks(context, sources[0][1], states, project.proof_searched)
-    ratio = full_searches(context, [c for c in checks if c["source"] == "liberty"], runner, load, mapping, named)
+    ratio = full_searches(context, [c for c in checks if c["source"] == "liberty"], runner, load, mapping, step,
+                          named)
     print(f"left_out = {len(listed)}")
     print(f"brackets = {len(checks)}")
     print(f"broken = {broken}")
     print(f"runs = {runner.summary.runs}")
+    print(f"core_seconds = {runner.summary.ngspice_cpu:.1f}")
     print(f"error_ratio = {ratio:.4f}")
 
 
@@ -365,7 +410,8 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--liberty", default="liberty")
     parser.add_argument("--library", default="margin_atlas_rvt")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=None,
+                        help="workers (default: one per core this process may use)")
     args = parser.parse_args(argv)
     try:
         prove(args.cell, args.build, args.liberty, args.library, args.jobs)

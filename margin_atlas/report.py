@@ -55,12 +55,14 @@ def margins_report(generator, corner, cells, library):
 
 # run budget
 
-# budget row, steps of the job names it covers, runs and core-seconds per corner
+# budget row, steps of the job names it covers, runs and core-seconds per corner, as the
+# design's "Budgets" table gives them for six cells; the reachable-state runs, which every
+# step starts from, are counted with capacitance and leakage
 BUDGET = (
     ("margins", ("dc",), 200, 60),
-    ("delay and slew", ("tran",), 980, 780),
-    ("constraints", ("cons", "clocked"), 2160, 1730),
-    ("pulse widths, capacitance, leakage", ("state", "cap", "leak"), 240, 170),
+    ("delay and slew", ("tran",), 1600, 800),
+    ("constraints and pulse widths", ("cons", "clocked"), 5900, 2950),
+    ("capacitance and leakage", ("state", "cap", "leak"), 240, 170),
 )
 STEP_ROW = {step: row for row, steps, _, _ in BUDGET for step in steps}
 
@@ -126,20 +128,23 @@ def budget_report(generator, rows, workers, wall_seconds, why=None):
     overruns, gaps, over_rows, counted = [], [], set(), set()
     for corner in sorted({c for c, _ in totals}):
         lines += [f"## {corner}", "",
-                  "| budget row | steps | runs | budget | ratio | core-seconds | budget | ratio |",
-                  "|---|---|---|---|---|---|---|---|"]
+                  "| budget row | steps | runs | budget | ratio | core-seconds | budget | ratio | "
+                  "core-seconds a run |",
+                  "|---|---|---|---|---|---|---|---|---|"]
         for row, steps, budget_runs, budget_core in BUDGET:
             found = [(s, totals[(corner, s)]) for s in steps if (corner, s) in totals]
             if not found:
-                lines.append(f"| {row} | not run | | {budget_runs:,} | | | {budget_core:,} | |")
+                lines.append(f"| {row} | not run | | {budget_runs:,} | | | {budget_core:,} | | |")
                 continue
             runs = sum(t["runs"] for _, t in found)
             core = sum(t["core"] for _, t in found)
             unknown = sum(t["unknown"] for _, t in found)
             detail = ", ".join(f"{s} {t['runs']:,}" for s, t in found)
             core_text = f"{core:,.1f}" + (f" and {unknown} of unknown cost" if unknown else "")
+            known = runs - unknown
+            mean = f"{core / known:.2f}" if known else "unknown"
             lines.append(f"| {row} | {detail} | {runs:,} | {budget_runs:,} | {ratio(runs, budget_runs):.2f} | "
-                         f"{core_text} | {budget_core:,} | {ratio(core, budget_core):.2f} |")
+                         f"{core_text} | {budget_core:,} | {ratio(core, budget_core):.2f} | {mean} |")
             over = []
             if runs > budget_runs:
                 over.append(over_text(runs, budget_runs, "runs"))

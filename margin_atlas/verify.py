@@ -7,9 +7,11 @@ build/ and with the committed Liberty. It prints the worst error over its bound.
 """
 
 import argparse
+import concurrent.futures
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -87,8 +89,12 @@ def liberty_voltages(path, cell):
     bodies = [body for name, body in groups(text, "cell") if name == cell]
     if len(bodies) != 1:
         raise AtlasError(f"{path} has {len(bodies)} cells named {cell}")
+    # a scan cell's test_cell group repeats its pins without voltage groups
+    body = bodies[0]
+    for _, test_body in groups(body, "test_cell"):
+        body = body.replace(test_body, "")
     pins = {}
-    for pin, body in groups(bodies[0], "pin"):
+    for pin, body in groups(body, "pin"):
         reference = re.search(r"\b(?:input|output)_voltage\s*:\s*(\w+)\s*;", body)
         if not reference or reference.group(1) not in levels:
             raise AtlasError(f"{path}: pin {pin} of {cell} refers to no voltage group")
@@ -132,9 +138,8 @@ def find_stage(traced, curve):
     return found[0]
 
 
-def run_proof(folder, name, deck, osdi):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(osdi))
+def run_proof(folder, name, deck):
+    """One proof deck in the folder, whose .spiceinit the caller wrote before any deck ran."""
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -167,19 +172,40 @@ def margins(cell, build, liberty_dir, library):
     flat = folder / f"{cell}.sp"
     flat.write_text(netlist.flatten(text, cell))
     osdi = find_osdi()
-    options = flow.spice_options(config.load_project().cell(cell))
+    project = config.load_project()
+    options = flow.spice_options(project.cell(cell))
+    limit = project.ci_runs("margin_proof", cell, corner)
 
-    proven, runs = {}, 0
+    tasks = []
     for pin, record in sorted(table["margins"]["pins"].items()):
-        figures = []
         for index, curve in enumerate(record["curves"]):
             deck, gates = proof_deck(cell, traced, curve, env, flat, corner, options)
             if gates:
                 variant = folder / f"{cell}.{pin}.{index}.sp"
                 variant.write_text(netlist.open_gates(flat.read_text(), gates))
                 deck = deck.replace(str(flat), str(variant))
-            found = run_proof(folder, f"{pin}_{index}", deck, osdi)
-            runs += 1
+            tasks.append((pin, index, deck))
+    if len(tasks) > limit:
+        raise AtlasError(f"{cell} at {corner}: {len(tasks)} proof decks, past this bench's configured limit of "
+                         f"{limit} ngspice runs: make it cheaper or change its count in margin_atlas.toml [ci]")
+    # one ngspice process per core this bench may use, each deck in a folder of its own
+    workers = max(1, min(len(os.sched_getaffinity(0)), len(tasks)))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # written once: decks running side by side must never read it half written
+    (folder / ".spiceinit").write_text(spiceinit(osdi))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        done = list(pool.map(lambda task: run_proof(folder, f"{task[0]}_{task[1]}", task[2]), tasks))
+    results = {}
+    for (pin, _, _), found in zip(tasks, done):
+        results.setdefault(pin, []).append(found)
+    runs = len(tasks)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    core_seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+    proven = {}
+    for pin, record in sorted(table["margins"]["pins"].items()):
+        figures = []
+        for found in results.get(pin, []):
             if found["swing"] < SWING_SHARE * vdd:
                 raise AtlasError(f"{cell} pin {pin}: a kept curve swings only {found['swing']:.4f} V")
             inputs = (found["first_input"], found["last_input"])
@@ -209,6 +235,7 @@ def margins(cell, build, liberty_dir, library):
         if pin not in proven:
             raise AtlasError(f"the committed Liberty has pin {pin} of {cell}, which the result table lacks")
     print(f"curves = {runs}")
+    print(f"core_seconds = {core_seconds:.1f}")
     print(f"build_ratio = {worst['build']:.4f}")
     print(f"liberty_ratio = {worst['liberty']:.4f}")
     print(f"error_ratio = {max(worst.values()):.4f}")

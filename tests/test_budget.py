@@ -33,8 +33,9 @@ def test_step_sums_of_a_written_log(tmp_path):
     assert totals[("tt_0p70v_25c", "cons")] == {"runs": 1, "core": pytest.approx(1.0), "unknown": 0}
     text = report.budget_report("test generator line", records, 2, 4.0)
     # state, cap and leak share a row: 4 runs and 0.3 + 0.3 + 0.5 + 0.6 core-seconds
-    assert "| pulse widths, capacitance, leakage | state 2, cap 1, leak 1 | 4 | 240 | 0.02 | 1.7 | 170 | 0.01 |" in text
-    assert "| delay and slew | tran 2 | 2 | 980 | 0.00 | 2.0 | 780 | 0.00 |" in text
+    # the last column is core-seconds over runs: 1.7 / 4 and 2.0 / 2
+    assert "| capacitance and leakage | state 2, cap 1, leak 1 | 4 | 240 | 0.02 | 1.7 | 170 | 0.01 | 0.43 |" in text
+    assert "| delay and slew | tran 2 | 2 | 1,600 | 0.00 | 2.0 | 800 | 0.00 | 1.00 |" in text
     # this command ran 5 jobs using 3.1 core-seconds of the 8 its workers had
     assert "It ran 5 of its 8 jobs" in text and "3.1 core-seconds, 39%" in text
     assert "ran within its budget" in text
@@ -53,7 +54,7 @@ def test_row_just_over_budget_is_named():
     heavy = [Record(name.format(i), False, 0.5, 0.5, 0.5) for i in range(150)]
     text = report.budget_report("g", heavy, 8, 60.0, {"margins": "slow curves.", "constraints": "unused."})
     assert "margins is over budget: 75 core-seconds against 60 (25% over)." in text
-    assert "| margins | dc 150 | 150 | 200 | 0.75 | 75.0 | 60 | 1.25 |" in text
+    assert "| margins | dc 150 | 150 | 200 | 0.75 | 75.0 | 60 | 1.25 | 0.50 |" in text
 
 
 def test_an_overrun_of_runs_without_its_reason_raises():
@@ -94,8 +95,9 @@ def test_old_cache_entries_make_a_lower_bound():
     records = [Record("tt_0p70v_25c/X/leak/A=0", True, 0.0, 0.0, None),
                Record("tt_0p70v_25c/X/leak/A=1", False, 0.4, 0.5, 0.4)]
     text = report.budget_report("g", records, 1, 1.0)
-    assert "0.4 and 1 of unknown cost" in text
-    assert "1 cached job of pulse widths, capacitance, leakage came from cache entries without a CPU figure" in text
+    # the mean runs over the one job of known cost
+    assert "0.4 and 1 of unknown cost | 170 | 0.00 | 0.40 |" in text
+    assert "1 cached job of capacitance and leakage came from cache entries without a CPU figure" in text
 
 
 @pytest.mark.parametrize("line, message", [

@@ -129,19 +129,19 @@ def test_a_cell_needs_one_clock_input(pins):
 def test_edges_follow_each_other_by_the_gap_and_rest_before_the_end():
     load = clocked.plan_load(Context(), flop_map(), target(0, 0, 0, 1))
     ramps, end = clocked.sequence_ramps(load, VDD)
-    # at 0.70 V: edges start at 100, 300 and 500 ps, the last ends at 520 ps, 500 ps of rest
+    # at 0.70 V: edges start at 100, 300 and 500 ps, the last ends at 520 ps, 200 ps of rest
     assert ramps["CLK"] == [(100.0, 20.0, 1), (300.0, 20.0, -1)]
     assert ramps["D"] == [(500.0, 20.0, -1)]
-    assert end == pytest.approx(1020.0)
+    assert end == pytest.approx(720.0)
     slow, slow_end = clocked.sequence_ramps(load, 0.55)
     assert slow["D"][0][0] == pytest.approx(500.0 * slowness(0.55))
-    assert slow_end == pytest.approx(1000.0 * slowness(0.55) + 20.0)
+    assert slow_end == pytest.approx(700.0 * slowness(0.55) + 20.0)
 
 
 def test_a_pulse_start_carries_the_ramps_and_the_forced_loops():
     load = clocked.plan_load(Context(), flop_map(), target(0, 0, 0, 1))
     start = clocked.pulse_start(Context(), load)
-    assert start.how == "pulse" and start.begin_ps == pytest.approx(1020.0)
+    assert start.how == "pulse" and start.begin_ps == pytest.approx(720.0)
     assert start.level("D") == 1 and len(start.ramps_of("CLK")) == 2 and start.ramps_of("E") == []
     assert start.initial == (".ic v(M)=0.7", ".ic v(S)=0")
 
@@ -158,7 +158,7 @@ class Plot:
         return self.vectors[name]
 
 
-def settled(end_ps=1020.0, slave=0.0):
+def settled(end_ps=720.0, slave=0.0):
     return Plot(end_ps, {"v(clk)": [0, 0], "v(d)": [0, 0], "v(e)": [0, 0], "v(CLK)": [0, 0], "v(D)": [0, 0],
                          "v(E)": [0, 0], "v(M)": [0, 0.0], "v(S)": [0.7, slave], "v(QN)": [0.7, 0.7 - slave],
                          "v(n3)": [0.2, 0.1683], "v(m1#dnode)": [0.3, 0.3], "i(vdd)": [0, 0]})
@@ -181,7 +181,7 @@ def test_a_settling_run_that_lost_the_state_or_ended_early_fails():
     with pytest.raises(AtlasError, match="net QN ends at 0.7 V in the clocked settling run.*the state was lost"):
         clocked.saved_start(context, load, settled(slave=0.0), meta)
     with pytest.raises(AtlasError, match="ended at"):
-        clocked.saved_start(context, load, settled(end_ps=900.0, slave=0.7), meta)
+        clocked.saved_start(context, load, settled(end_ps=700.0, slave=0.7), meta)
 
 
 # against ngspice: the saved start and a clock pulse in the deck
@@ -236,31 +236,16 @@ def test_a_trial_from_the_saved_state_matches_one_after_a_pulse_in_its_deck(cont
     ("tt_0p55v_25c", "DFFHQNx2_ASAP7_75t_R", (224.98, 269.79), -22.56),
     ("tt_0p70v_25c", "DFFASRHQNx1_ASAP7_75t_R", (248.67, 212.32), -4.66),
 ])
-def test_the_points_the_random_draw_found_land_within_the_bound(context_of, kit, shared, corner, cell, slews, direct):
+def test_the_points_the_random_draw_found_land_within_the_bound(project, context_of, kit, shared, corner, cell,
+                                                               slews, direct):
     context, build = context_of(corner, cell, shared)
     runner = Runner(build, kit.osdi, workers=2)
     entry, sequence, state, load, mapping = setup_of(context, runner)
     saved = clocked.saved_starts([(context, mapping, state)], runner)[0]
-    value = searched(context, entry, sequence, state, "fall", slews, saved, runner, guess=direct)
+    # the flow's own trial: the saved start, the step of its kind and the stop its far run sets
+    value = searched(context, entry, sequence, state, "fall", slews, saved, runner, guess=direct,
+                     step_ps=constraints.trial_step(project.timing, "setup_hold"))
     assert abs(value - direct) <= proof_constraints.bound(direct)
-
-
-@pytest.mark.parametrize("corner, cell, timing_type, edge, slews", [
-    ("tt_0p70v_25c", "DFFHQNx2_ASAP7_75t_R", "setup_rising", "fall", (240.0, 240.0)),
-    ("tt_0p55v_25c", "DHLx1_ASAP7_75t_R", "setup_falling", "fall", (240.0, 240.0)),
-    ("tt_0p70v_125c", "DFFHQNx2_ASAP7_75t_R", "hold_rising", "rise", (40.0, 40.0)),
-])
-def test_the_saved_start_agrees_with_a_pulse_in_the_deck_at_a_half_picosecond_step(
-        context_of, kit, shared, corner, cell, timing_type, edge, slews):
-    context, build = context_of(corner, cell, shared)
-    runner = Runner(build, kit.osdi, workers=2)
-    entry, sequence, state, load, mapping = setup_of(context, runner, timing_type, "D", edge)
-    saved = clocked.saved_starts([(context, mapping, state)], runner)[0]
-    new = searched(context, entry, sequence, state, edge, slews, saved, runner)
-    # the same first bracket, so that both searches step on one grid
-    second = searched(context, entry, sequence, state, edge, slews, clocked.pulse_start(context, load), runner,
-                      guess=new, step_ps=0.5)
-    assert abs(new - second) <= 0.5
 
 
 def test_the_clocked_start_moves_a_clock_to_output_delay(context_of, kit, shared):

@@ -12,6 +12,7 @@ from margin_atlas.constraints import Search
 PS = 1e-12
 VDD = 0.7
 CASES = Path(__file__).parent / "cases"
+STEPS = {kind: 1.0 for kind in constraints.DECK_KINDS}
 
 
 class Cell:
@@ -257,7 +258,7 @@ def test_each_side_state_is_planned_from_its_own_sequence_and_state():
     # the first state matches no side
     states = [{"CLK": 0, "D": 1, "RESETN": 1, "QN": 1, "9": 0}, {"CLK": 0, "D": 0, "RESETN": 0, "QN": 1, "9": 0},
               {"CLK": 0, "D": 0, "RESETN": 1, "QN": 1, "9": 0}, {"CLK": 0, "D": 1, "RESETN": 1, "QN": 0, "9": 1}]
-    points = constraints.plan_points(Context, states, {"constraint_transition_ps": [5, 40], "constraint_load_ff": 0.72})
+    points = constraints.plan_points(Context, states, {"constraint_transition_ps": [5, 40], "constraint_load_ff": 0.72, "trial_step_ps": STEPS})
     assert [(p.edge, p.side, p.slews) for p in points] == [
         (edge, side, slews) for edge, side in (("rise", 0), ("rise", 1), ("fall", 0))
         for slews in ((5, 5), (5, 40), (40, 5), (40, 40))]
@@ -266,7 +267,7 @@ def test_each_side_state_is_planned_from_its_own_sequence_and_state():
                       ("rise", 1): ({"CLK": 0, "D": 0, "RESETN": 0, "QN": 1}, states[1]),
                       ("fall", 0): ({"CLK": 0, "D": 1, "RESETN": 1, "QN": 0}, states[3])}
     with pytest.raises(AtlasError, match="setup_rising D fall: no reachable state has"):
-        constraints.plan_points(Context, states[:3], {"constraint_transition_ps": [5], "constraint_load_ff": 0.72})
+        constraints.plan_points(Context, states[:3], {"constraint_transition_ps": [5], "constraint_load_ff": 0.72, "trial_step_ps": STEPS})
 
 
 def test_tables_keep_the_greatest_side_state_at_each_point():
@@ -352,6 +353,10 @@ def test_a_bracket_holds_only_when_every_side_works_above_and_one_fails_below():
     assert held([(far, works, slow)], "here")
     with pytest.raises(AtlasError, match="far offset"):
         held([((False, None), works, fails)], "here")
+    # a side state not run below, because an earlier one failed there, counts for nothing
+    assert held([(far, works, fails), (far, works, None)], "here")
+    assert not held([(far, works, works), (far, works, None)], "here")
+    assert not held([(far, works, fails), (far, slow, None)], "here")
 
 
 def test_liberty_constraint_tables_are_read_and_garbled_ones_fail(tmp_path):

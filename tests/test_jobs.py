@@ -229,6 +229,8 @@ def test_a_full_disk_names_the_file_it_could_not_write(kit, tmp_path, monkeypatc
 
 def test_the_first_failure_is_reported_when_a_later_one_is_a_plain_error(kit, tmp_path, monkeypatch):
     runner = Runner(tmp_path, kit.osdi, workers=2)
+    # two threads even on one core, which the barrier needs
+    runner.workers = 2
     runner._closed = False
     both = threading.Barrier(2, timeout=60)
 

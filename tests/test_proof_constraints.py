@@ -162,3 +162,67 @@ def test_a_named_point_off_the_library_fails(change, message):
     table = setup_table(rise_constraint=None) if change.get("edge") != "rise" else setup_table()
     with pytest.raises(AtlasError, match=message):
         proof_constraints.named_checks(NamedContext, [table], STATES, [row(**change)])
+
+
+# the rounds of the bracket runs
+
+class Recorder:
+    """A runner that hands each job's name back as its plot, and keeps every batch."""
+
+    def __init__(self):
+        self.batches = []
+
+    def run(self, jobs, label):
+        self.batches.append((label, [job.name for job in jobs]))
+        return [[job.name] for job in jobs]
+
+
+def bracket_run(monkeypatch, fails_below):
+    """One check of three side states, value 10 ps and bound 2 ps, on a stand-in runner:
+    every side works at the far offset and above the value, and the sides in fails_below
+    fail below it."""
+    from margin_atlas import constraints
+    from margin_atlas.jobs import Job
+
+    monkeypatch.setattr(proof_constraints, "pulse_start", lambda context, mapping, state: state)
+    monkeypatch.setattr(constraints, "far_offset", lambda *args: 100.0)
+
+    def point_job(context, start, sequence, entry, edge, side, slews, offset, load, tag, step, deadline=None):
+        return Job(f"{side}@{offset:g}{'' if deadline is None else ' short'}", ""), None, "here"
+
+    def judge(plot, sequence, line, vdd, what):
+        side, offset = plot.split(" ")[0].split("@")
+        passed = not (float(offset) < 10.0 and int(side) in fails_below)
+        return passed, 30.0 if passed else None
+
+    monkeypatch.setattr(constraints, "point_job", point_job)
+    monkeypatch.setattr(constraints, "judge", judge)
+    monkeypatch.setattr(constraints, "settling_tail", lambda *args: 5.0)
+
+    class Bench:
+        vdd = 0.7
+        cell = Cell()
+
+    check = {"source": "liberty", "entry": PULSE, "edge": "rise", "slews": (40.0, None), "value": 10.0,
+             "bound": 2.0, "sides": [(side, None, None) for side in range(3)]}
+    runner = Recorder()
+    broken = proof_constraints.run_brackets(Bench(), [check], runner, 0.72, None, 1.0)
+    return broken, runner.batches
+
+
+def test_the_side_states_run_below_the_value_only_until_one_fails(monkeypatch):
+    broken, batches = bracket_run(monkeypatch, fails_below={1})
+    assert broken == 0
+    assert batches == [
+        ("constraint brackets, far runs", ["0@100", "1@100", "2@100"]),
+        # the runs after the far ones stop where the far run's delay and tail say
+        ("constraint brackets, round 1", ["0@12 short", "0@8 short", "1@12 short", "2@12 short"]),
+        ("constraint brackets, round 2", ["1@8 short"])]
+
+
+def test_a_bracket_that_fails_below_in_no_side_runs_every_side_and_breaks(monkeypatch):
+    broken, batches = bracket_run(monkeypatch, fails_below=set())
+    assert broken == 1
+    assert [names for _, names in batches[2:]] == [["1@8 short"], ["2@8 short"]]
+    broken, batches = bracket_run(monkeypatch, fails_below={0, 2})
+    assert broken == 0 and len(batches) == 2

@@ -10,9 +10,9 @@ shipped Liberty files are read for their headers only. The method follows "Signa
 Integrity and Radiated Emission of High-Speed Digital Systems", Chapter 2, and is
 described in [doc/method.rst](doc/method.rst).
 
-Today the library holds five of the six cells of the plan at three corners. SDFLx1,
-internal power, the Thevenin driver model, glitch immunity, the atlas and
-the other parts of the plan are listed in [signoff/pending](signoff/pending) until they
+Today the library holds the six cells of the plan at three corners. Internal power,
+the leakage of SDFLx1, the Thevenin driver model, glitch immunity, the atlas and the
+other parts of the plan are listed in [signoff/pending](signoff/pending) until they
 land.
 
 ## Commands
@@ -33,9 +33,13 @@ where the package is installed), with four subcommands:
 | command | what it does |
 |---|---|
 | `corners` | prints the kit roots, reads every Liberty header under the flow's ASAP7 `lib/NLDM`, prints the shipped corners, checks the configured ones and confirms the six planned cells in the kit's RVT netlist, then writes `reports/shipped_corners.md` |
-| `run` | characterises cells at corners into `build/` (`--corners`, `--cells`, `--steps margins,timing`, `--sample`, `--jobs N`, `--build DIR`, `--publish`, `--watchdog MINUTES`) and ends with a run summary; the timing step holds delay, slew, capacitance, leakage and constraints |
+| `run` | characterises cells at corners into `build/` (`--corners`, `--cells`, `--steps margins,timing`, `--sample`, `--jobs N`, `--build DIR`, `--publish`, `--watchdog MINUTES`, `--part NAME`) and ends with a run summary; the timing step holds delay, slew, capacitance, leakage and constraints; `--part` starts no more ngspice runs than `[ci.runs]` gives that CI part |
 | `reduce` | rebuilds every result table, Liberty file and report in `build/` from the cached raw files, without starting ngspice (it needs no ngspice on PATH) |
 | `budget` | rewrites `build/reports/budget.md` from the last run's job log (`--publish` copies it to `reports/`) |
+
+`python3 -m margin_atlas.steprule` measures the largest time step of each kind of
+constraint trial deck against a tight reference and writes
+[reports/step_rule.md](reports/step_rule.md) (doc/method.rst, Trial cost).
 
 A run shows its progress on the terminal (jobs done of the total, cache hits, elapsed
 time and an estimate of the rest), and prints a plain line at every tenth of a batch
@@ -67,8 +71,13 @@ quoted. The build folder may be any path, spaces included.
 
 `bash .ci/run` is the CI: it runs `make test`, builds the CI sample (DFFHQNx2 and DHLx1
 at tt_0p55v_25c, every step, and the margins of every cell at all three corners) afresh
-into `build/`, runs `signoff run signoff/margin_atlas.toml` and prints `signoff/pending`.
-It fails when a row there names an accuracy check.
+into `build/`, runs `signoff run signoff/margin_atlas.toml` and prints `signoff/pending`
+and the minutes of each part (unit tests, sample, signoff, and signoff's own time for
+each of its checks). It fails when a row there names an accuracy check. Each part that
+runs ngspice has a fixed count of runs in `[ci.runs]` of `margin_atlas.toml` (the
+sample, the margins, and each proof bench per cell and corner), which it may not pass,
+and a unit test sums those counts at their measured core-seconds a run against the
+minutes the design's CI table plans.
 
 ## Tools
 
@@ -91,7 +100,7 @@ Dask is not installed and the local worker pool is the only executor.
 | DHLx1_ASAP7_75t_R | latch, open while CLK is high | built |
 | DLLx1_ASAP7_75t_R | latch, open while CLK is low | built |
 | ICGx1_ASAP7_75t_R | clock gate (`latch_posedge_precontrol`) | built |
-| SDFLx1_ASAP7_75t_R | falling-edge scan flop | described, margins run; out of the library until its transients converge |
+| SDFLx1_ASAP7_75t_R | falling-edge scan flop | built, with no leakage (its decks need shunts and a looser current tolerance) |
 | DFFASRHQNx1_ASAP7_75t_R | rising-edge flop with set and reset | built |
 
 The kit has no ASYNC_DFFHx1, so DFFASRHQNx1, its flop with asynchronous set and reset,
@@ -217,5 +226,8 @@ architecture's CI table (`ci:two_core_minutes` in `signoff/pending`).
   that break a bracket of the constraint proof, and 18 edges that a DC start puts higher
   than the clocked start by more than the bound, until the searches take the worst of
   both starts (`plan:start_history`).
-- Internal power is not built.
-- SDFLx1 stays out of the library because some of its transients collapse (finding C1).
+- Internal power is not built, and SDFLx1 has no leakage: its decks need shunts and
+  `abstol=1e-10`, which bias a leakage figure low (`plan:leakage:SDFLx1_ASAP7_75t_R`).
+- A constraint or pulse-width trial whose reference edge is not its last keeps the full
+  window, so the short stop saves nothing on holds and pulse widths (doc/method.rst,
+  Trial cost).
