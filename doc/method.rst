@@ -47,8 +47,8 @@ given as ``spice_options`` in the cell description. With it all 64 runs settle.
 A failed gmin or source stepping is not an error by itself, because ngspice goes on to a
 transient operating point and reports an error only when that fails too.
 
-The shunts are not enough for the transients of SDFLx1, so the cell stays out of
-``cells``. We ran its timing step at tt_0p70v_25c with the cell put back. All 64 state
+The shunts were not enough for the transients of SDFLx1, and for a time the cell stayed
+out of ``cells``. We ran its timing step at tt_0p70v_25c with the cell put back. All 64 state
 runs settled, and seven decks of the curve, transition and capacitance batch collapsed
 at their own step. Six of them then ran at an eighth of the step. The CLK capacitance
 run with SE, D and SI low collapsed at 10 ps, before CLK moves, and again at an eighth
@@ -91,6 +91,21 @@ without an ``.ic`` then starts at 0 V and the stored value is no longer the one 
 sets. A copy of the model card with the gate-to-channel tunnelling current turned off
 (``igcmod=0``) ran 5 of the 7. That points at the gate current of the BSIM-CMG model,
 but it is no remedy, because signoff runs the kit's own card.
+
+A later probe found the collapse to be a Newton failure on the source branch currents,
+with the circuit at rest: ``trtol``, ``itl4`` and ``vntol`` did not move it, and a
+700 kohm resistor from VDD to VSS let both failing decks run while one from VDD to
+ground did not. With ``abstol=1e-10`` (100 pA, against the default 1 pA) added to the
+cell's ``spice_options``, all 32 capacitance decks and 389 of the 392 transition decks at
+tt_0p70v_25c ran at their own step and the other 3 at an eighth of it, and QN delays
+moved by at most 0.026 ps and capacitance by 0.003 fF in that probe. SDFLx1 is
+in the library since the main run of 2026-12-21 with ``rshunt=1e10 abstol=1e-10``: its
+state runs, curves, transitions, capacitance and constraint searches ran at all three
+corners, and none of its decks was run again at a smaller step. Because the current
+tolerance is looser than the nA-level leakage and the shunts pull the nodes that only
+leakage holds, no leakage of SDFLx1 is written (``no_leakage`` in the cell description,
+``plan:leakage:SDFLx1_ASAP7_75t_R``). Its SE curves take about 50 s each at 0.70 V and
+0.55 V, against under 2 s for the other cells' curves.
 
 Clocked starts
 --------------

@@ -384,10 +384,17 @@ def test_shell_line_that_sleeps_is_ended_with_its_children(kit, tmp_path):
     assert sleepers(3001) == []
 
 
+def default_interrupt():
+    """A command started from a shell's background job inherits SIGINT ignored, and Python
+    then never turns it into KeyboardInterrupt; the interrupt tests need the default."""
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def start_hanging_run(build, pids, *extra):
     command = [sys.executable, "-m", "margin_atlas", "run", "--corners", "tt_0p70v_25c",
                "--cells", "DHLx1_ASAP7_75t_R", "--steps", "margins", "--jobs", "2", "--build", str(build), *extra]
-    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               preexec_fn=default_interrupt)
     for _ in range(600):
         if len(list(pids.iterdir())) >= 2 or process.poll() is not None:
             break
