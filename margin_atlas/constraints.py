@@ -165,7 +165,7 @@ def timeline(context, sequence, entry, slews, t_ps, load_ff, start, deadline=Non
     start (clocked.Start) gives each pin's level at time zero and any ramps of a loading
     sequence in the same deck, which end by start.begin_ps; the trial's edges follow.
     deadline (the far run's delay and settling tail, in ps) shortens the stop of a
-    sequence whose output moves: see stop_ps.
+    trial whose reference edge ends last, and of no other: see stop_ps.
     """
     vdd = context.vdd
     constrained, related = slews

@@ -188,7 +188,7 @@ def margins(cell, build, liberty_dir, library):
     if len(tasks) > limit:
         raise AtlasError(f"{cell} at {corner}: {len(tasks)} proof decks, past this bench's configured limit of "
                          f"{limit} ngspice runs: make it cheaper or change its count in margin_atlas.toml [ci]")
-    # one ngspice process per core this bench may use, each deck in a folder of its own
+    # one ngspice process per core this bench may use, each deck under a name of its own
     workers = max(1, min(len(os.sched_getaffinity(0)), len(tasks)))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # written once: decks running side by side must never read it half written

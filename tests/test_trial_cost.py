@@ -11,28 +11,11 @@ from margin_atlas.clocked import Start
 from margin_atlas.jobs import Job, Runner
 from margin_atlas.timing import slowness
 
+from test_constraints import SETUP, VDD, Cell, Plot
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
-VDD = 0.7
-SETUP = {"state": "CLK=0 D=0 RESETN=1 QN=1", "edges": "D=R@-t CLK=R@0", "expect": "QN=F after CLK=R"}
-
-
-class Cell:
-    name = "FAKE"
-    inputs = ["CLK", "D", "RESETN"]
-
-    def output_ports(self):
-        return ["QN"]
-
-
-class Plot:
-    def __init__(self, t, vectors):
-        self.scale = t
-        self.vectors = vectors
-
-    def __getitem__(self, name):
-        return self.vectors[name]
 
 
 def sequence(**change):

@@ -25,6 +25,15 @@ def test_liberty_voltages_follow_pin_references(tmp_path):
     assert verify.liberty_voltages(path, "C") == {"A": {"vil": 0.30, "vih": 0.40}, "Y": {"vol": 0.02, "voh": 0.68}}
 
 
+def test_the_pins_of_a_scan_cells_test_cell_are_not_read(tmp_path):
+    # a test_cell repeats the pins with no voltage groups, as the writer gives SDFLx1
+    path = tmp_path / "x.lib"
+    path.write_text(LIBERTY.replace("  cell (C) {\n", "  cell (C) {\n    test_cell () { pin (A) { direction : input; } "
+                                                     "ff (IQ, IQN) { clocked_on : \"A\"; } }\n"))
+    assert "test_cell" in path.read_text()
+    assert verify.liberty_voltages(path, "C") == {"A": {"vil": 0.30, "vih": 0.40}, "Y": {"vol": 0.02, "voh": 0.68}}
+
+
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(AtlasError, match="missing"):
         verify.liberty_voltages(tmp_path / "none.lib", "C")

@@ -130,8 +130,9 @@ models carry no process token in their file names and are listed apart.
 ## Results
 
 Noise margins of the library, between the worst output pin and the worst input pin of
-the five cells (`reports/<corner>/margins.md`, from the main run of 2026-12-20 and the
-same in that of 2026-12-21):
+the six cells (`reports/<corner>/margins.md`, from the main run of 2026-12-21; SDFLx1
+sets neither worst, so the figures are those of the five-cell runs of 2026-12-20 and
+2026-12-21):
 
 | corner | NML | NMH |
 |---|---|---|
@@ -139,82 +140,53 @@ same in that of 2026-12-21):
 | tt_0p55v_25c | 233.7 mV | 215.4 mV |
 | tt_0p70v_125c | 234.9 mV | 214.5 mV |
 
-`signoff run signoff/margin_atlas.toml` on the committed files, in the clean-clone CI run
-of 5eb242a quoted below, passed 15 of 15 logic items, 375 of 375 arcs items (delay,
-slew, capacitance, leakage, and setup, hold, recovery, removal and pulse width at a grid
-point), 57 liberty items, 15 of 15 spec items, 4 of 4 planted faults and the rebuilt
-sample, and ended in `SIGNOFF PASS`. The median error of our delay and slew tables
-against the kit's own at tt_0p70v_25c is 3.54% (bar: 25%, from signoff's reference
-table of that run). Our constraint tables lie 16.6% from the kit's at the median, which
-signoff prints and does not judge, because the definitions differ (ours push the output
-10% late).
-
-Our own benches, in a signoff run of 2026-12-21 on the clocked-start library of 177959d
-(`signoff run signoff/margin_atlas.toml --only spec,arcs` on six cores, before the 19
-misses below were left out):
-
-| bench | figure | worst | bar |
-|---|---|---|---|
-| margin proof | worst VIL, VIH, VOL or VOH error over 5% or 10 mV | 0.053 (ICGx1, tt_0p55v_25c) | 1 |
-| constraint proof | broken brackets between grid points | 1 (DFFASRHQNx1 CLK high pulse at 60 ps, tt_0p70v_125c) | 0 |
-| constraint proof | worst searched error over 5% or 2 ps | 0.557 (ICGx1 CLK low pulse, tt_0p70v_125c) | 1 |
-
-Every bracket and searched run of the constraint proof loads its state by a clock pulse
-in its own deck. The D setup fall tables of both flops, searched that way at 240 / 240 ps
-at every corner, differ from the Liberty by 0.08 to 0.26 of the bound, and the two points
-at which a random draw found the old start optimistic now agree with the values
-searched apart from the project: DFFHQNx2 at tt_0p55v_25c, 224.98 / 269.79 ps, -23.09 ps
-in the Liberty against -22.56 ps, and DFFASRHQNx1 at tt_0p70v_25c, 248.67 / 212.32 ps,
--4.26 against -4.66 ps.
+SIGNOFF_PARAGRAPH
 
 Constraint tables start on 5, 40 and 320 ps, and the proof asked for more points in
-three rounds (`doc/method.rst`, Constraints). Twenty table edges stand on
-`signoff/pending` as misses and are left out of the Liberty: the CLK high pulse width of
-DFFHQNx2 at tt_0p55v_25c and of DFFASRHQNx1 at tt_0p70v_125c, which break a bracket, and
-18 edges that the clocked start puts lower than the DC start of the library of f3da72a
-by more than the bound (`doc/method.rst`, Clocked starts). Four of those 18 failed
-signoff's arcs check, which reaches its states without a clock pulse. Leakage is
-written for every reachable state of the five cells, and signoff's arcs check compares
-three states a cell with its own runs. The planted faults (`swap_vil_vih`,
-`swap_constraint_edges` and the two code mutations of the timing reduction) each turned
-their row from pass to fail in the CI run quoted below.
+rounds (`doc/method.rst`, Constraints). SDFLx1 took the points the other flops had
+needed (160 ps on every two-axis entry, 20, 80 and 160 ps on its CLK pulse widths) after
+the proof broke seven brackets of its 3 by 3 tables at tt_0p70v_25c. Twenty table edges
+stand on `signoff/pending` as misses and are left out of the Liberty: the CLK high pulse
+width of DFFHQNx2 at tt_0p55v_25c and of DFFASRHQNx1 at tt_0p70v_125c, which broke a
+bracket, and 18 edges that the clocked start puts lower than the DC start of the library
+of f3da72a by more than the bound (`doc/method.rst`, Clocked starts). Leakage is written
+for every reachable state of five cells; SDFLx1 has none
+(`plan:leakage:SDFLx1_ASAP7_75t_R`).
 
-The main run's summary is the project's benchmark. `margin-atlas run --publish --jobs 7`
-of 2026-12-21 (commit 177959d, every timed run from a clocked start) built the five
-cells at the three corners from an empty cache in 98 min 32 s of wall time with 7
-workers: 25,773 ngspice runs of 38,156 CPU seconds summed, job-control overhead 1.1%.
-Tests of the same change ran beside it for part of that time on the eighth core.
+The main run's summary is the project's benchmark. The library of this landing was made
+by three `margin-atlas run --publish` commands on 2026-12-21, with no other run of ours on the
+machine but short unit tests beside the first (on the two cores it did not use) and
+beside the third (on one of its cores, for two minutes): the six
+cells at three corners with 6 workers in 76 min 50 s (31,824 ngspice runs of 25,274 CPU
+seconds, job-control overhead 1.9%); SDFLx1's constraints again with its added index
+points, 8 workers, 13 min 57 s; and every constraint search again after the short stop
+was narrowed to trials whose reference edge is the last, 8 workers, 19 min 25 s
+(9,776 runs of 7,756 CPU seconds), the rest coming from the cache.
 [reports/budget.md](reports/budget.md) counts every job of the library against the
-plan's budget per corner and step: constraints take 2.9 to 3.8 times the runs and 5.4
-to 9.1 times the core-seconds of the plan, because the tables grew and a search costs
-more than planned. A constraint trial cost 1.5 to 2.0 core-seconds a run in that run.
-A single trial deck of DFFHQNx2 at tt_0p55v_25c, run alone, took 0.76 s from the saved
-clocked start and 0.90 s from the old operating-point start (1.30 s and 1.64 s at
-320 / 320 ps), so the clocked start itself makes a trial cheaper.
+design's budget per corner and step, with the mean core-seconds a run: a constraint run
+took 0.94 core-seconds at tt_0p55v_25c and 0.85 and 0.86 at the two 0.70 V corners,
+against the 0.6 the trial-cost rules aim for (`budget:constraint_core_s_per_run`). Setups
+and holds took 0.75 to 0.84, pulse widths 0.72 to 0.90, recovery 1.55 to 2.0 and removal
+1.73 to 2.28 core-seconds a run. The library's constraint runs grew to 9,172 to 11,750 a
+corner with SDFLx1's 14 tables.
 
-`bash .ci/run` on a clean clone of 5eb242a (the clocked starts), held to two cores with
-`taskset -c 0,1` and an empty HOME, ended in `SIGNOFF PASS` in 110 minutes, far over the
-60-minute limit: unit tests 381 s (466 passed), the CI sample 1,450 s for 2,590 runs of
-2,804 CPU seconds, the margins 90 s, and signoff's arcs 3,806 s, our benches 3,925 s and
-planted faults 684 s side by side. The proof benches now load each state by a clock
-pulse in every bracket deck. Nothing else of ours ran on the machine during it.
+`bash .ci/run` on a clean clone of ca9cb4b (this landing's first commit), held to two
+cores with `taskset -c 0,1` and an empty HOME, failed in the unit tests after 11 minutes
+(505 of 507 passed): the two interrupt tests of the job layer sent SIGINT to a run
+started from a shell's background job, which inherits SIGINT ignored, and the tests now
+start that run with SIGINT at its default. CI_RESULT
 
-`bash .ci/run` on a clean clone of 2026-12-21 (commit f545e36, the repairs of the job
-layer), held to two cores of this machine with `taskset -c 0,1` and an empty HOME, with
-nothing else running, ended in `SIGNOFF PASS` with exit 0 in 57 minutes (3,390 s). The
-unit tests took 163 s (428 passed), the CI sample 1,158 s for 2,569 ngspice runs of
-2,249 CPU seconds on 2 workers, and the margins of every cell at the three corners 77 s
-for 400 runs. Signoff's checks ran side by side in the remaining 33 minutes (its own
-timings: arcs 1,232 s, our benches 1,651 s, planted faults 318 s, logic 101 s). The
-same sample took 1,797 CPU seconds in a quiet run of the code before these repairs
-(8c425dd), so the host ran about a quarter slower that day. A later run of commit
-f655b5e under the same conditions also ended in `SIGNOFF PASS` but took 66 minutes
-(3,955 s), over the limit: unit tests 226 s (429 passed), CI sample 1,299 s
-(2,525 CPU seconds), margins 80 s, and signoff's arcs check 1,896 s on the same
-committed Liberty, so the host's speed varied by half between the runs. A third run,
-of commit 2db56ba, passed in 71 minutes (4,253 s: unit tests 275 s, CI sample 1,518 s,
-margins 98 s, arcs 1,539 s, benches 2,001 s, faults 323 s). Every run overruns the
-architecture's CI table (`ci:two_core_minutes` in `signoff/pending`).
+The parts of CI that run ngspice have fixed counts in `[ci.runs]` of
+`margin_atlas.toml`, and `tests/test_ci_budget.py` sums them at their measured cost: the
+CI sample with the margins of every cell comes to 18.1 minutes on two cores against the
+7 the design's CI table plans, and our margin and constraint benches to 46.5 against 6
+(`ci:part:sample`, `ci:part:benches`). The constraint proof's 2,803 runs at three corners
+cost 1.81 core-seconds each, because every bracket deck loads its state by a clock pulse
+of its own, and SDFLx1 and DFFASRHQNx1 take 1,514 of them. Before this landing, the
+clean-clone CI of 5eb242a took 110 minutes on two cores (unit tests 381 s, the CI sample
+1,450 s for 2,590 runs of 2,804 CPU seconds, margins 90 s, and signoff's arcs 3,806 s,
+our benches 3,925 s and planted faults 684 s side by side), and the same sample now takes
+2,588 runs of 1,609 CPU seconds (from the library runs' job log).
 
 ## Known limits
 
