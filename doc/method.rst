@@ -553,7 +553,8 @@ A runner may be given a limit by count: it refuses to start an ngspice run past 
 names the job, while the runs already made stay in the cache. CI gives each of its parts
 that runs ngspice a fixed count from ``[ci.runs]`` in ``margin_atlas.toml``: ``run
 --sample --part sample`` and ``run --steps margins --part margins`` in ``make sample``, and
-every proof bench for its cell and corner. ``tests/test_ci_budget.py`` sums those counts
+the margin proof for its cell and corner, while the constraint proof reports the runs
+past its count (Constraint proof, below). ``tests/test_ci_budget.py`` sums those counts
 at the mean core-seconds a run of ``[ci.core_s_per_run]`` against the minutes that the
 design's CI table plans on two cores, and a part over its plan must stand on
 ``signoff/pending`` as ``ci:part:ROW`` with its minutes.
@@ -643,9 +644,11 @@ searched in full, the worst error over the bound (``error_ratio``, at most 1). T
 searched points are those that ``[[proof.searched]]`` in ``margin_atlas.toml`` names for
 the cell and corner (the D setup fall of both flops at 240 / 240 ps at every corner, and
 the two points of the random draw), else the first and the last bracket point. It also
-prints its count of ngspice runs and their core-seconds, and stops with an error before
-it would start more runs than ``[ci.runs]`` in ``margin_atlas.toml`` gives it for the
-cell and corner.
+prints its count of ngspice runs and their core-seconds, and ``runs_over``, the runs past
+the count that ``[ci.runs]`` in ``margin_atlas.toml`` gives it for the cell and corner,
+which a spec row holds at 0. It does not stop at that count, because a planted fault
+changes the tables and so the searches: a limit on its runner stopped the bench of the
+``swap_constraint_edges`` fault at its 121st run, so the fault was never seen.
 
 Every bracket and searched run loads its state by the clock sequence of Clocked starts
 at the front of its own deck, where the flow's search starts its trials from the saved

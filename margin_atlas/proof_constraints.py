@@ -381,8 +381,10 @@ def prove(cell, build, liberty_dir, library, workers):
     flat = folder / f"{cell}.sp"
     flat.write_text(netlist.flatten(text, cell))
     context = BenchContext(netlist.Cell(cell, text), corner, description, env["SIGNOFF_HEADER"], flat.resolve())
-    runner = Runner(folder / "work", find_osdi(), workers=workers,
-                    limit=project.ci_runs("constraint_proof", cell, corner.name))
+    # the configured count is held after the bench, not as a limit of its runner: a planted
+    # fault changes the tables and so the searches, and its bench must still end
+    limit = project.ci_runs("constraint_proof", cell, corner.name)
+    runner = Runner(folder / "work", find_osdi(), workers=workers)
     settled = runner.run(margins.state_jobs(context), "reachable states")
     states, mapping = margins.read_states(context, settled), margins.state_map(context, settled)
 
@@ -400,6 +402,7 @@ def prove(cell, build, liberty_dir, library, workers):
     print(f"brackets = {len(checks)}")
     print(f"broken = {broken}")
     print(f"runs = {runner.summary.runs}")
+    print(f"runs_over = {max(0, runner.summary.runs - limit)}")
     print(f"core_seconds = {runner.summary.ngspice_cpu:.1f}")
     print(f"error_ratio = {ratio:.4f}")
 

@@ -75,9 +75,10 @@ into `build/`, runs `signoff run signoff/margin_atlas.toml` and prints `signoff/
 and the minutes of each part (unit tests, sample, signoff, and signoff's own time for
 each of its checks). It fails when a row there names an accuracy check. Each part that
 runs ngspice has a fixed count of runs in `[ci.runs]` of `margin_atlas.toml` (the
-sample, the margins, and each proof bench per cell and corner), which it may not pass,
-and a unit test sums those counts at their measured core-seconds a run against the
-minutes the design's CI table plans.
+sample, the margins, and each proof bench per cell and corner). The sample, the margins
+and the margin proof may not pass it, and the constraint proof prints its runs past it
+for a spec row that must read 0. A unit test sums those counts at their measured
+core-seconds a run against the minutes the design's CI table plans.
 
 ## Tools
 
@@ -140,7 +141,36 @@ sets neither worst, so the figures are those of the five-cell runs of 2026-12-20
 | tt_0p55v_25c | 233.7 mV | 215.4 mV |
 | tt_0p70v_125c | 234.9 mV | 214.5 mV |
 
-SIGNOFF_PARAGRAPH
+`signoff run signoff/margin_atlas.toml` on the committed files of 3dd77b7, on six cores
+of this machine while the clean-clone CI below ran on the other two, passed lock,
+rebuilt, 66 liberty items, the reference (our delay and slew tables lie 3.57% from the
+kit's at tt_0p70v_25c at the median, bar 25%; our constraint tables 15.2%, which signoff
+prints and does not judge, because ours push the output 10% late), 18 of 18 logic items
+and 18 of 18 spec items. Its arcs check passed 450 of 453 items: three hold tables of
+SDFLx1 fail signoff's run, which starts without a clock pulse, by 2.0 to 3.0 ps, and
+they are now left out of the Liberty as misses, like the 18 of the other cells that the
+DC start puts higher. Its faults check passed 3 of 4: the bench of
+`swap_constraint_edges` stopped at the run count of its runner, so that fault was not
+seen, and the constraint proof now reports the runs past its count instead of stopping.
+After the three tables were left out, `signoff run --only arcs,faults,rebuilt,liberty` on
+the final library passed arcs 450 of 450, rebuilt and liberty. Its faults check passed 4 of 4 (1,672 s on six
+cores): the bench of `swap_constraint_edges` at tt_0p55v_25c found 14 broken brackets
+(139 runs, 19 past its count), and the clean run of every bench it compares with held
+every bracket (0 broken), every searched point within 0.56 of the bound, every margin
+proof within 0.053 of it, and no bench past its count. That run left out lock, logic,
+reference and spec by `--only`, so it ended in `SIGNOFF PARTIAL`.
+
+Our own benches in that run, at every corner:
+
+| bench | figure | worst | bar |
+|---|---|---|---|
+| margin proof | worst VIL, VIH, VOL or VOH error over 5% or 10 mV | 0.053 (ICGx1, tt_0p55v_25c) | 1 |
+| constraint proof | broken brackets between grid points | 0 | 0 |
+| constraint proof | worst searched error over 5% or 2 ps | 0.557 (ICGx1 CLK low pulse, tt_0p70v_125c) | 1 |
+
+An earlier spec run on the same library errored in the margin proofs of ICGx1, SDFLx1 and
+DFFASRHQNx1: a race on `.spiceinit` between the bench's parallel decks, and the pins of
+SDFLx1's `test_cell`, which carry no voltage group. Both were fixed before the run above.
 
 Constraint tables start on 5, 40 and 320 ps, and the proof asked for more points in
 rounds (`doc/method.rst`, Constraints). SDFLx1 took the points the other flops had
@@ -174,15 +204,20 @@ corner with SDFLx1's 14 tables.
 cores with `taskset -c 0,1` and an empty HOME, failed in the unit tests after 11 minutes
 (505 of 507 passed): the two interrupt tests of the job layer sent SIGINT to a run
 started from a shell's background job, which inherits SIGINT ignored, and the tests now
-start that run with SIGINT at its default. CI_RESULT
+start that run with SIGINT at its default. The same CI on a clean clone of 3dd77b7, two cores, an empty HOME, passed
+the unit tests in 443 s (507 passed), built the CI sample in 876 s (2,588 runs of
+1,647 CPU seconds, against 1,450 s and 2,804 CPU seconds for 2,590 runs on 5eb242a) and
+the margins of every cell in 282 s (637 runs), with a signoff run on the other six
+cores for part of that time. Its signoff part judged the library before the three SDFLx1 hold tables
+were left out, and no clean-clone CI of the final commit ran to its end here.
 
 The parts of CI that run ngspice have fixed counts in `[ci.runs]` of
 `margin_atlas.toml`, and `tests/test_ci_budget.py` sums them at their measured cost: the
 CI sample with the margins of every cell comes to 18.1 minutes on two cores against the
-7 the design's CI table plans, and our margin and constraint benches to 46.5 against 6
-(`ci:part:sample`, `ci:part:benches`). The constraint proof's 2,803 runs at three corners
-cost 1.81 core-seconds each, because every bracket deck loads its state by a clock pulse
-of its own, and SDFLx1 and DFFASRHQNx1 take 1,514 of them. Before this landing, the
+7 the design's CI table plans, and our margin and constraint benches to 44.4 against 6
+(`ci:part:sample`, `ci:part:benches`). The constraint proof's 2,776 runs at three corners
+cost 1.74 core-seconds each, because every bracket deck loads its state by a clock pulse
+of its own, and SDFLx1 and DFFASRHQNx1 take 1,487 of them. Before this landing, the
 clean-clone CI of 5eb242a took 110 minutes on two cores (unit tests 381 s, the CI sample
 1,450 s for 2,590 runs of 2,804 CPU seconds, margins 90 s, and signoff's arcs 3,806 s,
 our benches 3,925 s and planted faults 684 s side by side), and the same sample now takes
