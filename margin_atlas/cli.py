@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 from margin_atlas import (AtlasError, Interrupted, Signalled, __version__, config, files, flow, jobs, kit as kitlib,
-                          liberty, margins, misses, report, stop_text)
+                          liberty, margins, misses, report, steprule, stop_text)
 from margin_atlas.jobs import ngspice_version
 
 # folders the publish step writes, which no build folder may hold or lie in
@@ -210,6 +210,8 @@ def run(project, args, command):
         corner_names = names(args.corners, [c.name for c in project.corners], "corner", "--corners")
         cells = names(args.cells, project.cells, "cell", "--cells")
     steps = names(args.steps, flow.STEPS, "step", "--steps")
+    if "timing" in steps:
+        steprule.check_steps(project)
     corners_ = [project.corner(n) for n in corner_names]
     publishing = {}
     if args.publish:

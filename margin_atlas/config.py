@@ -37,6 +37,13 @@ class Project:
     def ci_runs(self, part, cell=None, corner=None):
         """The configured count of ngspice runs a CI part may start ([ci.runs]); a bench's is per
         cell and corner."""
+        benches = set(BENCH_PARTS.values())
+        known = [p for p in CI_PARTS if (p in benches) == (cell is not None)]
+        if cell is None and part in benches:
+            raise AtlasError(f"CI part '{part}' names a bench part, with one count of runs per cell and corner; a "
+                             f"run's part is one of {', '.join(known)}")
+        if part not in known:
+            raise AtlasError(f"unknown CI part '{part}' (known: {', '.join(known)})")
         runs = self.ci.get("runs", {}).get(part)
         where = f"[ci.runs] {part}"
         if cell is not None:

@@ -119,8 +119,8 @@ def trial_step(defaults, kind):
     if not isinstance(steps, dict) or kind not in steps:
         raise AtlasError(f"[timing.trial_step_ps] gives no step for {kind} decks")
     value = steps[kind]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-        raise AtlasError(f"[timing.trial_step_ps] {kind} = {value!r} must be a positive number of ps")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < float("inf"):
+        raise AtlasError(f"[timing.trial_step_ps] {kind} = {value!r} must be a positive, finite number of ps")
     return float(value)
 
 

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from margin_atlas import AtlasError, clocked, config, constraints, flow, margins, misses, netlist
+from margin_atlas import AtlasError, clocked, config, constraints, flow, margins, misses, netlist, steprule
 from margin_atlas.jobs import Runner
 from margin_atlas.verify import cell_text, environment, find_osdi, groups
 
@@ -353,6 +353,7 @@ def full_searches(context, checks, runner, load_ff, mapping, step_ps, named=()):
 def prove(cell, build, liberty_dir, library, workers):
     env = environment()
     project = config.load_project()
+    steprule.check_steps(project)
     corner = project.corner(env["SIGNOFF_CORNER"])
     if abs(corner.vdd - float(env["SIGNOFF_VDD"])) > 1e-6:
         raise AtlasError(f"signoff's supply {env['SIGNOFF_VDD']} V differs from {corner.name}")

@@ -15,6 +15,7 @@ a test holds against that report.
 
 import argparse
 import dataclasses
+import re
 import sys
 from pathlib import Path
 
@@ -183,6 +184,108 @@ def report(rows, found, command):
         worst = [f"{max(errors[s]):.3f}" for s in CANDIDATE_STEPS_PS]
         lines.append(f"| {kind} | " + " | ".join(worst) + f" | {'none' if chosen is None else f'{chosen:g} ps'} |")
     return "\n".join(lines) + "\n"
+
+
+REPORT = Path("reports") / "step_rule.md"
+
+
+def table_blocks(text, where):
+    """Every Markdown table of the text as (header cells, body rows); a ragged line is named."""
+    blocks, lines = [], text.splitlines()
+    at = 0
+    while at < len(lines):
+        if not lines[at].startswith("|"):
+            at += 1
+            continue
+        first = at
+        while at < len(lines) and lines[at].startswith("|"):
+            at += 1
+        rows = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines[first:at]]
+        for number, row in enumerate(rows[1:], start=first + 2):
+            if len(row) != len(rows[0]):
+                raise AtlasError(f"{where} line {number}: {len(row)} cells under a header of {len(rows[0])}")
+        if len(rows) < 2 or any(set(cell) - {"-", ":"} for cell in rows[1]):
+            raise AtlasError(f"{where} line {first + 1}: a table header with no separator line under it")
+        blocks.append((rows[0], rows[2:]))
+    return blocks
+
+
+def step_columns(header, pattern, where):
+    steps = []
+    for cell in header:
+        match = re.fullmatch(pattern, cell)
+        if match:
+            steps.append(float(match.group(1)))
+    if not steps:
+        raise AtlasError(f"{where}: the table headed {' | '.join(header)} names no step")
+    return steps
+
+
+def read_report(text, where=REPORT):
+    """{kind: chosen step in ps, or None} of a step-rule report, recomputed from its own points.
+
+    The summary's worst error and chosen step of every kind must follow from the point
+    table, so a report whose figures do not support its choice is refused.
+    """
+    blocks = table_blocks(text, where)
+    points = [b for b in blocks if b[0][:2] == ["kind", "corner"]]
+    summaries = [b for b in blocks if b[0][:1] == ["kind"] and b[0][-1:] == ["chosen step"]]
+    if len(points) != 1 or len(summaries) != 1:
+        raise AtlasError(f"{where}: needs one table of points and one of chosen steps, found "
+                         f"{len(points)} and {len(summaries)}")
+    (header, rows), (summary_header, summary_rows) = points[0], summaries[0]
+    steps = step_columns(header, r"([0-9.]+) ps error", where)
+    if step_columns(summary_header, r"worst at ([0-9.]+) ps", where) != steps:
+        raise AtlasError(f"{where}: the two tables give different steps")
+    first = len(header) - len(steps)
+
+    errors = {}
+    for row in rows:
+        try:
+            values = [abs(float(cell)) for cell in row[first:]]
+        except ValueError:
+            raise AtlasError(f"{where}: point row {' | '.join(row)} holds an error that is not a number") from None
+        for step, value in zip(steps, values):
+            errors.setdefault(row[0], {}).setdefault(step, []).append(value)
+
+    chosen = {}
+    for row in summary_rows:
+        kind, stated = row[0], row[-1]
+        if kind not in errors or kind in chosen:
+            raise AtlasError(f"{where}: the chosen step of {kind} has {'no points' if kind not in errors else 'two rows'}")
+        worst = [f"{max(errors[kind][step]):.3f}" for step in steps]
+        if worst != row[1:-1]:
+            raise AtlasError(f"{where}: {kind} states worst errors {', '.join(row[1:-1])} ps, and its points give "
+                             f"{', '.join(worst)} ps")
+        step = chosen_step(errors[kind])
+        if stated != ("none" if step is None else f"{step:g} ps"):
+            raise AtlasError(f"{where}: {kind} states a chosen step of {stated}, and its points allow "
+                             f"{'none' if step is None else f'{step:g} ps'}")
+        chosen[kind] = step
+    if set(chosen) != set(errors):
+        raise AtlasError(f"{where}: no chosen step for {', '.join(sorted(set(errors) - set(chosen)))}")
+    return chosen
+
+
+def check_steps(project):
+    """Refuse a configured trial step larger than the one the step-rule report chose for its kind."""
+    path = Path(project.root) / REPORT
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise AtlasError(f"step-rule report {path}: {error.strerror}; make it with "
+                         f"'python3 -m margin_atlas.steprule'") from None
+    chosen = read_report(text, path)
+    for kind in constraints.DECK_KINDS:
+        step = constraints.trial_step(project.timing, kind)
+        if kind not in chosen:
+            raise AtlasError(f"{path} chooses no step for {kind} decks")
+        if chosen[kind] is None and step > REFERENCE_STEP_PS:
+            raise AtlasError(f"[timing.trial_step_ps] {kind} = {step:g} ps: the step rule allowed no candidate "
+                             f"step in {path}, so no step above the reference's {REFERENCE_STEP_PS:g} ps")
+        if chosen[kind] is not None and step > chosen[kind]:
+            raise AtlasError(f"[timing.trial_step_ps] {kind} = {step:g} ps is larger than the {chosen[kind]:g} ps "
+                             f"that the step rule chose in {path}")
 
 
 def main(argv=None):

@@ -53,6 +53,16 @@ def test_every_bench_is_a_counted_part(tmp_path):
         config.bench_parts(odd)
 
 
+@pytest.mark.parametrize("command, part", [
+    ("python3 -m margin_atlas.verify margins X", "margin_proof"),
+    ("python3 -m margin_atlas.proof_constraints X", "constraint_proof"),
+])
+def test_a_single_bench_gives_exactly_its_own_part(tmp_path, command, part):
+    single = tmp_path / "single.toml"
+    single.write_text(f'[[bench]]\nname = "one"\ncommand = "{command}"\ncell = "X"\n')
+    assert config.bench_parts(single) == [(part, "X")]
+
+
 def listed_overruns():
     """{CI table row: reason} of the ci:part: rows of signoff/pending."""
     rows = {}

@@ -254,3 +254,34 @@ def test_a_garbled_searched_point_is_refused(tmp_path, capsys, old, new, message
     path = configuration(tmp_path, old, new)
     assert cli.main(["--config", path, "corners", "--no-write"]) == 2
     assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("part, message", [
+    ("nopart", "unknown CI part 'nopart' (known: sample, margins)"),
+    ("margin_proof", "CI part 'margin_proof' names a bench part, with one count of runs per cell and corner; "
+                     "a run's part is one of sample, margins"),
+    ("constraint_proof", "CI part 'constraint_proof' names a bench part"),
+])
+def test_a_part_that_is_no_run_part_is_named_with_the_valid_ones(tmp_path, capsys, part, message):
+    assert cli.main(["run", "--sample", "--steps", "margins", "--part", part,
+                     "--build", str(tmp_path / "build")]) == 2
+    error = capsys.readouterr().err
+    assert message in error
+    # the bench's table of counts is not printed as if it were one count
+    assert "DFFHQNx2" not in error and "no count" not in error
+    assert not (tmp_path / "build").exists()
+
+
+def test_a_trial_step_larger_than_the_step_rule_chose_is_refused_before_any_run(tmp_path, capsys):
+    path = configuration(tmp_path, "setup_hold = 1.0\n", "setup_hold = 8.0\n")
+    # no ngspice on PATH: a run that got as far as ngspice would fail on that instead
+    environment = dict(os.environ, PATH=str(Path(sys.executable).parent))
+    result = subprocess.run([sys.executable, "-m", "margin_atlas", "--config", path, "run", "--corners",
+                             "tt_0p70v_25c", "--cells", "DHLx1_ASAP7_75t_R", "--steps", "timing", "--build",
+                             str(tmp_path / "build")], cwd=ROOT, env=environment, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 2
+    assert ("[timing.trial_step_ps] setup_hold = 8 ps is larger than the 1 ps that the step rule chose in "
+            f"{ROOT / 'reports' / 'step_rule.md'}") in result.stderr
+    assert not (tmp_path / "build").exists()
+

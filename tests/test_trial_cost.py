@@ -152,10 +152,12 @@ def test_each_timing_type_has_its_kind_of_deck():
 @pytest.mark.parametrize("steps, message", [
     (None, "gives no step for setup_hold"),
     ({"bracket": 1.0}, "gives no step for setup_hold"),
-    ({"setup_hold": 0}, "must be a positive number"),
-    ({"setup_hold": -1.0}, "must be a positive number"),
-    ({"setup_hold": "2"}, "must be a positive number"),
-    ({"setup_hold": True}, "must be a positive number"),
+    ({"setup_hold": 0}, "must be a positive, finite number"),
+    ({"setup_hold": -1.0}, "must be a positive, finite number"),
+    ({"setup_hold": "2"}, "must be a positive, finite number"),
+    ({"setup_hold": True}, "must be a positive, finite number"),
+    ({"setup_hold": float("inf")}, "setup_hold = inf must be a positive, finite number"),
+    ({"setup_hold": float("nan")}, "setup_hold = nan must be a positive, finite number"),
 ])
 def test_a_missing_or_garbled_step_fails(steps, message):
     defaults = {} if steps is None else {"trial_step_ps": steps}
@@ -163,17 +165,15 @@ def test_a_missing_or_garbled_step_fails(steps, message):
         constraints.trial_step(defaults, "setup_hold")
 
 
-def test_every_kind_of_deck_takes_the_step_the_step_rule_report_chose(project):
-    """[timing.trial_step_ps] holds, for every kind, the step that reports/step_rule.md chose."""
-    text = (ROOT / "reports" / "step_rule.md").read_text()
-    chosen = {}
-    for line in text.splitlines():
-        cells = [c.strip() for c in line.strip("|").split("|")]
-        if len(cells) == 6 and cells[0] in constraints.DECK_KINDS:
-            chosen[cells[0]] = cells[-1]
-    assert set(chosen) == set(constraints.DECK_KINDS)
-    for kind, text_step in chosen.items():
-        assert text_step == f"{constraints.trial_step(project.timing, kind):g} ps"
+@pytest.mark.parametrize("value", ["inf", "nan", "+inf"])
+def test_an_infinite_step_is_refused_at_the_configuration_check(tmp_path, value):
+    path = tmp_path / "margin_atlas.toml"
+    text = (ROOT / "margin_atlas.toml").read_text()
+    assert text.count("pulse_width = 1.0\n") == 1
+    path.write_text(text.replace("pulse_width = 1.0\n", f"pulse_width = {value}\n"))
+    with pytest.raises(AtlasError, match=r"\[timing.trial_step_ps\] pulse_width = (inf|nan) must be a positive, "
+                                         r"finite number of ps"):
+        config.load_project(ROOT, path)
 
 
 def test_the_chosen_step_is_the_largest_within_a_quarter_of_the_resolution():
@@ -236,7 +236,11 @@ def test_a_runner_starts_no_more_runs_than_its_limit(kit, tmp_path):
 def test_a_ci_part_without_a_count_fails(project):
     broken = copy.deepcopy(project)
     broken.ci = {"runs": {"sample": 0, "margins": "many", "constraint_proof": {"X": {"tt": True}}}}
-    for part, cell, corner in (("sample", None, None), ("margins", None, None), ("absent", None, None),
+    for part, cell, corner in (("sample", None, None), ("margins", None, None),
                                ("constraint_proof", "X", "tt"), ("constraint_proof", "Y", "tt")):
         with pytest.raises(AtlasError, match="no count of ngspice runs"):
             broken.ci_runs(part, cell, corner)
+    with pytest.raises(AtlasError, match=r"unknown CI part 'absent' \(known: sample, margins\)"):
+        broken.ci_runs("absent")
+    with pytest.raises(AtlasError, match=r"unknown CI part 'sample' \(known: margin_proof, constraint_proof\)"):
+        broken.ci_runs("sample", "X", "tt")
