@@ -209,21 +209,23 @@ class FileHashes:
 
 # cache entries
 
-def entry_digest(key, raw):
-    return hashlib.sha256(key.encode() + b"\n" + raw).hexdigest()
+def entry_digest(key, cost, raw):
+    """Over the key, the cost as the head writes it and the raw bytes."""
+    return hashlib.sha256(key.encode() + b"\n" + cost + b"\n" + raw).hexdigest()
 
 
 def entry_bytes(key, raw, cpu):
-    head = f"key {key} sha256 {entry_digest(key, raw)} cpu {cpu:.3f}"
-    return ENTRY_HEAD + head.encode() + b"\n" + raw
+    cost = f"{cpu:.3f}".encode()
+    head = f"key {key} sha256 {entry_digest(key, cost, raw)} cpu ".encode() + cost
+    return ENTRY_HEAD + head + b"\n" + raw
 
 
 def entry_problem(blob, key):
     """(raw bytes, CPU seconds, None) of a good entry, or (None, None, what is wrong with it).
 
-    The digest covers the key and the raw bytes, so an entry copied under another key
-    fails as surely as a damaged one. Entries of the older heads, which named no key,
-    are refused the same way.
+    The digest covers the key, the cost and the raw bytes, so an entry copied under
+    another key, or one whose cost was edited, fails as surely as a damaged one. Entries
+    of the older heads are refused the same way.
     """
     head, _, raw = blob.partition(b"\n")
     fields = head[len(ENTRY_HEAD):].split(b" ") if head.startswith(ENTRY_HEAD) else []
@@ -231,14 +233,14 @@ def entry_problem(blob, key):
         return None, None, "has no head of this margin-atlas"
     if fields[1] != key.encode():
         return None, None, "is filed under another key"
-    if fields[3] != entry_digest(key, raw).encode():
-        return None, None, "failed its digest check"
     try:
         cpu = float(fields[5])
     except ValueError:
         return None, None, "has a garbled cost"
     if not (cpu >= 0 and cpu < float("inf")):
         return None, None, "has a garbled cost"
+    if fields[3] != entry_digest(key, fields[5], raw).encode():
+        return None, None, "failed its digest check"
     return raw, cpu, None
 
 
@@ -608,10 +610,12 @@ class Runner:
         if halted:
             shutil.rmtree(folder, ignore_errors=True)
             raise Skipped(job.name)
+        # an unread log could hide a failure line, so the run is not taken
         try:
             output = log.read_text(errors="replace")
         except OSError as error:
-            raise AtlasError(f"{log}: {error.strerror}") from None
+            raise AtlasError(f"ngspice log {log} of {job.name} cannot be read ({error.strerror}), so the run "
+                             f"is not taken") from None
         failed = FAILURE.search(output)
         code = os.waitstatus_to_exitcode(status)
         if code != 0 or failed or not raw.exists():

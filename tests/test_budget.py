@@ -172,6 +172,27 @@ def test_entry_with_a_garbled_cost_fails_like_a_bad_digest(cost):
     assert jobs.entry_problem(garbled, key)[2] == "has a garbled cost"
 
 
+def test_an_entry_whose_cost_was_edited_fails_its_digest(kit, tmp_path):
+    deck = "rc edited\nr1 a b 1k\nc1 b 0 1p\nv1 a 0 1\n.tran 1n 100n\n.end\n"
+    Runner(tmp_path, kit.osdi, workers=1).run([Job("c/x/tran/rc", deck)])
+    entry = next(tmp_path.glob("cache/**/*.entry"))
+    head, _, raw = entry.read_bytes().partition(b"\n")
+    fields = head.split(b" ")
+    assert fields[-2] == b"cpu"
+    key = fields[3].decode()
+    made = float(fields[-1])
+    assert jobs.read_entry(entry.read_bytes(), key) == (raw, made)
+    # a cost four times the run's own, as an edit that swells the budget would put there
+    edited = b" ".join(fields[:-1] + [f"{4 * made + 1:.3f}".encode()]) + b"\n" + raw
+    assert jobs.entry_problem(edited, key)[2] == "failed its digest check"
+    entry.write_bytes(edited)
+    runner = Runner(tmp_path, kit.osdi, workers=1)
+    runner.run([Job("c/x/tran/rc", deck)])
+    (record,) = runner.summary.records
+    assert (runner.summary.runs, runner.summary.discarded) == (1, ["c/x/tran/rc"])
+    assert not record.hit and record.made_cpu < 4 * made + 1
+
+
 @pytest.mark.parametrize("head", [b" time 1.0", b"", b" cpu 1.0 more"])
 def test_entry_with_a_garbled_head_is_refused(head):
     raw = b"Title: x\nBinary:\n" + bytes(range(16))

@@ -29,6 +29,23 @@ def test_failed_run_names_its_deck_and_leaves_no_cache_entry(kit, tmp_path):
     assert list((tmp_path / "runs").glob("broken-*/ngspice.log"))
 
 
+def test_a_run_whose_log_cannot_be_read_fails_naming_the_log(kit, tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    shutil.copy(CASES / "log_removing_ngspice", folder / "ngspice")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("REAL_NGSPICE", shutil.which("ngspice"))
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    runner = Runner(tmp_path / "build", kit.osdi, workers=1, version="ngspice-stand-in")
+    deck = "log gone\nr1 a b 1k\nc1 b 0 1p\nv1 a 0 1\n.tran 1n 100n\n.end\n"
+    with pytest.raises(AtlasError, match=r"ngspice log .*/ngspice\.log of c/x/tran/rc cannot be read "
+                                         r"\(No such file or directory\), so the run is not taken"):
+        runner.run([Job("c/x/tran/rc", deck)])
+    # ngspice did finish with a raw file, and still nothing is cached
+    assert list((tmp_path / "build" / "runs").glob("*/out.raw"))
+    assert not list((tmp_path / "build").glob("cache/**/*.entry"))
+
+
 def test_cache_only_runner_refuses_a_miss(kit, tmp_path):
     runner = Runner(tmp_path, kit.osdi, workers=1, cache_only=True)
     with pytest.raises(AtlasError, match="no cached raw"):
