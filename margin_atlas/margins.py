@@ -11,7 +11,7 @@ import dataclasses
 import itertools
 
 import numpy as np
-from scipy.interpolate import CubicSpline
+from scipy.interpolate import CubicSpline, PchipInterpolator
 
 from margin_atlas import AtlasError
 from margin_atlas.decks import number, render
@@ -194,8 +194,15 @@ def curve_job(context, curve):
 
 # reduction
 
-def unity_points(x, y):
-    """(VIL, VIH, VOL, VOH) of one curve from the points where |dy/dx| = 1.
+def slope_points(interpolant):
+    """Inputs at which the interpolant's slope has magnitude 1, solved per interval."""
+    slope = interpolant.derivative()
+    points = np.concatenate([slope.solve(1.0, extrapolate=False), slope.solve(-1.0, extrapolate=False)])
+    return points[np.isfinite(points)]
+
+
+def unity_crossings(x, y):
+    """The sweep in rising input order and the sorted inputs at which |dy/dx| = 1.
 
     The slope is that of a cubic spline through the sweep, and its roots are solved per
     interval, so the sweep direction and the sense of the stage do not matter.
@@ -208,9 +215,19 @@ def unity_points(x, y):
     x, y = x[order], y[order]
     if np.any(np.diff(x) <= 0):
         raise AtlasError("transfer curve repeats an input value")
-    slope = CubicSpline(x, y).derivative()
-    points = np.concatenate([slope.solve(1.0, extrapolate=False), slope.solve(-1.0, extrapolate=False)])
-    points = points[np.isfinite(points)]
+    points = slope_points(CubicSpline(x, y))
+    # A spline rings beside an output that jumps within one sweep step, and each swing
+    # crosses slope 1 again (18 crossings on SDFLx1's SE curve with D high at 0.70 V).
+    # A monotone cubic cannot ring, so it takes over where it finds fewer crossings.
+    monotone = slope_points(PchipInterpolator(x, y))
+    if len(monotone) < len(points):
+        points = monotone
+    return x, y, np.sort(points)
+
+
+def unity_points(x, y):
+    """(VIL, VIH, VOL, VOH) of one curve from its outermost points of slope magnitude 1."""
+    x, y, points = unity_crossings(x, y)
     if len(points) < 2:
         raise AtlasError(f"transfer curve has {len(points)} point(s) of slope magnitude 1, not two")
     vil, vih = float(points.min()), float(points.max())

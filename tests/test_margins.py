@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.interpolate import CubicSpline, PchipInterpolator
 
 from margin_atlas import AtlasError, config, margins
 from margin_atlas.jobs import Runner
@@ -50,6 +51,50 @@ def test_downward_sweep_gives_the_same_figures():
     downward = margins.unity_points(SWEEP[::-1], inverter(SWEEP[::-1]))
     for key in upward:
         assert downward[key] == pytest.approx(upward[key], abs=1e-9)
+
+
+# a non-inverting stage whose output moves about 590 mV within one 1 mV sweep step, as
+# SDFLx1's SE curves with D high and SI low do at tt_0p70v_25c
+STEEP_GAIN = 2460.0
+STEEP_MIDPOINT = 0.3474
+
+
+def test_a_curve_that_jumps_within_a_sweep_step_gives_exactly_its_two_unity_points():
+    curve = VDD - inverter(SWEEP, STEEP_MIDPOINT, STEEP_GAIN)
+    assert 0.55 < np.max(np.diff(curve)) < 0.60
+    vil, vih, _, _ = hand_points(STEEP_MIDPOINT, STEEP_GAIN)
+    # a cubic spline rings there and crosses slope 1 many times, further out than the curve
+    spline = margins.slope_points(CubicSpline(SWEEP, curve))
+    assert len(spline) > 10 and spline.min() < vil - 0.002 and spline.max() > vih + 0.002
+    _, _, points = margins.unity_crossings(SWEEP, curve)
+    assert len(points) == 2
+    # the sweep resolves the curve to its step, so each point lies within half a step
+    assert points[0] == pytest.approx(vil, abs=0.0005)
+    assert points[1] == pytest.approx(vih, abs=0.0005)
+    figures = margins.unity_points(SWEEP[::-1], curve[::-1])
+    assert (figures["vil"], figures["vih"]) == (points[0], points[1])
+    # the stage does not invert, so the low output stands at VIL
+    assert figures["vol"] == pytest.approx(VDD - inverter(vil, STEEP_MIDPOINT, STEEP_GAIN), abs=0.001)
+    assert figures["voh"] == pytest.approx(VDD - inverter(vih, STEEP_MIDPOINT, STEEP_GAIN), abs=0.001)
+
+
+def test_a_smooth_curve_keeps_the_spline_points():
+    curve = inverter(SWEEP)
+    spline = np.sort(margins.slope_points(CubicSpline(SWEEP, curve)))
+    monotone = np.sort(margins.slope_points(PchipInterpolator(SWEEP, curve)))
+    # both find the two points, and they differ by far less than any bound
+    assert len(spline) == len(monotone) == 2 and not np.array_equal(spline, monotone)
+    _, _, points = margins.unity_crossings(SWEEP, curve)
+    assert np.array_equal(points, spline)
+
+
+def test_a_curve_with_four_crossings_in_both_interpolants_keeps_the_outermost():
+    # two steps in series: the slope crosses magnitude 1 four times
+    curve = 0.5 * (inverter(SWEEP, 0.25) + inverter(SWEEP, 0.45))
+    _, _, points = margins.unity_crossings(SWEEP, curve)
+    assert len(points) == 4
+    figures = margins.unity_points(SWEEP, curve)
+    assert (figures["vil"], figures["vih"]) == (points[0], points[-1])
 
 
 def test_flat_curve_raises():
