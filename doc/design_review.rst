@@ -6,7 +6,8 @@ below or waits for the part that will carry it. Findings N1 to N6 came up while 
 foundation was built, and S1 to S4 are the cases of the second review of the plan,
 each run as a short probe on one cell at tt_0p70v_25c (S2 also at tt_0p55v_25c).
 Case T1, the starting state of the timed runs, came from a random draw of constraint
-points at review.
+points at review, and F1 to F8 from a probe and a mutation draw on the trial-cost
+landing.
 
 Findings of the plan's review
 -----------------------------
@@ -613,6 +614,101 @@ All of them pass on the code as it now stands.
        alone is reported with its mean core-seconds a run and does not stop the command.
      - ``test_an_overrun_of_runs_without_its_reason_raises``,
        ``test_an_overrun_of_core_seconds_alone_is_reported_without_a_reason``
+
+Repairs of the trial-cost landing
+---------------------------------
+
+These cases came from a probe of bad input, twelve code mutations of what changed since
+8c425dd (seed 20261223) and a margin read-out of SDFLx1 written apart from the project.
+Every test named below was run on a copy of 91398c4 with the new tests, where each
+failed except the F4 test and the two F3 tests on the report's table and on importing
+the module, which pass there because the code was right and only its tests were
+missing. The F2 test failed there on the wording of its message alone. The F2, F3 and
+F4 tests were also run on copies of the present code with each mutation applied
+(log read as empty, column delimiter dropped, write arguments swapped, bench parts
+flipped), where each failed. All of them pass on the code as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - case
+     - status
+     - fix
+     - test
+   * - F1
+     - With ``setup_hold = 8.0`` in ``[timing.trial_step_ps]`` a DHLx1 timing run at
+       tt_0p70v_25c ended with exit 0 and moved its D setup fall in 50 of 50 entries (up
+       to 3.29 ps). A step of ``inf`` failed only later, as "'inf' is not a SPICE number".
+     - fixed
+     - ``run`` with the timing step and the constraint proof read ``reports/step_rule.md``
+       before any ngspice run and refuse a step larger than the one chosen for its kind,
+       naming the setting and the report. ``inf`` and ``nan`` are refused when the
+       configuration is read.
+     - ``test_a_trial_step_larger_than_the_step_rule_chose_is_refused_before_any_run``,
+       ``test_a_step_larger_than_the_chosen_one_is_refused_and_a_smaller_one_is_not``,
+       ``test_a_missing_report_fails``,
+       ``test_an_infinite_step_is_refused_at_the_configuration_check``
+   * - F2
+     - Reading an ngspice log that cannot be read as empty survived every test, so a run
+       that exits 0 with a raw file would be cached without its log searched.
+     - tested
+     - The job fails naming the log, and nothing is cached.
+     - ``test_a_run_whose_log_cannot_be_read_fails_naming_the_log`` (an ngspice stand-in
+       that removes its log)
+   * - F3
+     - No test ran the step-rule report or command: a dropped column delimiter of the
+       point table and swapped arguments of the report's write survived, and an edited
+       error figure in the committed report passed.
+     - fixed
+     - ``read_report`` recomputes each kind's worst errors and chosen step from the
+       report's own points and refuses a ragged table. The command is tested with its
+       measurement stubbed.
+     - ``test_every_table_line_has_as_many_cells_as_its_header``,
+       ``test_an_edited_or_garbled_report_fails``,
+       ``test_main_writes_the_report_where_it_is_asked``,
+       ``test_importing_the_module_runs_no_command``
+   * - F4
+     - A flipped match of the bench commands to their CI parts survived, because the
+       test read only the set of parts.
+     - tested
+     - None in the code.
+     - ``test_a_single_bench_gives_exactly_its_own_part``
+   * - F5
+     - ``--part`` with an unknown name gave "no count of ngspice runs", and ``--part
+       margin_proof`` printed the bench's whole table as its count.
+     - fixed
+     - An unknown part is named with the valid ones (sample, margins), and a bench part
+       is said to have one count per cell and corner.
+     - ``test_a_part_that_is_no_run_part_is_named_with_the_valid_ones``,
+       ``test_a_ci_part_without_a_count_fails``
+   * - F6
+     - The CPU seconds in a cache entry's head lay outside its digest: an edited entry
+       put 1,291 instead of 293 core-seconds into the budget.
+     - fixed
+     - The digest covers the key, the cost as written and the raw bytes. Entries of the
+       older digest are discarded and run again.
+     - ``test_an_entry_whose_cost_was_edited_fails_its_digest``
+   * - F7
+     - On SDFLx1's SE curves with D high and SI low the output moves 592 mV between two
+       1 mV points at tt_0p70v_25c, and the cubic spline found 18 crossings of slope
+       magnitude 1, its outermost about 1 mV outside the curve's own (a natural spline in
+       the independent read-out moved VIL and VIH by up to about 2 mV).
+     - fixed
+     - The slope of a monotone cubic (PCHIP) is solved too, and it is used where it
+       finds fewer crossings than the spline. It took over on nine of 147 curves and
+       moved no pin's figure (``doc/method.rst``, Static noise margins).
+     - ``test_a_curve_that_jumps_within_a_sweep_step_gives_exactly_its_two_unity_points``,
+       ``test_a_smooth_curve_keeps_the_spline_points``,
+       ``test_a_curve_with_four_crossings_in_both_interpolants_keeps_the_outermost``
+   * - F8
+     - ``.ci/run`` installed ``make`` and ``patch`` with no ``apt-get update`` before, so
+       a fresh machine with empty package lists would fail there.
+     - fixed
+     - ``.ci/packages`` updates the lists once, then installs what is missing.
+     - ``test_missing_packages_are_installed_after_the_package_lists_are_updated``,
+       ``test_nothing_is_installed_when_the_tools_are_there``
 
 Starting state of the timed runs
 --------------------------------

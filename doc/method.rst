@@ -250,7 +250,18 @@ failing decks ran.
 
 Curves whose stage output swings less than 90% of the supply are left out (a closed
 tristate stage, for example). On each kept curve the slope of a cubic spline through
-the sweep is solved for magnitude 1. The lower and higher of those inputs are VIL and
+the sweep is solved for magnitude 1. A spline rings beside an output that jumps within
+one sweep step: SDFLx1's mux stage, swept on SE with D high and SI low, moves its output
+by 592 mV between two 1 mV points at tt_0p70v_25c, and the spline's slope crosses
+magnitude 1 eighteen times there, the outermost about 1 mV outside the curve's own
+points. So the slope of a monotone cubic (SciPy's PCHIP, which cannot overshoot the
+sweep) is solved as well, and it is used wherever it finds fewer crossings than the
+spline. Where both find the same number the spline is kept, because it is the more
+exact of the two on a smooth curve. In a margins run of every cell at the three corners
+on 2026-12-22 (``margin-atlas run --steps margins``, 147 kept curves) PCHIP took over on
+nine curves, each with two crossings where the spline had 6 to 18: SDFLx1's two SE
+curves with D high and ICGx1's CLK curve of stage S2 with ENA and SE low, at every
+corner. No pin's figure moved, because none of those curves sets one. The lower and higher of those inputs are VIL and
 VIH, and the higher and lower outputs there are VOH and VOL, so an inverting and a
 non-inverting stage read alike, in either sweep direction. A curve without two such
 points is an error naming cell, pin, stage and side-input levels. A pin takes the worst
@@ -386,7 +397,12 @@ proof bracket     0.012 ps   0.035 ps   0.176 ps   0.703 ps   1 ps
 
 The recovery and removal decks keep 0.5 ps because the RESETN removal of DFFASRHQNx1 at
 tt_0p55v_25c, 5 / 5 ps, moved by 0.164 ps at 1 ps. The steps stand in
-``[timing.trial_step_ps]``, and a test holds them against the report. A second
+``[timing.trial_step_ps]``. Before ``run`` (with the timing step) or the constraint
+proof starts any ngspice run, it reads the report, recomputes each kind's worst errors
+and chosen step from the report's own points, and refuses a configured step larger than
+the chosen one, naming the setting and the report. A report whose figures do not support
+its choice, or one that is missing, stops the command too. A step of ``inf`` or ``nan``
+is refused when the configuration is read. A second
 simulation stays in the suite (``test_each_kind_at_its_step_lies_within_a_quarter_resolution_of_the_tight_reference``):
 at the cheapest point of each kind, 0.70 V and 5 ps edges, the value searched to 1/64 ps
 at the kind's step must be bracketed by the reference, which works 0.125 ps above it and
@@ -517,8 +533,10 @@ file is replaced by the hash of its content (quoted paths may hold spaces). Path
 therefore do not enter the key, so a copy of the project (as signoff makes for a
 planted fault) finds the same entries. An entry is written only after ngspice exits
 cleanly with a raw file that reads back whole, and a plot with no points is refused.
-The entry's first line holds its own key, the SHA-256 digest of the key and the raw
-bytes that follow, and the CPU seconds of the run that made it. The entry is written to
+The entry's first line holds its own key, the CPU seconds of the run that made it, and
+the SHA-256 digest of the key, those seconds as written and the raw bytes that follow,
+so that an edited cost fails like a damaged entry and cannot swell the budget report.
+The entry is written to
 a temporary file and renamed into place. On read, an entry that names another key,
 fails its digest or has a garbled head is deleted and the job runs again, and the run
 summary counts and names such entries. An entry copied over another's path is caught

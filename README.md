@@ -33,13 +33,14 @@ where the package is installed), with four subcommands:
 | command | what it does |
 |---|---|
 | `corners` | prints the kit roots, reads every Liberty header under the flow's ASAP7 `lib/NLDM`, prints the shipped corners, checks the configured ones and confirms the six planned cells in the kit's RVT netlist, then writes `reports/shipped_corners.md` |
-| `run` | characterises cells at corners into `build/` (`--corners`, `--cells`, `--steps margins,timing`, `--sample`, `--jobs N`, `--build DIR`, `--publish`, `--watchdog MINUTES`, `--part NAME`) and ends with a run summary; the timing step holds delay, slew, capacitance, leakage and constraints; `--part` starts no more ngspice runs than `[ci.runs]` gives that CI part |
+| `run` | characterises cells at corners into `build/` (`--corners`, `--cells`, `--steps margins,timing`, `--sample`, `--jobs N`, `--build DIR`, `--publish`, `--watchdog MINUTES`, `--part NAME`) and ends with a run summary; the timing step holds delay, slew, capacitance, leakage and constraints; `--part` (`sample` or `margins`) starts no more ngspice runs than `[ci.runs]` gives that CI part; with the timing step, a trial step in `[timing.trial_step_ps]` larger than the one `reports/step_rule.md` chose for its kind is refused before any run |
 | `reduce` | rebuilds every result table, Liberty file and report in `build/` from the cached raw files, without starting ngspice (it needs no ngspice on PATH) |
 | `budget` | rewrites `build/reports/budget.md` from the last run's job log (`--publish` copies it to `reports/`) |
 
 `python3 -m margin_atlas.steprule` measures the largest time step of each kind of
 constraint trial deck against a tight reference and writes
-[reports/step_rule.md](reports/step_rule.md) (doc/method.rst, Trial cost).
+[reports/step_rule.md](reports/step_rule.md) (doc/method.rst, Trial cost), or the file
+that `--report` names.
 
 A run shows its progress on the terminal (jobs done of the total, cache hits, elapsed
 time and an estimate of the rest), and prints a plain line at every tenth of a batch
@@ -69,7 +70,8 @@ the variable that placed it. The path of `bsimcmg.osdi` may hold no whitespace,
 because ngspice's `osdi` command splits its argument at spaces even when it is
 quoted. The build folder may be any path, spaces included.
 
-`bash .ci/run` is the CI: it runs `make test`, builds the CI sample (DFFHQNx2 and DHLx1
+`bash .ci/run` is the CI: it installs `make` and `patch` from Debian's packages where
+they are missing (`.ci/packages`, which updates the package lists first), runs `make test`, builds the CI sample (DFFHQNx2 and DHLx1
 at tt_0p55v_25c, every step, and the margins of every cell at all three corners) afresh
 into `build/`, runs `signoff run signoff/margin_atlas.toml` and prints `signoff/pending`
 and the minutes of each part (unit tests, sample, signoff, and signoff's own time for
