@@ -2,15 +2,9 @@
 
     python3 -m margin_atlas.steprule [--jobs N] [--build build] [--report reports/step_rule.md]
 
-At each point of the fixed list in margin_atlas.toml ([[step_rule]]) the constraint is
-searched to 1/64 ps once with the reference settings (reltol=1e-4 and a 0.1 ps step) and
-once at each candidate step, every search with its own far-offset run, from the same
-start the flow or the proof gives that kind of deck. A step is allowed for a kind when,
-at every point of that kind, the searched value lies within a quarter of the search's
-resolution (0.125 ps) of the reference. Every search runs the full window that the
-timeline sets, so only the step differs. The report names the largest allowed step of
-each kind; the flow and the proof take their steps from [timing.trial_step_ps], which
-a test holds against that report.
+The method is in doc/method.rst (Trial cost). The report it writes is read back here,
+and run and the constraint proof refuse a step in [timing.trial_step_ps] larger than the
+one it chose.
 """
 
 import argparse
@@ -252,7 +246,8 @@ def read_report(text, where=REPORT):
     for row in summary_rows:
         kind, stated = row[0], row[-1]
         if kind not in errors or kind in chosen:
-            raise AtlasError(f"{where}: the chosen step of {kind} has {'no points' if kind not in errors else 'two rows'}")
+            problem = "no points" if kind not in errors else "two rows"
+            raise AtlasError(f"{where}: the chosen step of {kind} has {problem}")
         worst = [f"{max(errors[kind][step]):.3f}" for step in steps]
         if worst != row[1:-1]:
             raise AtlasError(f"{where}: {kind} states worst errors {', '.join(row[1:-1])} ps, and its points give "

@@ -125,6 +125,21 @@ def test_a_step_larger_than_the_chosen_one_is_refused_and_a_smaller_one_is_not(p
     steprule.check_steps(with_steps(project, setup_hold=0.5, recovery_removal=0.25))
 
 
+def test_a_kind_that_allowed_no_step_takes_nothing_above_the_reference(project, tmp_path):
+    rows = project.step_rule
+    errors = [(0.2, 0.3, 0.4, 0.5) if row["kind"] == "pulse_width" else (0.0, 0.01, 0.2, 0.5) for row in rows]
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "step_rule.md").write_text(
+        steprule.report(rows, fake_found(rows, errors), "python3 -m margin_atlas.steprule"))
+    other = with_steps(project, pulse_width=0.1)
+    other.root = tmp_path
+    steprule.check_steps(other)
+    other = with_steps(project, pulse_width=0.11)
+    other.root = tmp_path
+    with pytest.raises(AtlasError, match=r"pulse_width = 0.11 ps: the step rule allowed no candidate step"):
+        steprule.check_steps(other)
+
+
 def test_a_missing_report_fails(project, tmp_path):
     other = config.load_project(project.root)
     other.root = tmp_path
