@@ -11,7 +11,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 test: $(VENV)/ready
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 2 tests
 
 library: $(VENV)/ready
 	$(PYTHON) -m margin_atlas corners
@@ -19,4 +19,3 @@ library: $(VENV)/ready
 
 sample: $(VENV)/ready
 	$(PYTHON) -m margin_atlas run --sample --part sample $(if $(JOBS),--jobs $(JOBS))
-	$(PYTHON) -m margin_atlas run --steps margins --part margins $(if $(JOBS),--jobs $(JOBS))

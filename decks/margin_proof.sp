@@ -1,6 +1,7 @@
 margin-atlas margin proof: $cell at $corner, $what
 .include "$header"
 .include "$netlist"
+.temp $temp
 .option klu method=gear reltol=1e-3 trtol=0.15$options
 
 vdd VDD 0 $vdd

@@ -679,8 +679,9 @@ flipped), where each failed. All of them pass on the code as it now stands.
      - ``--part`` with an unknown name gave "no count of ngspice runs", and ``--part
        margin_proof`` printed the bench's whole table as its count.
      - fixed
-     - An unknown part is named with the valid ones (sample, margins), and a bench part
-       is said to have one count per cell and corner.
+     - An unknown part is named with the valid ones (today ``sample`` alone, since the
+       margins left the CI sample), and a bench part is said to have one count per cell
+       and corner.
      - ``test_a_part_that_is_no_run_part_is_named_with_the_valid_ones``,
        ``test_a_ci_part_without_a_count_fails``
    * - F6

@@ -557,8 +557,10 @@ and wall seconds of its ngspice process (0 for a cache hit) and the CPU seconds 
 run that made its raw file. ``jobs.write_job_log`` writes it as ``build/job_log.csv``,
 and ``report.budget_report`` sums it per corner and step against the budget rows of the
 design (``dc`` for margins, ``tran`` for delay and slew, ``cons`` and ``clocked`` for
-constraints and pulse widths, and ``state``, ``cap`` and ``leak`` for capacitance and
-leakage), with the mean core-seconds a run of each row. A row whose
+constraints and pulse widths, ``state``, ``cap`` and ``leak`` for capacitance and
+leakage, and ``bracket`` and ``search`` for the whole constraint proof), with the mean
+core-seconds a run of each row. The margin proof's decks run outside the runner and are
+counted in its own report. A row whose
 count of runs is over its budget needs a reason under ``[budget.why]`` in the
 configuration, and ``run`` fails without one. A row over in core-seconds alone is
 reported with its mean core-seconds a run and does not stop the command, because
@@ -570,9 +572,8 @@ budget and failed CI before this rule.
 A runner may be given a limit by count: it refuses to start an ngspice run past it and
 names the job, while the runs already made stay in the cache. CI gives each of its parts
 that runs ngspice a fixed count from ``[ci.runs]`` in ``margin_atlas.toml``: ``run
---sample --part sample`` and ``run --steps margins --part margins`` in ``make sample``, and
-the margin proof for its cell and corner, while the constraint proof reports the runs
-past its count (Constraint proof, below). ``tests/test_ci_budget.py`` sums those counts
+--sample --part sample`` in ``make sample``, and the margin proof for its cell and corner,
+while the constraint proof reports the runs past its count (Constraint proof, below). ``tests/test_ci_budget.py`` sums those counts
 at the mean core-seconds a run of ``[ci.core_s_per_run]`` against the minutes that the
 design's CI table plans on two cores, and a part over its plan must stand on
 ``signoff/pending`` as ``ci:part:ROW`` with its minutes.
@@ -624,49 +625,95 @@ a Liberty file or report names every command its tables came from. Reduction alw
 runs again, and ``margin-atlas reduce`` rebuilds every result table and output from the
 cache.
 
+Proofs in two runs
+------------------
+
+A proof runs whole in the main job and in part in CI. ``make library`` (``run
+--publish``) writes each corner's Liberty into ``build/``, runs the constraint proof and
+the margin proof of that file whole, and publishes only then. A table whose bracket
+breaks is left out of the published Liberty, and its row goes on ``signoff/pending`` as
+``miss:constraint:CORNER/CELL/TIMING_TYPE/PIN/EDGE`` with the point, the table value and
+the bound. A proof that cannot run, or a margin pin over its bound, stops the publish.
+``reduce --publish`` proves again the same way, and ``run --sample --publish`` publishes
+the sample Liberty only when the committed reports of its corner already prove every
+table and pin of it. ``margin-atlas prove`` runs the same proofs on any Liberty files
+(``--liberty DIR``) and writes the reports into ``build/reports/``, and with
+``--publish`` copies them into ``reports/`` when the files it proved are the committed
+ones and nothing broke.
+
+Each whole proof writes its report beside the margin report,
+``reports/<corner>/constraint_proof.md`` and ``margin_proof.md``, with the command that
+made it in the first line. Every constraint table edge and every margin pin has a row
+with a digest, the first 16 hex digits of the SHA-256 of its index and values (or of the
+pin's levels) as they read back from the Liberty, so a value written with more or fewer
+digits gives the same digest and any changed value another. The constraint rows give the
+points bracketed, the broken brackets and the full searches with their worst ratio. The
+margin rows give the pin's four figures from the proof and the worst ratio, and a second
+table lists every curve (swept pin, output, sweep direction, input levels and held
+nodes), from which CI runs the short list again.
+
+In CI, ``python3 -m margin_atlas.digests`` runs under signoff at each corner with no
+simulation. It reads the committed Liberty files of the corner (the sample Liberty too at
+tt_0p55v_25c) and both reports, and counts the table edges and pins whose digest is not
+listed, differs, has a broken bracket or a ratio over 1. A spec row holds that count at
+0, so a table reaches the committed Liberty only proven, and a later edit of one fails
+CI. The two proof benches then run on the fresh CI sample whole and on the committed
+library at a short list from the configuration: the ``[[proof.searched]]`` points, at
+least one per cell and corner, and for the margin proof the pin of each cell that
+``[proof.margin_pins]`` names.
+
 Margin proof
 ------------
 
-``python3 -m margin_atlas.verify margins CELL`` runs under signoff at each corner. It
-cuts the cell from signoff's own netlist, runs every kept curve of the fresh result
-table again with signoff's header, and lets ngspice's ``meas`` find where the absolute
-slope (``abs(deriv(...))``, a finite difference) crosses 1. It takes the worst of each
-pin's curves with its own code and compares VIL, VIH, VOL and VOH with the result table
-in ``build/`` and with the committed Liberty. The printed ``error_ratio`` is the worst
-error over its bound, 5% of the value or 10 mV, whichever is larger. The proof
-shares no code with ``margins.py``. It takes the list of curves from the result table,
-so a curve that the reduction drops is not seen by this bench. Its decks run one
-ngspice process per core the bench may use (the CPU affinity, as ``run`` takes it), and
-it refuses to start when the curves are more than ``[ci.runs]`` gives it for the cell
-and corner.
+The proof cuts the cell from the netlist (the kit's in the main job, signoff's under
+signoff), runs each kept curve again as a DC sweep, and lets ngspice's ``meas`` find
+where the absolute slope (``abs(deriv(...))``, a finite difference) crosses 1. It takes
+the worst of each pin's curves with its own code and compares VIL, VIH, VOL and VOH with
+the Liberty and with the result table. The ratio is the worst error over its bound, 5%
+of the value or 10 mV, whichever is larger. The proof shares no code with
+``margins.py``. The whole proof takes its curves from the result tables in ``build/``.
+``python3 -m margin_atlas.verify margins CELL`` in CI runs every curve of the fresh
+sample (from ``build/``) and the short-list pin's curves (from the committed
+``margin_proof.md``), and prints ``error_ratio``. A curve that the reduction drops is not
+seen by either run. Its decks run one ngspice process per core the bench may use, and it
+refuses to start when the curves are more than ``[ci.runs]`` gives it for the cell and
+corner.
 
 Constraint proof
 ----------------
 
-``python3 -m margin_atlas.proof_constraints CELL`` runs under signoff at each corner. It
-cuts the cell from signoff's netlist, finds its reachable states again with signoff's
-header, and reads every constraint table of the committed Liberty (and, at the sample
-corner, the fresh tables in ``build/``). Each table is read at the middle of every
-interval, in both axes at once, by bilinear interpolation. On the 5, 40, 160, 320 ps
-index these points are 22.5/22.5, 100/100 and 240/240 ps. Where the two axes differ in
-length, the shorter one stays on its last middle. The bound is 5% of the value or 2 ps,
-whichever is larger. A point holds when the cell works at the value plus the bound in
-every side state and fails at the value less the bound in at least one, by the same
-pass rule as the search, with the far offset run again for its delay. The runs go in
-rounds: the far runs first, whose delay and settling tail set the stop of the others
-(Trial cost, above), then every side state above the value and the first one below it,
-then each further side state below it only while none has failed there, in the order of
-the description. Every run takes the bracket deck's step (1 ps). The bench prints
-the count of broken brackets (``broken``, which must be 0) and, for a few points
-searched in full, the worst error over the bound (``error_ratio``, at most 1). The
-searched points are those that ``[[proof.searched]]`` in ``margin_atlas.toml`` names for
-the cell and corner (the D setup fall of both flops at 240 / 240 ps at every corner, and
-the two points of the random draw), else the first and the last bracket point. It also
-prints its count of ngspice runs and their core-seconds, and ``runs_over``, the runs past
-the count that ``[ci.runs]`` in ``margin_atlas.toml`` gives it for the cell and corner,
-which a spec row holds at 0. It does not stop at that count, because a planted fault
-changes the tables and so the searches: a limit on its runner stopped the bench of the
-``swap_constraint_edges`` fault at its 121st run, so the fault was never seen.
+The proof finds the cell's reachable states again and reads its constraint tables by
+bilinear interpolation. A two-axis table is bracketed at the middle of each diagonal
+interval, in both axes at once, and at its two off-diagonal corner cells (the first
+interval of one axis with the last of the other), because the entries at 5 / 320 and
+320 / 5 ps lie in no other bracketed cell. On the 5, 40, 160, 320 ps index these points
+are 22.5/22.5, 100/100, 240/240, 22.5/240 and 240/22.5 ps, and a table of one interval
+gets one point. Where the two axes differ in length, the diagonal stays on the shorter
+one's last middle. A pulse-width table is bracketed at the middle of each interval. The
+bound is 5% of the value or 2 ps, whichever is larger. A point holds when the cell works
+at the value plus the bound in every side state and fails at the value less the bound in
+at least one, by the same pass rule as the search, with the far offset run again for its
+delay. The runs go in rounds: the far runs first, whose delay and settling tail set the
+stop of the others (Trial cost, above), then every side state above the value and the
+first one below it, then each further side state below it only while none has failed
+there, in the order of the description. Every run takes the bracket deck's step (1 ps).
+
+The ``[[proof.searched]]`` points (the D setup fall of both flops at 240 / 240 ps at every
+corner, the two points of the random draw, and one point of every other cell at every
+corner in an off-diagonal corner cell) are searched to 0.5 ps in every side state,
+starting from the table value with a bracket of the bound either way, and the greatest
+value over the side states is held against the table. The first round of such a search
+runs the far offset and both ends of the bracket, so it decides the point's bracket as
+well. The whole proof brackets every table and searches these points, and its report
+gives the error of each. In CI, ``python3 -m margin_atlas.proof_constraints CELL``
+brackets the fresh sample's tables whole at tt_0p55v_25c and searches the cell's
+short-list points of the corner on the committed Liberty. It prints the broken brackets
+(``broken``, which must be 0), the worst searched error over the bound (``error_ratio``,
+at most 1), its count of ngspice runs and their core-seconds, and ``runs_over``, the runs
+past the count that ``[ci.runs]`` gives it for the cell and corner, which a spec row holds
+at 0. It does not stop at that count, because a planted fault changes the tables and so
+the searches: a limit on its runner stopped the bench of the ``swap_constraint_edges``
+fault at its 121st run, so the fault was never seen.
 
 Every bracket and searched run loads its state by the clock sequence of Clocked starts
 at the front of its own deck, where the flow's search starts its trials from the saved

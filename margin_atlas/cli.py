@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 from margin_atlas import (AtlasError, Interrupted, Signalled, __version__, config, files, flow, jobs, kit as kitlib,
-                          liberty, margins, misses, report, steprule, stop_text)
+                          liberty, margins, misses, proofs, report, steprule, stop_text)
 from margin_atlas.jobs import ngspice_version
 
 # folders the publish step writes, which no build folder may hold or lie in
@@ -42,6 +42,16 @@ def parse(argv):
     reduce_ = commands.add_parser("reduce", help="rebuild every figure and output from the cached raw files")
     reduce_.add_argument("--build", default="build")
     reduce_.add_argument("--publish", action="store_true")
+
+    prove = commands.add_parser("prove", help="the whole constraint and margin proofs of Liberty files")
+    prove.add_argument("--corners", help="comma-separated corner names (default: all configured)")
+    prove.add_argument("--build", default="build", help="build folder, whose result tables hold the margins")
+    prove.add_argument("--liberty", help="folder of the Liberty files to prove (default: liberty/ of the build folder)")
+    prove.add_argument("--jobs", type=worker_count, help="workers, one ngspice process each (default: one per core)")
+    prove.add_argument("--publish", action="store_true",
+                       help="copy the reports into reports/; only for the committed Liberty files")
+    prove.add_argument("--watchdog", type=minutes, default=jobs.WATCHDOG_MINUTES,
+                       help="minutes after which a hung ngspice ends the command (default: %(default)g)")
 
     budget = commands.add_parser("budget", help="rewrite the budget report from the last run's job log")
     budget.add_argument("--build", default="build")
@@ -100,6 +110,8 @@ def main(argv=None):
                 return run(project, args, command)
             if args.command == "budget":
                 return budget_again(project, args)
+            if args.command == "prove":
+                return prove(project, args, command)
             return reduce(project, args, command)
         except AtlasError as error:
             print(f"margin-atlas: error: {error}", file=sys.stderr)
@@ -236,7 +248,7 @@ def run(project, args, command):
         results = flow.characterise(contexts, runner, steps, project.timing)
         flow.save_results(build, results, stamp)
         entries = flow.update_manifest(build, corners_, cells, steps, version)
-        written = write_outputs(project, kit, build, corners_, publishing)
+        written = write_outputs(project, kit, build, corners_, publishing, lambda: runner, command)
         summary = runner.summary
         wall = time.monotonic() - began
         workers = max(runner.most_used, 1)
@@ -315,19 +327,22 @@ def reduce(project, args, command):
                     publishing[corner.name] = kind
             if not publishing:
                 raise AtlasError("--publish refused: the build folder holds no corner in full")
-        written = write_outputs(project, kit, build, corners_, publishing)
+        written = write_outputs(project, kit, build, corners_, publishing,
+                                lambda: flow.make_runner(kit, build, None, version=version), command)
     for path in written:
         print(f"wrote {path}")
     print(f"reduced {len(entries)} entries from {runner.summary.hits} cached runs in {time.monotonic() - began:.1f} s")
     return 0
 
 
-def write_outputs(project, kit, build, corners, publishing):
+def write_outputs(project, kit, build, corners, publishing, proof_runner=None, command=None):
     """Liberty and reports of the given corners in build/, and the published sets in the project.
 
-    A file in build/ names every command its tables came from. Published files are
-    staged together and renamed only when all of them are written, so a failure leaves
-    the project's files as they were.
+    A file in build/ names every command its tables came from. A corner is published only
+    after its whole proofs, without the tables whose bracket broke, which go on the pending
+    list; a sample Liberty only when the committed reports of its corner prove it. Published
+    files are staged together and renamed only when all of them are written, so a failure
+    leaves the project's files as they were.
     """
     outputs = []
     areas = {}
@@ -338,25 +353,110 @@ def write_outputs(project, kit, build, corners, publishing):
         if len(with_margins) == len(project.cells):
             library = margins.library_margin([t["margins"] for t in with_margins])
             text = report.margins_report(made_by(with_margins, ["margins"]), corner, with_margins, library)
-            outputs.append((corner.name, "corner", margins_path(corner.name), text))
+            outputs.append([corner.name, "corner", margins_path(corner.name), text, None])
         if len(complete) == len(project.cells):
-            text = library_text(project, kit, corner, complete, made_by(complete, flow.STEPS), project.library, areas)
-            outputs.append((corner.name, "corner", library_path(project, corner.name), text))
+            render = (lambda extra, corner=corner, complete=complete:
+                      library_text(project, kit, corner, complete, made_by(complete, flow.STEPS), project.library,
+                                   areas, extra))
+            outputs.append([corner.name, "corner", library_path(project, corner.name), render(()), render])
         if corner.name == project.sample["corner"]:
             sample = [t for t in complete if t["cell"] in project.sample["cells"]]
             if len(sample) == len(project.sample["cells"]):
-                text = library_text(project, kit, corner, sample, made_by(sample, flow.STEPS),
-                                    project.library + "_sample", areas)
-                outputs.append((corner.name, "sample", library_path(project, corner.name, sample=True), text))
+                render = (lambda extra, corner=corner, sample=sample:
+                          library_text(project, kit, corner, sample, made_by(sample, flow.STEPS),
+                                       project.library + "_sample", areas, extra))
+                outputs.append([corner.name, "sample", library_path(project, corner.name, sample=True), render(()),
+                                render])
 
-    written = [files.write_atomic(build / path, text) for _, _, path, text in outputs]
-    chosen = [(path, text) for corner_name, kind, path, text in outputs
-              if publishing.get(corner_name) in ("corner", kind)]
+    written = [files.write_atomic(build / path, text) for _, _, path, text, _ in outputs]
+    chosen = [path for corner_name, kind, path, _, _ in outputs if publishing.get(corner_name) in ("corner", kind)]
     wanted = [path for corner_name, kind in publishing.items() for path in published_files(project, corner_name, kind)]
-    if sorted(wanted) != sorted(path for path, _ in chosen):
-        raise AtlasError(f"publishing: built {sorted(map(str, (p for p, _ in chosen)))}, expected "
+    if sorted(wanted) != sorted(chosen):
+        raise AtlasError(f"publishing: built {sorted(map(str, chosen))}, expected "
                          f"{sorted(map(str, wanted))}; nothing was published")
+    if not publishing:
+        return written
+
+    # whole proofs of the corners to publish, before anything is published
+    runner = None
+    pending_rows, reports = [], []
+    for corner in corners:
+        kind = publishing.get(corner.name)
+        if kind == "sample":
+            found = proofs.sample_unproven(project, build / library_path(project, corner.name, sample=True),
+                                           corner.name)
+            if found:
+                raise AtlasError(f"--publish refused: the committed proof reports of {corner.name} do not prove "
+                                 f"{len(found)} tables or pins of the sample Liberty (first: {found[0][0]}, "
+                                 f"{found[0][1]}); publish the whole corner, which proves it again")
+            continue
+        if kind != "corner":
+            continue
+        runner = runner or proof_runner()
+        proof = proofs.prove_corner(project, kit, build, corner, build / library_path(project, corner.name), runner,
+                                    generated(command))
+        if proof.margin_misses:
+            raise AtlasError(f"--publish refused: the margin proof of {corner.name} fails at "
+                             f"{'; '.join(proof.margin_misses)}; nothing was published")
+        left_out = proofs.left_out_keys(proof)
+        if left_out:
+            for item in outputs:
+                if item[0] == corner.name and item[4] is not None:
+                    item[3] = item[4](left_out)
+                    written.append(files.write_atomic(build / item[2], item[3]))
+            pending_rows += proofs.miss_rows(proof, time.strftime("%Y-%m-%d"))
+            print(f"left out of the published Liberty at {corner.name}, their brackets broken: "
+                  f"{', '.join('/'.join(key[1:]) for key in sorted(left_out))}", file=sys.stderr)
+        for name, text in (("constraint_proof.md", proof.constraint_text), ("margin_proof.md", proof.margin_text)):
+            path = Path("reports") / corner.name / name
+            written.append(files.write_atomic(build / path, text))
+            reports.append((path, text))
+    chosen = [(path, text) for corner_name, kind, path, text, _ in outputs
+              if publishing.get(corner_name) in ("corner", kind)] + reports
+    if pending_rows:
+        pending = project.root / "signoff" / "pending"
+        chosen.append((Path("signoff") / "pending", pending.read_text().rstrip("\n") + "\n"
+                       + "\n".join(pending_rows) + "\n"))
     return written + files.replace_all([(project.root / path, text) for path, text in chosen])
+
+
+def prove(project, args, command):
+    """The whole proofs of Liberty files, with reports in build/ and, for the committed files, in reports/."""
+    steprule.check_steps(project)
+    corners_ = [project.corner(n) for n in names(args.corners, [c.name for c in project.corners], "corner",
+                                                   "--corners")]
+    build = Path(args.build)
+    check_build(project, build)
+    kit = flow.open_kit(project)
+    check_corners(project, kit)
+    folder = Path(args.liberty) if args.liberty else build / "liberty"
+    with files.build_lock(build, command):
+        version = ngspice_version(args.watchdog)
+        runner = flow.make_runner(kit, build, args.jobs, version=version, progress=jobs.Progress(),
+                                  watchdog_minutes=args.watchdog)
+        staged, failures, lines = [], [], []
+        for corner in corners_:
+            path = folder / f"{project.library}_{corner.name}.lib"
+            proof = proofs.prove_corner(project, kit, build, corner, path, runner, generated(command))
+            for name, text in (("constraint_proof.md", proof.constraint_text), ("margin_proof.md", proof.margin_text)):
+                report_path = Path("reports") / corner.name / name
+                print(f"wrote {files.write_atomic(build / report_path, text)}")
+                staged.append((project.root / report_path, text))
+            if args.publish and (not path.is_file() or not (project.root / library_path(project, corner.name)).is_file()
+                                 or path.read_bytes() != (project.root / library_path(project, corner.name)).read_bytes()):
+                failures.append(f"{path} is not the committed Liberty of {corner.name}")
+            failures += [f"bracket broken in {'/'.join(key)}" for key in sorted(proofs.left_out_keys(proof))]
+            failures += proof.margin_misses
+            lines.append(f"{corner.name}: {len(proof.broken)} broken brackets, {len(proof.margin_misses)} margin "
+                         f"pins over the bound, {proof.runs:,} runs, {proof.core_seconds:,.1f} core-seconds")
+        if args.publish:
+            if failures:
+                raise AtlasError(f"--publish refused ({'; '.join(failures)}); 'make library' leaves a broken table "
+                                 f"out of the Liberty it publishes and lists it")
+            for path in files.replace_all(staged):
+                print(f"wrote {path}")
+    print("proof summary: " + "; ".join(lines))
+    return 0
 
 
 SUMMARY_END = re.compile(r"^whole command ([0-9.]+) s on ([0-9]+) workers?$", re.MULTILINE)
@@ -405,13 +505,14 @@ def published_files(project, corner_name, kind):
     return paths + ([sample] if corner_name == project.sample["corner"] else [])
 
 
-def library_text(project, kit, corner, tables, generator, prefix, areas):
+def library_text(project, kit, corner, tables, generator, prefix, areas, extra_left_out=()):
     for table in tables:
         if table["cell"] not in areas:
             width, height = kitlib.cell_size(kit.lef, table["cell"])
             areas[table["cell"]] = round(width * height, 6)
     descriptions = {t["cell"]: project.cell(t["cell"]) for t in tables}
-    left_out = misses.read_misses(project.root)
+    left_out = dict(misses.read_misses(project.root))
+    left_out.update({key: "bracket broken in the whole proof" for key in extra_left_out})
     written = []
     for table in tables:
         timing = dict(table["timing"])

@@ -25,6 +25,7 @@ class Project:
     description: dict
     budget_why: dict
     proof_searched: list = dataclasses.field(default_factory=list)
+    proof_margin_pins: dict = dataclasses.field(default_factory=dict)
     step_rule: list = dataclasses.field(default_factory=list)
     ci: dict = dataclasses.field(default_factory=dict)
 
@@ -84,6 +85,7 @@ def load_project(root=ROOT, path=None):
             description=read_toml(root / data["cells_file"]),
             budget_why=dict(data.get("budget", {}).get("why", {})),
             proof_searched=list(data.get("proof", {}).get("searched", [])),
+            proof_margin_pins=dict(data.get("proof", {}).get("margin_pins", {})),
             step_rule=list(data.get("step_rule", [])),
             ci=dict(data.get("ci", {})))
     except KeyError as error:
@@ -126,6 +128,9 @@ def check_description(project):
     for kind in constraints.DECK_KINDS:
         constraints.trial_step(project.timing, kind)
     check_searched(project)
+    for name, pin in project.proof_margin_pins.items():
+        if name not in project.planned or not isinstance(pin, str) or pin not in project.cell(name).get("pins", {}):
+            raise AtlasError(f"[proof.margin_pins] {name} = {pin!r}: give a planned cell and one of its pins")
     sample = project.sample
     if sample.get("corner") not in [c.name for c in project.corners]:
         raise AtlasError(f"sample corner {sample.get('corner')!r} is not a configured corner")
@@ -162,15 +167,19 @@ def check_index(values, where):
 
 # CI parts with a configured count of ngspice runs, and the row of the design's CI table
 # whose minutes they share
-CI_PARTS = {"sample": "sample", "margins": "sample", "margin_proof": "benches", "constraint_proof": "benches"}
+CI_PARTS = {"sample": "sample", "margin_proof": "benches", "constraint_proof": "benches"}
 BENCH_PARTS = {"margin_atlas.verify margins": "margin_proof", "margin_atlas.proof_constraints": "constraint_proof"}
+# benches that read files and start no ngspice run
+NO_RUNS = ("margin_atlas.digests",)
 
 
 def bench_parts(signoff_config):
-    """(part, cell) of every [[bench]] of the signoff configuration."""
+    """(part, cell) of every [[bench]] of the signoff configuration that runs ngspice."""
     found = []
     for bench in read_toml(signoff_config).get("bench", []):
         command = bench.get("command", "")
+        if any(command == f"python3 -m {text}" or command.startswith(f"python3 -m {text} ") for text in NO_RUNS):
+            continue
         parts = [part for text, part in BENCH_PARTS.items() if f"-m {text} " in command]
         if len(parts) != 1 or not bench.get("cell"):
             raise AtlasError(f"{signoff_config}: bench {bench.get('name')!r} runs {command!r}, which is no CI part "
@@ -187,7 +196,7 @@ def ci_minutes(project, benches):
     if isinstance(cores, bool) or not isinstance(cores, int) or cores < 1:
         raise AtlasError(f"[ci] cores = {cores!r} must be a whole number of cores")
     core_seconds = {}
-    counted = [(part, project.ci_runs(part)) for part in ("sample", "margins")]
+    counted = [("sample", project.ci_runs("sample"))]
     counted += [(part, project.ci_runs(part, cell, corner.name)) for part, cell in benches
                 for corner in project.corners]
     for part, runs in counted:

@@ -319,6 +319,9 @@ class Search:
         self.widenings = 0
         self.pending = []
         self.tail = None
+        # the first bracket placed around a guess, and the outcome of every offset run
+        self.first = None
+        self.judged = {}
 
     @property
     def deadline(self):
@@ -335,7 +338,8 @@ class Search:
             low = guess - spread
             if self.pulse:
                 low = max(low, 0.0)
-            self.pending += [low, min(guess + spread, self.far)]
+            self.first = (low, min(guess + spread, self.far))
+            self.pending += list(self.first)
 
     def probes(self):
         return list(dict.fromkeys(self.pending))
@@ -351,6 +355,7 @@ class Search:
         for offset, (passed, delay) in outcomes.items():
             if passed and delay is not None and delay > (1.0 + PUSH_SHARE) * self.reference:
                 passed = False
+            self.judged[offset] = passed
             if passed:
                 self.passing = offset if self.passing is None else min(self.passing, offset)
             else:

@@ -1,13 +1,4 @@
-"""Constraint proof run by signoff: python3 -m margin_atlas.proof_constraints CELL.
-
-Every constraint table of the cell is read between its grid points, at the middle of
-every interval of both axes at once, the last interval included, and held
-by brackets on signoff's netlist: the cell must work at the interpolated value plus the
-bound in every side state and fail at the value less the bound in at least one. A few
-points are also searched in full, to give a measured error over the bound. Every run
-loads its state by a clock pulse in its own deck, where the flow's search starts from a
-saved state.
-"""
+"""Constraint proof of a corner's Liberty: brackets between grid points and a few full searches."""
 
 import argparse
 import dataclasses
@@ -24,7 +15,6 @@ from margin_atlas.verify import cell_text, environment, find_osdi, groups
 
 BOUND_SHARE = 0.05
 BOUND_PS = 2.0
-SEARCHED_PER_CELL = 2
 NUMBER = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
 
 
@@ -68,6 +58,24 @@ def paired(first, second):
     """Points that step both axes at once; the shorter axis stays on its last middle."""
     count = max(len(first), len(second))
     return [(first[min(k, len(first) - 1)], second[min(k, len(second) - 1)]) for k in range(count)]
+
+
+def whole_points(index_1, index_2=None):
+    """The points a whole proof brackets in one table.
+
+    A pulse width takes the middle of each interval. A two-axis table takes the middles of
+    its diagonal intervals and the two off-diagonal corner cells, because the entries at the
+    fast end of one axis and the slow end of the other lie in no other bracketed cell.
+    """
+    first = off_grid(index_1)
+    if index_2 is None:
+        return [(x, None) for x in first]
+    second = off_grid(index_2)
+    points = paired(first, second)
+    for corner in ((first[0], second[-1]), (first[-1], second[0])):
+        if corner not in points:
+            points.append(corner)
+    return points
 
 
 # Liberty reading
@@ -169,7 +177,7 @@ def described_entry(context, table):
     return matching[0]
 
 
-def make_check(context, entry, table, edge, source, states, x, y):
+def make_check(context, mapping, entry, table, edge, source, states, x, y):
     """One point of a table to bracket or search: its value there and every side state."""
     value = interpolate(table[f"{edge}_constraint"], table["index_1"], table.get("index_2"), x, y)
     sides = []
@@ -178,12 +186,12 @@ def make_check(context, entry, table, edge, source, states, x, y):
         sequence = constraints.parse_sequence(spec, context.cell, where)
         state = constraints.match_state(states, sequence.levels, where)
         sides.append((side, sequence, state))
-    return {"source": source, "entry": entry, "edge": edge, "slews": (x, y),
-            "value": value, "bound": bound(value), "sides": sides}
+    return {"source": source, "context": context, "mapping": mapping, "table": table, "entry": entry,
+            "edge": edge, "slews": (x, y), "value": value, "bound": bound(value), "sides": sides}
 
 
-def bracket_points(context, tables, source, states, left_out=()):
-    """Two runs a point and side state around the interpolated value, and the far run.
+def whole_checks(context, mapping, tables, source, states, left_out=()):
+    """Every point a whole proof brackets in a cell's tables.
 
     left_out holds the (timing_type, pin, edge) that stand on signoff/pending as misses.
     """
@@ -191,8 +199,6 @@ def bracket_points(context, tables, source, states, left_out=()):
     for table in tables:
         entry = described_entry(context, table)
         pulse = constraints.is_pulse(entry)
-        first = off_grid(table["index_1"])
-        second = [None] if pulse else off_grid(table["index_2"])
         for edge in ("rise", "fall"):
             specs = constraints.sequences(entry, edge)
             if f"{edge}_constraint" not in table:
@@ -200,8 +206,8 @@ def bracket_points(context, tables, source, states, left_out=()):
                     raise AtlasError(f"{source}: {context.cell.name} {entry['timing_type']} {entry['pin']} "
                                      f"has no {edge}_constraint table")
                 continue
-            for x, y in paired(first, second):
-                checks.append(make_check(context, entry, table, edge, source, states, x, y))
+            for x, y in whole_points(table["index_1"], None if pulse else table["index_2"]):
+                checks.append(make_check(context, mapping, entry, table, edge, source, states, x, y))
     return checks
 
 
@@ -209,7 +215,7 @@ def pulse_start(context, mapping, state):
     return clocked.pulse_start(context, clocked.plan_load(context, mapping, state))
 
 
-def run_brackets(context, checks, runner, load_ff, mapping, step_ps):
+def run_brackets(checks, runner, load_ff, step_ps):
     """Count the broken brackets, in rounds. The far runs go first, because their delay and
     settling tail set the stop of the runs above and below the value (constraints.stop_ps).
     Then every side state runs above the value, and the side states run below it one at a
@@ -217,26 +223,27 @@ def run_brackets(context, checks, runner, load_ff, mapping, step_ps):
     bracket asks for."""
     far_work = []
     for check in checks:
+        context = check["context"]
         far = constraints.far_offset(context, check["entry"], check["slews"], load_ff)
         for side, sequence, state in check["sides"]:
-            start = pulse_start(context, mapping, state)
+            start = pulse_start(context, check["mapping"], state)
             job, line, what = constraints.point_job(context, start, sequence, check["entry"], check["edge"], side,
                                                     check["slews"], far, load_ff, "bracket", step_ps)
             far_work.append((check, side, sequence, start, job, line, what))
     far_outputs = runner.run([item[4] for item in far_work], "constraint brackets, far runs")
     found, plans = {}, {}
     for (check, side, sequence, start, _, line, what), plots in zip(far_work, far_outputs):
-        passed, delay = constraints.judge(plots[0], sequence, line, context.vdd, what)
+        passed, delay = constraints.judge(plots[0], sequence, line, check["context"].vdd, what)
         deadline = None
         if passed and delay is not None:
-            deadline = (delay, constraints.settling_tail(plots[0], sequence, line, context.vdd))
+            deadline = (delay, constraints.settling_tail(plots[0], sequence, line, check["context"].vdd))
         found[(id(check), side)] = {"far": (passed, delay)}
         plans[(id(check), side)] = (sequence, start, deadline)
 
     def trial(check, side, offset):
         sequence, start, deadline = plans[(id(check), side)]
-        job, line, what = constraints.point_job(context, start, sequence, check["entry"], check["edge"], side,
-                                                check["slews"], offset, load_ff, "bracket", step_ps, deadline)
+        job, line, what = constraints.point_job(check["context"], start, sequence, check["entry"], check["edge"],
+                                                side, check["slews"], offset, load_ff, "bracket", step_ps, deadline)
         return job, (line, what, sequence)
 
     # every side above the value, and the first side below it
@@ -250,7 +257,8 @@ def run_brackets(context, checks, runner, load_ff, mapping, step_ps):
     while work:
         outputs = runner.run([item[3] for item in work], f"constraint brackets, round {round_index}")
         for (check, side, where, _, (line, what, sequence)), plots in zip(work, outputs):
-            found[(id(check), side)][where] = constraints.judge(plots[0], sequence, line, context.vdd, what)
+            found[(id(check), side)][where] = constraints.judge(plots[0], sequence, line, check["context"].vdd,
+                                                                what)
         work = []
         for check in checks:
             sides = [side for side, _, _ in check["sides"]]
@@ -264,14 +272,12 @@ def run_brackets(context, checks, runner, load_ff, mapping, step_ps):
 
     broken = 0
     for check in checks:
-        where = (f"{check['source']}: {context.cell.name} {check['entry']['timing_type']} {check['entry']['pin']} "
-                 f"{check['edge']}")
+        where = describe(check)
         sides = [(found[(id(check), side)]["far"], found[(id(check), side)]["above"],
                   found[(id(check), side)].get("below")) for side, _, _ in check["sides"]]
         check["broken"] = not bracket_held(sides, where)
         broken += check["broken"]
-        print(f"{check['source']} {check['entry']['timing_type']} {check['entry']['pin']} {check['edge']} at "
-              f"{'/'.join(f'{s:g}' for s in check['slews'] if s is not None)} ps: value {check['value']:.2f} ps, "
+        print(f"{describe(check)} at {slews_text(check)} ps: value {check['value']:.2f} ps, "
               f"bound {check['bound']:.2f} ps, {'BROKEN' if check['broken'] else 'held'}", file=sys.stderr)
     return broken
 
@@ -299,58 +305,87 @@ def passes(outcome, reference):
     return passed
 
 
-def chosen_checks(checks, named):
-    """The bracket points searched in full: those named, else the first and the last."""
-    if named:
-        return list(named)
-    chosen = []
-    for check in (checks[0], checks[-1]) if len(checks) > 1 else checks[:1]:
-        if check not in chosen:
-            chosen.append(check)
-    return chosen[:SEARCHED_PER_CELL]
+def describe(check):
+    return (f"{check['source']}: {check['context'].cell.name} {check['entry']['timing_type']} "
+            f"{check['entry']['pin']} {check['edge']}")
 
 
-def named_checks(context, tables, states, rows):
-    """The points the project's [proof] table names for this cell and corner, read off the Liberty."""
+def slews_text(check):
+    return "/".join(f"{s:g}" for s in check["slews"] if s is not None)
+
+
+def named_checks(context, mapping, tables, states, rows, source="liberty"):
+    """The [[proof.searched]] points of this cell and corner, read off its tables."""
     found = []
     for row in rows:
         if (row["corner"], row["cell"]) != (context.corner.name, context.cell.name):
             continue
         picked = [t for t in tables if (t["timing_type"], t["pin"]) == (row["timing_type"], row["pin"])]
         if len(picked) != 1 or f"{row['edge']}_constraint" not in picked[0]:
-            raise AtlasError(f"[proof] searched point {row}: the committed Liberty of {context.cell.name} at "
+            raise AtlasError(f"[proof] searched point {row}: the Liberty of {context.cell.name} at "
                              f"{context.corner.name} holds no such table")
         entry = described_entry(context, picked[0])
         slews = list(row["slews"]) + [None] * (2 - len(row["slews"]))
         if constraints.is_pulse(entry) != (slews[1] is None):
             raise AtlasError(f"[proof] searched point {row}: give one transition for a pulse width, two otherwise")
-        found.append(make_check(context, entry, picked[0], row["edge"], "liberty", states, *slews))
+        found.append(make_check(context, mapping, entry, picked[0], row["edge"], source, states, *slews))
     return found
 
 
-def full_searches(context, checks, runner, load_ff, mapping, step_ps, named=()):
-    """Searched values at a few bracket points, as error over bound."""
-    chosen = chosen_checks(checks, named)
+def run_full_searches(checks, runner, load_ff, step_ps):
+    """Search each point to the resolution in every side state, from the table value.
+
+    A search's first round runs the far offset and the value less and plus the bound, so
+    it holds the point's bracket too. check["searched"] is the greatest value over the side
+    states, as a table entry is; check["ratio"] is its distance from the table over the bound.
+    """
     points = []
-    for number_, check in enumerate(chosen):
+    for number_, check in enumerate(checks):
+        context = check["context"]
+        far = constraints.far_offset(context, check["entry"], check["slews"], load_ff)
         for side, sequence, state in check["sides"]:
-            far = constraints.far_offset(context, check["entry"], check["slews"], load_ff)
             search = constraints.Search((number_, side), far, constraints.is_pulse(check["entry"]))
+            search.start(check["value"], check["bound"])
             points.append(constraints.Point(context, number_, check["entry"], check["edge"], side, sequence, state,
                                             0, 0, check["slews"], load_ff, search,
-                                            pulse_start(context, mapping, state), step_ps))
+                                            pulse_start(context, check["mapping"], state), step_ps))
     constraints.run_searches(points, runner, tag="search")
-    ratios = []
-    for number_, check in enumerate(chosen):
-        searched = max(p.search.value for p in points if p.entry_index == number_)
-        ratio = abs(searched - check["value"]) / check["bound"]
-        ratios.append(ratio)
-        print(f"{check['source']} {check['entry']['timing_type']} {check['entry']['pin']} {check['edge']}: "
-              f"searched {searched:.2f} ps, table {check['value']:.2f} ps, ratio {ratio:.3f}", file=sys.stderr)
-    return max(ratios)
+    for number_, check in enumerate(checks):
+        searches = [p.search for p in points if p.entry_index == number_]
+        check["broken"] = not search_bracket_held(searches)
+        check["searched"] = max(s.value for s in searches)
+        check["ratio"] = abs(check["searched"] - check["value"]) / check["bound"]
+        print(f"{describe(check)} at {slews_text(check)} ps: searched {check['searched']:.2f} ps, table "
+              f"{check['value']:.2f} ps, ratio {check['ratio']:.3f}, bracket "
+              f"{'BROKEN' if check['broken'] else 'held'}", file=sys.stderr)
+    return checks
+
+
+def search_bracket_held(searches):
+    """The bracket read off the first round of each side state's search: every side works at
+    the value plus the bound and at least one fails at the value less it."""
+    works_above, fails_below = True, False
+    for search in searches:
+        low, high = search.first
+        works_above &= search.judged[high]
+        fails_below |= not search.judged[low]
+    return works_above and fails_below
+
+
+def sample_sources(build, corner, cell, left_out):
+    """The fresh constraint tables of a CI sample cell in build/, without the listed misses."""
+    path = Path(build) / "results" / corner.name / f"{cell}.json"
+    try:
+        table = json.loads(path.read_text())
+        fresh = table["timing"]["constraints"]
+    except (OSError, ValueError, KeyError, TypeError):
+        raise AtlasError(f"{path}: no fresh constraint tables of the CI sample") from None
+    # the fresh tables lose what the written library leaves out
+    return misses.kept_constraints(corner.name, cell, fresh, left_out)
 
 
 def prove(cell, build, liberty_dir, library, workers):
+    """The CI bench: the fresh sample whole and the committed library at its short list."""
     env = environment()
     project = config.load_project()
     steprule.check_steps(project)
@@ -360,21 +395,15 @@ def prove(cell, build, liberty_dir, library, workers):
     description = project.cell(cell)
     load = float(project.timing["constraint_load_ff"])
 
-    sources = [("liberty", liberty_constraints(Path(liberty_dir) / f"{library}_{corner.name}.lib", cell))]
+    committed = liberty_constraints(Path(liberty_dir) / f"{library}_{corner.name}.lib", cell)
     left_out = misses.read_misses(project.root)
-    if corner.name == project.sample["corner"] and cell in project.sample["cells"]:
-        path = Path(build) / "results" / corner.name / f"{cell}.json"
-        try:
-            table = json.loads(path.read_text())
-            fresh = table["timing"]["constraints"]
-        except (OSError, ValueError, KeyError):
-            raise AtlasError(f"{path}: no fresh constraint tables of the CI sample") from None
-        # the fresh tables lose what the written library leaves out
-        sources.append(("build", misses.kept_constraints(corner.name, cell, fresh, left_out)))
     listed = [key for key in left_out if key[:2] == (corner.name, cell)]
     for key in listed:
-        if any((t["timing_type"], t["pin"]) == key[2:4] and f"{key[4]}_constraint" in t for t in sources[0][1]):
+        if any((t["timing_type"], t["pin"]) == key[2:4] and f"{key[4]}_constraint" in t for t in committed):
             raise AtlasError(f"{'/'.join(key)} is listed as a miss but stands in the committed Liberty")
+    fresh = None
+    if corner.name == project.sample["corner"] and cell in project.sample["cells"]:
+        fresh = sample_sources(build, corner, cell, left_out)
 
     folder = Path(env["SIGNOFF_DIR"]) / "constraints"
     folder.mkdir(parents=True, exist_ok=True)
@@ -389,23 +418,25 @@ def prove(cell, build, liberty_dir, library, workers):
     settled = runner.run(margins.state_jobs(context), "reachable states")
     states, mapping = margins.read_states(context, settled), margins.state_map(context, settled)
 
-    checks = []
-    for source, tables in sources:
-        checks += bracket_points(context, tables, source, states, {key[2:] for key in listed})
-    if not checks:
-        raise AtlasError(f"{cell} at {corner.name}: no constraint table to prove")
+    short = named_checks(context, mapping, committed, states, project.proof_searched)
+    if not short:
+        raise AtlasError(f"[[proof.searched]] names no point of {cell} at {corner.name}, and the short list "
+                         f"needs one for every cell and corner")
+    whole = []
+    if fresh is not None:
+        whole = whole_checks(context, mapping, fresh, "build", states, {key[2:] for key in listed})
     step = constraints.trial_step(project.timing, "bracket")
-    broken = run_brackets(context, checks, runner, load, mapping, step)
-    named = named_checks(context, sources[0][1], states, project.proof_searched)
-    ratio = full_searches(context, [c for c in checks if c["source"] == "liberty"], runner, load, mapping, step,
-                          named)
+    broken = run_brackets(whole, runner, load, step) if whole else 0
+    run_full_searches(short, runner, load, step)
+    broken += sum(check["broken"] for check in short)
     print(f"left_out = {len(listed)}")
-    print(f"brackets = {len(checks)}")
+    print(f"brackets = {len(whole) + len(short)}")
+    print(f"searched = {len(short)}")
     print(f"broken = {broken}")
     print(f"runs = {runner.summary.runs}")
     print(f"runs_over = {max(0, runner.summary.runs - limit)}")
     print(f"core_seconds = {runner.summary.ngspice_cpu:.1f}")
-    print(f"error_ratio = {ratio:.4f}")
+    print(f"error_ratio = {max(check['ratio'] for check in short):.4f}")
 
 
 def main(argv=None):

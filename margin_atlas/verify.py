@@ -1,10 +1,4 @@
-"""Proof benches run by signoff: python3 -m margin_atlas.verify margins CELL.
-
-The margin proof runs every kept transfer curve of a cell again on signoff's own
-netlist and header, finds the unity-slope points with ngspice's meas on the absolute
-slope, and compares each pin's VIL, VIH, VOL and VOH with the fresh result table in
-build/ and with the committed Liberty. It prints the worst error over its bound.
-"""
+"""Margin proof: every kept transfer curve again, slope points from ngspice's own meas."""
 
 import argparse
 import concurrent.futures
@@ -104,9 +98,8 @@ def liberty_voltages(path, cell):
     return pins
 
 
-def proof_deck(cell, traced, curve, env, netlist_path, corner, options=""):
+def proof_deck(cell, traced, curve, vdd, temp, header, netlist_path, corner, options=""):
     """A DC sweep of one curve with the figures left to ngspice's meas."""
-    vdd = float(env["SIGNOFF_VDD"])
     stage = find_stage(traced, curve)
     sources, gates = [], {}
     for pin, level in curve["pins"].items():
@@ -126,7 +119,7 @@ def proof_deck(cell, traced, curve, env, netlist_path, corner, options=""):
         output = f"v({curve['output']})"
     start, stop, step = (vdd, 0.0, -SWEEP_STEP) if curve["descending"] else (0.0, vdd, SWEEP_STEP)
     return render("margin_proof.sp", cell=cell, corner=corner, what=f"{curve['swept']} to {curve['output']}",
-                  header=env["SIGNOFF_HEADER"], netlist=str(netlist_path), vdd=number(vdd),
+                  header=header, netlist=str(netlist_path), vdd=number(vdd), temp=f"{temp:g}",
                   sources="\n".join(sources), sweep=f"{source} {number(start)} {number(stop)} {number(step)}",
                   output=output, options=options), gates
 
@@ -153,90 +146,138 @@ def run_proof(folder, name, deck):
         raise AtlasError(f"proof deck {folder / name}.sp printed a figure that is not a number") from None
 
 
-def margins(cell, build, liberty_dir, library):
-    env = environment()
-    corner = env["SIGNOFF_CORNER"]
-    vdd = float(env["SIGNOFF_VDD"])
-    table_path = Path(build) / "results" / corner / f"{cell}.json"
-    if not table_path.exists():
-        raise AtlasError(f"{table_path} is missing: the fresh margins of {cell} at {corner} are not built")
-    table = json.loads(table_path.read_text())
-    if "margins" not in table:
-        raise AtlasError(f"{table_path} holds no margins")
-    committed = liberty_voltages(Path(liberty_dir) / f"{library}_{corner}.lib", cell)
-
-    text = cell_text(env["SIGNOFF_NETLIST"], cell)
-    traced = netlist.Cell(cell, text)
-    folder = Path(env["SIGNOFF_DIR"]) / "margins"
-    folder.mkdir(parents=True, exist_ok=True)
-    flat = folder / f"{cell}.sp"
-    flat.write_text(netlist.flatten(text, cell))
-    osdi = find_osdi()
-    project = config.load_project()
-    options = flow.spice_options(project.cell(cell))
-    limit = project.ci_runs("margin_proof", cell, corner)
-
+def curve_tasks(folder, cell, traced, flat, curves, corner, header, options):
+    """(name, deck) of each (tag, pin, curve); a curve that holds a node writes its own netlist."""
     tasks = []
-    for pin, record in sorted(table["margins"]["pins"].items()):
-        for index, curve in enumerate(record["curves"]):
-            deck, gates = proof_deck(cell, traced, curve, env, flat, corner, options)
-            if gates:
-                variant = folder / f"{cell}.{pin}.{index}.sp"
-                variant.write_text(netlist.open_gates(flat.read_text(), gates))
-                deck = deck.replace(str(flat), str(variant))
-            tasks.append((pin, index, deck))
-    if len(tasks) > limit:
-        raise AtlasError(f"{cell} at {corner}: {len(tasks)} proof decks, past this bench's configured limit of "
-                         f"{limit} ngspice runs: make it cheaper or change its count in margin_atlas.toml [ci]")
-    # one ngspice process per core this bench may use, each deck under a name of its own
-    workers = max(1, min(len(os.sched_getaffinity(0)), len(tasks)))
+    for index, (tag, pin, curve) in enumerate(curves):
+        deck, gates = proof_deck(cell, traced, curve, corner.vdd, corner.temp, header, flat, corner.name, options)
+        name = f"{cell}.{tag}.{pin}.{index}"
+        if gates:
+            variant = folder / f"{name}.sp"
+            variant.write_text(netlist.open_gates(flat.read_text(), gates))
+            deck = deck.replace(str(flat), str(variant))
+        tasks.append((f"{name}.proof", deck))
+    return tasks
+
+
+def run_tasks(folder, tasks, osdi, workers=None):
+    """Every proof deck, one ngspice process per worker; the found figures and the core-seconds."""
+    workers = max(1, min(workers or len(os.sched_getaffinity(0)), len(tasks)))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # written once: decks running side by side must never read it half written
     (folder / ".spiceinit").write_text(spiceinit(osdi))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(lambda task: run_proof(folder, f"{task[0]}_{task[1]}", task[2]), tasks))
-    results = {}
-    for (pin, _, _), found in zip(tasks, done):
-        results.setdefault(pin, []).append(found)
-    runs = len(tasks)
+        done = list(pool.map(lambda task: run_proof(folder, *task), tasks))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    core_seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return done, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
-    proven = {}
-    for pin, record in sorted(table["margins"]["pins"].items()):
-        figures = []
-        for found in results.get(pin, []):
-            if found["swing"] < SWING_SHARE * vdd:
-                raise AtlasError(f"{cell} pin {pin}: a kept curve swings only {found['swing']:.4f} V")
-            inputs = (found["first_input"], found["last_input"])
-            outputs = (found["first_output"], found["last_output"])
-            figures.append({"vil": min(inputs), "vih": max(inputs), "vol": min(outputs), "voh": max(outputs)})
-        if not figures:
-            raise AtlasError(f"{cell} pin {pin}: no kept curve in {table_path}")
-        proven[pin] = worst_of(figures)
+
+def proven_pins(cell, items, vdd):
+    """{pin: worst figures} over the proven curves of each pin; items are (pin, found)."""
+    figures = {}
+    for pin, found in items:
+        if found["swing"] < SWING_SHARE * vdd:
+            raise AtlasError(f"{cell} pin {pin}: a kept curve swings only {found['swing']:.4f} V")
+        inputs = (found["first_input"], found["last_input"])
+        outputs = (found["first_output"], found["last_output"])
+        figures.setdefault(pin, []).append({"vil": min(inputs), "vih": max(inputs), "vol": min(outputs),
+                                            "voh": max(outputs)})
+    return {pin: worst_of(found) for pin, found in figures.items()}
+
+
+def pin_ratio(proven, reference, where):
+    """The worst error of one pin's figures against the proof, over the bound, and its lines."""
+    worst, lines = 0.0, []
+    for key, value in proven.items():
+        if key not in reference:
+            continue
+        ratio = abs(reference[key] - value) / bound(value)
+        worst = max(worst, ratio)
+        lines.append(f"{where} {key}: proof {value:.5f} V, against {reference[key]:.5f} V, ratio {ratio:.3f}")
+    return worst, lines
+
+
+def fresh_margins(build, corner, cell):
+    table_path = Path(build) / "results" / corner / f"{cell}.json"
+    if not table_path.exists():
+        raise AtlasError(f"{table_path} is missing: the fresh margins of {cell} at {corner} are not built")
+    try:
+        table = json.loads(table_path.read_text())
+        return table_path, table["margins"]["pins"]
+    except (OSError, ValueError, KeyError, TypeError):
+        raise AtlasError(f"{table_path} holds no margins") from None
+
+
+def margins(cell, build, liberty_dir, library, reports="reports"):
+    """The CI bench: the fresh sample whole and the committed library at its short-list pin."""
+    from margin_atlas import digests
+
+    env = environment()
+    project = config.load_project()
+    corner = project.corner(env["SIGNOFF_CORNER"])
+    vdd = corner.vdd
+    if abs(vdd - float(env["SIGNOFF_VDD"])) > 1e-6:
+        raise AtlasError(f"signoff's supply {env['SIGNOFF_VDD']} V differs from {corner.name}")
+    if os.environ.get("SIGNOFF_TEMP") and abs(corner.temp - float(os.environ["SIGNOFF_TEMP"])) > 1e-6:
+        raise AtlasError(f"signoff's temperature {os.environ['SIGNOFF_TEMP']} C differs from {corner.name}")
+    committed = liberty_voltages(Path(liberty_dir) / f"{library}_{corner.name}.lib", cell)
+    short_pin = project.proof_margin_pins.get(cell)
+    if short_pin is None:
+        raise AtlasError(f"[proof.margin_pins] names no pin of {cell}, and the short list needs one for every cell")
+    if short_pin not in committed:
+        raise AtlasError(f"[proof.margin_pins] {cell} = {short_pin!r}: the committed Liberty has no such pin")
+
+    curves = []
+    fresh = None
+    if corner.name == project.sample["corner"] and cell in project.sample["cells"]:
+        table_path, fresh = fresh_margins(build, corner.name, cell)
+        curves += [("build", pin, curve) for pin, record in sorted(fresh.items()) for curve in record["curves"]]
+    report = digests.read_margin_report(Path(reports) / corner.name / "margin_proof.md")
+    listed = [curve for (name, pin), found in report["curves"].items() if (name, pin) == (cell, short_pin)
+              for curve in found]
+    if not listed:
+        raise AtlasError(f"{Path(reports) / corner.name / 'margin_proof.md'} lists no curve of {cell} pin "
+                         f"{short_pin}")
+    curves += [("liberty", short_pin, curve) for curve in listed]
+
+    text = cell_text(env["SIGNOFF_NETLIST"], cell)
+    traced = netlist.Cell(cell, text)
+    folder = (Path(env["SIGNOFF_DIR"]) / "margins").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    flat = folder / f"{cell}.sp"
+    flat.write_text(netlist.flatten(text, cell))
+    options = flow.spice_options(project.cell(cell))
+    limit = project.ci_runs("margin_proof", cell, corner.name)
+    tasks = curve_tasks(folder, cell, traced, flat, curves, corner, env["SIGNOFF_HEADER"], options)
+    if len(tasks) > limit:
+        raise AtlasError(f"{cell} at {corner.name}: {len(tasks)} proof decks, past this bench's configured limit of "
+                         f"{limit} ngspice runs: make it cheaper or change its count in margin_atlas.toml [ci]")
+    done, core_seconds = run_tasks(folder, tasks, find_osdi())
 
     worst = {"build": 0.0, "liberty": 0.0}
-    for pin, figures in proven.items():
-        built = table["margins"]["pins"][pin]
-        if pin not in committed:
-            raise AtlasError(f"the committed Liberty has no pin {pin} of {cell}")
-        for key, value in figures.items():
-            if key not in built:
-                raise AtlasError(f"{table_path}: pin {pin} has no {key}")
-            ratio = abs(built[key] - value) / bound(value)
-            worst["build"] = max(worst["build"], ratio)
-            print(f"{pin} {key}: proof {value:.5f} V, build {built[key]:.5f} V, ratio {ratio:.3f}", file=sys.stderr)
-            if key in committed[pin]:
-                ratio = abs(committed[pin][key] - value) / bound(value)
-                worst["liberty"] = max(worst["liberty"], ratio)
-                print(f"{pin} {key}: proof {value:.5f} V, Liberty {committed[pin][key]:.5f} V, ratio {ratio:.3f}",
-                      file=sys.stderr)
-    for pin in committed:
-        if pin not in proven:
-            raise AtlasError(f"the committed Liberty has pin {pin} of {cell}, which the result table lacks")
-    print(f"curves = {runs}")
+    for source in ("build", "liberty"):
+        items = [(pin, found) for (tag, pin, _), found in zip(curves, done) if tag == source]
+        for pin, figures in sorted(proven_pins(cell, items, vdd).items()):
+            if pin not in committed:
+                raise AtlasError(f"the committed Liberty has no pin {pin} of {cell}")
+            references = [("Liberty", committed[pin])]
+            if source == "build":
+                missing = [key for key in figures if key not in fresh[pin]]
+                if missing:
+                    raise AtlasError(f"{table_path}: pin {pin} has no {', '.join(missing)}")
+                references.append(("build", fresh[pin]))
+            for name, reference in references:
+                ratio, lines = pin_ratio(figures, reference, f"{source} {pin} ({name})")
+                worst[source] = max(worst[source], ratio)
+                print("\n".join(lines), file=sys.stderr)
+    if fresh is not None:
+        for pin in committed:
+            if pin not in fresh:
+                raise AtlasError(f"the committed Liberty has pin {pin} of {cell}, which the result table lacks")
+    print(f"curves = {len(tasks)}")
     print(f"core_seconds = {core_seconds:.1f}")
-    print(f"build_ratio = {worst['build']:.4f}")
+    if fresh is not None:
+        print(f"build_ratio = {worst['build']:.4f}")
     print(f"liberty_ratio = {worst['liberty']:.4f}")
     print(f"error_ratio = {max(worst.values()):.4f}")
 

@@ -249,6 +249,9 @@ def test_more_workers_than_cores_are_not_used_or_reported(tmp_path):
      'cell = "NOPEx1_ASAP7_75t_R"\ntiming_type = "setup_rising"\npin = "D"\nedge = "fall"\nslews = [248.67',
      "a planned cell"),
     ('edge = "fall"\nslews = [248.67', 'edge = "down"\nslews = [248.67', "edge must be rise or fall"),
+    ('ICGx1_ASAP7_75t_R = "ENA"', 'ICGx1_ASAP7_75t_R = "ENB"', "give a planned cell and one of its pins"),
+    ('ICGx1_ASAP7_75t_R = "ENA"', 'NOPEx1_ASAP7_75t_R = "ENA"', "give a planned cell and one of its pins"),
+    ('ICGx1_ASAP7_75t_R = "ENA"', 'ICGx1_ASAP7_75t_R = 1', "give a planned cell and one of its pins"),
 ])
 def test_a_garbled_searched_point_is_refused(tmp_path, capsys, old, new, message):
     path = configuration(tmp_path, old, new)
@@ -257,9 +260,9 @@ def test_a_garbled_searched_point_is_refused(tmp_path, capsys, old, new, message
 
 
 @pytest.mark.parametrize("part, message", [
-    ("nopart", "unknown CI part 'nopart' (known: sample, margins)"),
+    ("nopart", "unknown CI part 'nopart' (known: sample)"),
     ("margin_proof", "CI part 'margin_proof' names a bench part, with one count of runs per cell and corner; "
-                     "a run's part is one of sample, margins"),
+                     "a run's part is one of sample"),
     ("constraint_proof", "CI part 'constraint_proof' names a bench part"),
 ])
 def test_a_part_that_is_no_run_part_is_named_with_the_valid_ones(tmp_path, capsys, part, message):
@@ -285,3 +288,12 @@ def test_a_trial_step_larger_than_the_step_rule_chose_is_refused_before_any_run(
             f"{ROOT / 'reports' / 'step_rule.md'}") in result.stderr
     assert not (tmp_path / "build").exists()
 
+
+
+def test_a_proof_of_a_missing_liberty_is_refused_by_name(tmp_path, capsys):
+    build = tmp_path / "build"
+    assert cli.main(["prove", "--corners", "tt_0p70v_25c", "--liberty", str(tmp_path / "none"),
+                     "--build", str(build)]) == 2
+    error = capsys.readouterr().err
+    assert f"{tmp_path / 'none' / 'margin_atlas_rvt_tt_0p70v_25c.lib'} is missing" in error
+    assert "Traceback" not in error

@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
-from margin_atlas import AtlasError, proof_constraints
+from margin_atlas import AtlasError, constraints, proof_constraints
+
+CASES = Path(__file__).parent / "cases"
 
 
 class Cell:
@@ -47,30 +51,53 @@ PULSE_TABLE = {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_wid
                "index_1": [5, 40, 160, 320], "rise_constraint": [30, 34, 45, 70]}
 
 
-def test_brackets_sit_in_the_middle_of_every_interval_of_both_axes():
-    checks = proof_constraints.bracket_points(Context, [setup_table(), PULSE_TABLE], "liberty", STATES)
+def whole(tables, states=STATES, left_out=()):
+    return proof_constraints.whole_checks(Context, None, tables, "liberty", states, left_out)
+
+
+def test_brackets_sit_on_the_diagonal_middles_and_the_two_off_diagonal_corner_cells():
+    checks = whole([setup_table(), PULSE_TABLE])
     found = [(c["entry"]["timing_type"], c["edge"], c["slews"], c["value"]) for c in checks]
     # a middle value is the mean of its interval's corners
     assert found == [
         ("setup_rising", "rise", (22.5, 12.5), pytest.approx((1 + 2 + 3 + 7) / 4)),
         ("setup_rising", "rise", (180.0, 50.0), pytest.approx((7 + 12 + 18 + 30) / 4)),
         ("setup_rising", "rise", (180.0, 200.0), pytest.approx((12 + 20 + 30 + 50) / 4)),
+        ("setup_rising", "rise", (22.5, 200.0), pytest.approx((4 + 8 + 12 + 20) / 4)),
+        ("setup_rising", "rise", (180.0, 12.5), pytest.approx((3 + 7 + 10 + 18) / 4)),
         ("setup_rising", "fall", (22.5, 12.5), pytest.approx((-2 - 1 - 5 - 3) / 4)),
         ("setup_rising", "fall", (180.0, 50.0), pytest.approx((-3 + 1 - 4 + 2) / 4)),
         ("setup_rising", "fall", (180.0, 200.0), pytest.approx((1 + 6 + 2 + 11) / 4)),
+        ("setup_rising", "fall", (22.5, 200.0), pytest.approx((0 + 3 + 1 + 6) / 4)),
+        ("setup_rising", "fall", (180.0, 12.5), pytest.approx((-5 - 3 - 9 - 4) / 4)),
         ("min_pulse_width", "rise", (22.5, None), pytest.approx(32.0)),
         ("min_pulse_width", "rise", (100.0, None), pytest.approx(39.5)),
         ("min_pulse_width", "rise", (240.0, None), pytest.approx(57.5)),
     ]
     assert all(c["source"] == "liberty" for c in checks)
     # 5% of 57.5 ps is the only bound over 2 ps
-    assert [c["bound"] for c in checks] == [2.0] * 8 + [pytest.approx(2.875)]
+    assert [c["bound"] for c in checks] == [2.0] * 12 + [pytest.approx(2.875)]
+
+
+def test_the_point_lists_of_a_small_liberty_whose_corners_all_differ():
+    path = CASES / "proof_points.lib"
+    tables = {t["timing_type"]: t for t in proof_constraints.liberty_constraints(path, "POINTS")}
+    four = tables["setup_rising"]
+    assert proof_constraints.whole_points(four["index_1"], four["index_2"]) == [
+        (12.5, 7.5), (60.0, 30.0), (240.0, 120.0), (12.5, 120.0), (240.0, 7.5)]
+    one = tables["hold_rising"]
+    assert proof_constraints.whole_points(one["index_1"], one["index_2"]) == [(22.5, 22.5)]
+    pulse = tables["min_pulse_width"]
+    assert proof_constraints.whole_points(pulse["index_1"]) == [(22.5, None), (100.0, None), (240.0, None)]
+    # the off-diagonal corner cell at 12.5 / 120 ps reads the entries of its own four corners
+    value = proof_constraints.interpolate(four["rise_constraint"], four["index_1"], four["index_2"], 12.5, 120.0)
+    assert value == pytest.approx((13.0 + 17.0 + 23.0 + 29.0) / 4)
 
 
 def test_each_side_carries_its_own_sequence_and_matching_state():
-    checks = proof_constraints.bracket_points(Context, [setup_table(), PULSE_TABLE], "liberty", STATES)
+    checks = whole([setup_table(), PULSE_TABLE])
     sides = [[(side, sequence.levels, sequence.edges, state) for side, sequence, state in c["sides"]]
-             for c in (checks[0], checks[3], checks[-1])]
+             for c in (checks[0], checks[5], checks[-1])]
     assert sides == [
         [(0, {"CLK": 0, "D": 0, "RESETN": 1, "QN": 1}, (("D", "R", -1), ("CLK", "R", 0)), STATES[3])],
         [(0, {"CLK": 0, "D": 1, "RESETN": 1, "QN": 0}, (("D", "F", -1), ("CLK", "R", 0)), STATES[4])],
@@ -85,15 +112,15 @@ def test_each_side_carries_its_own_sequence_and_matching_state():
 ])
 def test_a_side_state_that_none_or_two_states_match_fails(states, message):
     with pytest.raises(AtlasError, match=message):
-        proof_constraints.bracket_points(Context, [setup_table()], "liberty", states)
+        whole([setup_table()], states)
 
 
 def test_a_missing_table_fails_unless_it_stands_as_a_miss():
     table = setup_table(fall_constraint=None)
     with pytest.raises(AtlasError, match="setup_rising D has no fall_constraint table"):
-        proof_constraints.bracket_points(Context, [table], "liberty", STATES)
-    checks = proof_constraints.bracket_points(Context, [table], "liberty", STATES, {("setup_rising", "D", "fall")})
-    assert [c["edge"] for c in checks] == ["rise"] * 3
+        whole([table])
+    checks = whole([table], left_out={("setup_rising", "D", "fall")})
+    assert [c["edge"] for c in checks] == ["rise"] * 5
 
 
 @pytest.mark.parametrize("change, message", [
@@ -106,7 +133,7 @@ def test_a_missing_table_fails_unless_it_stands_as_a_miss():
 ])
 def test_a_garbled_table_fails(change, message):
     with pytest.raises(AtlasError, match=message):
-        proof_constraints.bracket_points(Context, [setup_table(**change)], "liberty", STATES)
+        whole([setup_table(**change)])
 
 
 # points searched in full
@@ -124,7 +151,7 @@ def row(**change):
 
 
 def test_a_named_point_is_read_off_the_table_in_the_last_interval_of_both_axes():
-    found = proof_constraints.named_checks(NamedContext, [setup_table(), PULSE_TABLE], STATES,
+    found = proof_constraints.named_checks(NamedContext, None, [setup_table(), PULSE_TABLE], STATES,
                                            [row(), row(corner="tt_0p55v_25c"), row(cell="OTHER")])
     # only the row of this cell and corner
     assert len(found) == 1
@@ -137,20 +164,13 @@ def test_a_named_point_is_read_off_the_table_in_the_last_interval_of_both_axes()
     assert [side for side, _, _ in check["sides"]] == [0]
 
 
-def test_named_points_replace_the_first_and_last_bracket_points():
-    checks = proof_constraints.bracket_points(Context, [setup_table()], "liberty", STATES)
-    assert proof_constraints.chosen_checks(checks, []) == [checks[0], checks[-1]]
-    named = proof_constraints.named_checks(NamedContext, [setup_table()], STATES, [row()])
-    assert proof_constraints.chosen_checks(checks, named) == named
-
-
 def test_a_named_pulse_width_takes_one_transition():
     found = proof_constraints.named_checks(
-        NamedContext, [PULSE_TABLE], STATES,
+        NamedContext, None, [PULSE_TABLE], STATES,
         [row(timing_type="min_pulse_width", pin="CLK", edge="rise", slews=[100])])
     assert found[0]["slews"] == (100, None) and found[0]["value"] == pytest.approx(34 + 11 * 60 / 120)
     with pytest.raises(AtlasError, match="one transition for a pulse width"):
-        proof_constraints.named_checks(NamedContext, [PULSE_TABLE], STATES,
+        proof_constraints.named_checks(NamedContext, None, [PULSE_TABLE], STATES,
                                        [row(timing_type="min_pulse_width", pin="CLK", edge="rise")])
 
 
@@ -161,7 +181,7 @@ def test_a_named_pulse_width_takes_one_transition():
 def test_a_named_point_off_the_library_fails(change, message):
     table = setup_table(rise_constraint=None) if change.get("edge") != "rise" else setup_table()
     with pytest.raises(AtlasError, match=message):
-        proof_constraints.named_checks(NamedContext, [table], STATES, [row(**change)])
+        proof_constraints.named_checks(NamedContext, None, [table], STATES, [row(**change)])
 
 
 # the rounds of the bracket runs
@@ -203,10 +223,10 @@ def bracket_run(monkeypatch, fails_below):
         vdd = 0.7
         cell = Cell()
 
-    check = {"source": "liberty", "entry": PULSE, "edge": "rise", "slews": (40.0, None), "value": 10.0,
-             "bound": 2.0, "sides": [(side, None, None) for side in range(3)]}
+    check = {"source": "liberty", "context": Bench(), "mapping": None, "entry": PULSE, "edge": "rise",
+             "slews": (40.0, None), "value": 10.0, "bound": 2.0, "sides": [(side, None, None) for side in range(3)]}
     runner = Recorder()
-    broken = proof_constraints.run_brackets(Bench(), [check], runner, 0.72, None, 1.0)
+    broken = proof_constraints.run_brackets([check], runner, 0.72, 1.0)
     return broken, runner.batches
 
 
@@ -226,3 +246,99 @@ def test_a_bracket_that_fails_below_in_no_side_runs_every_side_and_breaks(monkey
     assert [names for _, names in batches[2:]] == [["1@8 short"], ["2@8 short"]]
     broken, batches = bracket_run(monkeypatch, fails_below={0, 2})
     assert broken == 0 and len(batches) == 2
+
+
+# points searched in full from the table value
+
+def searched(monkeypatch, boundaries, value=10.0):
+    """One check whose side states pass from their own boundary up, on a stand-in runner."""
+    from margin_atlas.jobs import Job
+
+    monkeypatch.setattr(proof_constraints, "pulse_start", lambda context, mapping, state: state)
+    monkeypatch.setattr(constraints, "far_offset", lambda *args: 100.0)
+
+    def point_job(context, start, sequence, entry, edge, side, slews, offset, load, tag, step, deadline=None):
+        return Job(f"{side}@{offset!r}", ""), None, "here"
+
+    def judge(plot, sequence, line, vdd, what):
+        side, offset = plot.split("@")
+        passed = float(offset) >= boundaries[int(side)]
+        return passed, 30.0 if passed else None
+
+    monkeypatch.setattr(constraints, "point_job", point_job)
+    monkeypatch.setattr(constraints, "judge", judge)
+    monkeypatch.setattr(constraints, "settling_tail", lambda *args: 5.0)
+
+    class Bench:
+        vdd = 0.7
+        cell = Cell()
+        corner = NamedContext.corner
+
+    check = {"source": "liberty", "context": Bench(), "mapping": None, "entry": SETUP, "edge": "rise",
+             "slews": (40.0, 40.0), "value": value, "bound": 2.0,
+             "sides": [(side, None, None) for side in range(len(boundaries))]}
+    return proof_constraints.run_full_searches([check], Recorder(), 0.72, 1.0)[0]
+
+
+@pytest.mark.parametrize("boundaries", [(9.3, 11.2), (11.2, 9.3)])
+def test_a_search_keeps_the_greatest_side_state_in_either_order(monkeypatch, boundaries):
+    check = searched(monkeypatch, boundaries)
+    # the search ends on a pass within 0.5 ps above the boundary of the later side state
+    assert 11.2 <= check["searched"] <= 11.7
+    assert check["ratio"] == pytest.approx((check["searched"] - 10.0) / 2.0)
+    assert not check["broken"]
+
+
+def test_the_bracket_is_read_off_the_first_round_of_the_searches(monkeypatch):
+    # just past the upper end: a side state that fails at the value plus the bound
+    check = searched(monkeypatch, (9.0, 12.01))
+    assert check["broken"] and check["ratio"] > 1.0
+    # just past the lower end: no side state fails at the value less the bound
+    check = searched(monkeypatch, (7.99, 7.5))
+    assert check["broken"] and 7.99 <= check["searched"] <= 8.0
+    # just inside both ends
+    check = searched(monkeypatch, (8.01, 12.0))
+    assert not check["broken"] and check["ratio"] <= 1.0
+
+
+def test_the_short_list_holds_a_point_of_every_cell_at_every_corner_and_a_pin_of_every_cell(project):
+    for corner in project.corners:
+        for cell in project.cells:
+            rows = [r for r in project.proof_searched if (r["corner"], r["cell"]) == (corner.name, cell)]
+            assert rows, f"[[proof.searched]] names no point of {cell} at {corner.name}"
+    assert set(project.proof_margin_pins) == set(project.cells)
+
+
+def test_the_short_list_point_agrees_with_the_whole_proof_at_the_same_point(project, kit, tmp_path, monkeypatch,
+                                                                             capsys):
+    """A second simulation of one committed table: the CI bench's search of DLLx1's D hold
+    rise at 240 / 22.5 ps, on the kit's cell cut as the flow cuts it, against the row of the
+    whole proof in reports/tt_0p70v_25c/constraint_proof.md."""
+    from margin_atlas import digests
+
+    corner = project.corner("tt_0p70v_25c")
+    columns = ("cell", "timing_type", "pin", "edge", "transitions (ps)", "table (ps)", "searched (ps)", "bound (ps)",
+               "ratio", "bracket")
+    report = Path(__file__).resolve().parent.parent / "reports" / corner.name / "constraint_proof.md"
+    rows = [row for _, row in digests.table_rows(report, columns)
+            if (row["cell"], row["timing_type"], row["pin"], row["edge"], row["transitions (ps)"])
+            == ("DLLx1_ASAP7_75t_R", "hold_rising", "D", "rise", "240 / 22.5")]
+    assert len(rows) == 1
+    from margin_atlas import kit as kitlib
+
+    cells = tmp_path / "cells.spice"
+    cells.write_text(kitlib.cut_cell(kit.netlist, "DLLx1_ASAP7_75t_R"))
+    for name, value in (("SIGNOFF_CORNER", corner.name), ("SIGNOFF_VDD", f"{corner.vdd:g}"),
+                        ("SIGNOFF_HEADER", str(kit.model_card(corner.process))),
+                        ("SIGNOFF_NETLIST", str(cells)), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    proof_constraints.prove("DLLx1_ASAP7_75t_R", tmp_path / "build", "liberty", "margin_atlas_rvt", 2)
+    captured = capsys.readouterr()
+    found = [line for line in captured.err.splitlines() if "hold_rising D rise at 240/22.5 ps: searched" in line]
+    assert len(found) == 1, captured.err
+    searched = float(found[0].split("searched ")[1].split(" ps")[0])
+    table = float(found[0].split("table ")[1].split(" ps")[0])
+    assert table == pytest.approx(float(rows[0]["table (ps)"]), abs=0.005)
+    # both end on a pass no more than the 0.5 ps resolution above a fail
+    assert searched == pytest.approx(float(rows[0]["searched (ps)"]), abs=0.5)
+    assert "broken = 0" in captured.out

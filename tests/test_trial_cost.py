@@ -235,12 +235,13 @@ def test_a_runner_starts_no_more_runs_than_its_limit(kit, tmp_path):
 
 def test_a_ci_part_without_a_count_fails(project):
     broken = copy.deepcopy(project)
-    broken.ci = {"runs": {"sample": 0, "margins": "many", "constraint_proof": {"X": {"tt": True}}}}
-    for part, cell, corner in (("sample", None, None), ("margins", None, None),
+    broken.ci = {"runs": {"sample": 0, "margin_proof": {"X": {"tt": "many"}},
+                          "constraint_proof": {"X": {"tt": True}}}}
+    for part, cell, corner in (("sample", None, None), ("margin_proof", "X", "tt"),
                                ("constraint_proof", "X", "tt"), ("constraint_proof", "Y", "tt")):
         with pytest.raises(AtlasError, match="no count of ngspice runs"):
             broken.ci_runs(part, cell, corner)
-    with pytest.raises(AtlasError, match=r"unknown CI part 'absent' \(known: sample, margins\)"):
+    with pytest.raises(AtlasError, match=r"unknown CI part 'absent' \(known: sample\)"):
         broken.ci_runs("absent")
     with pytest.raises(AtlasError, match=r"unknown CI part 'sample' \(known: margin_proof, constraint_proof\)"):
         broken.ci_runs("sample", "X", "tt")

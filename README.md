@@ -28,13 +28,14 @@ Set up and run the tests:
 
 Both create `.venv` with the pinned NumPy, SciPy and pytest of `requirements.txt`. The
 flow itself is `python3 -m margin_atlas` from the project root (or `margin-atlas`
-where the package is installed), with four subcommands:
+where the package is installed), with five subcommands:
 
 | command | what it does |
 |---|---|
 | `corners` | prints the kit roots, reads every Liberty header under the flow's ASAP7 `lib/NLDM`, prints the shipped corners, checks the configured ones and confirms the six planned cells in the kit's RVT netlist, then writes `reports/shipped_corners.md` |
-| `run` | characterises cells at corners into `build/` (`--corners`, `--cells`, `--steps margins,timing`, `--sample`, `--jobs N`, `--build DIR`, `--publish`, `--watchdog MINUTES`, `--part NAME`) and ends with a run summary; the timing step holds delay, slew, capacitance, leakage and constraints; `--part` (`sample` or `margins`) starts no more ngspice runs than `[ci.runs]` gives that CI part; with the timing step, a trial step in `[timing.trial_step_ps]` larger than the one `reports/step_rule.md` chose for its kind is refused before any run |
-| `reduce` | rebuilds every result table, Liberty file and report in `build/` from the cached raw files, without starting ngspice (it needs no ngspice on PATH) |
+| `run` | characterises cells at corners into `build/` (`--corners`, `--cells`, `--steps margins,timing`, `--sample`, `--jobs N`, `--build DIR`, `--publish`, `--watchdog MINUTES`, `--part NAME`) and ends with a run summary; the timing step holds delay, slew, capacitance, leakage and constraints; `--publish` proves each corner whole first; `--part sample` starts no more ngspice runs than `[ci.runs]` gives that CI part; with the timing step, a trial step in `[timing.trial_step_ps]` larger than the one `reports/step_rule.md` chose for its kind is refused before any run |
+| `reduce` | rebuilds every result table, Liberty file and report in `build/` from the cached raw files, without starting ngspice (it needs no ngspice on PATH); with `--publish` it proves each corner again, which runs ngspice |
+| `prove` | runs the whole constraint and margin proofs of Liberty files (`--liberty DIR`, default `build/liberty`; `--corners`, `--jobs N`, `--build DIR`) and writes `constraint_proof.md` and `margin_proof.md` per corner into `build/reports/`; `--publish` copies them into `reports/` when the files are the committed ones and no bracket broke |
 | `budget` | rewrites `build/reports/budget.md` from the last run's job log (`--publish` copies it to `reports/`) |
 
 `python3 -m margin_atlas.steprule` measures the largest time step of each kind of
@@ -58,7 +59,10 @@ the project root, hold it, or hold or lie in `liberty/` or `reports/`, and `redu
 `--publish` copies into `liberty/` and `reports/` only what the run itself built: every
 file of a corner when the run builds every step of every cell there, or the sample
 Liberty file alone with `--sample`. Any other run with `--publish` is refused before it
-starts. The files are written to temporary copies first and renamed together, so a
+starts. A corner is published only after its whole proofs: a table whose bracket breaks
+is left out and listed on `signoff/pending`, and a proof that cannot run stops the
+publish. The sample Liberty is published alone only when the committed reports of its
+corner prove it. The files are written to temporary copies first and renamed together, so a
 failed publish leaves the committed files as they were. In `build/`, a Liberty file or
 report whose tables come from several commands names each of them in its header.
 
@@ -71,13 +75,18 @@ because ngspice's `osdi` command splits its argument at spaces even when it is
 quoted. The build folder may be any path, spaces included.
 
 `bash .ci/run` is the CI: it installs `make` and `patch` from Debian's packages where
-they are missing (`.ci/packages`, which updates the package lists first), runs `make test`, builds the CI sample (DFFHQNx2 and DHLx1
-at tt_0p55v_25c, every step, and the margins of every cell at all three corners) afresh
-into `build/`, runs `signoff run signoff/margin_atlas.toml` and prints `signoff/pending`
-and the minutes of each part (unit tests, sample, signoff, and signoff's own time for
-each of its checks). It fails when a row there names an accuracy check. Each part that
-runs ngspice has a fixed count of runs in `[ci.runs]` of `margin_atlas.toml` (the
-sample, the margins, and each proof bench per cell and corner). The sample, the margins
+they are missing (`.ci/packages`, which updates the package lists first), runs `make test`
+(the unit tests on two pytest-xdist workers), builds the CI sample (DFFHQNx2 and DHLx1 at
+tt_0p55v_25c, every step) afresh into `build/`, runs `signoff run signoff/margin_atlas.toml`
+and prints `signoff/pending` and the minutes of each part (unit tests, sample, signoff,
+and signoff's own time for each of its checks). It fails when a row there names an
+accuracy check. The whole constraint and margin proofs run in the main job, where
+`make library` proves every corner before it publishes, and CI checks the committed
+Liberty against their reports' digests with no simulation. The proof benches in CI run
+on the fresh sample whole and on the committed library at the short list of
+`[[proof.searched]]` and `[proof.margin_pins]` (`doc/method.rst`, Proofs in two runs).
+Each part that runs ngspice has a fixed count of runs in `[ci.runs]` of
+`margin_atlas.toml` (the sample, and each proof bench per cell and corner). The sample
 and the margin proof may not pass it, and the constraint proof prints its runs past it
 for a spec row that must read 0. A unit test sums those counts at their measured
 core-seconds a run against the minutes the design's CI table plans.
@@ -126,6 +135,7 @@ models carry no process token in their file names and are listed apart.
 | Liberty, one file per corner | `liberty/margin_atlas_rvt_<corner>.lib` |
 | Liberty of the CI sample | `liberty/margin_atlas_rvt_sample_tt_0p55v_25c.lib` |
 | noise margins | `reports/<corner>/margins.md` |
+| whole proofs, a digest per table and pin | `reports/<corner>/constraint_proof.md`, `reports/<corner>/margin_proof.md` |
 | runs and core-seconds of the main run against the budget | `reports/budget.md` |
 | shipped corner table | `reports/shipped_corners.md` |
 | result tables, cache, run folders | `build/` (not committed) |
