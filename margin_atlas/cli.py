@@ -417,7 +417,8 @@ def write_outputs(project, kit, build, corners, publishing, proof_runner=None, c
         pending = project.root / "signoff" / "pending"
         chosen.append((Path("signoff") / "pending", pending.read_text().rstrip("\n") + "\n"
                        + "\n".join(pending_rows) + "\n"))
-    return written + files.replace_all([(project.root / path, text) for path, text in chosen])
+    # a Liberty file written again without its broken tables is named once
+    return list(dict.fromkeys(written)) + files.replace_all([(project.root / path, text) for path, text in chosen])
 
 
 def prove(project, args, command):

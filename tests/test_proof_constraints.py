@@ -197,11 +197,15 @@ class Recorder:
         return [[job.name] for job in jobs]
 
 
-def bracket_run(monkeypatch, fails_below):
-    """One check of three side states, value 10 ps and bound 2 ps, on a stand-in runner:
-    every side works at the far offset and above the value, and the sides in fails_below
-    fail below it."""
-    from margin_atlas import constraints
+class Bench:
+    vdd = 0.7
+    cell = Cell()
+    corner = NamedContext.corner
+
+
+def stand_in_runs(monkeypatch, passes):
+    """Trials on a stand-in runner: each job's name carries its side state and offset, and
+    passes(side, offset) judges it."""
     from margin_atlas.jobs import Job
 
     monkeypatch.setattr(proof_constraints, "pulse_start", lambda context, mapping, state: state)
@@ -212,17 +216,19 @@ def bracket_run(monkeypatch, fails_below):
 
     def judge(plot, sequence, line, vdd, what):
         side, offset = plot.split(" ")[0].split("@")
-        passed = not (float(offset) < 10.0 and int(side) in fails_below)
+        passed = passes(int(side), float(offset))
         return passed, 30.0 if passed else None
 
     monkeypatch.setattr(constraints, "point_job", point_job)
     monkeypatch.setattr(constraints, "judge", judge)
     monkeypatch.setattr(constraints, "settling_tail", lambda *args: 5.0)
 
-    class Bench:
-        vdd = 0.7
-        cell = Cell()
 
+def bracket_run(monkeypatch, fails_below):
+    """One check of three side states, value 10 ps and bound 2 ps, on a stand-in runner:
+    every side works at the far offset and above the value, and the sides in fails_below
+    fail below it."""
+    stand_in_runs(monkeypatch, lambda side, offset: not (offset < 10.0 and side in fails_below))
     check = {"source": "liberty", "context": Bench(), "mapping": None, "entry": PULSE, "edge": "rise",
              "slews": (40.0, None), "value": 10.0, "bound": 2.0, "sides": [(side, None, None) for side in range(3)]}
     runner = Recorder()
@@ -252,28 +258,7 @@ def test_a_bracket_that_fails_below_in_no_side_runs_every_side_and_breaks(monkey
 
 def searched(monkeypatch, boundaries, value=10.0):
     """One check whose side states pass from their own boundary up, on a stand-in runner."""
-    from margin_atlas.jobs import Job
-
-    monkeypatch.setattr(proof_constraints, "pulse_start", lambda context, mapping, state: state)
-    monkeypatch.setattr(constraints, "far_offset", lambda *args: 100.0)
-
-    def point_job(context, start, sequence, entry, edge, side, slews, offset, load, tag, step, deadline=None):
-        return Job(f"{side}@{offset!r}", ""), None, "here"
-
-    def judge(plot, sequence, line, vdd, what):
-        side, offset = plot.split("@")
-        passed = float(offset) >= boundaries[int(side)]
-        return passed, 30.0 if passed else None
-
-    monkeypatch.setattr(constraints, "point_job", point_job)
-    monkeypatch.setattr(constraints, "judge", judge)
-    monkeypatch.setattr(constraints, "settling_tail", lambda *args: 5.0)
-
-    class Bench:
-        vdd = 0.7
-        cell = Cell()
-        corner = NamedContext.corner
-
+    stand_in_runs(monkeypatch, lambda side, offset: offset >= boundaries[side])
     check = {"source": "liberty", "context": Bench(), "mapping": None, "entry": SETUP, "edge": "rise",
              "slews": (40.0, 40.0), "value": value, "bound": 2.0,
              "sides": [(side, None, None) for side in range(len(boundaries))]}

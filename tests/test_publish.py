@@ -47,7 +47,7 @@ def copy(tmp_path_factory):
     assert "constraint_transition_ps = [5, 40]" in text
     # the searched points lie outside a 2 by 2 table
     text = re.sub(r"^\[\[proof\.searched\]\]\n(?:\w+ = .*\n)+", "", text, flags=re.MULTILINE)
-    assert "[[proof.searched]]" not in text
+    assert not re.search(r"^\[\[proof\.searched\]\]", text, flags=re.MULTILINE)
     (copy / "margin_atlas.toml").write_text(text)
 
     # small constraint tables too: the entries' own index points go

@@ -98,7 +98,7 @@ core-seconds a run against the minutes the design's CI table plans.
 | ngspice 45 (with KLU and OSDI) | every simulation |
 | OpenSTA (`sta`) and Yosys | read the Liberty files (through signoff) |
 | `signoff` | the project's sign-off: it re-simulates the Liberty files and runs our benches. Only a last line of `SIGNOFF PASS` is signed off. |
-| Python 3.11, NumPy, SciPy, pytest | the package and its tests |
+| Python 3.11, NumPy, SciPy, pytest, pytest-xdist | the package and its tests (the tests on two workers) |
 | the ASAP7 kit in `$PDK_ROOT/asap7` and the flow in `$FLOW_HOME` | netlists, model cards, `bsimcmg.osdi`, shipped Liberty headers, LEF sizes |
 
 The plan names Dask for a distributed executor. That executor is not built yet, so
@@ -152,6 +152,18 @@ sets neither worst, so the figures are those of the five-cell runs of 2026-12-20
 | tt_0p70v_25c | 271.2 mV | 260.5 mV |
 | tt_0p55v_25c | 233.7 mV | 215.4 mV |
 | tt_0p70v_125c | 234.9 mV | 214.5 mV |
+
+The whole proofs of the committed library (`margin-atlas prove --liberty liberty --jobs 6
+--publish` on 2026-12-22, whose bracket runs came from the cache of the same command run
+once before on six cores while a clean-clone CI held the other two) held every bracket:
+229, 198 and 234 points over 45, 39 and 46 table edges at tt_0p70v_25c, tt_0p55v_25c and
+tt_0p70v_125c, the off-diagonal corner cells included, in 870, 776 and 880 runs of 751,
+782 and 647 core-seconds. The 20 searched points lie within 0.5 of the bound of the table
+(ICGx1 ENA hold rise and SDFLx1 D setup rise at 22.5 / 240 ps and tt_0p70v_125c are the
+worst), and every margin pin within 0.053 (ICGx1 GCLK at tt_0p55v_25c) over 49 curves a
+corner. The first whole run found every pin at tt_0p70v_125c 1.3 to 2.1 bounds off: the
+margin proof's deck had taken its temperature from signoff's header, which sets `.temp`,
+and ran at ngspice's default outside signoff. The deck now sets `.temp` itself.
 
 `signoff run signoff/margin_atlas.toml` on the committed files of 3dd77b7, on six cores
 of this machine while the clean-clone CI below ran on the other two, passed lock,
@@ -225,26 +237,37 @@ were left out, and no clean-clone CI of the final commit ran to its end here.
 
 The parts of CI that run ngspice have fixed counts in `[ci.runs]` of
 `margin_atlas.toml`, and `tests/test_ci_budget.py` sums them at their measured cost: the
-CI sample with the margins of every cell comes to 18.1 minutes on two cores against the
-7 the design's CI table plans, and our margin and constraint benches to 44.4 against 6
-(`ci:part:sample`, `ci:part:benches`). The constraint proof's 2,776 runs at three corners
-cost 1.74 core-seconds each, because every bracket deck loads its state by a clock pulse
-of its own, and SDFLx1 and DFFASRHQNx1 take 1,487 of them. Before this landing, the
-clean-clone CI of 5eb242a took 110 minutes on two cores (unit tests 381 s, the CI sample
-1,450 s for 2,590 runs of 2,804 CPU seconds, margins 90 s, and signoff's arcs 3,806 s,
-our benches 3,925 s and planted faults 684 s side by side), and the same sample now takes
-2,588 runs of 1,609 CPU seconds (from the library runs' job log).
+CI sample comes to 6.3 minutes on two cores against the 7 the design's CI table plans
+(2,588 runs at 0.29 core-seconds), and our margin and constraint benches to 2.6 against 6
+(790 constraint-proof runs at 0.36 core-seconds, half of them the reachable-state runs of
+SDFLx1 and DFFASRHQNx1, and 53 margin-proof curves at 0.47). The costs come from the
+clean-clone CI below.
+
+`bash .ci/run` on a clean clone of e6a8333, two cores (`taskset -c 0,1`), an empty HOME
+and no other run on the machine, passed in 16 minutes with SIGNOFF PASS: unit tests
+2.8 min (576 passed in 155 s on two pytest-xdist workers), the CI sample 6.5 min (2,588
+runs of 753 CPU seconds) and signoff 5.8 min, in which arcs took 4.7 min (450 of 450),
+spec 4.6 (25 of 25, the digest check included), faults 1.1 (4 of 4) and logic 0.9 side by
+side. Before this landing, the same CI of d1ba172 took 35 minutes with the margins of every
+cell in the sample part (9.0 min) and the proofs whole in signoff, where arcs took
+15.7 min beside a 19.4-minute spec, with other runs of ours on the other six cores for
+most of it.
 
 ## Known limits
 
 - The margin proof takes its list of curves from the result table, so a reduction that
   drops a kept curve is not caught by it (finding N6 in
   [doc/design_review.rst](doc/design_review.rst)).
-- Twenty constraint table edges are left out of the Liberty and stand on
+- CI simulates the committed library again only at its short list (20 constraint points
+  and six pins a corner). Every other committed table and pin is held by its digest
+  against the whole proofs that the main job ran, so CI sees a changed table but not a
+  kit or simulator that changed under an unchanged one.
+- Twenty-three constraint table edges are left out of the Liberty and stand on
   `signoff/pending` as `miss:constraint:...` with their measured error: two pulse widths
-  that break a bracket of the constraint proof, and 18 edges that a DC start puts higher
-  than the clocked start by more than the bound, until the searches take the worst of
-  both starts (`plan:start_history`).
+  that broke a bracket of the constraint proof, 18 edges that a DC start puts higher than
+  the clocked start by more than the bound, and three SDFLx1 hold tables that signoff's
+  arcs check fails from its own start, until the searches take the worst of both starts
+  (`plan:start_history`).
 - Internal power is not built, and SDFLx1 has no leakage: its decks need shunts and
   `abstol=1e-10`, which bias a leakage figure low (`plan:leakage:SDFLx1_ASAP7_75t_R`).
 - A constraint or pulse-width trial whose reference edge is not its last keeps the full
