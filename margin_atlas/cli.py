@@ -431,6 +431,13 @@ def prove(project, args, command):
     kit = flow.open_kit(project)
     check_corners(project, kit)
     folder = Path(args.liberty) if args.liberty else build / "liberty"
+    if args.publish:
+        # reports go into reports/ only beside the files they prove, so any other file is refused before a run
+        for corner in corners_:
+            path = folder / f"{project.library}_{corner.name}.lib"
+            committed = project.root / library_path(project, corner.name)
+            if not path.is_file() or not committed.is_file() or path.read_bytes() != committed.read_bytes():
+                raise AtlasError(f"--publish refused: {path} is not the committed Liberty of {corner.name}")
     with files.build_lock(build, command):
         version = ngspice_version(args.watchdog)
         runner = flow.make_runner(kit, build, args.jobs, version=version, progress=jobs.Progress(),
@@ -443,9 +450,6 @@ def prove(project, args, command):
                 report_path = Path("reports") / corner.name / name
                 print(f"wrote {files.write_atomic(build / report_path, text)}")
                 staged.append((project.root / report_path, text))
-            if args.publish and (not path.is_file() or not (project.root / library_path(project, corner.name)).is_file()
-                                 or path.read_bytes() != (project.root / library_path(project, corner.name)).read_bytes()):
-                failures.append(f"{path} is not the committed Liberty of {corner.name}")
             failures += [f"bracket broken in {'/'.join(key)}" for key in sorted(proofs.left_out_keys(proof))]
             failures += proof.margin_misses
             lines.append(f"{corner.name}: {len(proof.broken)} broken brackets, {len(proof.margin_misses)} margin "

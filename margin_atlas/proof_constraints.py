@@ -186,8 +186,8 @@ def make_check(context, mapping, entry, table, edge, source, states, x, y):
         sequence = constraints.parse_sequence(spec, context.cell, where)
         state = constraints.match_state(states, sequence.levels, where)
         sides.append((side, sequence, state))
-    return {"source": source, "context": context, "mapping": mapping, "table": table, "entry": entry,
-            "edge": edge, "slews": (x, y), "value": value, "bound": bound(value), "sides": sides}
+    return {"source": source, "context": context, "mapping": mapping, "entry": entry, "edge": edge,
+            "slews": (x, y), "value": value, "bound": bound(value), "sides": sides}
 
 
 def whole_checks(context, mapping, tables, source, states, left_out=()):
@@ -288,14 +288,17 @@ def bracket_held(sides, where):
     sides: per side state, the (passed, delay) of the far run, the run above and the run
     below, which is None for a side state not run below because an earlier one failed.
     """
-    works_above, fails_below = True, False
-    for far, above, below in sides:
+    for far, _, _ in sides:
         if not far[0]:
             raise AtlasError(f"{where} fails at the far offset")
-        works_above &= passes(above, far[1])
-        if below is not None:
-            fails_below |= not passes(below, far[1])
-    return works_above and fails_below
+    return bracket_rule([passes(above, far[1]) for far, above, _ in sides],
+                        [passes(below, far[1]) for far, _, below in sides if below is not None])
+
+
+def bracket_rule(above, below):
+    """Every side state works above the value and at least one fails below it, from the
+    pass verdicts of the runs above and below."""
+    return all(above) and not all(below)
 
 
 def passes(outcome, reference):
@@ -314,7 +317,7 @@ def slews_text(check):
     return "/".join(f"{s:g}" for s in check["slews"] if s is not None)
 
 
-def named_checks(context, mapping, tables, states, rows, source="liberty"):
+def named_checks(context, mapping, tables, states, rows):
     """The [[proof.searched]] points of this cell and corner, read off its tables."""
     found = []
     for row in rows:
@@ -328,7 +331,7 @@ def named_checks(context, mapping, tables, states, rows, source="liberty"):
         slews = list(row["slews"]) + [None] * (2 - len(row["slews"]))
         if constraints.is_pulse(entry) != (slews[1] is None):
             raise AtlasError(f"[proof] searched point {row}: give one transition for a pulse width, two otherwise")
-        found.append(make_check(context, mapping, entry, picked[0], row["edge"], source, states, *slews))
+        found.append(make_check(context, mapping, entry, picked[0], row["edge"], "liberty", states, *slews))
     return found
 
 
@@ -364,12 +367,7 @@ def run_full_searches(checks, runner, load_ff, step_ps):
 def search_bracket_held(searches):
     """The bracket read off the first round of each side state's search: every side works at
     the value plus the bound and at least one fails at the value less it."""
-    works_above, fails_below = True, False
-    for search in searches:
-        low, high = search.first
-        works_above &= search.judged[high]
-        fails_below |= not search.judged[low]
-    return works_above and fails_below
+    return bracket_rule([s.judged[s.first[1]] for s in searches], [s.judged[s.first[0]] for s in searches])
 
 
 def sample_sources(build, corner, cell, left_out):

@@ -94,19 +94,10 @@ def prove_margins(project, kit, build, corner, contexts, liberty_file, workers):
         name = c.cell.name
         committed = verify.liberty_voltages(liberty_file, name)
         items = [(pin, found) for (owner, (_, pin, _), _), found in zip(work, done) if owner is c]
-        proven = verify.proven_pins(name, items, corner.vdd)
-        for pin in sorted(set(committed) | set(proven)):
-            if pin not in proven or pin not in committed:
-                raise AtlasError(f"{liberty_file}: pin {pin} of {name} is "
-                                 f"{'not proven' if pin not in proven else 'not in the Liberty'}")
-            worst = 0.0
-            for reference in (committed[pin], tables[name][pin]):
-                ratio, _ = verify.pin_ratio(proven[pin], reference, pin)
-                worst = max(worst, ratio)
-            count = sum(1 for p, _ in items if p == pin)
-            pins.append((name, pin, committed[pin], proven[pin], count, worst))
-            if worst > 1:
-                failed.append(f"{name} pin {pin} at {corner.name}: ratio {worst:.3f}")
+        for pin, judged in verify.judged_pins(name, items, corner.vdd, committed, committed, tables[name]).items():
+            pins.append((name, pin, committed[pin], judged["figures"], judged["curves"], judged["ratio"]))
+            if judged["ratio"] > 1:
+                failed.append(f"{name} pin {pin} at {corner.name}: ratio {judged['ratio']:.3f}")
         listed += [(name, pin, curve) for (owner, (_, pin, curve), _) in work if owner is c]
     return pins, listed, failed, len(work), core_seconds
 

@@ -197,13 +197,39 @@ def pin_ratio(proven, reference, where):
     return worst, lines
 
 
+def judged_pins(cell, items, vdd, committed, pins, table=None):
+    """{pin: figures, curve count, worst ratio and its lines} of the proven pins, against the
+    Liberty levels and, when given, the result table's figures. items are (pin, found); pins
+    are those that must be proven, and no other may be."""
+    proven = proven_pins(cell, items, vdd)
+    if set(proven) != set(pins):
+        raise AtlasError(f"{cell}: pins {sorted(set(pins) - set(proven))} have no proven curve, and "
+                         f"{sorted(set(proven) - set(pins))} are proven but not asked for")
+    judged = {}
+    for pin, figures in sorted(proven.items()):
+        if pin not in committed:
+            raise AtlasError(f"the Liberty has no pin {pin} of {cell}")
+        references = [("Liberty", committed[pin])]
+        if table is not None:
+            missing = [key for key in figures if key not in table.get(pin, {})]
+            if missing:
+                raise AtlasError(f"the result table of {cell} gives pin {pin} no {', '.join(missing)}")
+            references.append(("result table", table[pin]))
+        worst, lines = 0.0, []
+        for name, reference in references:
+            ratio, found = pin_ratio(figures, reference, f"{pin} ({name})")
+            worst, lines = max(worst, ratio), lines + found
+        judged[pin] = {"figures": figures, "curves": sum(1 for p, _ in items if p == pin), "ratio": worst,
+                       "lines": lines}
+    return judged
+
+
 def fresh_margins(build, corner, cell):
     table_path = Path(build) / "results" / corner / f"{cell}.json"
     if not table_path.exists():
         raise AtlasError(f"{table_path} is missing: the fresh margins of {cell} at {corner} are not built")
     try:
-        table = json.loads(table_path.read_text())
-        return table_path, table["margins"]["pins"]
+        return json.loads(table_path.read_text())["margins"]["pins"]
     except (OSError, ValueError, KeyError, TypeError):
         raise AtlasError(f"{table_path} holds no margins") from None
 
@@ -230,7 +256,7 @@ def margins(cell, build, liberty_dir, library, reports="reports"):
     curves = []
     fresh = None
     if corner.name == project.sample["corner"] and cell in project.sample["cells"]:
-        table_path, fresh = fresh_margins(build, corner.name, cell)
+        fresh = fresh_margins(build, corner.name, cell)
         curves += [("build", pin, curve) for pin, record in sorted(fresh.items()) for curve in record["curves"]]
     report = digests.read_margin_report(Path(reports) / corner.name / "margin_proof.md")
     listed = [curve for (name, pin), found in report["curves"].items() if (name, pin) == (cell, short_pin)
@@ -255,25 +281,14 @@ def margins(cell, build, liberty_dir, library, reports="reports"):
     done, core_seconds = run_tasks(folder, tasks, find_osdi())
 
     worst = {"build": 0.0, "liberty": 0.0}
-    for source in ("build", "liberty"):
+    for source, pins, table in (("build", committed if fresh is not None else [], fresh),
+                                ("liberty", [short_pin], None)):
         items = [(pin, found) for (tag, pin, _), found in zip(curves, done) if tag == source]
-        for pin, figures in sorted(proven_pins(cell, items, vdd).items()):
-            if pin not in committed:
-                raise AtlasError(f"the committed Liberty has no pin {pin} of {cell}")
-            references = [("Liberty", committed[pin])]
-            if source == "build":
-                missing = [key for key in figures if key not in fresh[pin]]
-                if missing:
-                    raise AtlasError(f"{table_path}: pin {pin} has no {', '.join(missing)}")
-                references.append(("build", fresh[pin]))
-            for name, reference in references:
-                ratio, lines = pin_ratio(figures, reference, f"{source} {pin} ({name})")
-                worst[source] = max(worst[source], ratio)
-                print("\n".join(lines), file=sys.stderr)
-    if fresh is not None:
-        for pin in committed:
-            if pin not in fresh:
-                raise AtlasError(f"the committed Liberty has pin {pin} of {cell}, which the result table lacks")
+        if not pins:
+            continue
+        for pin, judged in judged_pins(cell, items, vdd, committed, pins, table).items():
+            worst[source] = max(worst[source], judged["ratio"])
+            print("\n".join(f"{source} {line}" for line in judged["lines"]), file=sys.stderr)
     print(f"curves = {len(tasks)}")
     print(f"core_seconds = {core_seconds:.1f}")
     if fresh is not None:

@@ -241,7 +241,8 @@ def test_a_proof_of_files_that_are_not_the_committed_ones_is_not_published(copy,
     assert result.returncode == 2
     assert f"{other / LIBRARY.name} is not the committed Liberty of {CORNER}" in result.stderr
     assert published(copy) == before
-    assert (copy / "build" / "reports" / CORNER / "constraint_proof.md").is_file()
+    # refused before any run
+    assert "proof summary" not in result.stdout and "constraint brackets" not in result.stderr
 
 
 def test_a_sample_is_published_alone_only_where_the_committed_reports_prove_it(copy):

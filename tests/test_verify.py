@@ -61,3 +61,43 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert verify.main(["margins", "DHLx1_ASAP7_75t_R"]) == 1
     assert "not set" in capsys.readouterr().err
+
+
+def found(vil, vih, vol, voh, swing=0.7):
+    # a curve's meas lines: the inputs and outputs at its two unity-slope points
+    return {"first_input": vil, "last_input": vih, "first_output": voh, "last_output": vol, "swing": swing}
+
+
+LEVELS = {"A": {"vil": 0.30, "vih": 0.40}, "Y": {"vol": 0.02, "voh": 0.68}}
+FIGURES = {"vil": 0.30, "vih": 0.40, "vol": 0.02, "voh": 0.68}
+
+
+@pytest.mark.parametrize("liberty_vil, table_vil", [(0.305, 0.32), (0.32, 0.305)])
+def test_a_pin_takes_the_worse_of_the_liberty_and_the_table_in_either_order(liberty_vil, table_vil):
+    items = [("A", found(0.30, 0.40, 0.02, 0.68)), ("Y", found(0.30, 0.40, 0.02, 0.68))]
+    committed = {"A": {"vil": liberty_vil, "vih": 0.40}, "Y": LEVELS["Y"]}
+    table = {"A": dict(FIGURES, vil=table_vil), "Y": FIGURES}
+    judged = verify.judged_pins("C", items, 0.7, committed, committed, table)
+    # 20 mV off a 0.30 V figure, whose bound is 5% of it (15 mV)
+    assert judged["A"]["ratio"] == pytest.approx(0.020 / 0.015) and judged["Y"]["ratio"] == 0.0
+    assert judged["A"]["curves"] == 1
+
+
+def test_a_pin_without_a_proven_curve_or_one_not_asked_for_fails():
+    items = [("A", found(0.30, 0.40, 0.02, 0.68))]
+    with pytest.raises(AtlasError, match=r"pins \['Y'\] have no proven curve"):
+        verify.judged_pins("C", items, 0.7, LEVELS, LEVELS)
+    with pytest.raises(AtlasError, match=r"\['A'\] are proven but not asked for"):
+        verify.judged_pins("C", items + [("Y", found(0.3, 0.4, 0.02, 0.68))], 0.7, LEVELS, ["Y"])
+
+
+def test_a_result_table_missing_a_figure_fails():
+    items = [("A", found(0.30, 0.40, 0.02, 0.68))]
+    table = {"A": {"vil": 0.30, "vih": 0.40, "vol": 0.02}}
+    with pytest.raises(AtlasError, match="gives pin A no voh"):
+        verify.judged_pins("C", items, 0.7, LEVELS, ["A"], table)
+
+
+def test_a_curve_that_swings_too_little_fails():
+    with pytest.raises(AtlasError, match="swings only"):
+        verify.judged_pins("C", [("A", found(0.3, 0.4, 0.02, 0.68, swing=0.62))], 0.7, LEVELS, ["A"])
