@@ -1,6 +1,7 @@
-"""Clocked starts: each timed run begins in the state a clock pulse leaves, not a DC one.
+"""Start histories: the state a clock pulse leaves, and the operating point with only the storage nodes forced.
 
-doc/method.rst (Clocked starts) gives the plan of the loading sequence and why.
+doc/method.rst (Clocked starts, Start histories) gives the plan of the loading sequence and why
+constraints are searched from both.
 """
 
 import dataclasses
@@ -185,6 +186,28 @@ def saved_start(context, load, plot, meta):
         raise AtlasError(f"{meta['what']}: {error}") from None
     lines = tuple(f".ic v({node})={number(volts)}" for node, volts in seeds.items())
     return Start("saved", lines, tuple((p, dict(load.target)[p]) for p in context.cell.inputs), (), 0.0)
+
+
+def dc_start(context, state):
+    """The operating-point start: only the storage nodes forced by .ic, every other node
+    where the DC solution puts it, which stands for a cell whose clock has been stopped for
+    microseconds (doc/method.rst, Start histories)."""
+    cell = context.cell
+    missing = [net for net in cell.storage_nodes() if state.get(net) is None]
+    if missing or any(state.get(p) is None for p in cell.inputs):
+        raise AtlasError(f"{cell.name} at {context.corner.name}: state {describe(state)} has a pin or stored "
+                         f"value between the rails, so it has no operating-point start")
+    lines = tuple(f".ic v({cell.probe_node(net)})={number(state[net] * context.vdd)}" for net in cell.storage_nodes())
+    return Start("dc", lines, tuple((p, state[p]) for p in cell.inputs), (), 0.0)
+
+
+def start_of_point(point, saved):
+    """The Start of a constraint point: the saved clocked start or the operating-point start."""
+    if point.start_name == "clocked":
+        return saved
+    if point.start_name == "dc":
+        return dc_start(point.context, point.state)
+    raise AtlasError(f"{point.where()}: no start history named {point.start_name!r}")
 
 
 def saved_starts(requests, runner):

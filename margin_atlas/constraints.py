@@ -1,12 +1,16 @@
 """Setup, hold, recovery, removal and minimum pulse width by searches on an edge offset.
 
-A constraint point is a short sequence: the cell starts in a reachable state, as a clock
-sequence leaves it (clocked.py), each listed
+A constraint point is a short sequence: the cell starts in a reachable state, each listed
 edge has its 50% point at 0, t or -t, and the output must do what the entry expects. An
 output edge passes when it ends at its new level no later than 10% past its delay at a
 far offset; a held level passes when the output never crosses half the supply. The
 searched time is the least t that passes, to 0.5 ps, found by bisection in rounds that
 run every open search at once. Points of a table start from a finished neighbour.
+
+Each point is searched from two start histories (doc/method.rst, Start histories): the
+state a clock sequence leaves (clocked.py, "clocked") and an operating point with only the
+storage nodes forced ("dc"). The second search starts at the first one's value, and the
+table keeps the greater value of the two.
 """
 
 import dataclasses
@@ -22,6 +26,10 @@ from margin_atlas.timing import FF, PS, QUIET_PS, crossings, match_state, parse_
 
 RESOLUTION_PS = 0.5
 PUSH_SHARE = 0.10
+# the bound of a constraint value: 5% of it or 2 ps, whichever is larger
+BOUND_SHARE = 0.05
+BOUND_PS = 2.0
+STARTS = ("clocked", "dc")
 LEVEL_SHARE = 0.10
 WIDENINGS = 4
 EDGE = re.compile(r"^(\w+)=([RF])@(0|t|-t)$")
@@ -97,6 +105,11 @@ def is_pulse(entry):
     return entry["timing_type"] == "min_pulse_width"
 
 
+def bound(value):
+    """The bound of a constraint value: 5% of it or 2 ps, whichever is larger."""
+    return max(BOUND_SHARE * abs(value), BOUND_PS)
+
+
 # kinds of trial deck, each with its own largest time step ([timing.trial_step_ps]);
 # "bracket" is the constraint proof's deck, which loads its state by a clock pulse in itself
 DECK_KINDS = ("setup_hold", "recovery_removal", "pulse_width", "bracket")
@@ -136,9 +149,19 @@ def ramp_length(slew_ps):
     return slew_ps / 0.8
 
 
+def least_width(entry, slews):
+    """The narrowest pulse width that is run, half its ramp, or None for a constraint that is
+    no pulse. A pulse is the sum of its two ramps, so a width under half the ramp has a top
+    under half the supply and no 50% width: it is not run and counts as a failure."""
+    if not is_pulse(entry):
+        return None
+    return 0.5 * ramp_length(slews[0])
+
+
 def pin_waveform(start_level, ramps, vdd):
-    """PWL points of a pin from its ramps (start, length, +1 or -1), summed, so that a pulse
-    narrower than its ramps becomes a triangle that never reaches the far rail."""
+    """PWL points of a pin from its ramps (start, length, +1 or -1), summed and clipped to
+    the rails. A pulse narrower than its two ramps is their sum: its 50% points are its
+    width apart and its top is flat at the width over the ramp length (doc/method.rst)."""
     times = sorted({0.0} | {t for start, length, _ in ramps for t in (start, start + length)})
 
     def value(t):
@@ -265,15 +288,17 @@ def point_job(context, start, sequence, entry, edge, side, slews, t_ps, load_ff,
     initial = list(start.initial)
     axis = "-".join(number(s) for s in slews if s is not None)
     what = (f"{cell.name} {entry['timing_type']} {entry['pin']} by {entry['related_pin']} {edge}"
-            f"{f' side state {side}' if side else ''}, transitions {axis} ps, t {number(t_ps)} ps")
+            f"{f' side state {side}' if side else ''}, transitions {axis} ps, t {number(t_ps)} ps"
+            f"{' from the operating-point start' if start.how == 'dc' else ''}")
     pins = sorted({p for p, _, _ in sequence.edges})
     deck = render("transition.sp", what=what, sources="\n".join(line.sources + initial),
                   loads=f"cload {sequence.output} 0 {number(load_ff * FF)}",
                   vectors=" ".join(f"v({p})" for p in pins + [sequence.output]),
                   tran=f"{number(line.step_ps * PS)} {number(line.stop_ps * PS)} 0 {number(line.step_ps * PS)}",
                   **context.deck_values())
+    # a run from the operating-point start is named apart from one from a clocked start
     name = (f"{context.corner.name}/{cell.name}/{tag}/{entry['timing_type']}-{entry['pin']}-{entry['related_pin']}"
-            f"-{edge}{f'-{side}' if side else ''}/{axis}ps/{number(t_ps)}ps")
+            f"-{edge}{f'-{side}' if side else ''}{'-dc' if start.how == 'dc' else ''}/{axis}ps/{number(t_ps)}ps")
     return Job(name, deck), line, what
 
 
@@ -304,13 +329,27 @@ def judge(plot, sequence, line, vdd, what):
 # searches
 
 class Search:
-    """Bisection for the least passing offset of one table point and side state."""
+    """Bisection for the least passing offset of one table point, side state and start.
 
-    def __init__(self, key, far_ps, pulse, resolution_ps=RESOLUTION_PS):
+    floor_ps, for a pulse width, is the least width that is run (least_width): an offset at
+    or under it is a failure by rule and is not run, and a search that passes within the
+    resolution above it ends at the floor with `ruled` set, the entry written as half the
+    ramp and flagged.
+    """
+
+    def __init__(self, key, far_ps, pulse, resolution_ps=RESOLUTION_PS, floor_ps=None):
         self.key = key
         self.resolution = resolution_ps
         self.far = far_ps
         self.pulse = pulse
+        self.floor = floor_ps
+        self.ruled = False
+        # a second start's search: the first start's search, whose least passing offset it tries first
+        self.above = None
+        self.spread = None
+        # True where this start passed at the first start's least passing offset, so that its
+        # own least passing offset lies at or under it and the first start sets the entry
+        self.beneath = False
         self.reference = None
         self.passing = None
         self.failing = None
@@ -340,6 +379,28 @@ class Search:
                 low = max(low, 0.0)
             self.first = (low, min(guess + spread, self.far))
             self.pending += list(self.first)
+        self.pending = self._placed(self.pending)
+
+    def start_above(self, first, spread):
+        """A second start's search: the far run and one trial at the first search's least
+        passing offset. A pass there ends it (the first start sets the entry); a failure
+        goes on to the offset plus the spread and bisects from there."""
+        if not first.done:
+            raise AtlasError(f"{self.key}: the second start's search began before the first one ended")
+        self.above = first
+        self.spread = spread
+        self.pending = self._placed([self.far, first.passing])
+
+    def _placed(self, offsets):
+        """The offsets to run: one at or under the floor is a failure by rule and is not run."""
+        kept = []
+        for offset in offsets:
+            if self.floor is not None and offset <= self.floor and offset != self.far:
+                self.judged[offset] = False
+                self.failing = self.floor if self.failing is None else max(self.failing, self.floor)
+            else:
+                kept.append(offset)
+        return kept
 
     def probes(self):
         return list(dict.fromkeys(self.pending))
@@ -366,6 +427,15 @@ class Search:
         self.pending = self._next(where)
 
     def _next(self, where):
+        if self.above is not None and self.spread is not None:
+            # the second start's first round: at or under the first start's offset, or above it
+            first, spread = self.above, self.spread
+            self.spread = None
+            if self.judged.get(first.passing, False):
+                self.value, self.ruled, self.beneath = first.value, first.ruled, True
+                return []
+            if self.passing > first.passing + spread:
+                return [first.passing + spread]
         if self.failing is None:
             if self.pulse and self.passing <= 0.0:
                 raise AtlasError(f"{where}: a pulse of zero width passes")
@@ -373,9 +443,14 @@ class Search:
             if self.widenings > WIDENINGS:
                 raise AtlasError(f"{where}: no failing offset down to {self.passing:.1f} ps")
             low = self.passing - max(self.far, 2 * abs(self.passing))
-            return [max(low, 0.0) if self.pulse else low]
+            placed = self._placed([max(low, 0.0) if self.pulse else low])
+            if placed:
+                return placed
         if self.passing - self.failing <= self.resolution:
             self.value = self.passing
+            if self.floor is not None and self.failing <= self.floor:
+                # passes within the resolution of the least width that is run
+                self.value, self.ruled = self.floor, True
             return []
         return [0.5 * (self.passing + self.failing)]
 
@@ -416,12 +491,18 @@ class Point:
     start: object = None
     step_ps: float = None
     short_stop: bool = True
+    # the start history (STARTS), and for a second start the point of the first, whose
+    # value its search begins from
+    start_name: str = "clocked"
+    after: object = None
+    # the step of its job names, where it is not the one run_searches is given
+    tag: str = None
 
     def where(self):
         return (f"{self.context.corner.name} {self.context.cell.name} {self.entry['timing_type']} "
                 f"{self.entry['pin']} by {self.entry['related_pin']} {self.edge}"
                 f"{f' side state {self.side}' if self.side else ''} at "
-                f"{'/'.join(number(s) for s in self.slews if s is not None)} ps")
+                f"{'/'.join(number(s) for s in self.slews if s is not None)} ps from the {self.start_name} start")
 
 
 def plan_points(context, states, defaults):
@@ -438,15 +519,22 @@ def plan_points(context, states, defaults):
                 for (i, a), (j, b) in itertools.product(enumerate(first), enumerate(second)):
                     slews = (a, b)
                     far = far_offset(context, entry, slews, load)
-                    points.append(Point(context, entry_index, entry, edge, side, sequence, state, i, j, slews,
-                                        load, Search((entry_index, edge, side, i, j), far, is_pulse(entry)),
-                                        step_ps=step))
+                    floor = least_width(entry, slews)
+                    clocked = Point(context, entry_index, entry, edge, side, sequence, state, i, j, slews, load,
+                                    Search((entry_index, edge, side, i, j), far, is_pulse(entry), floor_ps=floor),
+                                    step_ps=step)
+                    dc = Point(context, entry_index, entry, edge, side, sequence, state, i, j, slews, load,
+                               Search((entry_index, edge, side, i, j, "dc"), far, is_pulse(entry), floor_ps=floor),
+                               step_ps=step, start_name="dc", after=clocked, tag="second")
+                    points += [clocked, dc]
     return points
 
 
 def run_searches(points, runner, tag="cons"):
     """Every search to its end, one batch of runs a round."""
     by_key = {(id(p.context), p.search.key): p for p in points}
+    if len(by_key) != len(points):
+        raise AtlasError("two constraint searches share a key")
     started = set()
     round_index = 0
     while True:
@@ -457,6 +545,12 @@ def run_searches(points, runner, tag="cons"):
             if point.search.pending:
                 # started by the caller, from a guess of its own
                 started.add(key)
+                continue
+            if point.after is not None:
+                # a second start begins at the first one's value, with a bracket of the bound
+                if point.after.search.done:
+                    point.search.start_above(point.after.search, bound(point.after.search.value))
+                    started.add(key)
                 continue
             before = neighbour(point.i, point.j)
             if before is None:
@@ -477,7 +571,8 @@ def run_searches(points, runner, tag="cons"):
         for point in active:
             for offset in point.search.probes():
                 job, line, what = point_job(point.context, point.start, point.sequence, point.entry, point.edge,
-                                            point.side, point.slews, offset, point.load_ff, tag, point.step_ps,
+                                            point.side, point.slews, offset, point.load_ff, point.tag or tag,
+                                            point.step_ps,
                                             point.search.deadline if point.short_stop else None)
                 work.append((point, offset, job, line, what))
         outputs = runner.run([item[2] for item in work], f"constraint round {round_index}")
@@ -492,7 +587,15 @@ def run_searches(points, runner, tag="cons"):
 
 
 def constraint_tables(context, points, defaults):
-    """Result tables of one cell: the greatest value over side states at each point."""
+    """Result tables of one cell: the greatest value over side states and starts at each point.
+
+    Beside each edge's table, `EDGE_start` names the start that set each entry (the first,
+    "clocked", where the second passed at its value), `EDGE_by_start` holds each start's
+    greatest value over side states (null for the second start where it passed at the
+    first one's value, so that its own value lies at or under it), and `EDGE_half_ramp`
+    lists the [i, j] of entries written as half the ramp because the cell passes within the
+    resolution above it.
+    """
     tables = []
     for entry_index, entry in enumerate(context.description.get("constraint", [])):
         first, second = grid(entry, defaults)
@@ -505,18 +608,62 @@ def constraint_tables(context, points, defaults):
             count = len(sequences(entry, edge))
             if not count:
                 continue
-            values = np.full((count, len(first), len(second)), np.nan)
+            values = np.full((count, len(STARTS), len(first), len(second)), np.nan)
+            under = np.zeros(values.shape, dtype=bool)
+            ruled = np.zeros(values.shape, dtype=bool)
             for point in points:
                 if point.context is context and point.entry_index == entry_index and point.edge == edge:
                     if not point.search.done:
                         raise AtlasError(f"{point.where()}: search did not finish")
-                    values[point.side, point.i, point.j] = point.search.value
+                    if point.start_name not in STARTS:
+                        raise AtlasError(f"{point.where()}: no start history named {point.start_name!r}")
+                    at = (point.side, STARTS.index(point.start_name), point.i, point.j)
+                    if not np.isnan(values[at]):
+                        raise AtlasError(f"{point.where()}: searched twice")
+                    value = point.search.value
+                    if value is None or not np.isfinite(value):
+                        raise AtlasError(f"{point.where()}: the search gave no value")
+                    values[at] = value
+                    under[at] = point.search.beneath
+                    ruled[at] = point.search.ruled
                     runs += point.search.runs
             if np.isnan(values).any():
                 raise AtlasError(f"{context.cell.name} {entry['timing_type']} {entry['pin']} {edge}: "
-                                 f"{int(np.isnan(values).sum())} points were not searched")
-            worst = values.max(axis=0)
-            table[f"{edge}_constraint"] = worst[:, 0].tolist() if is_pulse(entry) else worst.tolist()
+                                 f"{int(np.isnan(values).sum())} points were not searched from both starts")
+            greatest, setter, by_start, flagged = reduce_starts(values, under, ruled)
+            shape = (lambda a: [row[0] for row in a]) if is_pulse(entry) else (lambda a: a)
+            table[f"{edge}_constraint"] = shape(greatest)
+            table[f"{edge}_start"] = shape(setter)
+            table[f"{edge}_by_start"] = {name: shape(rows) for name, rows in by_start.items()}
+            table[f"{edge}_half_ramp"] = [[i] if is_pulse(entry) else [i, j] for i, j in flagged]
         table["runs"] = runs
         tables.append(table)
     return tables
+
+
+def reduce_starts(values, under, ruled):
+    """The greatest value at each point over side states and starts, and the start that set it.
+
+    values, under, ruled: arrays by side state, start (STARTS), first and second index;
+    under marks a second start that passed at the first one's value. Where the starts tie,
+    the first in STARTS sets the entry. Returns the greatest values, the setting start's
+    name, each start's greatest value (None where every side state of it was under the
+    first start), and the (i, j) of entries written as half the ramp.
+    """
+    per_start = values.max(axis=0)
+    greatest = per_start.max(axis=0)
+    setter = per_start.argmax(axis=0)
+    by_start = {}
+    for index, name in enumerate(STARTS):
+        rows = per_start[index].tolist()
+        if index:
+            hidden = under[:, index].all(axis=0)
+            rows = [[None if hidden[i, j] else value for j, value in enumerate(row)] for i, row in enumerate(rows)]
+        by_start[name] = rows
+    side = values.argmax(axis=0)
+    flagged = []
+    for i, j in itertools.product(range(values.shape[2]), range(values.shape[3])):
+        s = setter[i, j]
+        if ruled[side[s, i, j], s, i, j]:
+            flagged.append((i, j))
+    return greatest.tolist(), [[STARTS[k] for k in row] for row in setter.tolist()], by_start, flagged

@@ -15,6 +15,8 @@ CONSTRAINT_COLUMNS = ("cell", "timing_type", "pin", "related_pin", "edge", "dige
                       "searched", "worst ratio")
 MARGIN_COLUMNS = ("cell", "pin", "digest", "curves", "vil", "vih", "vol", "voh", "ratio")
 CURVE_COLUMNS = ("cell", "pin", "stage", "swept", "output", "sweep", "inputs", "held")
+START_COLUMNS = ("cell", "timing_type", "pin", "edge", "entries", "set by clocked", "set by DC",
+                 "largest DC over clocked (ps)", "half ramp")
 
 
 def digest(record):
@@ -141,21 +143,26 @@ def levels_text(levels):
 
 # writing them
 
-def constraint_report(generator, corner, liberty_name, checks, searched, tables, runs, core_seconds, hits=0):
+def constraint_report(generator, corner, liberty_name, checks, searched, tables, runs, core_seconds, hits=0,
+                      records=None):
     """reports/CORNER/constraint_proof.md from a whole proof.
 
     tables: (cell, table) of every table proven; checks and searched: the bracketed and
-    the searched points, each a check of proof_constraints.
+    the searched points, each a check of proof_constraints; records: {cell: result
+    constraint tables} of the build, which name the start that set each entry.
     """
     lines = [f"<!-- {generator} -->", "", f"# Constraint proof at {corner}", "",
              f"Every constraint table of `{liberty_name}` was bracketed at the middle of each diagonal interval "
              f"in both axes at once and at its two off-diagonal corner cells (a pulse width at the middle of "
              f"each interval). The cell must work at the interpolated value plus the bound (5% or 2 ps, "
-             f"whichever is larger) in every side state and fail at the value less the bound in at least one. "
-             f"The points of `[[proof.searched]]` were also searched to 0.5 ps from the table value. The proof "
+             f"whichever is larger) in every side state from both starts (a clock sequence in the deck, and "
+             f"the operating point with only the storage nodes forced) and fail at the value less the bound in "
+             f"at least one side state from at least one start; a pulse-width point whose lower trial falls "
+             f"under half its ramp is checked above alone. The points of `[[proof.searched]]` were also "
+             f"searched to 0.5 ps from the table value from both starts. The proof "
              f"took {runs:,} ngspice runs of {core_seconds:,.1f} core-seconds"
              + (f" ({hits:,} of them from the cache, counted at the cost of the run that made them)" if hits else "")
-             + ", and each run loads its state by a clock sequence in its own deck.", "",
+             + ".", "",
              "| " + " | ".join(CONSTRAINT_COLUMNS) + " |", "|" + "---|" * len(CONSTRAINT_COLUMNS)]
     for cell, table in tables:
         for edge in ("rise", "fall"):
@@ -170,14 +177,16 @@ def constraint_report(generator, corner, liberty_name, checks, searched, tables,
                          f"{len(found)} | {worst} |")
     lines += ["", "## Full searches", ""]
     if searched:
-        lines += ["| cell | timing_type | pin | edge | transitions (ps) | table (ps) | searched (ps) | bound (ps) | "
-                  "ratio | bracket |", "|---|---|---|---|---|---|---|---|---|---|"]
+        lines += ["| cell | timing_type | pin | edge | transitions (ps) | table (ps) | clocked (ps) | DC (ps) | "
+                  "searched (ps) | bound (ps) | ratio | bracket |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for c in searched:
             lines.append(f"| {c['context'].cell.name} | {c['entry']['timing_type']} | {c['entry']['pin']} | "
-                         f"{c['edge']} | {slews(c)} | {c['value']:.2f} | {c['searched']:.2f} | {c['bound']:.2f} | "
+                         f"{c['edge']} | {slews(c)} | {c['value']:.2f} | {c['by_start']['clocked']:.2f} | "
+                         f"{c['by_start']['dc']:.2f} | {c['searched']:.2f} | {c['bound']:.2f} | "
                          f"{c['ratio']:.3f} | {'broken' if c['broken'] else 'held'} |")
     else:
         lines.append("No point of this corner is named in `[[proof.searched]]`.")
+    lines += start_lines(tables, records)
     broken = [c for c in checks + searched if c["broken"]]
     lines += ["", "## Broken brackets", ""]
     if broken:
@@ -188,6 +197,56 @@ def constraint_report(generator, corner, liberty_name, checks, searched, tables,
     else:
         lines.append("None.")
     return "\n".join(lines) + "\n"
+
+
+def start_lines(tables, records):
+    """The section of a constraint proof that says which start set the entries of each table
+    and which entries are written as half the ramp, from the build's result tables."""
+    lines = ["", "## Start histories", ""]
+    if records is None:
+        return lines + ["The proof ran without the build's result tables, so the starts that set the entries "
+                        "are not listed."]
+    lines += ["Each entry is the greater of the searches from the clocked start and from the operating point "
+              "with only the storage nodes forced. Where the second search passed at the first one's value, "
+              "the DC start lies at or under the clocked one and is not searched further, so the largest "
+              "difference is taken over the entries the DC start set.", "",
+              "| " + " | ".join(START_COLUMNS) + " |", "|" + "---|" * len(START_COLUMNS)]
+    for cell, table in tables:
+        for edge in ("rise", "fall"):
+            if f"{edge}_constraint" not in table:
+                continue
+            record = matching_record(records.get(cell, []), table, edge)
+            if record is None:
+                lines.append(f"| {cell} | {table['timing_type']} | {table['pin']} | {edge} | - | - | - | - | - |")
+                continue
+            names = flat(record[f"{edge}_start"])
+            clocked = flat(record[f"{edge}_by_start"]["clocked"])
+            dc = flat(record[f"{edge}_by_start"]["dc"])
+            over = [d - c for d, c, n in zip(dc, clocked, names) if n == "dc" and d is not None]
+            half = record.get(f"{edge}_half_ramp", [])
+            lines.append(f"| {cell} | {table['timing_type']} | {table['pin']} | {edge} | {len(names)} | "
+                         f"{names.count('clocked')} | {names.count('dc')} | "
+                         f"{f'{max(over):.2f}' if over else '-'} | "
+                         f"{', '.join(index_text(record, i) for i in half) or '-'} |")
+    return lines
+
+
+def matching_record(records, table, edge):
+    for record in records:
+        if ((record["timing_type"], record["pin"], record["related_pin"])
+                == (table["timing_type"], table["pin"], table["related_pin"])
+                and f"{edge}_start" in record and record["index_1"] == table["index_1"] and record.get("index_2") == table.get("index_2")):
+            return record
+    return None
+
+
+def flat(rows):
+    return [v for row in rows for v in (row if isinstance(row, list) else [row])]
+
+
+def index_text(record, at):
+    values = [record["index_1"][at[0]]] + ([record["index_2"][at[1]]] if len(at) > 1 else [])
+    return " / ".join(f"{v:g}" for v in values) + " ps"
 
 
 def same_table(check, cell, table, edge):

@@ -94,7 +94,8 @@ def characterise(contexts, runner, steps, timing_defaults):
             logic.append(margins.state_map(c, flat[at:at + len(batch)]))
             at += len(batch)
 
-    # transition and constraint runs start from the state a clock sequence leaves, saved once per state
+    # transition runs start from the state a clock sequence leaves, saved once per state; constraint
+    # runs from it and from the operating point with the storage nodes forced
     cons_points, start_of = {}, {}
     if "timing" in steps:
         requests = []
@@ -107,7 +108,7 @@ def characterise(contexts, runner, steps, timing_defaults):
             start_of[(id(c), clocked.key_of(state))] = start
         for index, c in enumerate(contexts):
             for point in cons_points[index]:
-                point.start = start_of[(id(c), clocked.key_of(point.state))]
+                point.start = clocked.start_of_point(point, start_of[(id(c), clocked.key_of(point.state))])
 
     # second batch: transfer curves, transitions, capacitance
     work = []

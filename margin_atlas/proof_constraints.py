@@ -13,13 +13,8 @@ from margin_atlas import AtlasError, clocked, config, constraints, flow, margins
 from margin_atlas.jobs import Runner
 from margin_atlas.verify import cell_text, environment, find_osdi, groups
 
-BOUND_SHARE = 0.05
-BOUND_PS = 2.0
 NUMBER = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
-
-
-def bound(value):
-    return max(BOUND_SHARE * abs(value), BOUND_PS)
+bound = constraints.bound
 
 
 def interpolate(table, index_1, index_2, x, y=None):
@@ -177,8 +172,10 @@ def described_entry(context, table):
     return matching[0]
 
 
-def make_check(context, mapping, entry, table, edge, source, states, x, y):
-    """One point of a table to bracket or search: its value there and every side state."""
+def make_check(context, mapping, entry, table, edge, source, states, x, y, first_start=None):
+    """One point of a table to bracket or search: its value there, every side state and the
+    order of the starts below the value (the start the result tables record first, where
+    they record one)."""
     value = interpolate(table[f"{edge}_constraint"], table["index_1"], table.get("index_2"), x, y)
     sides = []
     for side, spec in enumerate(constraints.sequences(entry, edge)):
@@ -186,14 +183,54 @@ def make_check(context, mapping, entry, table, edge, source, states, x, y):
         sequence = constraints.parse_sequence(spec, context.cell, where)
         state = constraints.match_state(states, sequence.levels, where)
         sides.append((side, sequence, state))
+    starts = list(constraints.STARTS)
+    if first_start is not None:
+        if first_start not in starts:
+            raise AtlasError(f"{context.cell.name}: no start history named {first_start!r}")
+        starts.remove(first_start)
+        starts.insert(0, first_start)
     return {"source": source, "context": context, "mapping": mapping, "entry": entry, "edge": edge,
-            "slews": (x, y), "value": value, "bound": bound(value), "sides": sides}
+            "slews": (x, y), "value": value, "bound": bound(value), "sides": sides, "starts": starts,
+            "floor": constraints.least_width(entry, (x, y))}
 
 
-def whole_checks(context, mapping, tables, source, states, left_out=()):
+def upper_only(check):
+    """A pulse-width point whose lower trial falls at or under the least width that is run
+    is checked on its upper side alone."""
+    return check["floor"] is not None and check["value"] - check["bound"] <= check["floor"]
+
+
+def recorded_start(records, table, edge, x, y):
+    """The start that set most of the entries around (x, y) in the result tables, the first
+    of STARTS on a tie; None where the result tables hold no record of this table."""
+    if records is None:
+        return None
+    for record in records:
+        if ((record["timing_type"], record["pin"], record["related_pin"])
+                == (table["timing_type"], table["pin"], table["related_pin"])
+                and record["index_1"] == table["index_1"] and record.get("index_2") == table.get("index_2")
+                and f"{edge}_start" in record):
+            names = record[f"{edge}_start"]
+            break
+    else:
+        return None
+    first = table["index_1"]
+    i = min(max(int(np.searchsorted(first, x)) - 1, 0), len(first) - 2)
+    if y is None:
+        around = [names[i], names[i + 1]]
+    else:
+        second = table["index_2"]
+        j = min(max(int(np.searchsorted(second, y)) - 1, 0), len(second) - 2)
+        around = [names[a][b] for a in (i, i + 1) for b in (j, j + 1)]
+    counts = [around.count(name) for name in constraints.STARTS]
+    return constraints.STARTS[counts.index(max(counts))]
+
+
+def whole_checks(context, mapping, tables, source, states, left_out=(), records=None):
     """Every point a whole proof brackets in a cell's tables.
 
-    left_out holds the (timing_type, pin, edge) that stand on signoff/pending as misses.
+    left_out holds the (timing_type, pin, edge) that stand on signoff/pending as misses;
+    records, the cell's result tables, name the start that set each entry.
     """
     checks = []
     for table in tables:
@@ -207,7 +244,8 @@ def whole_checks(context, mapping, tables, source, states, left_out=()):
                                      f"has no {edge}_constraint table")
                 continue
             for x, y in whole_points(table["index_1"], None if pulse else table["index_2"]):
-                checks.append(make_check(context, mapping, entry, table, edge, source, states, x, y))
+                checks.append(make_check(context, mapping, entry, table, edge, source, states, x, y,
+                                         recorded_start(records, table, edge, x, y)))
     return checks
 
 
@@ -215,89 +253,120 @@ def pulse_start(context, mapping, state):
     return clocked.pulse_start(context, clocked.plan_load(context, mapping, state))
 
 
+def start_for(check, state, name):
+    """A bracket's start: a clock sequence in its own deck, or the operating point."""
+    if name == "clocked":
+        return pulse_start(check["context"], check["mapping"], state)
+    if name == "dc":
+        return clocked.dc_start(check["context"], state)
+    raise AtlasError(f"{describe(check)}: no start history named {name!r}")
+
+
 def run_brackets(checks, runner, load_ff, step_ps):
     """Count the broken brackets, in rounds. The far runs go first, because their delay and
     settling tail set the stop of the runs above and below the value (constraints.stop_ps).
-    Then every side state runs above the value, and the side states run below it one at a
-    time, in the order of the description, until one fails: one failure below is all a
-    bracket asks for."""
+    Then every side state runs above the value from both starts, and the pairs of side
+    state and start run below it one at a time, the check's first start before the other
+    and side states in the order of the description, until one fails: one failure below is
+    all a bracket asks for. A pulse-width point whose lower trial falls under the least
+    width that is run is checked above alone."""
     far_work = []
     for check in checks:
         context = check["context"]
         far = constraints.far_offset(context, check["entry"], check["slews"], load_ff)
-        for side, sequence, state in check["sides"]:
-            start = pulse_start(context, check["mapping"], state)
-            job, line, what = constraints.point_job(context, start, sequence, check["entry"], check["edge"], side,
-                                                    check["slews"], far, load_ff, "bracket", step_ps)
-            far_work.append((check, side, sequence, start, job, line, what))
+        for name in check["starts"]:
+            for side, sequence, state in check["sides"]:
+                start = start_for(check, state, name)
+                job, line, what = constraints.point_job(context, start, sequence, check["entry"], check["edge"],
+                                                        side, check["slews"], far, load_ff, "bracket", step_ps)
+                far_work.append((check, (side, name), sequence, start, job, line, what))
     far_outputs = runner.run([item[4] for item in far_work], "constraint brackets, far runs")
     found, plans = {}, {}
-    for (check, side, sequence, start, _, line, what), plots in zip(far_work, far_outputs):
+    for (check, pair, sequence, start, _, line, what), plots in zip(far_work, far_outputs):
         passed, delay = constraints.judge(plots[0], sequence, line, check["context"].vdd, what)
         deadline = None
         if passed and delay is not None:
             deadline = (delay, constraints.settling_tail(plots[0], sequence, line, check["context"].vdd))
-        found[(id(check), side)] = {"far": (passed, delay)}
-        plans[(id(check), side)] = (sequence, start, deadline)
+        found[(id(check), pair)] = {"far": (passed, delay)}
+        plans[(id(check), pair)] = (sequence, start, deadline)
 
-    def trial(check, side, offset):
-        sequence, start, deadline = plans[(id(check), side)]
+    def trial(check, pair, offset):
+        sequence, start, deadline = plans[(id(check), pair)]
         job, line, what = constraints.point_job(check["context"], start, sequence, check["entry"], check["edge"],
-                                                side, check["slews"], offset, load_ff, "bracket", step_ps, deadline)
+                                                pair[0], check["slews"], offset, load_ff, "bracket", step_ps,
+                                                deadline)
         return job, (line, what, sequence)
 
-    # every side above the value, and the first side below it
+    def pairs(check):
+        return [(side, name) for name in check["starts"] for side, _, _ in check["sides"]]
+
+    # every pair above the value, and the first pair below it
     work = []
     for check in checks:
-        for index, (side, _, _) in enumerate(check["sides"]):
-            work.append((check, side, "above", *trial(check, side, check["value"] + check["bound"])))
-            if index == 0:
-                work.append((check, side, "below", *trial(check, side, check["value"] - check["bound"])))
+        for index, pair in enumerate(pairs(check)):
+            work.append((check, pair, "above", *trial(check, pair, check["value"] + check["bound"])))
+            if index == 0 and not upper_only(check):
+                work.append((check, pair, "below", *trial(check, pair, check["value"] - check["bound"])))
     round_index = 1
     while work:
         outputs = runner.run([item[3] for item in work], f"constraint brackets, round {round_index}")
-        for (check, side, where, _, (line, what, sequence)), plots in zip(work, outputs):
-            found[(id(check), side)][where] = constraints.judge(plots[0], sequence, line, check["context"].vdd,
+        for (check, pair, where, _, (line, what, sequence)), plots in zip(work, outputs):
+            found[(id(check), pair)][where] = constraints.judge(plots[0], sequence, line, check["context"].vdd,
                                                                 what)
         work = []
         for check in checks:
-            sides = [side for side, _, _ in check["sides"]]
-            tried = [side for side in sides if "below" in found[(id(check), side)]]
-            failed = any(not passes(found[(id(check), side)]["below"], found[(id(check), side)]["far"][1])
-                         for side in tried if found[(id(check), side)]["far"][0])
-            if not failed and len(tried) < len(sides):
-                side = sides[len(tried)]
-                work.append((check, side, "below", *trial(check, side, check["value"] - check["bound"])))
+            if upper_only(check):
+                continue
+            order = pairs(check)
+            tried = [pair for pair in order if "below" in found[(id(check), pair)]]
+            failed = any(not passes(found[(id(check), pair)]["below"], found[(id(check), pair)]["far"][1])
+                         for pair in tried if found[(id(check), pair)]["far"][0])
+            if not failed and len(tried) < len(order):
+                pair = order[len(tried)]
+                work.append((check, pair, "below", *trial(check, pair, check["value"] - check["bound"])))
         round_index += 1
 
     broken = 0
     for check in checks:
         where = describe(check)
-        sides = [(found[(id(check), side)]["far"], found[(id(check), side)]["above"],
-                  found[(id(check), side)].get("below")) for side, _, _ in check["sides"]]
-        check["broken"] = not bracket_held(sides, where)
+        sides = [(found[(id(check), pair)]["far"], found[(id(check), pair)]["above"],
+                  found[(id(check), pair)].get("below")) for pair in pairs(check)]
+        check["broken"] = not bracket_held(sides, where, upper_only(check))
+        # the verdict below the value of each (side state, start) run there, in the order run
+        check["below"] = {pair: passes(found[(id(check), pair)]["below"], found[(id(check), pair)]["far"][1])
+                          for pair in pairs(check) if "below" in found[(id(check), pair)]}
         broken += check["broken"]
         print(f"{describe(check)} at {slews_text(check)} ps: value {check['value']:.2f} ps, "
-              f"bound {check['bound']:.2f} ps, {'BROKEN' if check['broken'] else 'held'}", file=sys.stderr)
+              f"bound {check['bound']:.2f} ps{', above alone' if upper_only(check) else ''}, "
+              f"{'BROKEN' if check['broken'] else 'held'}", file=sys.stderr)
     return broken
 
 
-def bracket_held(sides, where):
-    """Every side state works above the value, and at least one fails below it.
+def bracket_held(sides, where, upper_alone=False):
+    """Every side state works above the value from both starts, and at least one pair of
+    side state and start fails below it.
 
-    sides: per side state, the (passed, delay) of the far run, the run above and the run
-    below, which is None for a side state not run below because an earlier one failed.
+    sides: per side state and start, the (passed, delay) of the far run, the run above and
+    the run below, which is None for a pair not run below because an earlier one failed.
+    upper_alone: the lower trial falls under the least pulse width that is run, so no
+    failure below is asked for.
     """
     for far, _, _ in sides:
         if not far[0]:
             raise AtlasError(f"{where} fails at the far offset")
     return bracket_rule([passes(above, far[1]) for far, above, _ in sides],
-                        [passes(below, far[1]) for far, _, below in sides if below is not None])
+                        [passes(below, far[1]) for far, _, below in sides if below is not None], upper_alone)
 
 
-def bracket_rule(above, below):
-    """Every side state works above the value and at least one fails below it, from the
-    pass verdicts of the runs above and below."""
+def bracket_rule(above, below, upper_alone=False):
+    """Every pair works above the value and at least one fails below it, from the pass
+    verdicts of the runs above and below; with upper_alone the runs above decide."""
+    if not above:
+        raise AtlasError("a bracket with no run above its value")
+    if upper_alone:
+        return all(above)
+    if not below:
+        raise AtlasError("a bracket with no run below its value")
     return all(above) and not all(below)
 
 
@@ -317,7 +386,7 @@ def slews_text(check):
     return "/".join(f"{s:g}" for s in check["slews"] if s is not None)
 
 
-def named_checks(context, mapping, tables, states, rows):
+def named_checks(context, mapping, tables, states, rows, records=None):
     """The [[proof.searched]] points of this cell and corner, read off its tables."""
     found = []
     for row in rows:
@@ -331,43 +400,55 @@ def named_checks(context, mapping, tables, states, rows):
         slews = list(row["slews"]) + [None] * (2 - len(row["slews"]))
         if constraints.is_pulse(entry) != (slews[1] is None):
             raise AtlasError(f"[proof] searched point {row}: give one transition for a pulse width, two otherwise")
-        found.append(make_check(context, mapping, entry, picked[0], row["edge"], "liberty", states, *slews))
+        found.append(make_check(context, mapping, entry, picked[0], row["edge"], "liberty", states, *slews,
+                                recorded_start(records, picked[0], row["edge"], *slews)))
     return found
 
 
 def run_full_searches(checks, runner, load_ff, step_ps):
-    """Search each point to the resolution in every side state, from the table value.
+    """Search each point to the resolution in every side state from both starts, from the
+    table value.
 
     A search's first round runs the far offset and the value less and plus the bound, so
-    it holds the point's bracket too. check["searched"] is the greatest value over the side
-    states, as a table entry is; check["ratio"] is its distance from the table over the bound.
+    it holds the point's bracket too. check["searched"] is the greatest value over side
+    states and starts, as a table entry is, check["by_start"] each start's greatest and
+    check["set_by"] the start that set it; check["ratio"] is its distance from the table
+    over the bound.
     """
     points = []
     for number_, check in enumerate(checks):
         context = check["context"]
         far = constraints.far_offset(context, check["entry"], check["slews"], load_ff)
-        for side, sequence, state in check["sides"]:
-            search = constraints.Search((number_, side), far, constraints.is_pulse(check["entry"]))
-            search.start(check["value"], check["bound"])
-            points.append(constraints.Point(context, number_, check["entry"], check["edge"], side, sequence, state,
-                                            0, 0, check["slews"], load_ff, search,
-                                            pulse_start(context, check["mapping"], state), step_ps))
+        for name in constraints.STARTS:
+            for side, sequence, state in check["sides"]:
+                search = constraints.Search((number_, side, name), far, constraints.is_pulse(check["entry"]),
+                                            floor_ps=check["floor"])
+                search.start(check["value"], check["bound"])
+                points.append(constraints.Point(context, number_, check["entry"], check["edge"], side, sequence,
+                                                state, 0, 0, check["slews"], load_ff, search,
+                                                start_for(check, state, name), step_ps, start_name=name))
     constraints.run_searches(points, runner, tag="search")
     for number_, check in enumerate(checks):
-        searches = [p.search for p in points if p.entry_index == number_]
-        check["broken"] = not search_bracket_held(searches)
-        check["searched"] = max(s.value for s in searches)
+        mine = [p for p in points if p.entry_index == number_]
+        check["by_start"] = {name: max(p.search.value for p in mine if p.start_name == name)
+                             for name in constraints.STARTS}
+        check["searched"] = max(check["by_start"].values())
+        check["set_by"] = max(constraints.STARTS, key=lambda name: (check["by_start"][name],
+                                                                     -constraints.STARTS.index(name)))
+        check["broken"] = not search_bracket_held([p.search for p in mine], upper_only(check))
         check["ratio"] = abs(check["searched"] - check["value"]) / check["bound"]
-        print(f"{describe(check)} at {slews_text(check)} ps: searched {check['searched']:.2f} ps, table "
+        print(f"{describe(check)} at {slews_text(check)} ps: searched {check['searched']:.2f} ps "
+              f"({', '.join(f'{n} {v:.2f}' for n, v in check['by_start'].items())}), table "
               f"{check['value']:.2f} ps, ratio {check['ratio']:.3f}, bracket "
               f"{'BROKEN' if check['broken'] else 'held'}", file=sys.stderr)
     return checks
 
 
-def search_bracket_held(searches):
-    """The bracket read off the first round of each side state's search: every side works at
-    the value plus the bound and at least one fails at the value less it."""
-    return bracket_rule([s.judged[s.first[1]] for s in searches], [s.judged[s.first[0]] for s in searches])
+def search_bracket_held(searches, upper_alone=False):
+    """The bracket read off the first round of each search (side state and start): every
+    one works at the value plus the bound and at least one fails at the value less it."""
+    return bracket_rule([s.judged[s.first[1]] for s in searches], [s.judged[s.first[0]] for s in searches],
+                        upper_alone)
 
 
 def sample_sources(build, corner, cell, left_out):
@@ -422,7 +503,7 @@ def prove(cell, build, liberty_dir, library, workers):
                          f"needs one for every cell and corner")
     whole = []
     if fresh is not None:
-        whole = whole_checks(context, mapping, fresh, "build", states, {key[2:] for key in listed})
+        whole = whole_checks(context, mapping, fresh, "build", states, {key[2:] for key in listed}, fresh)
     step = constraints.trial_step(project.timing, "bracket")
     broken = run_brackets(whole, runner, load, step) if whole else 0
     run_full_searches(short, runner, load, step)

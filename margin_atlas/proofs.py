@@ -37,13 +37,19 @@ def prove_corner(project, kit, build, corner, liberty_file, runner, generator):
 
     # constraint brackets and searches
     left_out = misses.read_misses(project.root)
-    checks, searched, tables = [], [], []
+    checks, searched, tables, records_of = [], [], [], {}
     for c in contexts:
         name = c.cell.name
         mine = proof_constraints.liberty_constraints(liberty_file, name)
         listed = {key[2:] for key in left_out if key[:2] == (corner.name, name)}
-        checks += proof_constraints.whole_checks(c, mappings[name], mine, "liberty", states[name], listed)
-        searched += proof_constraints.named_checks(c, mappings[name], mine, states[name], project.proof_searched)
+        # the result tables name the start that set each entry, which the brackets try first below
+        results = flow.load_results(build, corner.name, name)
+        recorded = (results or {}).get("timing", {}).get("constraints")
+        if recorded is not None:
+            records_of[name] = recorded
+        checks += proof_constraints.whole_checks(c, mappings[name], mine, "liberty", states[name], listed, recorded)
+        searched += proof_constraints.named_checks(c, mappings[name], mine, states[name], project.proof_searched,
+                                                   recorded)
         tables += [(name, table) for table in mine]
     load = float(project.timing["constraint_load_ff"])
     step = constraints.trial_step(project.timing, "bracket")
@@ -56,7 +62,8 @@ def prove_corner(project, kit, build, corner, liberty_file, runner, generator):
     runs = len(records)
     core_seconds = sum(r.made_cpu or 0.0 for r in records)
     constraint_text = digests.constraint_report(generator, corner.name, liberty_file.name, checks, searched, tables,
-                                                runs, core_seconds, sum(r.hit for r in records))
+                                                runs, core_seconds, sum(r.hit for r in records),
+                                                records_of if len(records_of) == len(contexts) else None)
     broken = [c for c in checks + searched if c["broken"]]
 
     # margins

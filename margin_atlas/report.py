@@ -63,6 +63,7 @@ BUDGET = (
     ("delay and slew", ("tran",), 1600, 800),
     ("constraints and pulse widths", ("cons", "clocked"), 5900, 2950),
     ("capacitance and leakage", ("state", "cap", "leak"), 240, 170),
+    ("second start", ("second",), 2950, 1475),
     ("whole constraint proof", ("bracket", "search"), 860, 1500),
 )
 STEP_ROW = {step: row for row, steps, _, _ in BUDGET for step in steps}

@@ -33,6 +33,8 @@ class Plot:
 
 
 SETUP = {"state": "CLK=0 D=0 RESETN=1 QN=1", "edges": "D=R@-t CLK=R@0", "expect": "QN=F after CLK=R"}
+SETUP_ENTRY = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"}
+PULSE_ENTRY = {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width"}
 
 
 # sequences
@@ -94,6 +96,40 @@ def test_edges_are_placed_at_their_fifty_percent_points():
     assert line.marks[("D", "R")] == pytest.approx(constraints.QUIET_PS + 25.0)
     assert line.marks[("CLK", "R")] - line.marks[("D", "R")] == pytest.approx(30.0)
     assert line.stop_ps > line.marks[("CLK", "R")] + 5.0
+
+
+@pytest.mark.parametrize("width", [150.0, 250.0, 399.0])
+def test_a_pulse_narrower_than_its_ramps_is_their_sum(width):
+    """A CLK high pulse at 320 ps transitions (400 ps ramps) in the deck: its 50% points lie
+    the searched width apart and its top is flat at the width over the ramp length, clipped
+    at no rail; under half the ramp it never reaches half the supply."""
+    class Context:
+        vdd = VDD
+
+        class cell:
+            name = "FAKE"
+            inputs = ["CLK", "D", "RESETN"]
+
+    high = {"state": "CLK=0 D=1 RESETN=1 QN=1", "edges": "CLK=R@0 CLK=F@t", "expect": "QN=F after CLK=R"}
+    sequence = constraints.parse_sequence(high, Cell(), "here")
+    start = Start("dc", (), (("CLK", 0), ("D", 1), ("RESETN", 1)), (), 0.0)
+    line = constraints.timeline(Context, sequence, PULSE_ENTRY, (320.0, None), width, 0.72, start)
+    clk = [source for source in line.sources if source.startswith("vCLK")][0]
+    numbers = [float(v) for v in clk.split("pwl(")[1].rstrip(")").split()]
+    t, v = np.array(numbers[0::2]) / PS, np.array(numbers[1::2])
+    top = v.max()
+    assert top == pytest.approx(VDD * width / 400.0, rel=1e-5)
+    # the top is flat from the end of the rising ramp's overlap to the start of the falling one
+    flat = t[np.isclose(v, top, rtol=1e-6)]
+    assert flat.max() - flat.min() == pytest.approx(400.0 - width, rel=1e-5)
+    dense = np.linspace(t[0], t[-1], 200001)
+    wave = np.interp(dense, t, v)
+    above = dense[wave >= 0.5 * VDD]
+    if width < 200.0:
+        assert len(above) == 0
+        return
+    assert above.min() == pytest.approx(line.marks[("CLK", "R")], abs=0.01)
+    assert above.max() - above.min() == pytest.approx(width, abs=0.01)
 
 
 def test_a_loading_sequence_in_the_deck_comes_before_the_trial():
@@ -259,9 +295,12 @@ def test_each_side_state_is_planned_from_its_own_sequence_and_state():
     states = [{"CLK": 0, "D": 1, "RESETN": 1, "QN": 1, "9": 0}, {"CLK": 0, "D": 0, "RESETN": 0, "QN": 1, "9": 0},
               {"CLK": 0, "D": 0, "RESETN": 1, "QN": 1, "9": 0}, {"CLK": 0, "D": 1, "RESETN": 1, "QN": 0, "9": 1}]
     points = constraints.plan_points(Context, states, {"constraint_transition_ps": [5, 40], "constraint_load_ff": 0.72, "trial_step_ps": STEPS})
-    assert [(p.edge, p.side, p.slews) for p in points] == [
-        (edge, side, slews) for edge, side in (("rise", 0), ("rise", 1), ("fall", 0))
-        for slews in ((5, 5), (5, 40), (40, 5), (40, 40))]
+    # each point from the clocked start, and from the operating point after it
+    assert [(p.edge, p.side, p.slews, p.start_name) for p in points] == [
+        (edge, side, slews, start) for edge, side in (("rise", 0), ("rise", 1), ("fall", 0))
+        for slews in ((5, 5), (5, 40), (40, 5), (40, 40)) for start in ("clocked", "dc")]
+    assert all(dc.after is clocked and dc.tag == "second" and clocked.after is None and clocked.tag is None
+               for clocked, dc in zip(points[0::2], points[1::2]))
     chosen = {(p.edge, p.side): (p.sequence.levels, p.state) for p in points}
     assert chosen == {("rise", 0): ({"CLK": 0, "D": 0, "RESETN": 1, "QN": 1}, states[2]),
                       ("rise", 1): ({"CLK": 0, "D": 0, "RESETN": 0, "QN": 1}, states[1]),
@@ -270,28 +309,149 @@ def test_each_side_state_is_planned_from_its_own_sequence_and_state():
         constraints.plan_points(Context, states[:3], {"constraint_transition_ps": [5], "constraint_load_ff": 0.72, "trial_step_ps": STEPS})
 
 
-def test_tables_keep_the_greatest_side_state_at_each_point():
+def table_points(values, beneath=None, ruled=None):
+    """Points of a 2 by 2 setup table with two side states: values[(side, start)] gives
+    each one's four entries; beneath and ruled the searches so marked."""
+    sides = max(side for side, _ in values) + 1
+
     class Context:
         class cell:
             name = "FAKE"
 
-        description = {"constraint": [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
-                                       "rise": [SETUP, SETUP]}]}
+        class corner:
+            name = "tt_0p70v_25c"
 
-    defaults = {"constraint_transition_ps": [5, 40]}
+        description = {"constraint": [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+                                       "rise": [SETUP] * sides}]}
+
     points = []
-    for side, first in ((0, 3.0), (1, -3.0)):
-        for i, j in itertools.product(range(2), range(2)):
-            search = Search((0, "rise", side, i, j), 100.0, False)
-            # side state 0 needs more in the first row, side state 1 in the second
-            search.value = 10.0 * i + j + (first if i == 0 else -first)
+    for (side, start), entries in values.items():
+        for (i, j), value in zip(itertools.product(range(2), range(2)), entries):
+            search = Search((0, "rise", side, start, i, j), 100.0, False)
+            search.value = value
             search.runs = 7
-            points.append(constraints.Point(Context, 0, None, "rise", side, None, None, i, j, (0, 0), 0.72, search))
-    table = constraints.constraint_tables(Context, points, defaults)[0]
+            search.beneath = (side, start, i, j) in (beneath or ())
+            search.ruled = (side, start, i, j) in (ruled or ())
+            points.append(constraints.Point(Context, 0, Context.description["constraint"][0], "rise", side, None,
+                                            None, i, j, (0, 0), 0.72, search, start_name=start))
+    return Context, points
+
+
+def test_tables_keep_the_greatest_side_state_at_each_point():
+    # side state 0 needs more in the first row, side state 1 in the second; the DC start is lower
+    context, points = table_points({(0, "clocked"): [3.0, 4.0, 7.0, 8.0], (1, "clocked"): [-3.0, -2.0, 13.0, 14.0],
+                                    (0, "dc"): [1.0, 2.0, 5.0, 6.0], (1, "dc"): [-5.0, -4.0, 11.0, 12.0]})
+    table = constraints.constraint_tables(context, points, {"constraint_transition_ps": [5, 40]})[0]
     assert table["rise_constraint"] == [[3.0, 4.0], [13.0, 14.0]]
-    assert "fall_constraint" not in table and table["runs"] == 56
-    with pytest.raises(AtlasError, match="not searched"):
-        constraints.constraint_tables(Context, points[:-1], defaults)
+    assert table["rise_start"] == [["clocked"] * 2] * 2
+    assert "fall_constraint" not in table and table["runs"] == 112
+    with pytest.raises(AtlasError, match="not searched from both starts"):
+        constraints.constraint_tables(context, points[:-1], {"constraint_transition_ps": [5, 40]})
+
+
+@pytest.mark.parametrize("higher", ["clocked", "dc"])
+def test_the_greater_of_two_starts_sets_each_entry_in_both_orders(higher):
+    lower = "dc" if higher == "clocked" else "clocked"
+    context, points = table_points({(0, higher): [10.0, 20.0, 30.0, 40.0], (0, lower): [9.0, 21.5, 29.0, 40.0]})
+    table = constraints.constraint_tables(context, points, {"constraint_transition_ps": [5, 40]})[0]
+    assert table["rise_constraint"] == [[10.0, 21.5], [30.0, 40.0]]
+    # a tie goes to the clocked start, which ran first
+    assert table["rise_start"] == [[higher, lower], [higher, "clocked"]]
+    assert table["rise_by_start"][higher] == [[10.0, 20.0], [30.0, 40.0]]
+    assert table["rise_by_start"][lower] == [[9.0, 21.5], [29.0, 40.0]]
+    assert table["rise_half_ramp"] == []
+
+
+def test_a_second_start_under_the_first_is_recorded_as_such():
+    # the DC start passed at the clocked value at (0, 1): its own value lies at or under it
+    context, points = table_points({(0, "clocked"): [10.0, 20.0, 30.0, 40.0], (0, "dc"): [12.0, 20.0, 30.5, 40.0]},
+                                   beneath={(0, "dc", 0, 1), (0, "dc", 1, 1)})
+    table = constraints.constraint_tables(context, points, {"constraint_transition_ps": [5, 40]})[0]
+    assert table["rise_constraint"] == [[12.0, 20.0], [30.5, 40.0]]
+    assert table["rise_start"] == [["dc", "clocked"], ["dc", "clocked"]]
+    assert table["rise_by_start"]["dc"] == [[12.0, None], [30.5, None]]
+
+
+def test_an_entry_at_half_the_ramp_is_flagged_by_the_start_that_set_it():
+    context, points = table_points({(0, "clocked"): [10.0, 20.0, 30.0, 40.0], (0, "dc"): [9.0, 25.0, 30.0, 40.0]},
+                                   ruled={(0, "clocked", 0, 1), (0, "dc", 0, 0), (0, "clocked", 1, 0)})
+    table = constraints.constraint_tables(context, points, {"constraint_transition_ps": [5, 40]})[0]
+    # (0, 1) was set by the DC start, which was not ruled; (0, 0) by the clocked one, which was not either
+    assert table["rise_half_ramp"] == [[1, 0]]
+
+
+@pytest.mark.parametrize("value, message", [(None, "search did not finish"), (float("nan"), "the search gave no value")])
+def test_a_missing_or_garbled_second_result_fails(value, message):
+    context, points = table_points({(0, "clocked"): [10.0, 20.0, 30.0, 40.0], (0, "dc"): [9.0, 25.0, 30.0, 40.0]})
+    points[-1].search.value = value
+    with pytest.raises(AtlasError, match=f"at 0/0 ps from the dc start: {message}"):
+        constraints.constraint_tables(context, points, {"constraint_transition_ps": [5, 40]})
+    # a second start missing altogether
+    context, points = table_points({(0, "clocked"): [10.0, 20.0, 30.0, 40.0]})
+    with pytest.raises(AtlasError, match="4 points were not searched from both starts"):
+        constraints.constraint_tables(context, points, {"constraint_transition_ps": [5, 40]})
+    # a start of another name
+    context, points = table_points({(0, "clocked"): [10.0, 20.0, 30.0, 40.0], (0, "noon"): [9.0, 25.0, 30.0, 40.0]})
+    with pytest.raises(AtlasError, match="no start history named 'noon'"):
+        constraints.constraint_tables(context, points, {"constraint_transition_ps": [5, 40]})
+
+
+# the second start's search
+
+def second_search(limit, first_value=20.0, spread=2.0):
+    """A second start's search after a first one that ended at first_value, on a cell that
+    passes from limit up; its value and runs."""
+    first = Search("first", 200.0, pulse=False)
+    first.value = first.passing = first_value
+    search = Search("second", 200.0, pulse=False)
+    search.start_above(first, spread)
+    assert search.probes() == [200.0, first_value]
+    return search, drive(search, limit)
+
+
+def test_a_second_start_that_passes_at_the_first_value_takes_two_runs():
+    search, value = second_search(19.3)
+    assert value == 20.0 and search.beneath and search.runs == 2
+
+
+def test_a_second_start_that_fails_at_the_first_value_searches_above_it():
+    # within the bound above: far, the first value, the value plus the bound, then bisection
+    search, value = second_search(21.2)
+    assert 21.2 <= value <= 21.7 and not search.beneath and search.runs <= 2 + 1 + 3
+    # past the bound: it goes on towards the far offset
+    search, value = second_search(33.0)
+    assert 33.0 <= value <= 33.5 and not search.beneath
+
+
+def test_a_second_start_cannot_begin_before_the_first_ends():
+    with pytest.raises(AtlasError, match="before the first one ended"):
+        Search("second", 200.0, pulse=False).start_above(Search("first", 200.0, pulse=False), 2.0)
+
+
+# the least pulse width that is run
+
+def test_a_pulse_under_half_its_ramp_is_not_run_and_fails():
+    # 320 ps transitions: a 400 ps ramp, half of it 200 ps
+    floor = constraints.least_width(PULSE_ENTRY, (320, None))
+    assert floor == pytest.approx(200.0) and constraints.least_width(SETUP_ENTRY, (320, 5)) is None
+    search = Search("key", 900.0, pulse=True, floor_ps=floor)
+    search.start(guess=187.9, spread=18.8)
+    # the lower trial is a failure by rule and is not run
+    assert search.probes() == [900.0, pytest.approx(187.9 + 18.8)]
+    assert list(search.judged.values()) == [False] and list(search.judged) == [pytest.approx(187.9 - 18.8)]
+    assert search.failing == floor
+    value = drive(search, 150.0)
+    # the cell would pass below the floor: the entry is written as half the ramp, flagged
+    assert value == floor and search.ruled
+    assert all(offset > floor for offset in search.judged if search.judged[offset])
+
+
+def test_a_pulse_that_fails_above_half_its_ramp_is_searched_as_usual():
+    search = Search("key", 900.0, pulse=True, floor_ps=200.0)
+    search.start()
+    assert search.probes() == [900.0]
+    value = drive(search, 231.4)
+    assert 231.4 <= value <= 231.9 and not search.ruled
 
 
 # the proof bench
@@ -392,3 +552,68 @@ def test_the_bench_fails_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert proof_constraints.main(["DFFHQNx2_ASAP7_75t_R"]) == 1
     assert "run under signoff" in capsys.readouterr().err
+
+
+# both starts in the rounds of a search
+
+def stand_in_pair(monkeypatch, passes):
+    """A clocked point and its DC twin on a stand-in runner; passes(start, offset) judges."""
+    from margin_atlas.jobs import Job
+
+    class Context:
+        vdd = VDD
+
+        class cell:
+            name = "FAKE"
+
+        class corner:
+            name = "tt_0p70v_25c"
+
+    def point_job(context, start, sequence, entry, edge, side, slews, offset, load, tag, step, deadline=None):
+        return Job(f"{tag}/{start}@{offset:g}", ""), None, "here"
+
+    def judge(plot, sequence, line, vdd, what):
+        start, offset = plot.split("/")[1].split("@")
+        passed = passes(start, float(offset))
+        return passed, 30.0 if passed else None
+
+    class Runner:
+        def __init__(self):
+            self.names = []
+
+        def run(self, jobs, label):
+            self.names += [job.name for job in jobs]
+            return [[job.name] for job in jobs]
+
+    monkeypatch.setattr(constraints, "point_job", point_job)
+    monkeypatch.setattr(constraints, "judge", judge)
+    monkeypatch.setattr(constraints, "settling_tail", lambda *args: 5.0)
+    clocked = constraints.Point(Context, 0, SETUP_ENTRY, "rise", 0, None, None, 0, 0, (40.0, 40.0), 0.72,
+                                Search((0, "rise", 0, 0, 0), 100.0, False), "clocked")
+    dc = constraints.Point(Context, 0, SETUP_ENTRY, "rise", 0, None, None, 0, 0, (40.0, 40.0), 0.72,
+                           Search((0, "rise", 0, 0, 0, "dc"), 100.0, False), "dc", start_name="dc", after=clocked,
+                           tag="second")
+    return clocked, dc, Runner()
+
+
+def test_a_dc_start_that_fails_at_the_far_offset_is_an_error_naming_the_table(monkeypatch):
+    clocked, dc, runner = stand_in_pair(monkeypatch, lambda start, offset: start == "clocked" and offset >= 12.0)
+    with pytest.raises(AtlasError, match="tt_0p70v_25c FAKE setup_rising D by CLK rise at 40/40 ps from the dc "
+                                         "start: the cell fails even at the far offset 100.0 ps"):
+        constraints.run_searches([clocked, dc], runner)
+
+
+@pytest.mark.parametrize("clocked_limit, dc_limit", [(12.3, 11.0), (11.0, 12.3)])
+def test_the_second_start_begins_at_the_first_one_value_and_runs_under_its_own_step(monkeypatch, clocked_limit,
+                                                                                  dc_limit):
+    limits = {"clocked": clocked_limit, "dc": dc_limit}
+    clocked, dc, runner = stand_in_pair(monkeypatch, lambda start, offset: offset >= limits[start])
+    constraints.run_searches([clocked, dc], runner)
+    # the DC search's first round is its far run and the clocked value, under the step 'second'
+    first_dc = [name for name in runner.names if name.startswith("second/")][:2]
+    assert first_dc == ["second/dc@100", f"second/dc@{clocked.search.value:g}"]
+    assert clocked_limit <= clocked.search.value <= clocked_limit + 0.5
+    if dc_limit < clocked_limit:
+        assert dc.search.beneath and dc.search.runs == 2 and dc.search.value == clocked.search.value
+    else:
+        assert not dc.search.beneath and dc_limit <= dc.search.value <= dc_limit + 0.5

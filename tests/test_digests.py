@@ -21,7 +21,9 @@ def check_of(table, edge, broken=False, ratio=None):
     found = {"context": Context(), "entry": table, "edge": edge, "slews": (22.5, 180.0), "value": 3.0,
              "bound": 2.0, "broken": broken}
     if ratio is not None:
-        found.update(searched=3.0 + 2.0 * ratio, ratio=ratio)
+        searched = 3.0 + 2.0 * ratio
+        found.update(searched=searched, ratio=ratio, by_start={"clocked": searched - 1.0, "dc": searched},
+                     set_by="dc")
     return found
 
 
@@ -53,6 +55,36 @@ def count(liberty, constraint, margin):
     found, counted = digests.unproven([liberty], digests.read_constraint_report(constraint),
                                       digests.read_margin_report(margin)["pins"])
     return found, counted
+
+
+def start_record(table, edge, names, clocked, dc, half=()):
+    record = {key: table[key] for key in ("timing_type", "pin", "related_pin", "index_1", "index_2") if key in table}
+    record.update({f"{edge}_constraint": table[f"{edge}_constraint"], f"{edge}_start": names,
+                   f"{edge}_by_start": {"clocked": clocked, "dc": dc}, f"{edge}_half_ramp": [list(i) for i in half]})
+    return record
+
+
+def test_the_report_says_which_start_set_the_entries_of_each_table():
+    tables = proof_constraints.liberty_constraints(LIBERTY, "PROVEN")
+    two = [t for t in tables if "index_2" in t and "rise_constraint" in t][0]
+    rows, columns = len(two["index_1"]), len(two["index_2"])
+    names = [["dc" if (i + j) % 2 else "clocked" for j in range(columns)] for i in range(rows)]
+    clocked = [[10.0 * i + j for j in range(columns)] for i in range(rows)]
+    # the DC start is higher where it set the entry, by 0.5 ps and more, the most at the last entry
+    dc = [[clocked[i][j] + 0.5 * (i + j) if names[i][j] == "dc" else None for j in range(columns)]
+          for i in range(rows)]
+    record = start_record(two, "rise", names, clocked, dc, half=[(rows - 1, 0)])
+    other = dict(record, index_1=[1.0, 2.0])
+    lines = digests.start_lines([("PROVEN", two)], {"PROVEN": [other, record]})
+    found = [line for line in lines if line.startswith("| PROVEN |") and "| rise |" in line]
+    expected_dc = sum(n == "dc" for row in names for n in row)
+    largest = max(0.5 * (i + j) for i in range(rows) for j in range(columns) if names[i][j] == "dc")
+    assert found == [f"| PROVEN | {two['timing_type']} | {two['pin']} | rise | {rows * columns} | "
+                     f"{rows * columns - expected_dc} | {expected_dc} | {largest:.2f} | "
+                     f"{two['index_1'][-1]:g} / {two['index_2'][0]:g} ps |"]
+    # no record of the table, and no result tables at all
+    assert digests.start_lines([("PROVEN", two)], {"PROVEN": [other]})[-1].endswith("| - | - | - | - | - |")
+    assert "are not listed" in digests.start_lines([("PROVEN", two)], None)[-1]
 
 
 def test_a_proven_liberty_has_nothing_unproven(tmp_path):

@@ -204,19 +204,20 @@ class Bench:
 
 
 def stand_in_runs(monkeypatch, passes):
-    """Trials on a stand-in runner: each job's name carries its side state and offset, and
-    passes(side, offset) judges it."""
+    """Trials on a stand-in runner: each job's name carries its side state, start ('c' for
+    the clocked one, 'd' for the operating point) and offset, and passes(side, start,
+    offset) judges it."""
     from margin_atlas.jobs import Job
 
-    monkeypatch.setattr(proof_constraints, "pulse_start", lambda context, mapping, state: state)
+    monkeypatch.setattr(proof_constraints, "start_for", lambda check, state, name: name[0])
     monkeypatch.setattr(constraints, "far_offset", lambda *args: 100.0)
 
     def point_job(context, start, sequence, entry, edge, side, slews, offset, load, tag, step, deadline=None):
-        return Job(f"{side}@{offset:g}{'' if deadline is None else ' short'}", ""), None, "here"
+        return Job(f"{side}{start}@{offset:g}{'' if deadline is None else ' short'}", ""), None, "here"
 
     def judge(plot, sequence, line, vdd, what):
-        side, offset = plot.split(" ")[0].split("@")
-        passed = passes(int(side), float(offset))
+        pair, offset = plot.split(" ")[0].split("@")
+        passed = passes(int(pair[:-1]), pair[-1], float(offset))
         return passed, 30.0 if passed else None
 
     monkeypatch.setattr(constraints, "point_job", point_job)
@@ -224,66 +225,151 @@ def stand_in_runs(monkeypatch, passes):
     monkeypatch.setattr(constraints, "settling_tail", lambda *args: 5.0)
 
 
-def bracket_run(monkeypatch, fails_below):
+def bracket_check(entry=None, slews=(40.0, 40.0), value=10.0, bound=2.0, sides=3, starts=("clocked", "dc")):
+    entry = entry or SETUP
+    return {"source": "liberty", "context": Bench(), "mapping": None, "entry": entry, "edge": "rise",
+            "slews": slews, "value": value, "bound": bound, "sides": [(side, None, None) for side in range(sides)],
+            "starts": list(starts), "floor": constraints.least_width(entry, slews)}
+
+
+def bracket_run(monkeypatch, fails_below, starts=("clocked", "dc"), check=None):
     """One check of three side states, value 10 ps and bound 2 ps, on a stand-in runner:
-    every side works at the far offset and above the value, and the sides in fails_below
-    fail below it."""
-    stand_in_runs(monkeypatch, lambda side, offset: not (offset < 10.0 and side in fails_below))
-    check = {"source": "liberty", "context": Bench(), "mapping": None, "entry": PULSE, "edge": "rise",
-             "slews": (40.0, None), "value": 10.0, "bound": 2.0, "sides": [(side, None, None) for side in range(3)]}
+    every side works at the far offset and above the value from both starts, and the
+    (side, start) pairs in fails_below fail below it."""
+    stand_in_runs(monkeypatch, lambda side, start, offset: not (offset < 10.0 and (side, start) in fails_below))
     runner = Recorder()
-    broken = proof_constraints.run_brackets([check], runner, 0.72, 1.0)
+    broken = proof_constraints.run_brackets([check or bracket_check(starts=starts)], runner, 0.72, 1.0)
     return broken, runner.batches
 
 
 def test_the_side_states_run_below_the_value_only_until_one_fails(monkeypatch):
-    broken, batches = bracket_run(monkeypatch, fails_below={1})
+    broken, batches = bracket_run(monkeypatch, fails_below={(1, "c")})
     assert broken == 0
     assert batches == [
-        ("constraint brackets, far runs", ["0@100", "1@100", "2@100"]),
+        ("constraint brackets, far runs", ["0c@100", "1c@100", "2c@100", "0d@100", "1d@100", "2d@100"]),
         # the runs after the far ones stop where the far run's delay and tail say
-        ("constraint brackets, round 1", ["0@12 short", "0@8 short", "1@12 short", "2@12 short"]),
-        ("constraint brackets, round 2", ["1@8 short"])]
+        ("constraint brackets, round 1", ["0c@12 short", "0c@8 short", "1c@12 short", "2c@12 short",
+                                          "0d@12 short", "1d@12 short", "2d@12 short"]),
+        ("constraint brackets, round 2", ["1c@8 short"])]
 
 
-def test_a_bracket_that_fails_below_in_no_side_runs_every_side_and_breaks(monkeypatch):
+def test_a_bracket_that_fails_below_in_no_side_runs_every_side_and_start_and_breaks(monkeypatch):
     broken, batches = bracket_run(monkeypatch, fails_below=set())
     assert broken == 1
-    assert [names for _, names in batches[2:]] == [["1@8 short"], ["2@8 short"]]
-    broken, batches = bracket_run(monkeypatch, fails_below={0, 2})
+    assert [names for _, names in batches[2:]] == [["1c@8 short"], ["2c@8 short"], ["0d@8 short"], ["1d@8 short"],
+                                                   ["2d@8 short"]]
+    broken, batches = bracket_run(monkeypatch, fails_below={(0, "c"), (2, "d")})
     assert broken == 0 and len(batches) == 2
+
+
+def test_a_failure_below_from_the_second_start_alone_holds_the_bracket(monkeypatch):
+    # DFFHQNx2 D setup rise at tt_0p55v_25c is set by the DC start: the clocked start works below it
+    broken, batches = bracket_run(monkeypatch, fails_below={(2, "d")})
+    assert broken == 0 and batches[-1][1] == ["2d@8 short"]
+
+
+def test_the_recorded_start_runs_below_first(monkeypatch):
+    broken, batches = bracket_run(monkeypatch, fails_below={(0, "d")}, starts=("dc", "clocked"))
+    assert broken == 0 and len(batches) == 2
+    assert batches[1][1][:2] == ["0d@12 short", "0d@8 short"]
+
+
+@pytest.mark.parametrize("failing", [(0, "c"), (2, "d")])
+def test_a_side_or_start_that_fails_above_breaks_the_bracket(monkeypatch, failing):
+    stand_in_runs(monkeypatch, lambda side, start, offset: offset >= 100.0 or
+                  ((side, start) != failing and offset >= 10.0))
+    broken = proof_constraints.run_brackets([bracket_check()], Recorder(), 0.72, 1.0)
+    assert broken == 1
+
+
+def test_a_start_that_fails_at_the_far_offset_is_an_error(monkeypatch):
+    stand_in_runs(monkeypatch, lambda side, start, offset: start == "c")
+    with pytest.raises(AtlasError, match="setup_rising D rise fails at the far offset"):
+        proof_constraints.run_brackets([bracket_check()], Recorder(), 0.72, 1.0)
+
+
+def test_a_pulse_point_whose_lower_trial_falls_under_half_the_ramp_is_checked_above_alone(monkeypatch):
+    """The ICGx1 CLK low pulse at tt_0p70v_125c, 180 ps: half the ramp is 112.5 ps."""
+    stand_in_runs(monkeypatch, lambda side, start, offset: offset >= 114.0)
+    monkeypatch.setattr(constraints, "far_offset", lambda *args: 1000.0)
+    # a value of 114 ps and bound 5.7 ps: the lower trial at 108.3 ps falls under 112.5 ps
+    check = bracket_check(entry=PULSE, slews=(180.0, None), value=114.0, bound=5.7, sides=1)
+    assert proof_constraints.upper_only(check)
+    runner = Recorder()
+    assert proof_constraints.run_brackets([check], runner, 0.72, 1.0) == 0
+    assert [name for _, names in runner.batches for name in names if "@108.3" in name] == []
+    # just past it, the lower trial at 112.6 ps runs and must fail
+    check = bracket_check(entry=PULSE, slews=(180.0, None), value=118.3, bound=5.7, sides=1)
+    assert not proof_constraints.upper_only(check)
+    runner = Recorder()
+    assert proof_constraints.run_brackets([check], runner, 0.72, 1.0) == 0
+    assert "0c@112.6 short" in runner.batches[1][1]
+    # above alone, a failure above still breaks it
+    stand_in_runs(monkeypatch, lambda side, start, offset: offset >= 120.0)
+    monkeypatch.setattr(constraints, "far_offset", lambda *args: 1000.0)
+    check = bracket_check(entry=PULSE, slews=(180.0, None), value=114.0, bound=5.7, sides=1)
+    assert proof_constraints.run_brackets([check], Recorder(), 0.72, 1.0) == 1
+
+
+def test_the_bracket_rule_asks_for_a_run_on_each_side():
+    assert proof_constraints.bracket_rule([True], [False]) and not proof_constraints.bracket_rule([True], [True])
+    assert proof_constraints.bracket_rule([True], [], upper_alone=True)
+    with pytest.raises(AtlasError, match="no run below"):
+        proof_constraints.bracket_rule([True], [])
+    with pytest.raises(AtlasError, match="no run above"):
+        proof_constraints.bracket_rule([], [False])
+
+
+@pytest.mark.parametrize("records, first", [
+    (None, None),
+    ([{"timing_type": "setup_rising", "pin": "D", "related_pin": "CLK", "index_1": [5, 40, 320],
+       "index_2": [5, 20, 80, 320],
+       "rise_start": [["dc", "dc", "clocked", "clocked"], ["dc", "clocked", "clocked", "clocked"],
+                      ["dc", "dc", "dc", "clocked"]]}], ["dc", "clocked", "clocked", "clocked", "dc"]),
+])
+def test_the_start_recorded_around_a_point_goes_first(records, first):
+    checks = proof_constraints.whole_checks(Context, None, [setup_table(fall_constraint=None)], "liberty", STATES,
+                                            {("setup_rising", "D", "fall")}, records)
+    # at (22.5, 12.5) three of four corners are dc; at (180, 50) two and two, a tie the clocked start takes
+    assert [c["starts"][0] for c in checks] == (first or ["clocked"] * 5)
 
 
 # points searched in full from the table value
 
 def searched(monkeypatch, boundaries, value=10.0):
-    """One check whose side states pass from their own boundary up, on a stand-in runner."""
-    stand_in_runs(monkeypatch, lambda side, offset: offset >= boundaries[side])
-    check = {"source": "liberty", "context": Bench(), "mapping": None, "entry": SETUP, "edge": "rise",
-             "slews": (40.0, 40.0), "value": value, "bound": 2.0,
-             "sides": [(side, None, None) for side in range(len(boundaries))]}
+    """One check whose side states and starts pass from their own boundary up, on a
+    stand-in runner; boundaries[(side, start)]."""
+    stand_in_runs(monkeypatch, lambda side, start, offset: offset >= boundaries[(side, start)])
+    sides = 1 + max(side for side, _ in boundaries)
+    check = bracket_check(value=value, sides=sides)
     return proof_constraints.run_full_searches([check], Recorder(), 0.72, 1.0)[0]
 
 
-@pytest.mark.parametrize("boundaries", [(9.3, 11.2), (11.2, 9.3)])
-def test_a_search_keeps_the_greatest_side_state_in_either_order(monkeypatch, boundaries):
+def both(first, second):
+    return {(0, "c"): first[0], (1, "c"): first[1], (0, "d"): second[0], (1, "d"): second[1]}
+
+
+@pytest.mark.parametrize("boundaries", [both((9.3, 11.2), (8.0, 8.5)), both((11.2, 9.3), (8.0, 8.5)),
+                                        both((8.0, 8.5), (9.3, 11.2)), both((8.0, 8.5), (11.2, 9.3))])
+def test_a_search_keeps_the_greatest_side_state_and_start_in_either_order(monkeypatch, boundaries):
     check = searched(monkeypatch, boundaries)
-    # the search ends on a pass within 0.5 ps above the boundary of the later side state
+    # the search ends on a pass within 0.5 ps above the boundary of the later side state and start
     assert 11.2 <= check["searched"] <= 11.7
+    assert check["set_by"] == ("clocked" if max(boundaries[(0, "c")], boundaries[(1, "c")]) > 11 else "dc")
     assert check["ratio"] == pytest.approx((check["searched"] - 10.0) / 2.0)
     assert not check["broken"]
 
 
 def test_the_bracket_is_read_off_the_first_round_of_the_searches(monkeypatch):
-    # just past the upper end: a side state that fails at the value plus the bound
-    check = searched(monkeypatch, (9.0, 12.01))
+    # just past the upper end: a side state that fails at the value plus the bound from one start
+    check = searched(monkeypatch, both((9.0, 8.0), (8.0, 12.01)))
     assert check["broken"] and check["ratio"] > 1.0
-    # just past the lower end: no side state fails at the value less the bound
-    check = searched(monkeypatch, (7.99, 7.5))
+    # just past the lower end: no side state fails at the value less the bound from either start
+    check = searched(monkeypatch, both((7.99, 7.5), (7.5, 7.99)))
     assert check["broken"] and 7.99 <= check["searched"] <= 8.0
-    # just inside both ends
-    check = searched(monkeypatch, (8.01, 12.0))
-    assert not check["broken"] and check["ratio"] <= 1.0
+    # just inside both ends: one failure below, from the second start
+    check = searched(monkeypatch, both((7.5, 7.9), (8.01, 12.0)))
+    assert not check["broken"] and check["ratio"] <= 1.0 and check["set_by"] == "dc"
 
 
 def test_the_short_list_holds_a_point_of_every_cell_at_every_corner_and_a_pin_of_every_cell(project):
@@ -302,8 +388,8 @@ def test_the_short_list_point_agrees_with_the_whole_proof_at_the_same_point(proj
     from margin_atlas import digests
 
     corner = project.corner("tt_0p70v_25c")
-    columns = ("cell", "timing_type", "pin", "edge", "transitions (ps)", "table (ps)", "searched (ps)", "bound (ps)",
-               "ratio", "bracket")
+    columns = ("cell", "timing_type", "pin", "edge", "transitions (ps)", "table (ps)", "clocked (ps)", "DC (ps)",
+               "searched (ps)", "bound (ps)", "ratio", "bracket")
     report = Path(__file__).resolve().parent.parent / "reports" / corner.name / "constraint_proof.md"
     rows = [row for _, row in digests.table_rows(report, columns)
             if (row["cell"], row["timing_type"], row["pin"], row["edge"], row["transitions (ps)"])
