@@ -6,8 +6,9 @@ below or waits for the part that will carry it. Findings N1 to N6 came up while 
 foundation was built, and S1 to S4 are the cases of the second review of the plan,
 each run as a short probe on one cell at tt_0p70v_25c (S2 also at tt_0p55v_25c).
 Case T1, the starting state of the timed runs, came from a random draw of constraint
-points at review, and F1 to F8 from a probe and a mutation draw on the trial-cost
-landing.
+points at review and T2 from signoff's arcs check, F1 to F8 from a probe and a mutation
+draw on the trial-cost landing, and S10, S11 and U1 to U5 from the third round of
+review, on the two start histories and the proof in two runs.
 
 Findings of the plan's review
 -----------------------------
@@ -753,8 +754,109 @@ This case came from a random draw of eight off-grid constraint points at review 
        and tt_0p70v_125c; its SETN removal at tt_0p70v_125c). Set against the
        operating-point start of f3da72a, 18 table edges of the clocked start lie lower
        by more than the bound.
-     - open
-     - The 18 edges are left out of the Liberty and listed as misses with their
-       measured gap. The searches must take the greatest value over a clocked and a DC
-       start (``plan:start_history`` in ``signoff/pending``).
-     - signoff's arcs check; the comparison of the two libraries is a probe, not a test
+     - fixed (S10 below)
+     - Every constraint and pulse-width search runs from both starts and keeps the
+       greater value; the edges were left out as misses until then.
+     - signoff's arcs check on the library of both starts; the comparison of the two
+       libraries of f3da72a and 177959d was a probe, not a test
+
+Start histories and the proof in two runs
+-----------------------------------------
+
+S10 and S11 are cases of the second review's table that the third round added, and U1
+to U5 are the third round's. The third round checked its cases with a random draw (seed
+20261223, 10 points off the grid and 5 fixed ones), each searched to 0.25 ps with decks
+written apart from the project from a clocked start and from an operating point with
+only the storage nodes forced. U1 was built by the CI-minutes landing (e6a8333); the
+others by this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - case
+     - status
+     - fix
+     - test or run that covers it
+   * - S10
+     - The clocked start alone is not the harder history everywhere. A cell behind a
+       stopped clock gate relaxes to the DC state over microseconds, and 18 table edges
+       of the clocked start lay lower than the DC start of f3da72a by more than the
+       bound, up to 14.7 ps (DFFASRHQNx1 RESETN removal at tt_0p55v_25c); signoff's arcs
+       check failed three SDFLx1 hold tables from its own start. The 23 tables stood out
+       of the Liberty as misses.
+     - fixed
+     - Every constraint and pulse-width search runs from the saved clocked start and
+       from the operating-point start, and the table keeps the greater value; the
+       result tables record per entry which start set it (``doc/method.rst``, Start
+       histories). The library was run again at three corners, and the 23 tables stand
+       in it.
+     - the library run of 2026-12-22 at three corners, whose whole proof held 266, 266 and 265 brackets with none broken and left no table out (``doc/method.rst``, Start histories, gives the entries each start set); ``test_the_greater_of_two_starts_sets_each_entry_in_both_orders``,
+       ``test_a_second_start_under_the_first_is_recorded_as_such``,
+       ``test_a_missing_or_garbled_second_result_fails``,
+       ``test_a_dc_start_that_fails_at_the_far_offset_is_an_error_naming_the_table``,
+       ``test_the_second_start_begins_at_the_first_one_value_and_runs_under_its_own_step``;
+       the planted fault ``tests/faults/clocked_start_only.patch``; the relaxation
+       probe ``doc/probes/relaxation.py``
+   * - S11
+     - A minimum pulse narrower than its two ramps had no written shape: summing the
+       ramps (a flat top at the width over the ramp length) and following each ramp to
+       its meeting point (a triangle) gave 279.5 ps and 188.9 ps for the DHLx1 CLK high
+       pulse at tt_0p55v_25c and 320 ps in the review's draw.
+     - fixed
+     - The sum of the ramps is the definition (it was already what the decks ran), and
+       ``doc/method.rst`` states it.
+     - ``test_a_pulse_narrower_than_its_ramps_is_their_sum`` (three widths at 320 ps
+       transitions: the top at the width over 400 ps, flat over 400 ps less the width,
+       50% points the width apart, and none under half the ramp)
+   * - U1
+     - Two points a table in CI barely shrank the proof, so CI stayed near 55 minutes.
+     - fixed in e6a8333
+     - The whole proof runs in the main job with a digest per table in its report; CI
+       checks the digests with no simulation and brackets the fresh sample and a short
+       list.
+     - the spec row ``proof_digests``; the CI minutes per part in the closing notes
+   * - U2
+     - "Fail below from the start that set it" cannot run on the committed library in
+       CI, which holds no record of the start: DFFHQNx2 D setup fall at tt_0p55v_25c,
+       240 / 240 ps, is set by the clocked start and the DC start works at the value
+       less 2 ps.
+     - fixed
+     - A bracket works above the value from both starts and fails below from at least
+       one; the start that set most of the four surrounding entries goes first where
+       the result tables record it (the main job), the clocked start first in CI.
+     - ``test_a_setup_fall_set_by_the_clocked_start_holds_though_the_dc_start_works_below``
+       and ``test_a_setup_rise_set_by_the_dc_start_holds_though_the_clocked_start_works_below``
+       (ngspice, the committed library, an empty build folder),
+       ``test_a_failure_below_from_the_second_start_alone_holds_the_bracket``,
+       ``test_the_recorded_start_runs_below_first``,
+       ``test_the_start_recorded_around_a_point_goes_first``
+   * - U3
+     - The proof read each table only at the middles of its diagonal intervals, so the
+       entries at 5 / 320 and 320 / 5 ps were never bracketed.
+     - fixed in e6a8333
+     - The whole proof also brackets the two off-diagonal corner cells of every
+       two-axis table.
+     - ``test_the_off_diagonal_corner_cell_of_a_dll_setup_rise_holds`` (DLLx1 D setup
+       rise at tt_0p55v_25c, 22.5 / 240 ps, both starts, ngspice);
+       ``test_brackets_sit_on_the_diagonal_middles_and_the_two_off_diagonal_corner_cells``
+   * - U4
+     - The main job's budget counted neither the second start nor the whole proof.
+     - fixed
+     - ``reports/budget.md`` has a row for each (``second start``, step ``second``;
+       ``whole constraint proof``, steps ``bracket`` and ``search``).
+     - the library run of 2026-12-22: 2,876 to 4,351 runs and 1,539 to 2,086 core-seconds a corner for the second start, 1,718 to 1,754 runs and 1,096 to 1,274 core-seconds for the whole proof
+   * - U5
+     - A pulse narrower than half its ramp never reaches half the supply and had no
+       outcome, while the ICGx1 CLK low pulse at tt_0p70v_125c and 320 ps stood at
+       187.9 ps, a top at 0.47 of the supply, and CI's lower trial at 180 ps fell under
+       it too.
+     - fixed
+     - Such a width is not run and counts as a failure; an entry that the cell passes
+       within the resolution above it is written as half the ramp and flagged in the
+       proof report; a proof point whose lower trial falls under it is checked above
+       alone.
+     - ``test_a_clock_gate_low_pulse_under_half_its_ramp_is_written_at_it_and_checked_above_alone``
+       (ngspice), ``test_a_pulse_under_half_its_ramp_is_not_run_and_fails``,
+       ``test_a_pulse_point_whose_lower_trial_falls_under_half_the_ramp_is_checked_above_alone``

@@ -115,8 +115,9 @@ leaves (``margin_atlas/clocked.py``), not from an operating point with only the 
 nodes forced. The two differ in the floating nodes between series devices. In DFFHQNx2
 the node between M17 and M18 sits at 0.524 V at DC and at 0.168 V after a clock pulse,
 and the node between M8 and M9 at 0.521 V and 0.378 V. After a pulse they relax towards
-DC over more than 200 ns, so a flop in a clocked design never reaches the DC state. A
-random draw of eight off-grid constraint points at review, searched with decks written
+DC over microseconds (Start histories below), so a flop in a running design does not
+reach the DC state, while one behind a clock gate that has been off for microseconds
+does; constraints are therefore searched from both. A random draw of eight off-grid constraint points at review, searched with decks written
 apart from the project and each stored value loaded by a real CLK pulse, found the
 ``setup_rising`` fall tables of DFFHQNx2 and DFFASRHQNx1 optimistic by up to twice the
 bound (DFFHQNx2 at tt_0p55v_25c, 224.98 / 269.79 ps: -26.56 ps in the Liberty of
@@ -181,15 +182,84 @@ table edges, 88 moved by more than 0.5 ps somewhere. The D setup fall tables of 
 flops rose by 3.4 to 6.0 ps, as the random draw foretold. Pin capacitance, leakage and
 the noise margins did not move.
 
+Start histories
+---------------
+
 The clocked start is not the only history a cell can have. A flop held by a stopped
-clock (behind a clock gate) or by an asynchronous pin relaxes towards the DC state, and
-for some tables that state is the harder one. Against the operating-point start of the
-library of f3da72a, 18 of the 110 constraint table edges of the clocked start lie lower
-by more than the bound at some entry, by up to 14.7 ps (the RESETN removal of
-DFFASRHQNx1 at tt_0p55v_25c, 70.48 against 85.13 ps at 320 / 5 ps). Signoff's arcs check,
-which reaches its states without a clock pulse, found four of them at its grid points.
-Those 18 edges are left out of the Liberty and stand on ``signoff/pending`` as misses,
-until the searches take the greatest value over both starts (``plan:start_history``).
+clock (behind a clock gate that has been off for a while) or by an asynchronous pin
+relaxes towards the DC state, and it takes microseconds, not nanoseconds. A probe of
+2026-12-22 (``doc/probes/relaxation.py``, the long rests at a largest step of 10 ps)
+searched one point from the clocked start, after the same sequence and a stopped clock
+of 400 ns and of 4 us, and from the operating point with only the storage nodes forced:
+
+=====================================  =================  ================  ================  ================
+point                                  clocked            after 400 ns      after 4 us        DC start
+=====================================  =================  ================  ================  ================
+DLLx1 D hold fall, tt_0p55v_25c,       -64.43 ps          -64.73 ps         -62.11 ps         -61.82 ps
+240 / 22.5 ps; node M12-M13            0.131 V            0.179 V           0.502 V           0.524 V
+DFFHQNx2 D setup fall, tt_0p70v_25c,   10.94 ps           10.94 ps          8.92 ps           8.35 ps
+240 / 100 ps; node M17-M18             0.152 V            0.208 V           0.587 V           0.671 V
+=====================================  =================  ================  ================  ================
+
+The DC start therefore stands for a cell whose clock has been stopped for microseconds
+or more, which is common behind a clock gate, and either history can be the harder one.
+Every constraint and pulse-width search runs from both, and the table keeps the greater
+value. The clocked search runs first, as above. The DC search (step ``second`` in the
+job names, ``-dc`` in their labels) starts from the operating point that ``.ic`` on the
+storage nodes gives (``clocked.dc_start``): it runs its own far offset and one trial at
+the clocked search's least passing offset. A pass there ends it, because its own value
+lies at or under the clocked one, which sets the entry. A failure goes on to that offset
+plus the bound (5% or 2 ps, whichever is larger) and bisects to 0.5 ps as any search
+does, widening towards the far offset where it must. A run that fails at the far offset
+from either start is an error naming the table, the point and the start. The result
+tables record beside each edge's table the start that set each entry
+(``EDGE_start``), each start's greatest value over side states (``EDGE_by_start``, null
+for the DC start where it passed at the clocked value) and the entries written as half
+the ramp (``EDGE_half_ramp``); a tie goes to the clocked start.
+
+The library run of 2026-12-22 (``make library``: ``margin-atlas run --publish --jobs 7``
+cold, then twice more from the cache once index points were added below; the figures
+are those of ``reports/budget.md`` and the start sections of
+``reports/CORNER/constraint_proof.md``) set the 790 entries of the 51 table edges of
+each corner this way:
+
+=============  ===============  ===========  ====================================  =============================
+corner         set by clocked   set by DC    edges where DC is over by the bound   largest DC over clocked
+=============  ===============  ===========  ====================================  =============================
+tt_0p70v_25c   493              297          8                                     11.31 ps
+tt_0p55v_25c   456              334          14                                    16.92 ps
+tt_0p70v_125c  566              224          3                                     5.38 ps
+=============  ===============  ===========  ====================================  =============================
+
+The largest differences are all on the RESETN removal of DFFASRHQNx1. The DC start set
+every entry of DLLx1's D hold fall, ICGx1's ENA and SE hold rise and DFFASRHQNx1's
+RESETN and SETN removal at tt_0p70v_125c, and the clocked start every entry of the D
+setup fall of DFFHQNx2, whose DC start works 2.6 to 3.7 ps lower at the searched points
+of the proof. The second start took 3,505, 4,351 and 2,876 runs (1,863, 2,086 and 1,539
+core-seconds) at tt_0p70v_25c, tt_0p55v_25c and tt_0p70v_125c, against 9,335, 11,778 and
+9,154 runs of the clocked start: 923 searches a corner, of which 595, 539 and 684 ended
+in two runs, 3.1 to 4.7 runs a search on the mean. The whole proof with both starts took
+1,738, 1,754 and 1,718 runs.
+
+Three pulse widths broke a bracket in that run's proof and were given index points,
+as Constraints below describes: the CLK high pulse of DFFHQNx2 at 120 ps
+(tt_0p55v_25c), that of DFFASRHQNx1 at 60 ps (tt_0p70v_125c, on the list since
+2026-12-21), and the ICGx1 CLK low pulse at 180 ps (tt_0p70v_125c), where writing the
+320 ps entry as half its ramp (200 ps where 187.9 ps had passed) raised the middle of
+the 40 to 320 ps interval by more than the bound over the cell. With 120 ps, 60 ps, and
+80 and 160 ps added, every bracket of the three corners held.
+
+A minimum pulse is the sum of its two ramps, each its transition over 0.8 long, so its
+50% points lie the searched width apart at any width, and a pulse narrower than its two
+ramps has a flat top at the width over the ramp length (a 250 ps pulse at 320 ps
+transitions tops out at 0.625 of the supply). This is the shape the decks have always
+run (``constraints.pin_waveform``); following each ramp until it meets the next gives a
+triangle instead, which the third review found to move the DHLx1 CLK high pulse at
+tt_0p55v_25c and 320 ps from 279.5 to 188.9 ps, so the shape is part of the table's
+definition. A width under half the ramp never reaches half the supply and has no 50%
+width: it is not run and counts as a failure (``constraints.least_width``). An entry
+that the cell passes within the 0.5 ps resolution above it is written as half the ramp
+and listed under "half ramp" in the proof report.
 
 Pin capacitance and leakage keep their own starts. A capacitance run toggles its pin
 twice before the measured edges and holds no stored value, and a leakage run is a DC
@@ -308,7 +378,8 @@ Constraints
 -----------
 
 A constraint is found as the least time t at which a short sequence still works. The
-cell starts in a reachable state, from its saved clocked start, and each edge of the
+cell starts in a reachable state, from its saved clocked start and from its operating
+point (Start histories above), and each edge of the
 sequence has its 50% point at 0, t or -t. The setup of D on DFFHQNx2, for example, is
 ``{ state = "CLK=0 D=0 QN=1", edges = "D=R@-t CLK=R@0", expect = "QN=F after CLK=R" }``.
 Hold, recovery and removal put the moving edge after or before the clock the same way,
@@ -355,9 +426,17 @@ rewritten library:
    * - 80 ps added to those two pulse widths
      - 1 of 111
      - 120 ps, the CLK high pulse of DFFHQNx2 at tt_0p55v_25c
+   * - both starts, with SDFLx1 (the whole proof of each corner)
+     - 3 of 153
+     - 120 ps (DFFHQNx2 CLK high, tt_0p55v_25c), 60 ps (DFFASRHQNx1 CLK high,
+       tt_0p70v_125c), 180 ps (ICGx1 CLK low, tt_0p70v_125c)
+   * - 120 ps added to the CLK pulse widths of DFFHQNx2, 60 ps to those of
+       DFFASRHQNx1, 80 and 160 ps to ICGx1's
+     - 0 of 153
+     -
 
-The first row comes from the signoff run of 2026-12-20, the others from those of
-2026-12-21. A table edge that still misses is left out of that corner's Liberty and
+The first row comes from the signoff run of 2026-12-20, the next three from those of
+2026-12-21, and the last two from the whole proofs of the library run of 2026-12-22. A table edge that still misses is left out of that corner's Liberty and
 stands on ``signoff/pending`` as ``miss:constraint:CORNER/CELL/TIMING_TYPE/PIN/EDGE``
 with its measured error. The writer and the proof read that list, so the committed
 library and the fresh sample leave out the same tables.
@@ -558,7 +637,8 @@ run that made its raw file. ``jobs.write_job_log`` writes it as ``build/job_log.
 and ``report.budget_report`` sums it per corner and step against the budget rows of the
 design (``dc`` for margins, ``tran`` for delay and slew, ``cons`` and ``clocked`` for
 constraints and pulse widths, ``state``, ``cap`` and ``leak`` for capacitance and
-leakage, and ``bracket`` and ``search`` for the whole constraint proof), with the mean
+leakage, ``second`` for the second start of every constraint search, and ``bracket``
+and ``search`` for the whole constraint proof), with the mean
 core-seconds a run of each row. The margin proof's decks run outside the runner and are
 counted in its own report. A row whose
 count of runs is over its budget needs a reason under ``[budget.why]`` in the
@@ -691,18 +771,28 @@ are 22.5/22.5, 100/100, 240/240, 22.5/240 and 240/22.5 ps, and a table of one in
 gets one point. Where the two axes differ in length, the diagonal stays on the shorter
 one's last middle. A pulse-width table is bracketed at the middle of each interval. The
 bound is 5% of the value or 2 ps, whichever is larger. A point holds when the cell works
-at the value plus the bound in every side state and fails at the value less the bound in
-at least one, by the same pass rule as the search, with the far offset run again for its
-delay. The runs go in rounds: the far runs first, whose delay and settling tail set the
-stop of the others (Trial cost, above), then every side state above the value and the
-first one below it, then each further side state below it only while none has failed
-there, in the order of the description. Every run takes the bracket deck's step (1 ps).
+at the value plus the bound in every side state from both starts and fails at the value
+less the bound in at least one side state from at least one start, by the same pass rule
+as the search, with the far offset run again from each start for its delay. A failure
+below is asked from at least one start and not from the one that set the entry, because
+CI holds no record of that start for the committed library, and either start alone would
+break a correct table (DFFHQNx2 D setup fall at tt_0p55v_25c is set by the clocked start
+and the DC start works below it; its D setup rise is set the other way). The runs go in
+rounds: the far runs first, whose delay and settling tail set the stop of the others
+(Trial cost, above), then every side state above the value from both starts and the
+first pair of side state and start below it, then each further pair below it only while
+none has failed there: the start that set most of the four entries around the point
+first where the build's result tables record it (the main job), the clocked start first
+otherwise (CI), and side states in the order of the description. A pulse-width point
+whose lower trial falls at or under half its ramp is checked above alone, because such a
+width is not run (Start histories). Every run takes the bracket deck's step (1 ps).
 
 The ``[[proof.searched]]`` points (the D setup fall of both flops at 240 / 240 ps at every
 corner, the two points of the random draw, and one point of every other cell at every
-corner in an off-diagonal corner cell) are searched to 0.5 ps in every side state,
-starting from the table value with a bracket of the bound either way, and the greatest
-value over the side states is held against the table. The first round of such a search
+corner in an off-diagonal corner cell) are searched to 0.5 ps in every side state from
+both starts, starting from the table value with a bracket of the bound either way, and
+the greatest value over side states and starts is held against the table; the report
+gives each start's value. The first round of such a search
 runs the far offset and both ends of the bracket, so it decides the point's bracket as
 well. The whole proof brackets every table and searches these points, and its report
 gives the error of each. In CI, ``python3 -m margin_atlas.proof_constraints CELL``
@@ -715,13 +805,18 @@ at 0. It does not stop at that count, because a planted fault changes the tables
 the searches: a limit on its runner stopped the bench of the ``swap_constraint_edges``
 fault at its 121st run, so the fault was never seen.
 
-Every bracket and searched run loads its state by the clock sequence of Clocked starts
-at the front of its own deck, where the flow's search starts its trials from the saved
-state. The proof so shares the plan of the sequence with the search, but not the way
-the state is carried into the trial.
+Every bracket and searched run from the clocked start loads its state by the clock
+sequence of Clocked starts at the front of its own deck, where the flow's search starts
+its trials from the saved state. The proof so shares the plan of the sequence with the
+search, but not the way the state is carried into the trial. Its DC start is the same
+operating point as the search's. The whole proof's report lists, per table edge, how
+many entries each start set, the largest amount by which the DC start exceeded the
+clocked one, and the entries written as half the ramp.
 
 The planted fault ``swap_constraint_edges`` files each constraint table under the other
-edge in the reduction, and the DFFHQNx2 bracket row must then fail.
+edge in the reduction, and ``clocked_start_only`` keeps the clocked start's value alone;
+the DFFHQNx2 bracket row must fail under each (for the second, its D setup rise at
+tt_0p55v_25c, which the DC start sets).
 
 Parts not built yet
 -------------------

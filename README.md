@@ -153,105 +153,57 @@ sets neither worst, so the figures are those of the five-cell runs of 2026-12-20
 | tt_0p55v_25c | 233.7 mV | 215.4 mV |
 | tt_0p70v_125c | 234.9 mV | 214.5 mV |
 
-The whole proofs of the committed library (`margin-atlas prove --liberty liberty --jobs 6
---publish` on 2026-12-22, whose bracket runs came from the cache of the same command run
-once before on six cores while a clean-clone CI held the other two) held every bracket:
-229, 198 and 234 points over 45, 39 and 46 table edges at tt_0p70v_25c, tt_0p55v_25c and
-tt_0p70v_125c, the off-diagonal corner cells included, in 870, 776 and 880 runs of 751,
-782 and 647 core-seconds. The 20 searched points lie within 0.5 of the bound of the table
-(ICGx1 ENA hold rise and SDFLx1 D setup rise at 22.5 / 240 ps and tt_0p70v_125c are the
-worst), and every margin pin within 0.053 (ICGx1 GCLK at tt_0p55v_25c) over 49 curves a
-corner. The first whole run found every pin at tt_0p70v_125c 1.3 to 2.1 bounds off: the
-margin proof's deck had taken its temperature from signoff's header, which sets `.temp`,
-and ran at ngspice's default outside signoff. The deck now sets `.temp` itself.
+Every constraint and pulse-width table holds the greater value of two start histories,
+the state a clock sequence leaves and the operating point with only the storage nodes
+forced, which stands for a cell behind a clock that has been stopped for microseconds
+(`doc/method.rst`, Start histories). In the library run of 2026-12-22 the DC start set
+297, 334 and 224 of the 790 entries a corner at tt_0p70v_25c, tt_0p55v_25c and
+tt_0p70v_125c, and exceeded the clocked start by up to 11.31, 16.92 and 5.38 ps (the
+RESETN removal of DFFASRHQNx1). Every table of the six cells stands in the three Liberty
+files, 51 table edges a corner; none is left out.
 
-`signoff run signoff/margin_atlas.toml` on the committed files of 3dd77b7, on six cores
-of this machine while the clean-clone CI below ran on the other two, passed lock,
-rebuilt, 66 liberty items, the reference (our delay and slew tables lie 3.57% from the
-kit's at tt_0p70v_25c at the median, bar 25%; our constraint tables 15.2%, which signoff
-prints and does not judge, because ours push the output 10% late), 18 of 18 logic items
-and 18 of 18 spec items. Its arcs check passed 450 of 453 items: three hold tables of
-SDFLx1 fail signoff's run, which starts without a clock pulse, by 2.0 to 3.0 ps, and
-they are now left out of the Liberty as misses, like the 18 of the other cells that the
-DC start puts higher. Its faults check passed 3 of 4: the bench of
-`swap_constraint_edges` stopped at the run count of its runner, so that fault was not
-seen, and the constraint proof now reports the runs past its count instead of stopping.
-After the three tables were left out, `signoff run --only arcs,faults,rebuilt,liberty` on
-the final library passed arcs 450 of 450, rebuilt and liberty. Its faults check passed 4 of 4 (1,672 s on six
-cores): the bench of `swap_constraint_edges` at tt_0p55v_25c found 14 broken brackets
-(139 runs, 19 past its count), and the clean run of every bench it compares with held
-every bracket (0 broken), every searched point within 0.56 of the bound, every margin
-proof within 0.053 of it, and no bench past its count. That run left out lock, logic,
-reference and spec by `--only`, so it ended in `SIGNOFF PARTIAL`.
-
-Our own benches in that run, at every corner:
-
-| bench | figure | worst | bar |
-|---|---|---|---|
-| margin proof | worst VIL, VIH, VOL or VOH error over 5% or 10 mV | 0.053 (ICGx1, tt_0p55v_25c) | 1 |
-| constraint proof | broken brackets between grid points | 0 | 0 |
-| constraint proof | worst searched error over 5% or 2 ps | 0.557 (ICGx1 CLK low pulse, tt_0p70v_125c) | 1 |
-
-An earlier spec run on the same library errored in the margin proofs of ICGx1, SDFLx1 and
-DFFASRHQNx1: a race on `.spiceinit` between the bench's parallel decks, and the pins of
-SDFLx1's `test_cell`, which carry no voltage group. Both were fixed before the run above.
+The whole proofs of that run (before each corner was published) held every bracket from
+both starts: 266, 266 and 265 points over the 51 table edges of tt_0p70v_25c,
+tt_0p55v_25c and tt_0p70v_125c, the off-diagonal corner cells included, in 1,738, 1,754
+and 1,718 runs of 1,122, 1,274 and 1,096 core-seconds. The 20 searched points lie within
+0.5 of the bound of the table (ICGx1 ENA hold rise and SDFLx1 D setup rise at
+22.5 / 240 ps and tt_0p70v_125c are the worst), and every margin pin within 0.053 of
+the bound (ICGx1 GCLK at tt_0p55v_25c) over 49 curves a corner. One pulse-width entry is
+written as half its ramp, because the
+cell passes within 0.5 ps of the narrowest pulse that reaches half the supply there:
+the ICGx1 CLK low pulse at 320 ps and tt_0p70v_125c, 200 ps.
 
 Constraint tables start on 5, 40 and 320 ps, and the proof asked for more points in
-rounds (`doc/method.rst`, Constraints). SDFLx1 took the points the other flops had
-needed (160 ps on every two-axis entry, 20, 80 and 160 ps on its CLK pulse widths) after
-the proof broke seven brackets of its 3 by 3 tables at tt_0p70v_25c. Twenty table edges
-stand on `signoff/pending` as misses and are left out of the Liberty: the CLK high pulse
-width of DFFHQNx2 at tt_0p55v_25c and of DFFASRHQNx1 at tt_0p70v_125c, which broke a
-bracket, and 18 edges that the clocked start puts lower than the DC start of the library
-of f3da72a by more than the bound (`doc/method.rst`, Clocked starts). Leakage is written
-for every reachable state of five cells; SDFLx1 has none
-(`plan:leakage:SDFLx1_ASAP7_75t_R`).
+rounds (`doc/method.rst`, Constraints). The last round, in this run, gave the CLK pulse
+widths of DFFHQNx2 a point at 120 ps, those of DFFASRHQNx1 one at 60 ps, and ICGx1's
+CLK low pulse points at 80 and 160 ps. Leakage is written for every reachable state of
+five cells; SDFLx1 has none (`plan:leakage:SDFLx1_ASAP7_75t_R`).
 
 The main run's summary is the project's benchmark. The library of this landing was made
-by three `margin-atlas run --publish` commands on 2026-12-21, with no other run of ours on the
-machine but short unit tests beside the first (on the two cores it did not use) and
-beside the third (on one of its cores, for two minutes): the six
-cells at three corners with 6 workers in 76 min 50 s (31,824 ngspice runs of 25,274 CPU
-seconds, job-control overhead 1.9%); SDFLx1's constraints again with its added index
-points, 8 workers, 13 min 57 s; and every constraint search again after the short stop
-was narrowed to trials whose reference edge is the last, 8 workers, 19 min 25 s
-(9,776 runs of 7,756 CPU seconds), the rest coming from the cache.
-[reports/budget.md](reports/budget.md) counts every job of the library against the
-design's budget per corner and step, with the mean core-seconds a run: a constraint run
-took 0.94 core-seconds at tt_0p55v_25c and 0.85 and 0.86 at the two 0.70 V corners,
-against the 0.6 the trial-cost rules aim for (`budget:constraint_core_s_per_run`). Setups
-and holds took 0.75 to 0.84, pulse widths 0.72 to 0.90, recovery 1.55 to 2.0 and removal
-1.73 to 2.28 core-seconds a run. The library's constraint runs grew to 9,172 to 11,750 a
-corner with SDFLx1's 14 tables.
-
-`bash .ci/run` on a clean clone of ca9cb4b (this landing's first commit), held to two
-cores with `taskset -c 0,1` and an empty HOME, failed in the unit tests after 11 minutes
-(505 of 507 passed): the two interrupt tests of the job layer sent SIGINT to a run
-started from a shell's background job, which inherits SIGINT ignored, and the tests now
-start that run with SIGINT at its default. The same CI on a clean clone of 3dd77b7, two cores, an empty HOME, passed
-the unit tests in 443 s (507 passed), built the CI sample in 876 s (2,588 runs of
-1,647 CPU seconds, against 1,450 s and 2,804 CPU seconds for 2,590 runs on 5eb242a) and
-the margins of every cell in 282 s (637 runs), with a signoff run on the other six
-cores for part of that time. Its signoff part judged the library before the three SDFLx1 hold tables
-were left out, and no clean-clone CI of the final commit ran to its end here.
+by `make library` on 2026-12-22 (`margin-atlas run --publish --jobs 7`) from a cold
+timing cache in 55 minutes of wall time on seven workers, while other runs of ours
+shared the machine for parts of it (unit tests on one core for five minutes, the CI
+sample on two for ten, two relaxation probes); that command stopped at its budget report
+for want of a reason for the second start's overrun, after publishing. Two more
+`margin-atlas run --publish --jobs 8` from the cache followed, once the index points
+above were added (961 runs, 3 min 21 s) and once the three tables they mended were taken
+off the list (60 runs, 2 min 12 s). [reports/budget.md](reports/budget.md) counts every
+job of the library against the design's budget per corner and step, with the mean
+core-seconds a run, whatever command ran it: a constraint run took 0.40 to 0.42
+core-seconds, within the 0.6 the trial-cost rules aim for, where the library of
+2026-12-21 took 0.85 to 0.94 for nearly the same runs. Every step took about 40% less
+per run than then (delay and slew 0.27 to 0.33 against 0.42 to 0.56), so the host is
+faster, not the runs cheaper. The second start took 2,876 to 4,351 runs a corner
+against the 2,950 of the budget and the whole proof 1,718 to 1,754 against 860, each
+with its reason in `[budget.why]`.
 
 The parts of CI that run ngspice have fixed counts in `[ci.runs]` of
 `margin_atlas.toml`, and `tests/test_ci_budget.py` sums them at their measured cost: the
-CI sample comes to 6.3 minutes on two cores against the 7 the design's CI table plans
-(2,588 runs at 0.29 core-seconds), and our margin and constraint benches to 2.6 against 6
-(790 constraint-proof runs at 0.36 core-seconds, half of them the reachable-state runs of
-SDFLx1 and DFFASRHQNx1, and 53 margin-proof curves at 0.47). The costs come from the
-clean-clone CI below.
-
-`bash .ci/run` on a clean clone of e6a8333, two cores (`taskset -c 0,1`), an empty HOME
-and no other run on the machine, passed in 16 minutes with SIGNOFF PASS: unit tests
-2.8 min (576 passed in 155 s on two pytest-xdist workers), the CI sample 6.5 min (2,588
-runs of 753 CPU seconds) and signoff 5.8 min, in which arcs took 4.7 min (450 of 450),
-spec 4.6 (25 of 25, the digest check included), faults 1.1 (4 of 4) and logic 0.9 side by
-side. Before this landing, the same CI of d1ba172 took 35 minutes with the margins of every
-cell in the sample part (9.0 min) and the proofs whole in signoff, where arcs took
-15.7 min beside a 19.4-minute spec, with other runs of ours on the other six cores for
-most of it.
+CI sample comes to 8.1 minutes on two cores against the 7 the design's CI table plans
+(3,340 runs at 0.29 core-seconds; `ci:part:sample` on `signoff/pending`), because the
+second start of every constraint search added 685 runs to its 2,588, and our margin and
+constraint benches to 3.8 against 6 (1,206 constraint-proof runs at 0.36 core-seconds,
+both starts at every bracket and search, and 53 margin-proof curves at 0.47).
 
 ## Known limits
 
@@ -262,12 +214,10 @@ most of it.
   and six pins a corner). Every other committed table and pin is held by its digest
   against the whole proofs that the main job ran, so CI sees a changed table but not a
   kit or simulator that changed under an unchanged one.
-- Twenty-three constraint table edges are left out of the Liberty and stand on
-  `signoff/pending` as `miss:constraint:...` with their measured error: two pulse widths
-  that broke a bracket of the constraint proof, 18 edges that a DC start puts higher than
-  the clocked start by more than the bound, and three SDFLx1 hold tables that signoff's
-  arcs check fails from its own start, until the searches take the worst of both starts
-  (`plan:start_history`).
+- A constraint table holds the greater of two start histories, a clocked start and an
+  operating point after a long stopped clock; a history between them (a clock stopped for
+  about a microsecond) is not searched, and the relaxation probe of `doc/method.rst`
+  found it between the two at the points it ran.
 - Internal power is not built, and SDFLx1 has no leakage: its decks need shunts and
   `abstol=1e-10`, which bias a leakage figure low (`plan:leakage:SDFLx1_ASAP7_75t_R`).
 - A constraint or pulse-width trial whose reference edge is not its last keeps the full
