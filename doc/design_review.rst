@@ -756,7 +756,13 @@ This case came from a random draw of eight off-grid constraint points at review 
        by more than the bound.
      - fixed (S10 below)
      - Every constraint and pulse-width search runs from both starts and keeps the
-       greater value; the edges were left out as misses until then.
+       greater value; the edges were left out as misses until then. The three SDFLx1
+       hold tables were not a matter of start: both starts gave the same values, and
+       signoff's arcs check on the library of both starts (clean-clone CI of 9e28fcd)
+       failed them again by the same 2.0 to 3.0 ps. Signoff reached the state with the
+       unselected mux input at the other level (SI hold fall with D low, D hold fall with
+       SI low), so the D and SI setup and hold of SDFLx1 now run that input at both
+       levels as side states and keep the greater.
      - signoff's arcs check on the library of both starts; the comparison of the two
        libraries of f3da72a and 177959d was a probe, not a test
 
@@ -784,8 +790,9 @@ others by this one.
        stopped clock gate relaxes to the DC state over microseconds, and 18 table edges
        of the clocked start lay lower than the DC start of f3da72a by more than the
        bound, up to 14.7 ps (DFFASRHQNx1 RESETN removal at tt_0p55v_25c); signoff's arcs
-       check failed three SDFLx1 hold tables from its own start. The 23 tables stood out
-       of the Liberty as misses.
+       check failed three SDFLx1 hold tables from its own start (those three proved a
+       matter of side state, not of start: T2 above). The 23 tables stood out of the
+       Liberty as misses.
      - fixed
      - Every constraint and pulse-width search runs from the saved clocked start and
        from the operating-point start, and the table keeps the greater value; the
@@ -846,7 +853,7 @@ others by this one.
      - fixed
      - ``reports/budget.md`` has a row for each (``second start``, step ``second``;
        ``whole constraint proof``, steps ``bracket`` and ``search``).
-     - the library run of 2026-12-22: 2,876 to 4,351 runs and 1,539 to 2,086 core-seconds a corner for the second start, 1,718 to 1,754 runs and 1,096 to 1,274 core-seconds for the whole proof
+     - the library run of 2026-12-22 (``make library JOBS=8`` from an empty ``build/``): 3,211 to 5,048 runs and 1,354 to 2,068 core-seconds a corner for the second start, 1,922 to 1,962 runs and 1,018 to 1,195 core-seconds for the whole proof
    * - U5
      - A pulse narrower than half its ramp never reaches half the supply and had no
        outcome, while the ICGx1 CLK low pulse at tt_0p70v_125c and 320 ps stood at

@@ -110,14 +110,15 @@ leakage holds, no leakage of SDFLx1 is written (``no_leakage`` in the cell descr
 Clocked starts
 --------------
 
-A delay, slew, constraint or pulse-width run starts from the state a running clock
-leaves (``margin_atlas/clocked.py``), not from an operating point with only the storage
-nodes forced. The two differ in the floating nodes between series devices. In DFFHQNx2
+A delay or slew run starts from the state a running clock leaves
+(``margin_atlas/clocked.py``), and a constraint or pulse-width search runs from that
+state and again from an operating point with only the storage nodes forced (Start
+histories below). The two differ in the floating nodes between series devices. In DFFHQNx2
 the node between M17 and M18 sits at 0.524 V at DC and at 0.168 V after a clock pulse,
 and the node between M8 and M9 at 0.521 V and 0.378 V. After a pulse they relax towards
 DC over microseconds (Start histories below), so a flop in a running design does not
 reach the DC state, while one behind a clock gate that has been off for microseconds
-does; constraints are therefore searched from both. A random draw of eight off-grid constraint points at review, searched with decks written
+does. A random draw of eight off-grid constraint points at review, searched with decks written
 apart from the project and each stored value loaded by a real CLK pulse, found the
 ``setup_rising`` fall tables of DFFHQNx2 and DFFASRHQNx1 optimistic by up to twice the
 bound (DFFHQNx2 at tt_0p55v_25c, 224.98 / 269.79 ps: -26.56 ps in the Liberty of
@@ -217,17 +218,16 @@ tables record beside each edge's table the start that set each entry
 for the DC start where it passed at the clocked value) and the entries written as half
 the ramp (``EDGE_half_ramp``); a tie goes to the clocked start.
 
-The library run of 2026-12-22 (``make library``: ``margin-atlas run --publish --jobs 7``
-cold, then twice more from the cache once index points were added below; the figures
-are those of ``reports/budget.md`` and the start sections of
-``reports/CORNER/constraint_proof.md``) set the 790 entries of the 51 table edges of
-each corner this way:
+The library run of 2026-12-22 (``make library JOBS=8``: ``margin-atlas run --publish
+--jobs 8`` from an empty ``build/``; the figures are those of ``reports/budget.md`` and
+the start sections of ``reports/CORNER/constraint_proof.md`` that it wrote) set the 790 entries
+of the 51 table edges of each corner this way:
 
 =============  ===============  ===========  ====================================  =============================
 corner         set by clocked   set by DC    edges where DC is over by the bound   largest DC over clocked
 =============  ===============  ===========  ====================================  =============================
-tt_0p70v_25c   493              297          8                                     11.31 ps
-tt_0p55v_25c   456              334          14                                    16.92 ps
+tt_0p70v_25c   490              300          8                                     11.31 ps
+tt_0p55v_25c   439              351          14                                    16.92 ps
 tt_0p70v_125c  566              224          3                                     5.38 ps
 =============  ===============  ===========  ====================================  =============================
 
@@ -235,13 +235,14 @@ The largest differences are all on the RESETN removal of DFFASRHQNx1. The DC sta
 every entry of DLLx1's D hold fall, ICGx1's ENA and SE hold rise and DFFASRHQNx1's
 RESETN and SETN removal at tt_0p70v_125c, and the clocked start every entry of the D
 setup fall of DFFHQNx2, whose DC start works 2.6 to 3.7 ps lower at the searched points
-of the proof. The second start took 3,505, 4,351 and 2,876 runs (1,863, 2,086 and 1,539
-core-seconds) at tt_0p70v_25c, tt_0p55v_25c and tt_0p70v_125c, against 9,335, 11,778 and
-9,154 runs of the clocked start: 923 searches a corner, of which 595, 539 and 684 ended
-in two runs, 3.1 to 4.7 runs a search on the mean. The whole proof with both starts took
-1,738, 1,754 and 1,718 runs.
+of the proof. The second start took 4,041, 5,048 and 3,211 runs (1,716, 2,068 and 1,354
+core-seconds) at tt_0p70v_25c, tt_0p55v_25c and tt_0p70v_125c, against 10,573, 13,408 and
+10,378 runs of the clocked start: 1,051 searches a corner, of which 687, 614 and 786 ended
+in two runs, 3.1 to 4.8 runs a search on the mean. The whole proof with both starts took
+1,942, 1,962 and 1,922 runs.
 
-Three pulse widths broke a bracket in that run's proof and were given index points,
+Three pulse widths broke a bracket in the proof of the first library run of both starts
+(2026-12-22, before this one) and were given index points,
 as Constraints below describes: the CLK high pulse of DFFHQNx2 at 120 ps
 (tt_0p55v_25c), that of DFFASRHQNx1 at 60 ps (tt_0p70v_125c, on the list since
 2026-12-21), and the ICGx1 CLK low pulse at 180 ps (tt_0p70v_125c), where writing the
@@ -400,7 +401,12 @@ its finished neighbour, with a bracket of 4 ps plus 15% of the step in transitio
 way, widened until it holds a pass and a fail. A fail above a pass is an error, as is a
 run that fails at the far offset. Every open search runs one probe per round, and the
 rounds run all cells and corners together. A pin whose constraint has several
-sequences (SDFLx1's SE storing either level) takes the greatest value.
+sequences (SDFLx1's SE storing either level, and its D and SI with the unselected mux
+input at either level) takes the greatest value. Signoff's arcs check found the second
+case: on the library of both starts (clean-clone CI of 9e28fcd) it failed the SI hold fall
+of SDFLx1 at tt_0p70v_25c and tt_0p55v_25c and its D hold fall at tt_0p70v_125c by 2.0
+to 3.0 ps, from states with the other mux input at the level opposite to ours, which
+both of our starts had left alone.
 
 Constraint tables start on 5, 40 and 320 ps in both axes. Where the constraint proof
 below misses, an index point is added to that axis (to both axes of a two-axis table),

@@ -157,53 +157,51 @@ Every constraint and pulse-width table holds the greater value of two start hist
 the state a clock sequence leaves and the operating point with only the storage nodes
 forced, which stands for a cell behind a clock that has been stopped for microseconds
 (`doc/method.rst`, Start histories). In the library run of 2026-12-22 the DC start set
-297, 334 and 224 of the 790 entries a corner at tt_0p70v_25c, tt_0p55v_25c and
+300, 351 and 224 of the 790 entries a corner at tt_0p70v_25c, tt_0p55v_25c and
 tt_0p70v_125c, and exceeded the clocked start by up to 11.31, 16.92 and 5.38 ps (the
 RESETN removal of DFFASRHQNx1). Every table of the six cells stands in the three Liberty
-files, 51 table edges a corner; none is left out.
+files, 51 table edges a corner; none is left out. Three SDFLx1 hold tables that signoff's
+arcs check had failed were not a matter of start but of side state: the D and SI setup
+and hold of SDFLx1 now run the unselected mux input at both levels.
 
 The whole proofs of that run (before each corner was published) held every bracket from
 both starts: 266, 266 and 265 points over the 51 table edges of tt_0p70v_25c,
-tt_0p55v_25c and tt_0p70v_125c, the off-diagonal corner cells included, in 1,738, 1,754
-and 1,718 runs of 1,122, 1,274 and 1,096 core-seconds. The 20 searched points lie within
-0.5 of the bound of the table (ICGx1 ENA hold rise and SDFLx1 D setup rise at
-22.5 / 240 ps and tt_0p70v_125c are the worst), and every margin pin within 0.053 of
+tt_0p55v_25c and tt_0p70v_125c, the off-diagonal corner cells included, in 1,942, 1,962
+and 1,922 runs of 1,061, 1,195 and 1,018 core-seconds. The 20 searched points lie within
+0.5 of the bound of the table (ICGx1 ENA hold rise at tt_0p70v_125c and SDFLx1 D setup
+rise at tt_0p70v_25c, both at 22.5 / 240 ps, are the worst), and every margin pin within 0.053 of
 the bound (ICGx1 GCLK at tt_0p55v_25c) over 49 curves a corner. One pulse-width entry is
 written as half its ramp, because the
 cell passes within 0.5 ps of the narrowest pulse that reaches half the supply there:
 the ICGx1 CLK low pulse at 320 ps and tt_0p70v_125c, 200 ps.
 
 Constraint tables start on 5, 40 and 320 ps, and the proof asked for more points in
-rounds (`doc/method.rst`, Constraints). The last round, in this run, gave the CLK pulse
+rounds (`doc/method.rst`, Constraints). The last round, in the library runs of 2026-12-22, gave the CLK pulse
 widths of DFFHQNx2 a point at 120 ps, those of DFFASRHQNx1 one at 60 ps, and ICGx1's
 CLK low pulse points at 80 and 160 ps. Leakage is written for every reachable state of
 five cells; SDFLx1 has none (`plan:leakage:SDFLx1_ASAP7_75t_R`).
 
 The main run's summary is the project's benchmark. The library of this landing was made
-by `make library` on 2026-12-22 (`margin-atlas run --publish --jobs 7`) from a cold
-timing cache in 55 minutes of wall time on seven workers, while other runs of ours
-shared the machine for parts of it (unit tests on one core for five minutes, the CI
-sample on two for ten, two relaxation probes); that command stopped at its budget report
-for want of a reason for the second start's overrun, after publishing. Two more
-`margin-atlas run --publish --jobs 8` from the cache followed, once the index points
-above were added (961 runs, 3 min 21 s) and once the three tables they mended were taken
-off the list (60 runs, 2 min 12 s). [reports/budget.md](reports/budget.md) counts every
-job of the library against the design's budget per corner and step, with the mean
-core-seconds a run, whatever command ran it: a constraint run took 0.40 to 0.42
-core-seconds, within the 0.6 the trial-cost rules aim for, where the library of
-2026-12-21 took 0.85 to 0.94 for nearly the same runs. Every step took about 40% less
-per run than then (delay and slew 0.27 to 0.33 against 0.42 to 0.56), so the host is
-faster, not the runs cheaper. The second start took 2,876 to 4,351 runs a corner
-against the 2,950 of the budget and the whole proof 1,718 to 1,754 against 860, each
-with its reason in `[budget.why]`.
+by `make library JOBS=8` on 2026-12-22 (`margin-atlas run --publish --jobs 8`) from an
+empty `build/` in 47 min 23 s of wall time on eight workers, with no other run of ours on
+the machine: 59,557 jobs, 58,942 of them run (the rest were decks that an earlier step
+of the same command had run, taken from the cache), 20,802 core-seconds of ngspice, 91% of what the workers could
+give. [reports/budget.md](reports/budget.md) counts every job of the library against
+the design's budget per corner and step, with the mean core-seconds a run: a constraint
+run took 0.30 to 0.34 core-seconds, within the 0.6 that the trial-cost rules aim for, a
+run of the second start 0.41 or 0.42 and a bracket or search run of the whole proof 0.53
+to 0.61. The second start took 3,211 to 5,048 runs a corner against the 2,950 of the
+budget and the whole proof 1,922 to 1,962 against 860, each with its reason in
+`[budget.why]`.
 
 The parts of CI that run ngspice have fixed counts in `[ci.runs]` of
 `margin_atlas.toml`, and `tests/test_ci_budget.py` sums them at their measured cost: the
 CI sample comes to 8.1 minutes on two cores against the 7 the design's CI table plans
 (3,340 runs at 0.29 core-seconds; `ci:part:sample` on `signoff/pending`), because the
 second start of every constraint search added 685 runs to its 2,588, and our margin and
-constraint benches to 3.8 against 6 (1,206 constraint-proof runs at 0.36 core-seconds,
-both starts at every bracket and search, and 53 margin-proof curves at 0.47).
+constraint benches to 4.1 against 6 (1,292 constraint-proof runs at 0.36 core-seconds,
+both starts at every bracket and search and SDFLx1's D and SI points with the unselected
+mux input at both levels, and 53 margin-proof curves at 0.47).
 
 ## Known limits
 

@@ -4,66 +4,66 @@
 
 Runs and core-seconds are counted per corner from the job log and set against the budget of the design. A job taken from the cache counts with the CPU seconds of the run that made its raw file, so a warm cache reports the same cost as a cold one.
 
-The command took 2 min 12 s of wall time on 8 workers. It ran 60 of its 53127 jobs and took the rest from the cache, and its own ngspice runs used 44.5 core-seconds, 4% of what the workers could give in that time.
+The command took 47 min 23 s of wall time on 8 workers. It ran 58942 of its 59557 jobs and took the rest from the cache, and its own ngspice runs used 20,802.3 core-seconds, 91% of what the workers could give in that time.
 
 ## tt_0p55v_25c
 
 | budget row | steps | runs | budget | ratio | core-seconds | budget | ratio | core-seconds a run |
 |---|---|---|---|---|---|---|---|---|
-| margins | dc 47 | 47 | 200 | 0.23 | 97.6 | 60 | 1.63 | 2.08 |
-| delay and slew | tran 1,715 | 1,715 | 1,600 | 1.07 | 570.8 | 800 | 0.71 | 0.33 |
-| constraints and pulse widths | cons 11,727, clocked 51 | 11,778 | 5,900 | 2.00 | 4,985.5 | 2,950 | 1.69 | 0.42 |
-| capacitance and leakage | state 352, cap 88, leak 104 | 544 | 240 | 2.27 | 124.3 | 170 | 0.73 | 0.23 |
-| second start | second 4,351 | 4,351 | 2,950 | 1.47 | 2,085.7 | 1,475 | 1.41 | 0.48 |
-| whole constraint proof | bracket 1,633, search 121 | 1,754 | 860 | 2.04 | 1,274.4 | 1,500 | 0.85 | 0.73 |
+| margins | dc 47 | 47 | 200 | 0.23 | 70.9 | 60 | 1.18 | 1.51 |
+| delay and slew | tran 1,715 | 1,715 | 1,600 | 1.07 | 403.8 | 800 | 0.50 | 0.24 |
+| constraints and pulse widths | cons 13,408, clocked 51 | 13,459 | 5,900 | 2.28 | 4,579.7 | 2,950 | 1.55 | 0.34 |
+| capacitance and leakage | state 352, cap 88, leak 104 | 544 | 240 | 2.27 | 86.2 | 170 | 0.51 | 0.16 |
+| second start | second 5,048 | 5,048 | 2,950 | 1.71 | 2,067.7 | 1,475 | 1.40 | 0.41 |
+| whole constraint proof | bracket 1,811, search 151 | 1,962 | 860 | 2.28 | 1,194.8 | 1,500 | 0.80 | 0.61 |
 
 ## tt_0p70v_125c
 
 | budget row | steps | runs | budget | ratio | core-seconds | budget | ratio | core-seconds a run |
 |---|---|---|---|---|---|---|---|---|
-| margins | dc 47 | 47 | 200 | 0.23 | 20.6 | 60 | 0.34 | 0.44 |
-| delay and slew | tran 1,715 | 1,715 | 1,600 | 1.07 | 461.2 | 800 | 0.58 | 0.27 |
-| constraints and pulse widths | cons 9,103, clocked 51 | 9,154 | 5,900 | 1.55 | 3,664.6 | 2,950 | 1.24 | 0.40 |
-| capacitance and leakage | state 352, cap 88, leak 104 | 544 | 240 | 2.27 | 100.3 | 170 | 0.59 | 0.18 |
-| second start | second 2,876 | 2,876 | 2,950 | 0.97 | 1,538.8 | 1,475 | 1.04 | 0.54 |
-| whole constraint proof | bracket 1,619, search 99 | 1,718 | 860 | 2.00 | 1,096.0 | 1,500 | 0.73 | 0.64 |
+| margins | dc 47 | 47 | 200 | 0.23 | 14.0 | 60 | 0.23 | 0.30 |
+| delay and slew | tran 1,715 | 1,715 | 1,600 | 1.07 | 321.9 | 800 | 0.40 | 0.19 |
+| constraints and pulse widths | cons 10,378, clocked 51 | 10,429 | 5,900 | 1.77 | 3,190.7 | 2,950 | 1.08 | 0.31 |
+| capacitance and leakage | state 352, cap 88, leak 104 | 544 | 240 | 2.27 | 72.1 | 170 | 0.42 | 0.13 |
+| second start | second 3,211 | 3,211 | 2,950 | 1.09 | 1,354.3 | 1,475 | 0.92 | 0.42 |
+| whole constraint proof | bracket 1,795, search 127 | 1,922 | 860 | 2.23 | 1,017.6 | 1,500 | 0.68 | 0.53 |
 
 ## tt_0p70v_25c
 
 | budget row | steps | runs | budget | ratio | core-seconds | budget | ratio | core-seconds a run |
 |---|---|---|---|---|---|---|---|---|
-| margins | dc 47 | 47 | 200 | 0.23 | 105.1 | 60 | 1.75 | 2.24 |
-| delay and slew | tran 1,715 | 1,715 | 1,600 | 1.07 | 465.0 | 800 | 0.58 | 0.27 |
-| constraints and pulse widths | cons 9,284, clocked 51 | 9,335 | 5,900 | 1.58 | 3,690.8 | 2,950 | 1.25 | 0.40 |
-| capacitance and leakage | state 352, cap 88, leak 104 | 544 | 240 | 2.27 | 114.3 | 170 | 0.67 | 0.21 |
-| second start | second 3,505 | 3,505 | 2,950 | 1.19 | 1,862.7 | 1,475 | 1.26 | 0.53 |
-| whole constraint proof | bracket 1,623, search 115 | 1,738 | 860 | 2.02 | 1,121.9 | 1,500 | 0.75 | 0.65 |
+| margins | dc 47 | 47 | 200 | 0.23 | 80.3 | 60 | 1.34 | 1.71 |
+| delay and slew | tran 1,716 | 1,716 | 1,600 | 1.07 | 357.6 | 800 | 0.45 | 0.21 |
+| constraints and pulse widths | cons 10,573, clocked 51 | 10,624 | 5,900 | 1.80 | 3,231.9 | 2,950 | 1.10 | 0.30 |
+| capacitance and leakage | state 352, cap 88, leak 104 | 544 | 240 | 2.27 | 90.7 | 170 | 0.53 | 0.17 |
+| second start | second 4,041 | 4,041 | 2,950 | 1.37 | 1,716.2 | 1,475 | 1.16 | 0.42 |
+| whole constraint proof | bracket 1,799, search 143 | 1,942 | 860 | 2.26 | 1,060.8 | 1,500 | 0.71 | 0.55 |
 
 ## Over budget
 
-At tt_0p55v_25c, margins is over budget: 98 core-seconds against 60 (63% over).
+At tt_0p55v_25c, margins is over budget: 71 core-seconds against 60 (18% over).
 At tt_0p55v_25c, delay and slew is over budget: 1,715 runs against 1,600 (7% over).
-At tt_0p55v_25c, constraints and pulse widths is over budget: 11,778 runs against 5,900 (100% over) and 4,985 core-seconds against 2,950 (69% over).
+At tt_0p55v_25c, constraints and pulse widths is over budget: 13,459 runs against 5,900 (128% over) and 4,580 core-seconds against 2,950 (55% over).
 At tt_0p55v_25c, capacitance and leakage is over budget: 544 runs against 240 (127% over).
-At tt_0p55v_25c, second start is over budget: 4,351 runs against 2,950 (47% over) and 2,086 core-seconds against 1,475 (41% over).
-At tt_0p55v_25c, whole constraint proof is over budget: 1,754 runs against 860 (104% over).
+At tt_0p55v_25c, second start is over budget: 5,048 runs against 2,950 (71% over) and 2,068 core-seconds against 1,475 (40% over).
+At tt_0p55v_25c, whole constraint proof is over budget: 1,962 runs against 860 (128% over).
 At tt_0p70v_125c, delay and slew is over budget: 1,715 runs against 1,600 (7% over).
-At tt_0p70v_125c, constraints and pulse widths is over budget: 9,154 runs against 5,900 (55% over) and 3,665 core-seconds against 2,950 (24% over).
+At tt_0p70v_125c, constraints and pulse widths is over budget: 10,429 runs against 5,900 (77% over) and 3,191 core-seconds against 2,950 (8% over).
 At tt_0p70v_125c, capacitance and leakage is over budget: 544 runs against 240 (127% over).
-At tt_0p70v_125c, second start is over budget: 1,539 core-seconds against 1,475 (4% over).
-At tt_0p70v_125c, whole constraint proof is over budget: 1,718 runs against 860 (100% over).
-At tt_0p70v_25c, margins is over budget: 105 core-seconds against 60 (75% over).
-At tt_0p70v_25c, delay and slew is over budget: 1,715 runs against 1,600 (7% over).
-At tt_0p70v_25c, constraints and pulse widths is over budget: 9,335 runs against 5,900 (58% over) and 3,691 core-seconds against 2,950 (25% over).
+At tt_0p70v_125c, second start is over budget: 3,211 runs against 2,950 (9% over).
+At tt_0p70v_125c, whole constraint proof is over budget: 1,922 runs against 860 (123% over).
+At tt_0p70v_25c, margins is over budget: 80 core-seconds against 60 (34% over).
+At tt_0p70v_25c, delay and slew is over budget: 1,716 runs against 1,600 (7% over).
+At tt_0p70v_25c, constraints and pulse widths is over budget: 10,624 runs against 5,900 (80% over) and 3,232 core-seconds against 2,950 (10% over).
 At tt_0p70v_25c, capacitance and leakage is over budget: 544 runs against 240 (127% over).
-At tt_0p70v_25c, second start is over budget: 3,505 runs against 2,950 (19% over) and 1,863 core-seconds against 1,475 (26% over).
-At tt_0p70v_25c, whole constraint proof is over budget: 1,738 runs against 860 (102% over).
+At tt_0p70v_25c, second start is over budget: 4,041 runs against 2,950 (37% over) and 1,716 core-seconds against 1,475 (16% over).
+At tt_0p70v_25c, whole constraint proof is over budget: 1,942 runs against 860 (126% over).
 
 ## Why
 
 Delay and slew: the arcs with several side states (ICGx1 CLK to GCLK in three and four states, SDFLx1 CLK to QN in four, DFFASRHQNx1's set and clear in four) run every grid point once per state, where the plan counted one state per edge.
-Constraints and pulse widths: a search takes about 10 runs where the plan counts 5, because each bracket around the neighbour's value is bisected down to 0.5 ps from 8 ps or more and every point runs once at its far offset; the secant steps and predicted starts of the search rules are not built yet. Where the constraint proof asked for more index points, a table holds 16 to 36 points where the plan counted 9. The clocked settling runs, one for each state that a delay, slew or constraint run starts from, are counted here as well.
-Capacitance and leakage: leakage takes two runs for each whole reachable state, a 1 ns settling run and the operating point started from it, and the reachable-state runs that every step starts from are counted here.
-Second start: every constraint search runs a second time from the operating-point start, 913 searches a corner where the plan counted 1,180 at about 2.5 runs: a search ends in two runs (its far offset and the clocked start's value) where the clocked start sets the entry, 532 to 677 of them a corner, and bisects from the clocked value plus the bound where the DC start is higher, so 3.1 to 4.7 runs a search on the mean and 2,843 to 4,318 runs a corner on 2026-12-22.
-Whole constraint proof: the whole proof brackets every point from both starts: a far run and a run above the value from each start in each side state, and the runs below until one pair of side state and start fails, where the plan counted 216 points at 4 runs. It also searches the 6 or 7 points of [[proof.searched]] at the corner in every side state from both starts. On 2026-12-22 that came to about 1,580 bracket runs and 99 to 121 search runs a corner.
-Margins: over in core-seconds alone, for which the configuration gives no reason; core-seconds depend on the host, and these runs took 1.58 core-seconds each on the mean.
+Constraints and pulse widths: a search from the clocked start takes 9.9 to 12.8 runs (1,051 searches a corner on 2026-12-22) where the plan counts 5, because each bracket around the neighbour's value is bisected down to 0.5 ps from 8 ps or more and every point runs once at its far offset; the secant steps and predicted starts of the search rules are not built yet. Where the constraint proof asked for more index points, a table holds 16 to 36 points where the plan counted 9. The clocked settling runs, one for each state that a delay, slew or constraint run starts from, are counted here as well.
+Capacitance and leakage: leakage takes two runs for each whole reachable state, a 1 ns settling run and the operating point started from it, and the reachable-state runs that every step starts from are counted here, twice in a run that publishes: once for the steps and once, from the cache, for the whole proof.
+Second start: every constraint search runs a second time from the operating-point start, 1,051 searches a corner where the plan counted 1,180 at about 2.5 runs: a search ends in two runs (its far offset and the clocked start's value) where the clocked start sets the entry, 614 to 786 of them a corner, and bisects from the clocked value plus the bound where the DC start is higher, so 3.1 to 4.8 runs a search on the mean and 3,211 to 5,048 runs a corner on 2026-12-22.
+Whole constraint proof: the whole proof brackets every point from both starts: a far run and a run above the value from each start in each side state, and the runs below until one pair of side state and start fails, where the plan counted 216 points at 4 runs. It also searches the 6 or 7 points of [[proof.searched]] at the corner in every side state from both starts. On 2026-12-22 that came to 265 or 266 points and 1,795 to 1,811 bracket runs and 127 to 151 search runs a corner.
+Margins: over in core-seconds alone, for which the configuration gives no reason; core-seconds depend on the host, and these runs took 1.17 core-seconds each on the mean.

@@ -2,7 +2,7 @@
 
 # Constraint proof at tt_0p55v_25c
 
-Every constraint table of `margin_atlas_rvt_tt_0p55v_25c.lib` was bracketed at the middle of each diagonal interval in both axes at once and at its two off-diagonal corner cells (a pulse width at the middle of each interval). The cell must work at the interpolated value plus the bound (5% or 2 ps, whichever is larger) in every side state from both starts (a clock sequence in the deck, and the operating point with only the storage nodes forced) and fail at the value less the bound in at least one side state from at least one start; a pulse-width point whose lower trial falls under half its ramp is checked above alone. The points of `[[proof.searched]]` were also searched to 0.5 ps from the table value from both starts. The proof took 1,754 ngspice runs of 1,274.4 core-seconds (1,731 of them from the cache, counted at the cost of the run that made them).
+Every constraint table of `margin_atlas_rvt_tt_0p55v_25c.lib` was bracketed at the middle of each diagonal interval in both axes at once and at its two off-diagonal corner cells (a pulse width at the middle of each interval). The cell must work at the interpolated value plus the bound (5% or 2 ps, whichever is larger) in every side state from both starts (a clock sequence in the deck, and the operating point with only the storage nodes forced) and fail at the value less the bound in at least one side state from at least one start; a pulse-width point whose lower trial falls under half its ramp is checked above alone. The points of `[[proof.searched]]` were also searched to 0.5 ps from the table value from both starts. The proof took 1,962 ngspice runs of 1,194.8 core-seconds (29 of them from the cache, counted at the cost of the run that made them).
 
 | cell | timing_type | pin | related_pin | edge | digest | points | broken | searched | worst ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -33,18 +33,18 @@ Every constraint table of `margin_atlas_rvt_tt_0p55v_25c.lib` was bracketed at t
 | ICGx1_ASAP7_75t_R | hold_rising | SE | CLK | fall | 90f3a84f2581aad8 | 6 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | min_pulse_width | CLK | CLK | rise | 42291ee0cdba7f11 | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | min_pulse_width | CLK | CLK | fall | a7342c3b6bcec9c4 | 5 | 0 | 0 | - |
-| SDFLx1_ASAP7_75t_R | setup_falling | D | CLK | rise | a9259fcae72c047d | 6 | 0 | 1 | 0.375 |
+| SDFLx1_ASAP7_75t_R | setup_falling | D | CLK | rise | 87001efbdf894112 | 6 | 0 | 1 | 0.375 |
 | SDFLx1_ASAP7_75t_R | setup_falling | D | CLK | fall | b27f12346939ee2b | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | D | CLK | rise | 95f7191adab84165 | 5 | 0 | 0 | - |
-| SDFLx1_ASAP7_75t_R | hold_falling | D | CLK | fall | 7d5ff4a79e010a27 | 5 | 0 | 0 | - |
+| SDFLx1_ASAP7_75t_R | hold_falling | D | CLK | fall | dc9e97cc50dc6fa7 | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | setup_falling | SE | CLK | rise | 97dc699067c6c140 | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | setup_falling | SE | CLK | fall | 565415c831ce106d | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SE | CLK | rise | 3c145844e7ff7faa | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SE | CLK | fall | 5bc9ea8c9613f217 | 5 | 0 | 0 | - |
-| SDFLx1_ASAP7_75t_R | setup_falling | SI | CLK | rise | 5356603d104a4123 | 5 | 0 | 0 | - |
+| SDFLx1_ASAP7_75t_R | setup_falling | SI | CLK | rise | c03a0c1a72262182 | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | setup_falling | SI | CLK | fall | 1b87dd17fe351190 | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SI | CLK | rise | 5fee708836698314 | 5 | 0 | 0 | - |
-| SDFLx1_ASAP7_75t_R | hold_falling | SI | CLK | fall | 04458bf789bb8a35 | 5 | 0 | 0 | - |
+| SDFLx1_ASAP7_75t_R | hold_falling | SI | CLK | fall | 4723e515fac5ad89 | 5 | 0 | 0 | - |
 | DFFASRHQNx1_ASAP7_75t_R | min_pulse_width | CLK | CLK | rise | 468efe0b9226fb3a | 6 | 0 | 0 | - |
 | DFFASRHQNx1_ASAP7_75t_R | min_pulse_width | CLK | CLK | fall | d9df5e40e0e9c70a | 6 | 0 | 0 | - |
 | DFFASRHQNx1_ASAP7_75t_R | setup_rising | D | CLK | rise | f39fe1350f2dbd7d | 5 | 0 | 0 | - |
@@ -67,7 +67,7 @@ Every constraint table of `margin_atlas_rvt_tt_0p55v_25c.lib` was bracketed at t
 | DHLx1_ASAP7_75t_R | setup_falling | D | rise | 22.5 / 240 | -55.62 | -56.32 | -55.97 | -55.97 | 2.78 | 0.125 | held |
 | DLLx1_ASAP7_75t_R | hold_rising | D | rise | 240 / 22.5 | -70.19 | -70.19 | -71.95 | -70.19 | 3.51 | 0.000 | held |
 | ICGx1_ASAP7_75t_R | hold_rising | ENA | rise | 22.5 / 240 | -119.97 | -122.60 | -121.47 | -121.47 | 6.00 | 0.250 | held |
-| SDFLx1_ASAP7_75t_R | setup_falling | D | rise | 22.5 / 240 | -74.62 | -76.49 | -76.02 | -76.02 | 3.73 | 0.375 | held |
+| SDFLx1_ASAP7_75t_R | setup_falling | D | rise | 22.5 / 240 | -72.44 | -74.25 | -73.79 | -73.79 | 3.62 | 0.375 | held |
 | DFFASRHQNx1_ASAP7_75t_R | setup_rising | D | fall | 240 / 240 | -9.15 | -9.65 | -14.54 | -9.65 | 2.00 | 0.250 | held |
 
 ## Start histories
@@ -103,7 +103,7 @@ Each entry is the greater of the searches from the clocked start and from the op
 | ICGx1_ASAP7_75t_R | hold_rising | SE | fall | 25 | 25 | 0 | - | - |
 | SDFLx1_ASAP7_75t_R | min_pulse_width | CLK | rise | 6 | 5 | 1 | 0.38 | - |
 | SDFLx1_ASAP7_75t_R | min_pulse_width | CLK | fall | 6 | 6 | 0 | - | - |
-| SDFLx1_ASAP7_75t_R | setup_falling | D | rise | 16 | 14 | 2 | 0.32 | - |
+| SDFLx1_ASAP7_75t_R | setup_falling | D | rise | 16 | 6 | 10 | 0.63 | - |
 | SDFLx1_ASAP7_75t_R | setup_falling | D | fall | 16 | 0 | 16 | 14.36 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | D | rise | 16 | 16 | 0 | - | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | D | fall | 16 | 16 | 0 | - | - |
@@ -111,7 +111,7 @@ Each entry is the greater of the searches from the clocked start and from the op
 | SDFLx1_ASAP7_75t_R | setup_falling | SE | fall | 16 | 0 | 16 | 8.14 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SE | rise | 16 | 16 | 0 | - | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SE | fall | 16 | 16 | 0 | - | - |
-| SDFLx1_ASAP7_75t_R | setup_falling | SI | rise | 16 | 14 | 2 | 0.31 | - |
+| SDFLx1_ASAP7_75t_R | setup_falling | SI | rise | 16 | 5 | 11 | 0.70 | - |
 | SDFLx1_ASAP7_75t_R | setup_falling | SI | fall | 16 | 0 | 16 | 8.28 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SI | rise | 16 | 16 | 0 | - | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SI | fall | 16 | 16 | 0 | - | - |

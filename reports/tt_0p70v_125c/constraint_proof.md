@@ -2,7 +2,7 @@
 
 # Constraint proof at tt_0p70v_125c
 
-Every constraint table of `margin_atlas_rvt_tt_0p70v_125c.lib` was bracketed at the middle of each diagonal interval in both axes at once and at its two off-diagonal corner cells (a pulse width at the middle of each interval). The cell must work at the interpolated value plus the bound (5% or 2 ps, whichever is larger) in every side state from both starts (a clock sequence in the deck, and the operating point with only the storage nodes forced) and fail at the value less the bound in at least one side state from at least one start; a pulse-width point whose lower trial falls under half its ramp is checked above alone. The points of `[[proof.searched]]` were also searched to 0.5 ps from the table value from both starts. The proof took 1,718 ngspice runs of 1,096.0 core-seconds (1,681 of them from the cache, counted at the cost of the run that made them).
+Every constraint table of `margin_atlas_rvt_tt_0p70v_125c.lib` was bracketed at the middle of each diagonal interval in both axes at once and at its two off-diagonal corner cells (a pulse width at the middle of each interval). The cell must work at the interpolated value plus the bound (5% or 2 ps, whichever is larger) in every side state from both starts (a clock sequence in the deck, and the operating point with only the storage nodes forced) and fail at the value less the bound in at least one side state from at least one start; a pulse-width point whose lower trial falls under half its ramp is checked above alone. The points of `[[proof.searched]]` were also searched to 0.5 ps from the table value from both starts. The proof took 1,922 ngspice runs of 1,017.6 core-seconds (29 of them from the cache, counted at the cost of the run that made them).
 
 | cell | timing_type | pin | related_pin | edge | digest | points | broken | searched | worst ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -33,18 +33,18 @@ Every constraint table of `margin_atlas_rvt_tt_0p70v_125c.lib` was bracketed at 
 | ICGx1_ASAP7_75t_R | hold_rising | SE | CLK | fall | fecd2a2f2815de26 | 6 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | min_pulse_width | CLK | CLK | rise | ebdbef6c1b45e25d | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | min_pulse_width | CLK | CLK | fall | c26ef5dd2ab80462 | 5 | 0 | 0 | - |
-| SDFLx1_ASAP7_75t_R | setup_falling | D | CLK | rise | d7dd7fd8d638fe66 | 6 | 0 | 1 | 0.500 |
+| SDFLx1_ASAP7_75t_R | setup_falling | D | CLK | rise | fb406d8d8b434c03 | 6 | 0 | 1 | 0.250 |
 | SDFLx1_ASAP7_75t_R | setup_falling | D | CLK | fall | f3f8eed6bff7647e | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | D | CLK | rise | 902107a9bdd5c76e | 5 | 0 | 0 | - |
-| SDFLx1_ASAP7_75t_R | hold_falling | D | CLK | fall | 45d24f90579bdce2 | 5 | 0 | 0 | - |
+| SDFLx1_ASAP7_75t_R | hold_falling | D | CLK | fall | 697a666214ee51d0 | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | setup_falling | SE | CLK | rise | 9cbd373596076452 | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | setup_falling | SE | CLK | fall | 0f742e9dd8df625d | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SE | CLK | rise | 2fa8df3c759b0d16 | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SE | CLK | fall | f14b5e4b6a02fe1e | 5 | 0 | 0 | - |
-| SDFLx1_ASAP7_75t_R | setup_falling | SI | CLK | rise | e394c38e686eb16f | 5 | 0 | 0 | - |
+| SDFLx1_ASAP7_75t_R | setup_falling | SI | CLK | rise | f135001420c82937 | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | setup_falling | SI | CLK | fall | 74fda1c83f0a690f | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SI | CLK | rise | d891c9430ed4b66e | 5 | 0 | 0 | - |
-| SDFLx1_ASAP7_75t_R | hold_falling | SI | CLK | fall | 068ec5495531d265 | 5 | 0 | 0 | - |
+| SDFLx1_ASAP7_75t_R | hold_falling | SI | CLK | fall | bad8cc8989a79337 | 5 | 0 | 0 | - |
 | DFFASRHQNx1_ASAP7_75t_R | min_pulse_width | CLK | CLK | rise | 9bef2617defe8b71 | 6 | 0 | 0 | - |
 | DFFASRHQNx1_ASAP7_75t_R | min_pulse_width | CLK | CLK | fall | 259fb453b250afae | 6 | 0 | 0 | - |
 | DFFASRHQNx1_ASAP7_75t_R | setup_rising | D | CLK | rise | 28d4038206ae87cb | 5 | 0 | 0 | - |
@@ -66,7 +66,7 @@ Every constraint table of `margin_atlas_rvt_tt_0p70v_125c.lib` was bracketed at 
 | DHLx1_ASAP7_75t_R | setup_falling | D | rise | 22.5 / 240 | -30.16 | -30.16 | -30.16 | -30.16 | 2.00 | 0.000 | held |
 | DLLx1_ASAP7_75t_R | hold_rising | D | rise | 240 / 22.5 | -31.81 | -31.31 | -31.31 | -31.31 | 2.00 | 0.250 | held |
 | ICGx1_ASAP7_75t_R | hold_rising | ENA | rise | 22.5 / 240 | -69.62 | -73.59 | -71.36 | -71.36 | 3.48 | 0.500 | held |
-| SDFLx1_ASAP7_75t_R | setup_falling | D | rise | 22.5 / 240 | -35.13 | -36.13 | -36.13 | -36.13 | 2.00 | 0.500 | held |
+| SDFLx1_ASAP7_75t_R | setup_falling | D | rise | 22.5 / 240 | -33.74 | -34.24 | -34.24 | -34.24 | 2.00 | 0.250 | held |
 | DFFASRHQNx1_ASAP7_75t_R | setup_rising | D | fall | 240 / 240 | -11.69 | -12.19 | -17.42 | -12.19 | 2.00 | 0.250 | held |
 
 ## Start histories

@@ -2,7 +2,7 @@
 
 # Constraint proof at tt_0p70v_25c
 
-Every constraint table of `margin_atlas_rvt_tt_0p70v_25c.lib` was bracketed at the middle of each diagonal interval in both axes at once and at its two off-diagonal corner cells (a pulse width at the middle of each interval). The cell must work at the interpolated value plus the bound (5% or 2 ps, whichever is larger) in every side state from both starts (a clock sequence in the deck, and the operating point with only the storage nodes forced) and fail at the value less the bound in at least one side state from at least one start; a pulse-width point whose lower trial falls under half its ramp is checked above alone. The points of `[[proof.searched]]` were also searched to 0.5 ps from the table value from both starts. The proof took 1,738 ngspice runs of 1,121.9 core-seconds (1,738 of them from the cache, counted at the cost of the run that made them).
+Every constraint table of `margin_atlas_rvt_tt_0p70v_25c.lib` was bracketed at the middle of each diagonal interval in both axes at once and at its two off-diagonal corner cells (a pulse width at the middle of each interval). The cell must work at the interpolated value plus the bound (5% or 2 ps, whichever is larger) in every side state from both starts (a clock sequence in the deck, and the operating point with only the storage nodes forced) and fail at the value less the bound in at least one side state from at least one start; a pulse-width point whose lower trial falls under half its ramp is checked above alone. The points of `[[proof.searched]]` were also searched to 0.5 ps from the table value from both starts. The proof took 1,942 ngspice runs of 1,060.8 core-seconds (29 of them from the cache, counted at the cost of the run that made them).
 
 | cell | timing_type | pin | related_pin | edge | digest | points | broken | searched | worst ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -33,18 +33,18 @@ Every constraint table of `margin_atlas_rvt_tt_0p70v_25c.lib` was bracketed at t
 | ICGx1_ASAP7_75t_R | hold_rising | SE | CLK | fall | 9c5a069be3e8a8d4 | 6 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | min_pulse_width | CLK | CLK | rise | 7fc6a2bbcbe2734b | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | min_pulse_width | CLK | CLK | fall | b5195df79693d517 | 5 | 0 | 0 | - |
-| SDFLx1_ASAP7_75t_R | setup_falling | D | CLK | rise | e073a458965346c7 | 6 | 0 | 1 | 0.375 |
+| SDFLx1_ASAP7_75t_R | setup_falling | D | CLK | rise | 80e1ece925049b37 | 6 | 0 | 1 | 0.500 |
 | SDFLx1_ASAP7_75t_R | setup_falling | D | CLK | fall | aeaf9097210955bd | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | D | CLK | rise | dbb24c12b739e9cf | 5 | 0 | 0 | - |
-| SDFLx1_ASAP7_75t_R | hold_falling | D | CLK | fall | 08cf217a21d6409c | 5 | 0 | 0 | - |
+| SDFLx1_ASAP7_75t_R | hold_falling | D | CLK | fall | f24f24c867de8e4f | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | setup_falling | SE | CLK | rise | a5592bf74334ebb3 | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | setup_falling | SE | CLK | fall | e21b9ceacfa43234 | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SE | CLK | rise | de2bde3f878efbdf | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SE | CLK | fall | eab38faad3ce25fd | 5 | 0 | 0 | - |
-| SDFLx1_ASAP7_75t_R | setup_falling | SI | CLK | rise | 7af240c94c4d9abd | 5 | 0 | 0 | - |
+| SDFLx1_ASAP7_75t_R | setup_falling | SI | CLK | rise | 936852b9497822a2 | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | setup_falling | SI | CLK | fall | 97456ea1318b09fe | 5 | 0 | 0 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SI | CLK | rise | 0c83c120e6349b1d | 5 | 0 | 0 | - |
-| SDFLx1_ASAP7_75t_R | hold_falling | SI | CLK | fall | 23213a045efb1745 | 5 | 0 | 0 | - |
+| SDFLx1_ASAP7_75t_R | hold_falling | SI | CLK | fall | 49cd510acd64900a | 5 | 0 | 0 | - |
 | DFFASRHQNx1_ASAP7_75t_R | min_pulse_width | CLK | CLK | rise | 6c31e123744e793c | 6 | 0 | 0 | - |
 | DFFASRHQNx1_ASAP7_75t_R | min_pulse_width | CLK | CLK | fall | a93d6c67e42bb653 | 6 | 0 | 0 | - |
 | DFFASRHQNx1_ASAP7_75t_R | setup_rising | D | CLK | rise | 6a63c044b6922326 | 5 | 0 | 0 | - |
@@ -66,7 +66,7 @@ Every constraint table of `margin_atlas_rvt_tt_0p70v_25c.lib` was bracketed at t
 | DHLx1_ASAP7_75t_R | setup_falling | D | rise | 22.5 / 240 | -36.55 | -37.05 | -37.05 | -37.05 | 2.00 | 0.250 | held |
 | DLLx1_ASAP7_75t_R | hold_rising | D | rise | 240 / 22.5 | -35.58 | -35.58 | -36.08 | -35.58 | 2.00 | 0.000 | held |
 | ICGx1_ASAP7_75t_R | hold_rising | ENA | rise | 22.5 / 240 | -78.14 | -80.58 | -79.61 | -79.61 | 3.91 | 0.375 | held |
-| SDFLx1_ASAP7_75t_R | setup_falling | D | rise | 22.5 / 240 | -44.58 | -45.42 | -45.42 | -45.42 | 2.23 | 0.375 | held |
+| SDFLx1_ASAP7_75t_R | setup_falling | D | rise | 22.5 / 240 | -42.93 | -44.00 | -44.00 | -44.00 | 2.15 | 0.500 | held |
 | DFFASRHQNx1_ASAP7_75t_R | setup_rising | D | fall | 240 / 240 | -8.74 | -9.24 | -12.98 | -9.24 | 2.00 | 0.250 | held |
 | DFFASRHQNx1_ASAP7_75t_R | setup_rising | D | fall | 248.67 / 212.32 | -4.24 | -4.24 | -8.41 | -4.24 | 2.00 | 0.000 | held |
 
@@ -103,7 +103,7 @@ Each entry is the greater of the searches from the clocked start and from the op
 | ICGx1_ASAP7_75t_R | hold_rising | SE | fall | 25 | 25 | 0 | - | - |
 | SDFLx1_ASAP7_75t_R | min_pulse_width | CLK | rise | 6 | 6 | 0 | - | - |
 | SDFLx1_ASAP7_75t_R | min_pulse_width | CLK | fall | 6 | 5 | 1 | 0.39 | - |
-| SDFLx1_ASAP7_75t_R | setup_falling | D | rise | 16 | 16 | 0 | - | - |
+| SDFLx1_ASAP7_75t_R | setup_falling | D | rise | 16 | 13 | 3 | 0.50 | - |
 | SDFLx1_ASAP7_75t_R | setup_falling | D | fall | 16 | 0 | 16 | 6.13 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | D | rise | 16 | 16 | 0 | - | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | D | fall | 16 | 16 | 0 | - | - |
@@ -111,7 +111,7 @@ Each entry is the greater of the searches from the clocked start and from the op
 | SDFLx1_ASAP7_75t_R | setup_falling | SE | fall | 16 | 0 | 16 | 3.47 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SE | rise | 16 | 16 | 0 | - | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SE | fall | 16 | 16 | 0 | - | - |
-| SDFLx1_ASAP7_75t_R | setup_falling | SI | rise | 16 | 15 | 1 | 0.32 | - |
+| SDFLx1_ASAP7_75t_R | setup_falling | SI | rise | 16 | 15 | 1 | 0.31 | - |
 | SDFLx1_ASAP7_75t_R | setup_falling | SI | fall | 16 | 0 | 16 | 3.47 | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SI | rise | 16 | 16 | 0 | - | - |
 | SDFLx1_ASAP7_75t_R | hold_falling | SI | fall | 16 | 16 | 0 | - | - |

@@ -2,7 +2,7 @@
 
 # Margin proof at tt_0p70v_25c
 
-Every kept transfer curve of every pin was run again as a DC sweep whose unity-slope points ngspice's own `meas` finds on the absolute slope. The pin's VIL and VOH are the least and its VIH and VOL the greatest over its curves, and the ratio is the worst error of `margin_atlas_rvt_tt_0p70v_25c.lib` and of the result table against them, over 5% or 10 mV. The proof ran 49 ngspice runs, 83.2 core-seconds.
+Every kept transfer curve of every pin was run again as a DC sweep whose unity-slope points ngspice's own `meas` finds on the absolute slope. The pin's VIL and VOH are the least and its VIH and VOL the greatest over its curves, and the ratio is the worst error of `margin_atlas_rvt_tt_0p70v_25c.lib` and of the result table against them, over 5% or 10 mV. The proof ran 49 ngspice runs, 71.6 core-seconds.
 
 | cell | pin | digest | curves | vil | vih | vol | voh | ratio |
 |---|---|---|---|---|---|---|---|---|
