@@ -201,7 +201,13 @@ CI sample comes to 8.1 minutes on two cores against the 7 the design's CI table 
 second start of every constraint search added 685 runs to its 2,588, and our margin and
 constraint benches to 4.1 against 6 (1,292 constraint-proof runs at 0.36 core-seconds,
 both starts at every bracket and search and SDFLx1's D and SI points with the unselected
-mux input at both levels, and 53 margin-proof curves at 0.47).
+mux input at both levels, and 53 margin-proof curves at 0.47). The core-seconds a run are those of the
+clean-clone CI of e6a8333. The clean-clone CI of 32c3051 (2026-12-22, two cores by
+`taskset`, an empty HOME, no other run of ours on the machine) took 20 minutes: unit
+tests 2.5, the CI sample 7.0 (0.245 core-seconds a run) and signoff 9.8, within which
+`arcs` took 6.0, `spec` 5.8 and `faults` 3.8 side by side, ending in SIGNOFF PASS. The
+CI of 9e28fcd on the same counts had taken 8.3 minutes for the sample, so the sample
+stays on the list at the higher cost until it is made cheaper.
 
 ## Known limits
 
