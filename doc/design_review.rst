@@ -219,10 +219,14 @@ Cases of the second review
      - The Thevenin model has no input-slew dependence. ICGx1 CLK to GCLK, ENA = 1,
        0.72 fF: from CLK 50% to GCLK 10% takes 9.2, 16.0 and 31.2 ps for input
        transitions of 5, 40 and 320 ps (GCLK 10-90% 10.1 to 15.4 ps).
-     - held; not built yet
+     - held; built
      - Fit edge start and edge time over input transitions and replay at unseen
        transitions and loads.
-     - ``review:thevenin_slew`` on ``signoff/pending``
+     - The fit runs at 5, 40, 160 and 320 ps and the replay at 20 and 240 ps
+       (``margin_atlas.verify thevenin``, one bench per cell at each corner). In the
+       library run of 2026-12-22 ICGx1's CLK to GCLK rise at tt_0p70v_25c has an edge
+       start of 8.5, 9.1, 17.3 and 22.5 ps and an edge time of 1.3, 19.1, 25.7 and
+       33.9 ps at those transitions, and its replay's worst ratio is 0.33.
    * - S4
      - A hyperbola in width alone cannot describe ICGx1's CLK immunity. With ENA
        latched at 1, a 40 ps CLK glitch fails at 0.391 V with 0.72 fF and not at
@@ -236,6 +240,47 @@ The probes ran with the project's solver options and 1 ps steps. Stored values w
 by ``.ic`` on the storage nodes. For S1 a clean clock sequence gave an immunity height
 6 mV higher (0.6029 V), because the master's floating stack nodes hold different charge
 depending on how the state was reached.
+
+Findings of the Thevenin driver and the secant search
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - case and what was run
+     - status
+     - rule or fix
+     - covered by
+   * - T1
+     - The linear move of E_O and R_O between two segments does not follow the netlist
+       between the fitted loads on the flops' CLK edges. In the library run of
+       2026-12-22 the replay kept 11, 10 and 8 of 18 edges at tt_0p70v_25c, tt_0p55v_25c
+       and tt_0p70v_125c; the worst miss was DFFHQNx2 CLK to QN fall into the RC load at
+       tt_0p70v_25c, 4.91 times its bound (slew 57.7 ps against 76.5 ps). A larger own
+       capacitance or the 30% and 70% crossings in the fit did not bring it under.
+     - open
+     - An edge that misses is left out of the model file and listed with its ratio; the
+       bound is not eased.
+     - the ``miss:thevenin:`` rows on ``signoff/pending``; ``doc/method.rst``, Piecewise
+       Thevenin driver
+   * - T2
+     - Five held low levels at tt_0p70v_125c miss the 10 mV bound by 0.1 to 0.7 mV under
+       10 kohm to the supply, where three segments cut the knee of the low curve.
+     - open
+     - Their ``steady_state_resistance_low`` and ``_below_low`` are left out of that
+       corner's Liberty and listed.
+     - the ``miss:thevenin:`` rows named ``PIN-held-0``
+   * - T3
+     - The secant step is held inside the window from which bisection's count still
+       closes the bracket. A first bracket of a power of two times the resolution (16 ps
+       against 0.5 ps) leaves no window but the middle, so the search is a bisection
+       there.
+     - open
+     - The guard stays, so a search never takes more runs than bisection.
+     - ``test_on_a_smooth_curve_the_secant_step_takes_fewer_runs_than_bisection[8.0]``,
+       a listed miss (``miss:test:secant_power_of_two_bracket``)
 
 Repairs of the job layer
 ------------------------

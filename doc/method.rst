@@ -394,12 +394,36 @@ at which the cell has long settled between the edges. An expected level (``QN=1`
 in a removal or the setup of a disabling ENA on ICGx1) passes when the output never
 crosses half the supply. The output carries 0.72 fF.
 
-The search is a bisection to 0.5 ps, and the value kept is the passing end of the last
-bracket, so the cell works at every table value. The first point of a table starts from
-a bracket of the far offset either way (0 for a pulse width), and each other point from
-its finished neighbour, with a bracket of 4 ps plus 15% of the step in transition either
-way, widened until it holds a pass and a fail. A fail above a pass is an error, as is a
-run that fails at the far offset. Every open search runs one probe per round, and the
+The search ends on a passing and a failing trial no more than 0.5 ps apart, and the value
+kept is the passing end, so the cell works at every table value. The first point of a
+table starts from a bracket of the far offset either way (0 for a pulse width), and each
+other point from its finished neighbour, with a bracket of 4 ps plus 15% of the step in
+transition either way. Where both ends of that bracket pass, the next trial steps down
+from it by its width, and each further step is twice the one before; where both fail,
+the trials step up the same way until one passes or the step reaches the far offset. A
+fail above a pass is an error, as is a run that fails at the far offset.
+
+Inside a bracket the next trial is a safeguarded secant step. A trial's distance from
+the failure point is ``d_far / (d - d_far) - 10``, with ``d`` its output delay and
+``d_far`` the far offset's: 0 at the push of 10%, positive where it passes, negative where a
+delay past the push failed it, and a straight line in the offset for a delay that grows
+as the inverse of the offset's distance from a limit. Only delays at least 2% past the
+far one are read, so that the distance is not the difference of two nearly equal
+delays. The step interpolates between the two ends of the bracket where both are
+measured, and extrapolates from the two least passing offsets where the failing end
+has no measure (a flop that captures the old value has no output edge). A trial within
+0.5 ps of an end is moved to 0.5 ps from it, so that an outcome on the expected side
+closes the bracket. The search halves instead where no line can be drawn (a held level
+gives no delay, as in a latch hold), where the line does not fall towards the failing
+end, or where it points outside the bracket. Each step is also held inside the window
+from which bisection's count of runs on the same bracket still closes it, so a search
+never takes more runs than bisection from its bracket; where that bracket is a power of
+two times the resolution the window is the middle alone, and the search is a bisection
+(``tests/test_constraints.py`` lists that case as a miss that it runs and expects to
+fail). On the CI sample (DFFHQNx2 and DHLx1 at tt_0p55v_25c, 182 clocked searches) the
+clocked start took 2,066 runs with the secant steps alone and 1,725 with the outward steps
+as well, against 2,243 by bisection, in our runs of 2026-12-22 into build folders of
+their own. Predicted starts from two finished neighbours are not built yet. Every open search runs one probe per round, and the
 rounds run all cells and corners together. A pin whose constraint has several
 sequences (SDFLx1's SE storing either level, and its D and SI with the unselected mux
 input at either level) takes the greatest value. Signoff's arcs check found the second
@@ -824,6 +848,120 @@ edge in the reduction, and ``clocked_start_only`` keeps the clocked start's valu
 the DFFHQNx2 bracket row must fail under each (for the second, its D setup rise at
 tt_0p55v_25c, which the DC start sets).
 
+Piecewise Thevenin driver
+-------------------------
+
+Each output pin is modelled as in Section 2.3.3 of "Signal Integrity and Radiated
+Emission of High-Speed Digital Systems" (``margin_atlas/thevenin.py``, step
+``thevenin``). For each level the pin can hold, the first reachable state with the pin at
+that level is set as in the state runs (inputs static, storage nodes by ``.ic``), and a
+source on the pin runs down to -0.2 times the supply, up to 1.2 times it over 4 ns and
+down again over 4 ns. The current into the pin is the mean of the upward and downward
+ramps at each of 141 voltages, so that the pin's capacitive current cancels, and half
+their difference over the ramp's rate is the pin's own capacitance (its median over 10%
+to 90% of the supply). A sweep whose storage nodes end on the other level is an error.
+
+Each curve is fitted by three continuous straight segments with free breakpoints (L1 to
+L3 for the low level, H1 to H3 for the high, in rising voltage), by SciPy's
+``least_squares`` on the two breakpoints from fixed start values (0.25 and 0.6 of the
+supply for the low level, 0.4 and 0.75 for the high), with the currents at the ends and
+breakpoints solved by linear least squares at each step. Each segment is the line
+``I_O = (V_O - E_O) / R_O``. A fit whose worst current error exceeds 5% of the curve's
+current range, whose breakpoints end out of order, or that has a segment that does not
+rise, is an error that names cell, pin, level and corner. On the kit's cells the worst
+error was 2.2% to 3.8% of the range in the library run of 2026-12-22.
+
+``steady_state_resistance_low`` is R_O of the segment that holds 0 V,
+``below_low`` that of the segment at -0.1 of the supply, ``high`` that of the segment
+that holds the supply and ``above_high`` that at 1.1 of it, written in kohm on every
+timing group of the pin. In this kit's curves the segment that holds a rail also holds
+the region beyond it, so each pair is equal.
+
+During an output edge E_O and R_O move linearly from one segment of the starting level
+to one of the final level over the edge time, which begins the edge start after the
+related pin's 50% crossing (Figure 2.13c of the reference). Before the edge the current
+follows the segment of the starting level's curve that holds the present voltage, and
+after it the final level's. Edge start and edge time are fitted at input transitions of
+5, 40, 160 and 320 ps to the transistor netlist's delay and slew at 0.72, 5.76 and
+46.08 fF (``[thevenin]`` in ``margin_atlas.toml``; these runs are points of the delay
+tables and run once with them), from the same clocked start as the delay tables. The
+figure fitted is the worst error of delay or slew over its bound (5% or 2 ps), which is
+what the replay judges. Each of the nine pairs of segments is fitted at each transition
+on a grid of eight edge starts by eight edge times; the three pairs whose worst ratio
+over the four transitions is least are refined by Nelder-Mead from their best grid
+points, and the pair that refines to the least worst ratio is kept. The model's waveform
+is integrated in Python by exact exponential steps towards each step's E_O with the time
+constant R_O C, a twentieth of the edge time or a tenth of the fastest time constant
+during the edge and a quarter of it after, and the pin's own capacitance stands beside
+each load. The fits run in a pool of worker processes.
+Between the fitted transitions edge start and edge time are linear in the input
+transition, and they are held beyond the ends (second review, case 3).
+
+The model file ``models/thevenin/<corner>/<cell>_<pin>.sp`` holds one subcircuit per arc
+edge, ``<cell>_<pin>_<related pin>_<rise|fall>``, with ports ``(<related pin> <pin> VDD
+VSS)`` and the parameter ``tin``, the related pin's 10-90% transition in seconds. A
+behavioural current source carries the current; a timer, a behavioural source charging
+a 1 fF capacitor at one volt a nanosecond from the moment the related pin crosses half
+the supply, gives the time since the crossing, and a capacitor stands for the pin's own
+capacitance. ngspice's ``ddt()`` in a behavioural source, tried first for the timer,
+stopped the transient with "Timestep too small" in our run of 2026-12-22. The
+subcircuit needs no transistor and no model card, so it runs in any ngspice deck with
+the corner's supply, for example::
+
+    .include "models/thevenin/tt_0p70v_25c/ICGx1_ASAP7_75t_R_GCLK.sp"
+    xgate CLK GCLK VDD VSS ICGx1_ASAP7_75t_R_GCLK_CLK_rise tin=40e-12
+
+The replay runs the model and the transistor netlist from the same start and input
+ramp, at input transitions of 20 ps and 240 ps (the last interval of the fitted axis),
+into 2 and 17 fF (between the fitted loads) and into 1 kohm with 11.52 fF at its far end,
+whose waveform is read there; and each held level under 10 kohm to the other rail. Delay
+and slew are held to 5% or 2 ps, a level to 10 mV. ``make library`` replays every edge
+and level before it publishes, and an edge or level over its bound is left out (the edge
+from the model file, the level's two resistances from the Liberty) and goes on
+``signoff/pending`` as ``miss:thevenin:CORNER/CELL/EDGE`` or ``.../PIN-held-LEVEL`` with
+its worst ratio; the corner's earlier rows give way to the run's. The report
+``reports/<corner>/thevenin.md`` gives the segments, the edge starts and edge times and
+every replay row.
+
+The library run of 2026-12-22 (``make library JOBS=6``, every run from the cache of the
+runs before it) kept these edges and levels:
+
+=============  ==============  ===============  =================  =======================
+corner         edges kept      levels kept      worst kept ratio   worst ratio of a miss
+=============  ==============  ===============  =================  =======================
+tt_0p70v_25c   11 of 18        12 of 12         0.93               4.91
+tt_0p55v_25c   10 of 18        12 of 12         0.93               3.96
+tt_0p70v_125c  8 of 18         7 of 12          0.96               4.64
+=============  ==============  ===============  =================  =======================
+
+The model misses most on the flops' CLK edges. There the fit itself stays just over its
+bound at the fitted loads (worst fit ratio 1.14 to 1.38 on DFFHQNx2's two CLK edges at
+tt_0p70v_25c), and between them the waveform's growth with load is not the netlist's: on
+DFFHQNx2 CLK to QN fall at tt_0p70v_25c and 20 ps the model's slew at 17 fF was 69.5 ps
+against the netlist's 79.9 ps, and into the RC load 57.7 ps against 76.5 ps. Two probes
+of ours on that cell on 2026-12-22, fitting the nine pairs at 20 ps to the delay tables'
+values at 0.72, 5.76 and 46.08 fF and judging the four grid loads between them, did not
+bring those loads under the bound: with the own capacitance at 1, 1.5, 2 and 3 times the
+measured 2.2 fF the worst of them stayed at 1.4 to 5.0 times it on one edge or the other, and holding the 30% and 70% crossings
+in the fit as well made the replay worse. The held levels that miss at tt_0p70v_125c do
+so by 0.1 to 0.7 mV past the 10 mV, where the three segments cut the knee of the low
+curve at the level that the 10 kohm load sets (about 0.14 V).
+
+In CI, ``python3 -m margin_atlas.verify thevenin CELL`` runs at each corner under signoff
+with its header and netlist. It replays every edge and level of the committed model
+files, and of the fresh sample's model files where the cell is a sample cell, and fails
+on an edge in a model file that the list names or an edge neither in it nor on the
+list. It also compares the committed Liberty's ``steady_state_resistance_high`` and
+``_low`` of the cell's first output pin with a second simulation, the small-signal
+resistance between two points 5 mV either side of the held level: each must lie within
+15% of its own level's and nearer to it than to the other level's, which catches a
+factor of 2 and, where the two levels differ by more than the 15%, a swap. On
+DFFHQNx2 at tt_0p70v_25c the written 1.097 and 1.392 kohm lay within 4.7% of the
+small-signal values in our run of the bench on 2026-12-22. The sample's model files are
+held against their committed copies by ``[[rebuilt]]``, and the planted fault
+``tests/faults/swap_thevenin_rise_fall.patch`` gives each edge the segment pair of the
+opposite edge in the model writer, which the fresh sample's DHLx1 replay must catch.
+
 Parts not built yet
 -------------------
 
@@ -846,13 +984,6 @@ Glitch immunity on open latches
    lower of the two at every point probed (0.70 V with 30 ps, 0.55 V with 30 and
    60 ps). The check stays because the trip point of the loop moves with corner and
    width, and the probes covered only these three points.
-
-Piecewise Thevenin driver
-   Edge start and edge time are fitted at several input transitions across the NLDM
-   range and enter the subcircuit as functions of the input transition, and the replay
-   runs at transitions the fit never saw as well as at unseen loads. On ICGx1 CLK to GCLK
-   at 0.72 fF the edge start (CLK 50% to GCLK 10%) moved from 9.2 ps to 31.2 ps between
-   5 ps and 320 ps input transitions.
 
 Hyperbolic noise curves
    A pin-level curve is fitted to the least height over all loads and bracketed at that

@@ -13,6 +13,7 @@ from pathlib import Path
 from margin_atlas import (AtlasError, Interrupted, Signalled, __version__, config, files, flow, jobs, kit as kitlib,
                           liberty, margins, misses, proofs, report, steprule, stop_text)
 from margin_atlas.jobs import ngspice_version
+from margin_atlas import thevenin
 
 # folders the publish step writes, which no build folder may hold or lie in
 PUBLISHED = ("liberty", "reports")
@@ -245,7 +246,7 @@ def run(project, args, command):
         contexts = flow.prepare(project, kit, corners_, cells, build)
         runner = flow.make_runner(kit, build, args.jobs, version=version, progress=jobs.Progress(),
                                   watchdog_minutes=args.watchdog, limit=limit)
-        results = flow.characterise(contexts, runner, steps, project.timing)
+        results = flow.characterise(contexts, runner, steps, project.timing, project.thevenin)
         flow.save_results(build, results, stamp)
         entries = flow.update_manifest(build, corners_, cells, steps, version)
         written = write_outputs(project, kit, build, corners_, publishing, lambda: runner, command)
@@ -311,7 +312,7 @@ def reduce(project, args, command):
             groups.setdefault((corner_name, tuple(sorted(chosen))), []).append(cell)
         for (corner_name, chosen), cells in sorted(groups.items()):
             contexts = flow.prepare(project, kit, [project.corner(corner_name)], sorted(cells), build)
-            results = flow.characterise(contexts, runner, list(chosen), project.timing)
+            results = flow.characterise(contexts, runner, list(chosen), project.timing, project.thevenin)
             flow.save_results(build, results, stamp)
         corners_ = [c for c in project.corners if any(e["corner"] == c.name for e in entries)]
         publishing = {}
@@ -346,6 +347,8 @@ def write_outputs(project, kit, build, corners, publishing, proof_runner=None, c
     """
     outputs = []
     areas = {}
+    # the Thevenin edges and held levels that missed their replay in this run, by corner
+    driver_left = {}
     for corner in corners:
         tables = [flow.load_results(build, corner.name, cell) for cell in project.cells]
         complete = [t for t in tables if t and all(step in t for step in flow.STEPS)]
@@ -357,19 +360,33 @@ def write_outputs(project, kit, build, corners, publishing, proof_runner=None, c
         if len(complete) == len(project.cells):
             render = (lambda extra, corner=corner, complete=complete:
                       library_text(project, kit, corner, complete, made_by(complete, flow.STEPS), project.library,
-                                   areas, extra))
+                                   areas, extra, driver_left.get(corner.name)))
             outputs.append([corner.name, "corner", library_path(project, corner.name), render(()), render])
+            # every edge in build/, where the replay of a publish reads them
+            models = thevenin.model_files(corner, complete, made_by(complete, ["thevenin"]))
+            for path in stale_models(build, Path("models") / "thevenin" / corner.name, models):
+                path.unlink()
+            for path, text in models:
+                outputs.append([corner.name, "model", path, text, None])
         if corner.name == project.sample["corner"]:
             sample = [t for t in complete if t["cell"] in project.sample["cells"]]
             if len(sample) == len(project.sample["cells"]):
                 render = (lambda extra, corner=corner, sample=sample:
                           library_text(project, kit, corner, sample, made_by(sample, flow.STEPS),
-                                       project.library + "_sample", areas, extra))
+                                       project.library + "_sample", areas, extra, driver_left.get(corner.name)))
                 outputs.append([corner.name, "sample", library_path(project, corner.name, sample=True), render(()),
                                 render])
+                models = thevenin.model_files(corner, sample, SAMPLE_MODELS,
+                                              driver_misses(project, corner, driver_left), sample=True)
+                for path in stale_models(build, Path("models") / "thevenin" / "sample" / corner.name, models):
+                    path.unlink()
+                for path, text in models:
+                    outputs.append([corner.name, "sample model", path, text, None])
 
     written = [files.write_atomic(build / path, text) for _, _, path, text, _ in outputs]
-    chosen = [path for corner_name, kind, path, _, _ in outputs if publishing.get(corner_name) in ("corner", kind)]
+    # model files are checked against the project's after the replay, which may leave edges out
+    chosen = [path for corner_name, kind, path, _, _ in outputs if publishing.get(corner_name) in ("corner", kind)
+              and kind not in ("model", "sample model")]
     wanted = [path for corner_name, kind in publishing.items() for path in published_files(project, corner_name, kind)]
     if sorted(wanted) != sorted(chosen):
         raise AtlasError(f"publishing: built {sorted(map(str, chosen))}, expected "
@@ -379,7 +396,8 @@ def write_outputs(project, kit, build, corners, publishing, proof_runner=None, c
 
     # whole proofs of the corners to publish, before anything is published
     runner = None
-    pending_rows, reports = [], []
+    pending_rows, reports, stale = [], [], []
+    replayed = set()
     for corner in corners:
         kind = publishing.get(corner.name)
         if kind == "sample":
@@ -411,14 +429,83 @@ def write_outputs(project, kit, build, corners, publishing, proof_runner=None, c
             path = Path("reports") / corner.name / name
             written.append(files.write_atomic(build / path, text))
             reports.append((path, text))
+        # the Thevenin replay of every edge and level built; what misses is left out and listed, and
+        # the corner's earlier rows give way to this run's
+        replay = thevenin.replay_corner(project, kit, build, corner, runner)
+        missed = {(corner.name, cell, name): ratio for cell, (_, worst) in replay.items()
+                  for name, ratio in worst.items() if ratio > 1}
+        driver_left[corner.name] = {key: "replay" for key in missed}
+        replayed.add(corner.name)
+        # the Liberty files of the corner again, with the steady-state resistances of the levels that missed left out
+        for item in outputs:
+            if item[0] == corner.name and item[4] is not None:
+                item[3] = item[4](left_out)
+                written.append(files.write_atomic(build / item[2], item[3]))
+        pending_rows += [f"{thevenin.MISS_PREFIX}{'/'.join(key)}  replay worst error {ratio:.3f} times its bound "
+                         f"in the run of {time.strftime('%Y-%m-%d')} (reports/{corner.name}/thevenin.md)"
+                         for key, ratio in sorted(missed.items())]
+        if missed:
+            print(f"left out of the published models and Liberty at {corner.name}, their replay missed: "
+                  f"{', '.join('/'.join(key[1:]) for key in sorted(missed))}", file=sys.stderr)
+        complete = [flow.load_results(build, corner.name, cell) for cell in project.cells]
+        left = driver_left[corner.name]
+        models = thevenin.model_files(corner, complete, made_by(complete, ["thevenin"]), left)
+        folder = Path("models") / "thevenin" / corner.name
+        for path in stale_models(build, folder, models):
+            path.unlink()
+        written += [files.write_atomic(build / path, text) for path, text in models]
+        reports += models
+        stale += stale_models(project.root, folder, models)
+        path = Path("reports") / corner.name / "thevenin.md"
+        text = thevenin.report_text(generated(command), corner, thevenin.kept_steady_states(corner, complete, left),
+                                    replay, left)
+        written.append(files.write_atomic(build / path, text))
+        reports.append((path, text))
+    # the sample's model files, without the misses listed before this run and those it found
+    for corner in corners:
+        if publishing.get(corner.name) in ("corner", "sample") and corner.name == project.sample["corner"]:
+            tables = [flow.load_results(build, corner.name, cell) for cell in project.sample["cells"]]
+            left = driver_misses(project, corner, driver_left)
+            models = thevenin.model_files(corner, tables, SAMPLE_MODELS, left, sample=True)
+            folder = Path("models") / "thevenin" / "sample" / corner.name
+            for path in stale_models(build, folder, models):
+                path.unlink()
+            written += [files.write_atomic(build / path, text) for path, text in models]
+            reports += models
+            stale += stale_models(project.root, folder, models)
     chosen = [(path, text) for corner_name, kind, path, text, _ in outputs
-              if publishing.get(corner_name) in ("corner", kind)] + reports
-    if pending_rows:
+              if publishing.get(corner_name) in ("corner", kind) and kind not in ("model", "sample model")] + reports
+    if pending_rows or replayed:
         pending = project.root / "signoff" / "pending"
-        chosen.append((Path("signoff") / "pending", pending.read_text().rstrip("\n") + "\n"
-                       + "\n".join(pending_rows) + "\n"))
+        kept = [line for line in pending.read_text().splitlines()
+                if not any(line.startswith(f"{thevenin.MISS_PREFIX}{name}/") for name in replayed)]
+        chosen.append((Path("signoff") / "pending", "\n".join(kept + pending_rows) + "\n"))
     # a Liberty file written again without its broken tables is named once
-    return list(dict.fromkeys(written)) + files.replace_all([(project.root / path, text) for path, text in chosen])
+    done = list(dict.fromkeys(written)) + files.replace_all([(project.root / path, text) for path, text in chosen])
+    # a model file of a pin whose every edge now stands on the list goes
+    for path in stale:
+        path.unlink()
+        print(f"removed {path}, whose edges all stand on signoff/pending")
+    return done
+
+
+# The CI sample's model files are held by [[rebuilt]] against the fresh ones, text for text, so their
+# header names the command that CI runs, whichever command wrote them.
+SAMPLE_MODELS = ("The CI sample's model file, as 'margin-atlas run --sample --part sample' makes it and "
+                 "'margin-atlas run --publish' writes it, from ngspice runs on the kit netlist; do not edit.")
+
+
+def driver_misses(project, corner, driver_left):
+    """The Thevenin misses of a corner: this run's where it replayed the corner, else the list's."""
+    if corner.name in driver_left:
+        return driver_left[corner.name]
+    return {key: reason for key, reason in thevenin.read_misses(project.root).items() if key[0] == corner.name}
+
+
+def stale_models(root, folder, models):
+    """Model files in root/folder that the new set does not hold."""
+    kept = {Path(root) / path for path, _ in models}
+    return [path for path in sorted((Path(root) / folder).glob("*.sp")) if path not in kept]
 
 
 def prove(project, args, command):
@@ -510,7 +597,7 @@ def published_files(project, corner_name, kind):
     return paths + ([sample] if corner_name == project.sample["corner"] else [])
 
 
-def library_text(project, kit, corner, tables, generator, prefix, areas, extra_left_out=()):
+def library_text(project, kit, corner, tables, generator, prefix, areas, extra_left_out=(), driver_left_out=None):
     for table in tables:
         if table["cell"] not in areas:
             width, height = kitlib.cell_size(kit.lef, table["cell"])
@@ -524,4 +611,8 @@ def library_text(project, kit, corner, tables, generator, prefix, areas, extra_l
         timing["constraints"] = misses.kept_constraints(corner.name, table["cell"], timing.get("constraints", []),
                                                         left_out)
         written.append(dict(table, timing=timing))
+    if driver_left_out is None:
+        driver_left_out = {key: reason for key, reason in thevenin.read_misses(project.root).items()
+                           if key[0] == corner.name}
+    written = thevenin.kept_steady_states(corner, written, driver_left_out)
     return liberty.write_library(f"{prefix}_{corner.name}", corner, written, descriptions, areas, generator)

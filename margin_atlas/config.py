@@ -28,6 +28,7 @@ class Project:
     proof_margin_pins: dict = dataclasses.field(default_factory=dict)
     step_rule: list = dataclasses.field(default_factory=list)
     ci: dict = dataclasses.field(default_factory=dict)
+    thevenin: dict = dataclasses.field(default_factory=dict)
 
     def corner(self, name):
         for corner in self.corners:
@@ -87,7 +88,8 @@ def load_project(root=ROOT, path=None):
             proof_searched=list(data.get("proof", {}).get("searched", [])),
             proof_margin_pins=dict(data.get("proof", {}).get("margin_pins", {})),
             step_rule=list(data.get("step_rule", [])),
-            ci=dict(data.get("ci", {})))
+            ci=dict(data.get("ci", {})),
+            thevenin=check_thevenin(data.get("thevenin")))
     except KeyError as error:
         raise AtlasError(f"{path}: missing key {error}") from None
     check_description(project)
@@ -157,6 +159,40 @@ def check_searched(project):
             raise AtlasError(f"[[proof.searched]] {row!r}: slews must be one or two positive numbers")
 
 
+THEVENIN_KEYS = {"fit_transition_ps", "fit_load_ff", "replay_transition_ps", "replay_load_ff", "replay_rc",
+                 "dc_load_kohm"}
+
+
+def check_thevenin(table):
+    """[thevenin]: the fitted transitions and loads, and the replay's fixed points, each of
+    them off the fitted ones; the replay's transitions reach into the last interval."""
+    where = "[thevenin]"
+    if not isinstance(table, dict) or set(table) != THEVENIN_KEYS:
+        raise AtlasError(f"{where} needs exactly {', '.join(sorted(THEVENIN_KEYS))}, not {table!r}")
+    for key in ("fit_transition_ps", "fit_load_ff", "replay_transition_ps", "replay_load_ff"):
+        check_index(table[key], f"{where} {key}") if key.startswith("fit") else None
+        values = table[key]
+        if not isinstance(values, list) or not values or not all(
+                isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0 for v in values):
+            raise AtlasError(f"{where} {key} must be positive numbers, not {values!r}")
+    fit_t, fit_c = table["fit_transition_ps"], table["fit_load_ff"]
+    for key, fitted in (("replay_transition_ps", fit_t), ("replay_load_ff", fit_c)):
+        outside = [v for v in table[key] if v in fitted or not fitted[0] < v < fitted[-1]]
+        if outside:
+            raise AtlasError(f"{where} {key}: {outside} must lie between the fitted points and be none of them")
+    if not any(fit_t[-2] < v < fit_t[-1] for v in table["replay_transition_ps"]):
+        raise AtlasError(f"{where} replay_transition_ps must hold a point in the last interval of the fitted "
+                         f"transitions ({fit_t[-2]} to {fit_t[-1]} ps)")
+    rc = table["replay_rc"]
+    if not isinstance(rc, dict) or set(rc) != {"ohm", "ff"} or not all(
+            isinstance(rc[k], (int, float)) and not isinstance(rc[k], bool) and rc[k] > 0 for k in rc):
+        raise AtlasError(f"{where} replay_rc must be {{ohm = R, ff = C}} with both positive, not {rc!r}")
+    load = table["dc_load_kohm"]
+    if isinstance(load, bool) or not isinstance(load, (int, float)) or not load > 0:
+        raise AtlasError(f"{where} dc_load_kohm must be a positive resistance in kohm, not {load!r}")
+    return dict(table)
+
+
 def check_index(values, where):
     """A table index: two or more positive numbers, rising."""
     if (not isinstance(values, list) or len(values) < 2
@@ -167,8 +203,10 @@ def check_index(values, where):
 
 # CI parts with a configured count of ngspice runs, and the row of the design's CI table
 # whose minutes they share
-CI_PARTS = {"sample": "sample", "margin_proof": "benches", "constraint_proof": "benches"}
-BENCH_PARTS = {"margin_atlas.verify margins": "margin_proof", "margin_atlas.proof_constraints": "constraint_proof"}
+CI_PARTS = {"sample": "sample", "margin_proof": "benches", "constraint_proof": "benches",
+            "thevenin_replay": "thevenin"}
+BENCH_PARTS = {"margin_atlas.verify margins": "margin_proof", "margin_atlas.proof_constraints": "constraint_proof",
+               "margin_atlas.verify thevenin": "thevenin_replay"}
 # benches that read files and start no ngspice run
 NO_RUNS = ("margin_atlas.digests",)
 

@@ -4,8 +4,11 @@ A constraint point is a short sequence: the cell starts in a reachable state, ea
 edge has its 50% point at 0, t or -t, and the output must do what the entry expects. An
 output edge passes when it ends at its new level no later than 10% past its delay at a
 far offset; a held level passes when the output never crosses half the supply. The
-searched time is the least t that passes, to 0.5 ps, found by bisection in rounds that
-run every open search at once. Points of a table start from a finished neighbour.
+searched time is the least t that passes, to 0.5 ps, found in rounds that run every open
+search at once. Points of a table start from a finished neighbour. Inside a bracket the next
+trial is a safeguarded secant step on the output delay's distance from the failure point
+(secant_offset), and it falls back to halving where the delay is not measured or the step
+would leave the bracket; it never takes more runs than bisection on the same bracket.
 
 Each point is searched from two start histories (doc/method.rst, Start histories): the
 state a clock sequence leaves (clocked.py, "clocked") and an operating point with only the
@@ -15,6 +18,7 @@ table keeps the greater value of the two.
 
 import dataclasses
 import itertools
+import math
 import re
 
 import numpy as np
@@ -26,12 +30,16 @@ from margin_atlas.timing import FF, PS, QUIET_PS, crossings, match_state, parse_
 
 RESOLUTION_PS = 0.5
 PUSH_SHARE = 0.10
+# a delay that a secant step reads: at least this share past the far one, a fifth of the push,
+# so that the distance is not the difference of two nearly equal delays
+MEASURED_SHARE = 0.02
 # the bound of a constraint value: 5% of it or 2 ps, whichever is larger
 BOUND_SHARE = 0.05
 BOUND_PS = 2.0
 STARTS = ("clocked", "dc")
 LEVEL_SHARE = 0.10
-WIDENINGS = 4
+# steps down past a first bracket that passes at both ends, each twice the one before
+WIDENINGS = 10
 EDGE = re.compile(r"^(\w+)=([RF])@(0|t|-t)$")
 EXPECT_EDGE = re.compile(r"^(\w+)=([RF]) after (\w+)=([RF])$")
 EXPECT_LEVEL = re.compile(r"^(\w+)=([01])$")
@@ -328,8 +336,56 @@ def judge(plot, sequence, line, vdd, what):
 
 # searches
 
+def halvings(width, resolution):
+    """The runs that bisection takes to close a bracket of this width to the resolution."""
+    if width <= resolution:
+        return 0
+    return math.ceil(math.log2(width / resolution) - 1e-9)
+
+
+def failure_distance(delays, reference):
+    """{offset: distance from the failure point} of the trials whose delay is measured and
+    at least MEASURED_SHARE past the far one's: reference / (delay - reference) less 1 / PUSH_SHARE, which is 0 at
+    the failure point, over 0 on the passing side and under 0 past it. A delay that grows as
+    the inverse of the offset's distance from a limit makes it a straight line in the offset."""
+    if not reference:
+        return {}
+    return {offset: reference / (delay - reference) - 1.0 / PUSH_SHARE
+            for offset, delay in delays.items() if delay is not None and delay > reference * (1.0 + MEASURED_SHARE)}
+
+
+def secant_offset(failing, passing, distance):
+    """The offset where a straight line through two measured trials puts the failure point.
+
+    distance: failure_distance of the trials so far (at least 0 where they pass, under 0
+    where a delay past 10% failed them). It interpolates between the bracket's two ends
+    where both are measured, and else extrapolates from the two least passing offsets. None
+    where the passing end has no measure, the line does not fall towards the failing end,
+    or it puts the point outside the open bracket.
+    """
+    if passing not in distance:
+        return None
+    if failing in distance:
+        low, high = distance[failing], distance[passing]
+        if low >= high:
+            return None
+        x = passing - high * (passing - failing) / (high - low)
+    else:
+        above = sorted(o for o in distance if o > passing)
+        if not above:
+            return None
+        other = above[0]
+        slope = (distance[passing] - distance[other]) / (passing - other)
+        if slope <= 0.0:
+            return None
+        x = passing - distance[passing] / slope
+    if not failing < x < passing:
+        return None
+    return x
+
+
 class Search:
-    """Bisection for the least passing offset of one table point, side state and start.
+    """The least passing offset of one table point, side state and start.
 
     floor_ps, for a pulse width, is the least width that is run (least_width): an offset at
     or under it is a failure by rule and is not run, and a search that passes within the
@@ -356,11 +412,16 @@ class Search:
         self.value = None
         self.runs = 0
         self.widenings = 0
+        self.climbs = 0
         self.pending = []
         self.tail = None
         # the first bracket placed around a guess, and the outcome of every offset run
         self.first = None
         self.judged = {}
+        # the delay of every offset run (None where none was measured), and the runs left
+        # to this bracket so that it never takes more than bisection would
+        self.delays = {}
+        self.left = None
 
     @property
     def deadline(self):
@@ -417,6 +478,7 @@ class Search:
             if passed and delay is not None and delay > (1.0 + PUSH_SHARE) * self.reference:
                 passed = False
             self.judged[offset] = passed
+            self.delays[offset] = delay
             if passed:
                 self.passing = offset if self.passing is None else min(self.passing, offset)
             else:
@@ -442,17 +504,54 @@ class Search:
             self.widenings += 1
             if self.widenings > WIDENINGS:
                 raise AtlasError(f"{where}: no failing offset down to {self.passing:.1f} ps")
-            low = self.passing - max(self.far, 2 * abs(self.passing))
+            if self.first is None:
+                low = self.passing - max(self.far, 2 * abs(self.passing))
+            else:
+                # the first bracket's width, doubled at every further step down
+                low = self.passing - (self.first[1] - self.first[0]) * 2 ** (self.widenings - 1)
             placed = self._placed([max(low, 0.0) if self.pulse else low])
             if placed:
                 return placed
+        elif self.first is not None and self.passing == self.far and self.failing >= self.first[1]:
+            # both ends of the first bracket failed: step up from it by its width, doubled at
+            # every further step, until a trial passes or the step reaches the far offset
+            self.climbs += 1
+            high = self.failing + (self.first[1] - self.first[0]) * 2 ** (self.climbs - 1)
+            if high < self.far - self.resolution:
+                return [high]
         if self.passing - self.failing <= self.resolution:
             self.value = self.passing
             if self.floor is not None and self.failing <= self.floor:
                 # passes within the resolution of the least width that is run
                 self.value, self.ruled = self.floor, True
             return []
-        return [0.5 * (self.passing + self.failing)]
+        return [self._step()]
+
+    def _step(self):
+        """The next offset inside the bracket: a secant step where the delays allow it, moved
+        to the resolution from an end that it comes closer to than that, and held inside the
+        window from which bisection's count of runs still closes the bracket; else the middle."""
+        failing, passing = self.failing, self.passing
+        width = passing - failing
+        if self.left is None or halvings(width, self.resolution) > self.left:
+            # a new bracket (a first one, or one that a widening or a second start placed)
+            self.left = halvings(width, self.resolution)
+        middle = 0.5 * (passing + failing)
+        distance = failure_distance(self.delays, self.reference)
+        x = secant_offset(failing, passing, distance)
+        # after this run the bracket must close in the runs then left
+        cap = self.resolution * 2 ** (self.left - 1)
+        self.left -= 1
+        if x is None:
+            return middle
+        # a run within the resolution of an end is moved to it, so that the bracket closes
+        # on the side the step expects; in a bracket under twice the resolution, either side does
+        near, far = sorted((failing + self.resolution, passing - self.resolution))
+        x = min(max(x, near), far)
+        x = min(max(x, passing - cap), failing + cap)
+        if not failing < x < passing:
+            return middle
+        return x
 
     @property
     def done(self):

@@ -5,11 +5,11 @@ import hashlib
 import json
 from pathlib import Path
 
-from margin_atlas import AtlasError, clocked, constraints, kit as kitlib, margins, netlist, power, timing
+from margin_atlas import AtlasError, clocked, constraints, kit as kitlib, margins, netlist, power, thevenin, timing
 from margin_atlas.files import write_atomic
 from margin_atlas.jobs import WATCHDOG_MINUTES, Runner
 
-STEPS = ("margins", "timing")
+STEPS = ("margins", "timing", "thevenin")
 
 
 @dataclasses.dataclass
@@ -79,7 +79,7 @@ def prepare(project, kit, corners, cells, build):
     return [Context(kit, corner, *traced[name]) for corner in corners for name in cells]
 
 
-def characterise(contexts, runner, steps, timing_defaults):
+def characterise(contexts, runner, steps, timing_defaults, thevenin_defaults=None):
     """Result tables keyed by (corner, cell)."""
     results = {(c.corner.name, c.cell.name): {"corner": c.corner.name, "cell": c.cell.name} for c in contexts}
 
@@ -96,18 +96,23 @@ def characterise(contexts, runner, steps, timing_defaults):
 
     # transition runs start from the state a clock sequence leaves, saved once per state; constraint
     # runs from it and from the operating point with the storage nodes forced
-    cons_points, start_of = {}, {}
-    if "timing" in steps:
+    cons_points, start_of, driver_plans = {}, {}, {}
+    if "timing" in steps or "thevenin" in steps:
         requests = []
         for index, c in enumerate(contexts):
-            cons_points[index] = constraints.plan_points(c, state_batches[index], timing_defaults)
-            wanted = timing.arc_states(c, state_batches[index], c.description.get("arc", []))
-            wanted += [point.state for point in cons_points[index]]
+            wanted = []
+            if "timing" in steps:
+                cons_points[index] = constraints.plan_points(c, state_batches[index], timing_defaults)
+                wanted += timing.arc_states(c, state_batches[index], c.description.get("arc", []))
+                wanted += [point.state for point in cons_points[index]]
+            if "thevenin" in steps:
+                driver_plans[index] = thevenin.plan(c, state_batches[index])
+                wanted += [edge["state"] for edge in driver_plans[index][2]]
             requests += [(c, logic[index], state) for state in wanted]
         for (c, _, state), start in zip(requests, clocked.saved_starts(requests, runner)):
             start_of[(id(c), clocked.key_of(state))] = start
         for index, c in enumerate(contexts):
-            for point in cons_points[index]:
+            for point in cons_points.get(index, []):
                 point.start = clocked.start_of_point(point, start_of[(id(c), clocked.key_of(point.state))])
 
     # second batch: transfer curves, transitions, capacitance
@@ -129,7 +134,26 @@ def characterise(contexts, runner, steps, timing_defaults):
             if not c.description.get("no_leakage"):
                 jobs, metas = power.settle_jobs(c, state_batches[index])
                 work += [(c, "settle", j, m) for j, m in zip(jobs, metas)]
-    outputs = runner.run([item[2] for item in work], "curves, transitions and capacitance")
+        if "thevenin" in steps:
+            jobs, metas, edges = driver_plans[index]
+            work += [(c, "sweep", j, m) for j, m in zip(jobs, metas)]
+            # the edges' runs at the fitted transitions and loads, which are grid points of the
+            # delay tables, so that a run that also builds them is one job
+            for number_, edge in enumerate(edges):
+                start = start_of[(id(c), clocked.key_of(edge["state"]))]
+                for tin in thevenin_defaults["fit_transition_ps"]:
+                    for load in thevenin_defaults["fit_load_ff"]:
+                        job, _ = timing.transition_job(c, edge["state"], edge["arc"], edge["edge"], tin, load,
+                                                       edge["spec"], 0, start)
+                        work.append((c, "edge", job, (number_, tin, load)))
+    # a Thevenin edge's run that is also a delay-table point is run once
+    unique, index_of = [], {}
+    for item in work:
+        if item[2].deck not in index_of:
+            index_of[item[2].deck] = len(unique)
+            unique.append(item[2])
+    ran = runner.run(unique, "curves, transitions and capacitance")
+    outputs = [ran[index_of[item[2].deck]] for item in work]
 
     # leakage operating points, started from the settled states
     points = []
@@ -142,6 +166,7 @@ def characterise(contexts, runner, steps, timing_defaults):
             points += [(c, meta, job) for meta, job in zip(metas, jobs)]
     point_outputs = runner.run([job for _, _, job in points], "leakage operating points") if points else []
 
+    problems = []
     for index, c in enumerate(contexts):
         entry = results[(c.corner.name, c.cell.name)]
         mine = [(kind, meta, plots) for (owner, kind, _, meta), plots in zip(work, outputs) if owner is c]
@@ -161,6 +186,21 @@ def characterise(contexts, runner, steps, timing_defaults):
                 leakage = power.reduce_leakage(c, [m for m, p in held], [p for m, p in held])
                 leakage["dropped"] = power.dropped_states(c, state_batches[index])
                 entry["timing"]["leakage"] = leakage
+
+        if "thevenin" in steps:
+            _, metas, edges = driver_plans[index]
+            pins = thevenin.reduce_static(c, [m for k, m, p in mine if k == "sweep"],
+                                          [p for k, m, p in mine if k == "sweep"])
+            for number_, edge in enumerate(edges):
+                runs = {(m[1], m[2]): p[0] for k, m, p in mine if k == "edge" and m[0] == number_}
+                problems.append((index, thevenin.edge_targets(c, pins, edge, runs,
+                                                              thevenin_defaults["fit_transition_ps"],
+                                                              thevenin_defaults["fit_load_ff"])))
+            entry["thevenin"] = {"pins": pins, "edges": []}
+    if problems:
+        for (index, _), fitted in zip(problems, thevenin.fit_edges([p for _, p in problems], runner.workers)):
+            c = contexts[index]
+            results[(c.corner.name, c.cell.name)]["thevenin"]["edges"].append(fitted)
 
     # third part: constraint searches, in rounds over every cell and corner
     if "timing" in steps:

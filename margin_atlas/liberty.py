@@ -419,8 +419,10 @@ def write_cell(w, cell, description, area, templates):
             mine = [a for a in arcs if a["pin"] == pin]
             if mine:
                 w.attribute("max_capacitance", fmt(min(max(a["index_2"]) for a in mine)))
+            # the piecewise Thevenin driver's steady-state resistances, where its held levels passed
+            steady = (cell.get("thevenin") or {}).get("pins", {}).get(pin, {}).get("steady_state")
             for arc in mine:
-                write_timing(w, arc, templates)
+                write_timing(w, arc, templates, steady)
         else:
             if pin not in capacitance:
                 raise AtlasError(f"{name} pin {pin}: no capacitance measured")
@@ -457,7 +459,11 @@ def write_values(w, rows):
     w.line(");")
 
 
-def write_timing(w, arc, templates):
+STEADY_STATE = ("high", "low", "above_high", "below_low")
+
+
+def write_timing(w, arc, templates, steady=None):
+    """An output arc; steady gives the pin's steady-state resistances in ohms, written in kohm."""
     template = templates[("delay", tuple(arc["index_1"]), tuple(arc["index_2"]))]
     w.open("timing ()")
     w.attribute("related_pin", f'"{arc["related_pin"]}"')
@@ -465,6 +471,14 @@ def write_timing(w, arc, templates):
     w.attribute("timing_type", arc["timing_type"])
     if "when" in arc:
         w.attribute("when", f'"{arc["when"]}"')
+    if steady is not None:
+        for key in STEADY_STATE:
+            if key not in steady:
+                continue
+            value = steady[key]
+            if not (isinstance(value, (int, float)) and value > 0):
+                raise AtlasError(f"{arc['related_pin']}->{arc['pin']}: steady-state resistance {key} is {value!r}")
+            w.attribute(f"steady_state_resistance_{key}", fmt(value / 1e3))
     for edge in arc_edges(arc, f"{arc['related_pin']}->{arc['pin']}"):
         for table in EDGE_TABLES[edge]:
             w.open(f"{table} ({template})")

@@ -1,4 +1,5 @@
-"""Constraint tables whose proof missed, read from signoff/pending and left out of the Liberty."""
+"""Rows of signoff/pending that leave a part out of what is written: constraint tables whose proof
+missed, and (through read_rows) the Thevenin edges and levels whose replay missed."""
 
 import re
 from pathlib import Path
@@ -11,6 +12,12 @@ ROW = re.compile(r"^miss:constraint:(\w+)/(\w+)/(\w+)/(\w+)/(rise|fall)\s+(\S.*)
 
 def read_misses(root):
     """{(corner, cell, timing_type, pin, edge): reason} from the pending list."""
+    return read_rows(root, PREFIX, ROW, f"'{PREFIX}CORNER/CELL/TIMING_TYPE/PIN/EDGE  reason'", "a constraint miss")
+
+
+def read_rows(root, prefix, pattern, form, what):
+    """{key fields: reason} of the pending list's rows that begin with prefix; a row that
+    does not match pattern, or a key listed twice, is an error."""
     path = Path(root) / "signoff" / "pending"
     try:
         lines = path.read_text().splitlines()
@@ -18,12 +25,11 @@ def read_misses(root):
         raise AtlasError(f"{path}: {error.strerror}") from None
     found = {}
     for number, line in enumerate(lines, start=1):
-        if not line.startswith(PREFIX):
+        if not line.startswith(prefix):
             continue
-        match = ROW.match(line)
+        match = pattern.match(line)
         if not match:
-            raise AtlasError(f"{path} line {number}: a constraint miss must read "
-                             f"'{PREFIX}CORNER/CELL/TIMING_TYPE/PIN/EDGE  reason'")
+            raise AtlasError(f"{path} line {number}: {what} must read {form}")
         *key, reason = match.groups()
         if tuple(key) in found:
             raise AtlasError(f"{path} line {number}: {'/'.join(key)} is listed twice")

@@ -65,6 +65,8 @@ BUDGET = (
     ("capacitance and leakage", ("state", "cap", "leak"), 240, 170),
     ("second start", ("second",), 2950, 1475),
     ("whole constraint proof", ("bracket", "search"), 860, 1500),
+    # the edges' fitted runs are grid points of the delay tables, one job with them, counted there
+    ("Thevenin sweeps, edges and replay", ("thevenin", "replay"), 260, 200),
 )
 STEP_ROW = {step: row for row, steps, _, _ in BUDGET for step in steps}
 

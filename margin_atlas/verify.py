@@ -70,6 +70,18 @@ def groups(text, kind):
     return found
 
 
+def cell_body(text, cell, where):
+    """The body of the one cell group of that name in Liberty text, without its test_cell
+    group, where a scan cell repeats its pins with no voltage groups and no timing."""
+    bodies = [body for name, body in groups(text, "cell") if name == cell]
+    if len(bodies) != 1:
+        raise AtlasError(f"{where} has {len(bodies)} cells named {cell}")
+    body = bodies[0]
+    for _, test_body in groups(body, "test_cell"):
+        body = body.replace(test_body, "")
+    return body
+
+
 def liberty_voltages(path, cell):
     """vil, vih, vol and voh of each pin of the cell, through its voltage groups."""
     try:
@@ -80,13 +92,7 @@ def liberty_voltages(path, cell):
     for kind in ("input_voltage", "output_voltage"):
         for name, body in groups(text, kind):
             levels[name] = {k: float(v) for k, v in re.findall(r"\b(vil|vih|vol|voh)\s*:\s*([-0-9.eE+]+)", body)}
-    bodies = [body for name, body in groups(text, "cell") if name == cell]
-    if len(bodies) != 1:
-        raise AtlasError(f"{path} has {len(bodies)} cells named {cell}")
-    # a scan cell's test_cell group repeats its pins without voltage groups
-    body = bodies[0]
-    for _, test_body in groups(body, "test_cell"):
-        body = body.replace(test_body, "")
+    body = cell_body(text, cell, path)
     pins = {}
     for pin, body in groups(body, "pin"):
         reference = re.search(r"\b(?:input|output)_voltage\s*:\s*(\w+)\s*;", body)
@@ -312,7 +318,22 @@ def main(argv=None):
     proof.add_argument("--build", default="build")
     proof.add_argument("--liberty", default="liberty")
     proof.add_argument("--library", default="margin_atlas_rvt")
+    replay = commands.add_parser("thevenin", help="replay a cell's Thevenin driver models at signoff's corner")
+    replay.add_argument("cell")
+    replay.add_argument("--build", default="build")
+    replay.add_argument("--liberty", default="liberty")
+    replay.add_argument("--library", default="margin_atlas_rvt")
+    replay.add_argument("--jobs", type=int, default=None,
+                        help="workers (default: one per core this process may use)")
     args = parser.parse_args(argv)
+    if args.command == "thevenin":
+        from margin_atlas import thevenin
+        try:
+            thevenin.bench(args.cell, args.build, ".", args.liberty, args.library, args.jobs)
+        except AtlasError as error:
+            print(f"Thevenin replay: error: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         margins(args.cell, args.build, args.liberty, args.library)
     except AtlasError as error:

@@ -46,7 +46,7 @@ def test_a_missing_or_garbled_count_or_cost_fails(project, change, message):
 def test_every_bench_is_a_counted_part_but_the_digest_check(tmp_path):
     found = config.bench_parts(SIGNOFF)
     cells = {cell for _, cell in found}
-    assert {part for part, _ in found} == {"margin_proof", "constraint_proof"} and len(cells) == 6
+    assert {part for part, _ in found} == {"margin_proof", "constraint_proof", "thevenin_replay"} and len(cells) == 6
     commands = [bench["command"] for bench in config.read_toml(SIGNOFF)["bench"]]
     assert commands.count("python3 -m margin_atlas.digests") == 1 and len(commands) == len(found) + 1
     odd = tmp_path / "odd.toml"
@@ -61,6 +61,7 @@ def test_every_bench_is_a_counted_part_but_the_digest_check(tmp_path):
 
 @pytest.mark.parametrize("command, part", [
     ("python3 -m margin_atlas.verify margins X", "margin_proof"),
+    ("python3 -m margin_atlas.verify thevenin X", "thevenin_replay"),
     ("python3 -m margin_atlas.proof_constraints X", "constraint_proof"),
 ])
 def test_a_single_bench_gives_exactly_its_own_part(tmp_path, command, part):

@@ -617,3 +617,116 @@ def test_the_second_start_begins_at_the_first_one_value_and_runs_under_its_own_s
         assert dc.search.beneath and dc.search.runs == 2 and dc.search.value == clocked.search.value
     else:
         assert not dc.search.beneath and dc_limit <= dc.search.value <= dc_limit + 0.5
+
+
+# safeguarded secant steps
+
+def run_curve(search, curve):
+    """Drive a search with curve(offset) -> (passed, delay or None); its value and runs."""
+    while not search.done:
+        search.record({offset: curve(offset) for offset in search.probes()}, "here")
+    return search.value, search.runs
+
+
+def bisected(guess, spread, curve):
+    """The same search with every step at the middle of the bracket, as bisection takes it."""
+    search = Search("bisection", 200.0, pulse=False)
+    search.start(guess, spread)
+    search._step = lambda: 0.5 * (search.passing + search.failing)
+    return run_curve(search, curve)
+
+
+def smooth(limit, push=2.0, reference=30.0):
+    """A delay that grows as the inverse of the offset's distance from limit - push; the
+    failure point (10% past the far delay) lies at limit, and no edge comes under limit - push."""
+    scale = 0.1 * reference * push
+
+    def curve(offset):
+        if offset <= limit - push:
+            return False, None
+        delay = reference + scale / (offset - (limit - push))
+        return delay <= 1.1 * reference + 1e-9, delay
+    return curve
+
+
+def jump(limit, reference=30.0):
+    """A flop that captures the wrong value under limit: no measurable edge there, a flat delay above."""
+    return lambda offset: (True, reference + 0.01) if offset >= limit else (False, None)
+
+
+@pytest.mark.parametrize("limit", [3.3, 7.9, 11.2])
+def test_the_secant_step_ends_within_the_resolution_and_never_takes_more_runs_than_bisection(limit):
+    for curve in (smooth(limit), smooth(limit, push=6.0), jump(limit)):
+        search = Search("key", 200.0, pulse=False)
+        search.start(6.0, 8.0)
+        value, runs = run_curve(search, curve)
+        reference, bisection_runs = bisected(6.0, 8.0, curve)
+        assert limit - 1e-9 <= value <= limit + constraints.RESOLUTION_PS
+        assert abs(value - reference) <= constraints.RESOLUTION_PS
+        assert runs <= bisection_runs
+
+
+@pytest.mark.parametrize("spread", [
+    7.0,
+    # a listed miss (signoff/pending, miss:test:secant_power_of_two_bracket): a first bracket of
+    # 16 ps is 32 times the resolution, so bisection's count leaves the guard no run to spare
+    # and every step is the middle
+    pytest.param(8.0, marks=pytest.mark.xfail(strict=True, reason="a first bracket of a power of two "
+                                                                    "times the resolution leaves no run to spare")),
+])
+def test_on_a_smooth_curve_the_secant_step_takes_fewer_runs_than_bisection(spread):
+    curve = smooth(7.9, push=6.0)
+    search = Search("key", 200.0, pulse=False)
+    search.start(6.0, spread)
+    _, runs = run_curve(search, curve)
+    _, bisection_runs = bisected(6.0, spread, curve)
+    assert runs < bisection_runs
+
+
+def test_a_flat_curve_that_never_fails_is_an_error():
+    search = Search("key", 200.0, pulse=False)
+    search.start(6.0, 8.0)
+    with pytest.raises(AtlasError, match="no failing offset"):
+        run_curve(search, lambda offset: (True, 30.0))
+
+
+def test_a_missing_measure_halves():
+    # a failing end with no edge and one passing delay: no line through two trials, so the middle
+    assert constraints.secant_offset(0.0, 10.0, {10.0: 2.0}) is None
+    # a passing trial with no measure (a held level) gives nothing to step on either
+    assert constraints.secant_offset(0.0, 10.0, {}) is None
+    search = Search("key", 200.0, pulse=False)
+    search.start(6.0, 8.0)
+    search.record({200.0: (True, 30.0), -2.0: (False, None), 14.0: (True, None)}, "here")
+    assert search.probes() == [6.0]
+
+
+def test_the_secant_offset_by_hand_in_both_orders_of_the_ends():
+    # interpolation between a passing end at 10 (distance 4) and a failing end at 0 (distance -1): 2
+    assert constraints.secant_offset(0.0, 10.0, {0.0: -1.0, 10.0: 4.0}) == pytest.approx(2.0)
+    # extrapolation from two passing trials, 10 (distance 2) and 14 (distance 6): slope 1, so 8
+    assert constraints.secant_offset(0.0, 10.0, {10.0: 2.0, 14.0: 6.0}) == pytest.approx(8.0)
+    # a line that falls towards the failing end, or a point outside the bracket, is refused
+    assert constraints.secant_offset(0.0, 10.0, {10.0: 6.0, 14.0: 2.0}) is None
+    assert constraints.secant_offset(9.0, 10.0, {10.0: 2.0, 14.0: 6.0}) is None
+    # the distance: reference / (delay - reference) less 1 / 0.1, 0 at 10% past the far delay
+    found = constraints.failure_distance({1.0: 33.0, 2.0: 30.3, 3.0: None}, 30.0)
+    assert found == {1.0: pytest.approx(0.0)}
+
+
+def test_a_first_bracket_that_fails_at_both_ends_steps_up_by_its_width_and_doubles():
+    search = Search("key", 200.0, pulse=False)
+    search.start(6.0, 8.0)
+    search.record({200.0: (True, 30.0), -2.0: (False, None), 14.0: (False, None)}, "here")
+    assert search.probes() == [30.0]
+    search.record({30.0: (False, None)}, "here")
+    assert search.probes() == [62.0]
+
+
+def test_a_first_bracket_that_passes_at_both_ends_steps_down_by_its_width_and_doubles():
+    search = Search("key", 200.0, pulse=False)
+    search.start(6.0, 8.0)
+    search.record({200.0: (True, 30.0), -2.0: (True, 30.0), 14.0: (True, 30.0)}, "here")
+    assert search.probes() == [-18.0]
+    search.record({-18.0: (True, 30.0)}, "here")
+    assert search.probes() == [-50.0]

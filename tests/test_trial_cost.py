@@ -243,5 +243,5 @@ def test_a_ci_part_without_a_count_fails(project):
             broken.ci_runs(part, cell, corner)
     with pytest.raises(AtlasError, match=r"unknown CI part 'absent' \(known: sample\)"):
         broken.ci_runs("absent")
-    with pytest.raises(AtlasError, match=r"unknown CI part 'sample' \(known: margin_proof, constraint_proof\)"):
+    with pytest.raises(AtlasError, match=r"unknown CI part 'sample' \(known: margin_proof, constraint_proof, thevenin_replay\)"):
         broken.ci_runs("sample", "X", "tt")

@@ -1,0 +1,240 @@
+"""The piecewise Thevenin driver: segment fit, edge interpolation, pair choice, model text and misses."""
+
+import subprocess
+
+import numpy as np
+import pytest
+
+from margin_atlas import AtlasError, thevenin
+
+VDD = 0.7
+# three continuous segments, low level: (E_O, R_O) computed below from their knots
+KNOTS = [(-0.14, -0.14 / 1000.0)]
+
+
+def three_segments(breaks=(0.2, 0.45), resistances=(1000.0, 4000.0, 20000.0), points=141):
+    """A continuous curve of three straight segments, and each segment's E_O and R_O by hand."""
+    volts = np.linspace(-0.2 * VDD, 1.2 * VDD, points)
+    knots = [volts[0], *breaks, volts[-1]]
+    currents = [volts[0] / resistances[0]]
+    for k in range(3):
+        currents.append(currents[-1] + (knots[k + 1] - knots[k]) / resistances[k])
+    amps = np.interp(volts, knots, currents)
+    # I = (V - E) / R through (knot, current): E = knot - current * R
+    expected = [(knots[k] - currents[k] * resistances[k], resistances[k]) for k in range(3)]
+    return volts, amps, expected
+
+
+def test_the_fit_finds_each_segment_of_a_three_segment_curve():
+    volts, amps, expected = three_segments()
+    fit = thevenin.fit_segments(volts, amps, VDD, 0, "here")
+    assert fit["breaks"] == pytest.approx([0.2, 0.45], abs=0.003)
+    for segment, (e, r) in zip(fit["segments"], expected):
+        assert segment["r"] == pytest.approx(r, rel=0.01)
+        assert segment["e"] == pytest.approx(e, abs=0.003)
+    assert [s["name"] for s in fit["segments"]] == ["L1", "L2", "L3"]
+    assert fit["error_share"] < 0.001
+
+
+def test_a_curve_with_a_kink_three_segments_cannot_follow_fails():
+    volts = np.linspace(-0.2 * VDD, 1.2 * VDD, 141)
+    # a zigzag of six segments
+    amps = np.interp(volts, np.linspace(volts[0], volts[-1], 7), [0, 1, 0.2, 1.2, 0.4, 1.4, 0.6]) * 1e-4
+    with pytest.raises(AtlasError, match=r"here: three segments miss the curve by .*% of its current range"):
+        thevenin.fit_segments(volts, amps, VDD, 0, "here")
+
+
+def test_a_fit_whose_breakpoints_end_out_of_order_fails(monkeypatch):
+    volts, amps, _ = three_segments()
+    monkeypatch.setitem(thevenin.START_BREAKS, 0, (0.9, 0.1))
+    with pytest.raises(AtlasError, match="here: the fitted breakpoints are out of order"):
+        thevenin.fit_segments(volts, amps, VDD, 0, "here")
+
+
+@pytest.mark.parametrize("volts, amps, message", [
+    (None, [1.0] * 20, "no sweep"),
+    ([0.1] * 5, [1.0] * 5, "ten or more"),
+    (list(range(20)), list(range(19)), "ten or more"),
+    (["a"] * 20, [1.0] * 20, "not a list of numbers"),
+    (list(range(20)), [float("nan")] + [1.0] * 19, "must rise and every value be a number"),
+    (list(range(20))[::-1], list(range(20)), "must rise"),
+])
+def test_a_missing_or_garbled_sweep_fails(volts, amps, message):
+    with pytest.raises(AtlasError, match=message):
+        thevenin.fit_segments(volts, amps, VDD, 0, "here")
+
+
+class Plot:
+    def __init__(self, vectors, scale):
+        self.vectors, self.scale = vectors, scale
+
+    def __getitem__(self, name):
+        return self.vectors[name]
+
+
+class Context:
+    vdd = VDD
+
+    class corner:
+        name = "tt_0p70v_25c"
+
+    class cell:
+        @staticmethod
+        def storage_nodes():
+            return []
+
+
+def test_a_sweep_file_without_its_current_fails():
+    times = thevenin.sweep_times()
+    t = np.linspace(0, times["stop"] * 1e-12, 100)
+    plot = Plot({"v(QN)": np.zeros(100)}, t)
+    with pytest.raises(AtlasError, match="lacks a vector"):
+        thevenin.read_sweep(plot, Context, {"pin": "QN", "what": "QN held at 0", "state": {}})
+    plot = Plot({"v(QN)": np.zeros(100), "i(vsweep)": np.zeros(99)}, t)
+    with pytest.raises(AtlasError, match="garbled"):
+        thevenin.read_sweep(plot, Context, {"pin": "QN", "what": "QN held at 0", "state": {}})
+
+
+POINTS = [(5.0, 10.0), (40.0, 14.0), (160.0, 30.0), (320.0, 37.0)]
+
+
+def test_the_transition_interpolation_off_the_grid_in_the_last_interval_and_beyond_the_ends():
+    # 20 ps: 10 + (20 - 5) / 35 x 4; 240 ps, the last interval: 30 + 80 / 160 x 7
+    assert thevenin.interpolate_transition(POINTS, 20.0) == pytest.approx(10.0 + 15.0 / 35.0 * 4.0)
+    assert thevenin.interpolate_transition(POINTS, 240.0) == pytest.approx(33.5)
+    # held beyond both ends
+    assert thevenin.interpolate_transition(POINTS, 1.0) == 10.0
+    assert thevenin.interpolate_transition(POINTS, 900.0) == 37.0
+    with pytest.raises(AtlasError, match="must rise"):
+        thevenin.interpolate_transition(POINTS[::-1], 20.0)
+
+
+def test_the_subcircuit_parameters_give_the_same_interpolation_in_ngspice(tmp_path):
+    points = [{"transition_ps": t, "edge_start_ps": v, "edge_time_ps": 2 * v} for t, v in POINTS]
+    expression = thevenin.transition_expression(points, "edge_start_ps")
+    tins = [1.0, 20.0, 240.0, 900.0]
+    lines = ["interpolation", f".subckt probe out tin=5e-12", f".param ts={{{expression}}}", "bts out 0 v=ts*1e12",
+             "rout out 0 1k", ".ends"]
+    lines += [f"x{k} n{k} probe tin={t * 1e-12:g}" for k, t in enumerate(tins)]
+    lines += [".control", "op", *[f"print v(n{k})" for k in range(len(tins))], ".endc", ".end"]
+    deck = tmp_path / "probe.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60).stdout
+    found = [float(line.split("=")[1]) for line in out.splitlines() if line.strip().startswith("v(n")]
+    assert found == pytest.approx([thevenin.interpolate_transition(POINTS, t) for t in tins], rel=1e-5)
+
+
+def test_the_pair_of_least_cost_is_chosen_in_both_orders():
+    assert thevenin.choose_pair({(0, 2): 1.4, (1, 1): 0.9}) == (1, 1)
+    assert thevenin.choose_pair({(1, 1): 1.4, (0, 2): 0.9}) == (0, 2)
+    # a pair whose fit made no edge is never chosen, and none at all is an error
+    assert thevenin.choose_pair({(0, 2): float("inf"), (1, 1): 5.0}) == (1, 1)
+    with pytest.raises(AtlasError, match="no segment pair fits"):
+        thevenin.choose_pair({(0, 2): float("inf")})
+
+
+def fits_of(low_breaks=(0.2, 0.45), high_breaks=(0.25, 0.5)):
+    low = thevenin.fit_segments(*three_segments(low_breaks)[:2], VDD, 0, "low")
+    volts, amps, _ = three_segments(high_breaks, (20000.0, 4000.0, 1500.0))
+    high = thevenin.fit_segments(volts, amps - np.interp(VDD, volts, amps), VDD, 1, "high")
+    return [low, high]
+
+
+def test_the_steady_state_resistances_are_the_segments_at_and_beyond_each_rail():
+    fits = fits_of()
+    found = thevenin.steady_state(fits, VDD)
+    assert found["low"] == pytest.approx(1000.0, rel=0.01) and found["below_low"] == pytest.approx(1000.0, rel=0.01)
+    assert found["high"] == pytest.approx(1500.0, rel=0.01) and found["above_high"] == pytest.approx(1500.0,
+                                                                                                     rel=0.01)
+
+
+@pytest.mark.parametrize("share, passes", [(0.149, True), (0.151, False)])
+def test_a_steady_state_resistance_just_inside_and_just_past_its_share(share, passes):
+    measured = {"high": 1500.0, "low": 1000.0}
+    written = {"high": 1.5 * (1 + share), "low": 1.0 * (1 - share)}
+    rows = thevenin.steady_state_rows(written, measured, "here")
+    assert all((row["ratio"] <= 1) == passes for row in rows)
+
+
+def test_a_high_and_low_swapped_fail_the_second_simulation():
+    rows = thevenin.steady_state_rows({"high": 1.0, "low": 1.5}, {"high": 1500.0, "low": 1000.0}, "here")
+    assert all(row["ratio"] > 1 for row in rows)
+    # a level left out of the Liberty is not compared, and nothing to compare is an error
+    assert [row["edge"] for row in thevenin.steady_state_rows({"high": 1.5}, {"high": 1500.0, "low": 1000.0},
+                                                              "here")] == ["steady_state_resistance_high"]
+    with pytest.raises(AtlasError, match="no steady_state_resistance_high or _low"):
+        thevenin.steady_state_rows({}, {"high": 1500.0, "low": 1000.0}, "here")
+
+
+def edge_of(fits, start_level=0, pair=("L1", "H3")):
+    return {"name": "CELL_QN_CLK_rise", "pin": "QN", "related_pin": "CLK", "edge": "rise", "ramp": "R",
+            "start_level": start_level, "pair": list(pair),
+            "points": [{"transition_ps": t, "edge_start_ps": v, "edge_time_ps": 2 * v, "fit_ratio": 0.5}
+                       for t, v in POINTS]}
+
+
+def test_the_model_text_holds_one_subcircuit_per_edge_with_its_ports_and_parameter():
+    fits = fits_of()
+    entry = {"levels": fits, "capacitance_ff": 2.0, "steady_state": thevenin.steady_state(fits, VDD)}
+
+    class Corner:
+        name = "tt_0p70v_25c"
+        temp = 25.0
+
+    text = thevenin.model_text("Generated by a test", Corner, "CELL", "QN", entry, [edge_of(fits)], VDD)
+    assert ".subckt CELL_QN_CLK_rise CLK QN VDD VSS tin=5e-12" in text
+    assert "* edge CELL_QN_CLK_rise: pin=QN related=CLK output=rise ramp=R" in text
+    assert thevenin.model_edges(text, "here") == [{"name": "CELL_QN_CLK_rise", "pin": "QN", "related_pin": "CLK",
+                                                  "edge": "rise", "ramp": "R"}]
+    # behavioural sources and capacitors only
+    devices = [line.split()[0][0].lower() for line in text.splitlines()
+               if line and line[0] not in "*." and not line.startswith("+")]
+    assert set(devices) <= {"b", "c"}
+    with pytest.raises(AtlasError, match="differ"):
+        thevenin.model_edges(text.replace("* edge CELL_QN_CLK_rise", "* edge OTHER"), "here")
+
+
+def test_a_model_waveform_rises_from_the_low_level_to_the_high_one():
+    fits = fits_of()
+    t, v = thevenin.model_waveform(fits, 0, (0, 2), 10.0, 20.0, 5.0, 400.0)
+    assert v[0] == pytest.approx(thevenin.equilibrium(fits[0]["segments"]), abs=1e-9)
+    assert abs(v[-1] - thevenin.equilibrium(fits[1]["segments"])) < 0.002
+    # nothing moves before the edge starts
+    assert np.all(v[t < 10.0] == v[0])
+
+
+def test_a_garbled_thevenin_miss_row_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("miss:thevenin:tt_0p70v_25c/CELL\n")
+    with pytest.raises(AtlasError, match="a Thevenin miss must read"):
+        thevenin.read_misses(tmp_path)
+    (tmp_path / "signoff" / "pending").write_text("miss:thevenin:tt_0p70v_25c/CELL/CELL_QN_CLK_rise  replay 1.2\n")
+    assert thevenin.read_misses(tmp_path) == {("tt_0p70v_25c", "CELL", "CELL_QN_CLK_rise"): "replay 1.2"}
+
+
+def test_a_fit_just_past_the_five_percent_limit_fails_and_just_under_passes(monkeypatch):
+    volts = np.linspace(-0.2 * VDD, 1.2 * VDD, 141)
+    amps = np.interp(volts, [volts[0], 0.1, 0.3, 0.5, volts[-1]], [-1e-4, 0.5e-4, 1.6e-4, 1.8e-4, 2.0e-4])
+    share = thevenin.fit_segments(volts, amps, VDD, 0, "here")["error_share"]
+    assert 0.001 < share < thevenin.FIT_SHARE
+    monkeypatch.setattr(thevenin, "FIT_SHARE", share * (1 - 1e-6))
+    with pytest.raises(AtlasError, match="three segments miss the curve"):
+        thevenin.fit_segments(volts, amps, VDD, 0, "here")
+    monkeypatch.setattr(thevenin, "FIT_SHARE", share * (1 + 1e-6))
+    thevenin.fit_segments(volts, amps, VDD, 0, "here")
+
+
+def test_the_replay_bound_is_five_percent_or_two_ps_whichever_is_larger():
+    # by hand: 5% of 30 ps is 1.5 ps, under the 2 ps floor; 5% of 60 ps is 3 ps
+    assert thevenin.bound(30.0, thevenin.BOUND_PS) == 2.0
+    assert thevenin.bound(60.0, thevenin.BOUND_PS) == pytest.approx(3.0)
+    assert thevenin.bound(-60.0, thevenin.BOUND_PS) == pytest.approx(3.0)
+
+
+def test_the_pin_capacitance_of_a_sweep_by_hand():
+    # an up ramp carries C dV/dt more than the static current, a down ramp as much less
+    grid = np.linspace(-0.2 * VDD, 1.2 * VDD, 141)
+    rate = 1.4 * VDD / (thevenin.SWEEP_RAMP_PS * 1e-12)
+    static = grid / 5e3
+    found = thevenin.output_capacitance(grid, static + 2e-15 * rate, static - 2e-15 * rate, VDD)
+    assert found == pytest.approx(2e-15)

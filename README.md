@@ -4,16 +4,19 @@ margin-atlas re-characterises ASAP7 sequential cells at corners that the kit's s
 Liberty files lack. It runs ngspice on the kit's extracted cell netlists through
 `bsimcmg.osdi`, reduces the waveforms to static noise margins (VIL, VIH, VOL, VOH, NML,
 NMH for every pin), NLDM delay and slew tables, setup, hold, recovery, removal and
-minimum pulse width tables, and leakage, and writes one Liberty file per corner that
-OpenSTA and Yosys read. Every number comes from our own ngspice runs, and the
+minimum pulse width tables, leakage and a piecewise Thevenin driver model of every
+output (an ngspice subcircuit per arc edge, and Liberty's steady-state resistances), and
+writes one Liberty file per corner that OpenSTA and Yosys read. Every number comes from our own ngspice runs, and the
 shipped Liberty files are read for their headers only. The method follows "Signal
 Integrity and Radiated Emission of High-Speed Digital Systems", Chapter 2, and is
 described in [doc/method.rst](doc/method.rst).
 
-Today the library holds the six cells of the plan at three corners. Internal power,
-the leakage of SDFLx1, the Thevenin driver model, glitch immunity, the atlas and the
-other parts of the plan are listed in [signoff/pending](signoff/pending) until they
-land.
+Today the library holds the six cells of the plan at three corners, and
+`models/thevenin/<corner>/` the driver models whose replay against the netlist passed:
+29 of the 54 arc edges and 31 of the 36 held levels (`doc/method.rst`, Piecewise
+Thevenin driver). The edges and levels that missed, with their measured errors,
+internal power, the leakage of SDFLx1, glitch immunity, the atlas and the other parts of
+the plan are listed in [signoff/pending](signoff/pending) until they land.
 
 ## Commands
 
@@ -85,8 +88,13 @@ accuracy check. The whole constraint and margin proofs run in the main job, wher
 Liberty against their reports' digests with no simulation. The proof benches in CI run
 on the fresh sample whole and on the committed library at the short list of
 `[[proof.searched]]` and `[proof.margin_pins]` (`doc/method.rst`, Proofs in two runs).
+The Thevenin replay (`python3 -m margin_atlas.verify thevenin CELL`) runs whole in CI:
+every edge and level of the committed model files at every corner, the fresh sample's
+model files, and a second simulation of the committed steady-state resistances; the
+sample's model files are also held against their committed copies by `[[rebuilt]]`.
 Each part that runs ngspice has a fixed count of runs in `[ci.runs]` of
-`margin_atlas.toml` (the sample, and each proof bench per cell and corner). The sample
+`margin_atlas.toml` (the sample, and each proof bench and Thevenin replay per cell and
+corner). The sample
 and the margin proof may not pass it, and the constraint proof prints its runs past it
 for a spec row that must read 0. A unit test sums those counts at their measured
 core-seconds a run against the minutes the design's CI table plans.
@@ -181,35 +189,41 @@ widths of DFFHQNx2 a point at 120 ps, those of DFFASRHQNx1 one at 60 ps, and ICG
 CLK low pulse points at 80 and 160 ps. Leakage is written for every reachable state of
 five cells; SDFLx1 has none (`plan:leakage:SDFLx1_ASAP7_75t_R`).
 
-The main run's summary is the project's benchmark. The library of this landing was made
-by `make library JOBS=8` on 2026-12-22 (`margin-atlas run --publish --jobs 8`) from an
-empty `build/` in 47 min 23 s of wall time on eight workers, with no other run of ours on
-the machine: 59,557 jobs, 58,942 of them run (the rest were decks that an earlier step
-of the same command had run, taken from the cache), 20,802 core-seconds of ngspice, 91% of what the workers could
-give. [reports/budget.md](reports/budget.md) counts every job of the library against
-the design's budget per corner and step, with the mean core-seconds a run: a constraint
-run took 0.30 to 0.34 core-seconds, within the 0.6 that the trial-cost rules aim for, a
-run of the second start 0.41 or 0.42 and a bracket or search run of the whole proof 0.53
-to 0.61. The second start took 3,211 to 5,048 runs a corner against the 2,950 of the
-budget and the whole proof 1,922 to 1,962 against 860, each with its reason in
-`[budget.why]`.
+The main run's summary is the project's benchmark. The tables of this landing come from
+two runs of 2026-12-22, both into the `build/` of the library before them, so neither is
+a cold run. `make library JOBS=6` with the secant search of the constraint step
+(`margin-atlas run --publish --jobs 6`) took 36 min 38 s on six workers, with no other
+run of ours on the machine but unit tests on two cores for part of it: 53,784 jobs,
+31,891 of them run and the rest from the cache of the library before (the far offsets
+and first brackets, which the new search shares), 11,943 core-seconds of ngspice. Its
+clocked constraint searches took 9,554, 10,091 and 9,536 runs at tt_0p70v_25c,
+tt_0p55v_25c and tt_0p70v_125c, 9.1 to 9.6 runs a search, against 10,573, 13,408 and
+10,378 by bisection in the library before. The Thevenin step then added 12 sweeps and
+240 replay runs a corner, 30 to 37 core-seconds (its fitted edge runs are points of the
+delay tables and run once with them); the published files come from the last
+`make library JOBS=6`, every run of which came from the cache.
+[reports/budget.md](reports/budget.md) counts every job of the library against the
+design's budget per corner and step, with the core-seconds of the run that made each
+cached entry, and `[budget.why]` gives the reason of each step over its budget.
 
 The parts of CI that run ngspice have fixed counts in `[ci.runs]` of
 `margin_atlas.toml`, and `tests/test_ci_budget.py` sums them at their measured cost: the
-CI sample comes to 8.1 minutes on two cores against the 7 the design's CI table plans
-(3,340 runs at 0.29 core-seconds; `ci:part:sample` on `signoff/pending`), because the
-second start of every constraint search added 685 runs to its 2,588, and our margin and
-constraint benches to 4.1 against 6 (1,292 constraint-proof runs at 0.36 core-seconds,
-both starts at every bracket and search and SDFLx1's D and SI points with the unselected
-mux input at both levels, and 53 margin-proof curves at 0.47). The core-seconds a run are those of the
-clean-clone CI of e6a8333. The clean-clone CI of 32c3051 (2026-12-22, two cores by
-`taskset`, an empty HOME, no other run of ours on the machine) took 20 minutes: unit
-tests 2.5, the CI sample 7.0 (0.245 core-seconds a run) and signoff 9.8, within which
-`arcs` took 6.0, `spec` 5.8 and `faults` 3.8 side by side, ending in SIGNOFF PASS. The
-CI of 9e28fcd on the same counts had taken 8.3 minutes for the sample, so the sample
-stays on the list at the higher cost until it is made cheaper.
+CI sample comes to 6.9 minutes on two cores against the 7 the design's CI table plans
+(2,769 runs at 0.30 core-seconds, from a cold run of the sample on two cores), our margin
+and constraint benches to 4.1 against 6, and the Thevenin replay to 1.1 against 2 (1,047
+runs at 0.13 core-seconds, from our run of its 18 benches on 2026-12-22). The fits of the sample's Thevenin edges run in Python beside
+these counts. CI_MINUTES_TEXT
 
 ## Known limits
+
+- The piecewise Thevenin driver misses its bound (5% or 2 ps on delay and slew, 10 mV on
+  a level) on about half of the arc edges, the flops' CLK edges above all, and on five
+  held low levels at tt_0p70v_125c. They are left out of the model files and the Liberty
+  and listed with their ratios (findings T1 and T2 in
+  [doc/design_review.rst](doc/design_review.rst)).
+- A constraint search's secant step is held to bisection's count on its first bracket,
+  so on a bracket of a power of two times the 0.5 ps resolution it is a bisection
+  (finding T3), and the predicted starts of the search rules are not built yet.
 
 - The margin proof takes its list of curves from the result table, so a reduction that
   drops a kept curve is not caught by it (finding N6 in
