@@ -951,7 +951,8 @@ In CI, ``python3 -m margin_atlas.verify thevenin CELL`` runs at each corner unde
 with its header and netlist. It replays every edge and level of the committed model
 files, and of the fresh sample's model files where the cell is a sample cell, and fails
 on an edge in a model file that the list names or an edge neither in it nor on the
-list. It also compares the committed Liberty's ``steady_state_resistance_high`` and
+list. A pin whose every edge stands on the list has no model file, so CI does not replay
+its held levels; the main job's replay before publishing does. It also compares the committed Liberty's ``steady_state_resistance_high`` and
 ``_low`` of the cell's first output pin with a second simulation, the small-signal
 resistance between two points 5 mV either side of the held level: each must lie within
 15% of its own level's and nearer to it than to the other level's, which catches a

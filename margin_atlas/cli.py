@@ -11,12 +11,11 @@ import time
 from pathlib import Path
 
 from margin_atlas import (AtlasError, Interrupted, Signalled, __version__, config, files, flow, jobs, kit as kitlib,
-                          liberty, margins, misses, proofs, report, steprule, stop_text)
+                          liberty, margins, misses, proofs, report, steprule, stop_text, thevenin)
 from margin_atlas.jobs import ngspice_version
-from margin_atlas import thevenin
 
 # folders the publish step writes, which no build folder may hold or lie in
-PUBLISHED = ("liberty", "reports")
+PUBLISHED = ("liberty", "reports", "models")
 
 
 def parse(argv):
@@ -341,7 +340,9 @@ def write_outputs(project, kit, build, corners, publishing, proof_runner=None, c
 
     A file in build/ names every command its tables came from. A corner is published only
     after its whole proofs, without the tables whose bracket broke, which go on the pending
-    list; a sample Liberty only when the committed reports of its corner prove it. Published
+    list, and after the replay of its Thevenin models, without the edges and held levels that
+    missed, whose rows replace the corner's earlier ones; a sample Liberty only when the
+    committed reports of its corner prove it. Published
     files are staged together and renamed only when all of them are written, so a failure
     leaves the project's files as they were.
     """

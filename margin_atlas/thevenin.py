@@ -918,8 +918,10 @@ def report_text(generator, corner, tables, replay=None, left_out=()):
             lines.append(f"| {cell} | {row['edge']} | {row['what']} | {row['figure']} | {row['model']:.4f} {unit} | "
                          f"{row['netlist']:.4f} {unit} | {row['bound']:.4f} | {row['ratio']:.3f} |")
     lines.append("")
-    worst = max((w for _, (_, found) in replay.items() for w in found.values()), default=0.0)
-    lines += [f"Worst replay ratio at {corner.name}: {worst:.3f}.", ""]
+    ratios = [w for _, (_, found) in replay.items() for w in found.values()]
+    if not ratios:
+        raise AtlasError(f"the replay at {corner.name} judged no edge and no level")
+    lines += [f"Worst replay ratio at {corner.name}: {max(ratios):.3f}.", ""]
     return "\n".join(lines)
 
 

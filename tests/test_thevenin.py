@@ -8,12 +8,10 @@ import pytest
 from margin_atlas import AtlasError, thevenin
 
 VDD = 0.7
-# three continuous segments, low level: (E_O, R_O) computed below from their knots
-KNOTS = [(-0.14, -0.14 / 1000.0)]
 
 
 def three_segments(breaks=(0.2, 0.45), resistances=(1000.0, 4000.0, 20000.0), points=141):
-    """A continuous curve of three straight segments, and each segment's E_O and R_O by hand."""
+    """A continuous curve of three straight segments, and each segment's E_O and R_O computed from its knots."""
     volts = np.linspace(-0.2 * VDD, 1.2 * VDD, points)
     knots = [volts[0], *breaks, volts[-1]]
     currents = [volts[0] / resistances[0]]

@@ -95,8 +95,8 @@ sample's model files are also held against their committed copies by `[[rebuilt]
 Each part that runs ngspice has a fixed count of runs in `[ci.runs]` of
 `margin_atlas.toml` (the sample, and each proof bench and Thevenin replay per cell and
 corner). The sample
-and the margin proof may not pass it, and the constraint proof prints its runs past it
-for a spec row that must read 0. A unit test sums those counts at their measured
+and the margin proof may not pass it, and the constraint proof and the Thevenin replay
+print their runs past it for a spec row that must read 0. A unit test sums those counts at their measured
 core-seconds a run against the minutes the design's CI table plans.
 
 ## Tools
@@ -208,11 +208,15 @@ cached entry, and `[budget.why]` gives the reason of each step over its budget.
 
 The parts of CI that run ngspice have fixed counts in `[ci.runs]` of
 `margin_atlas.toml`, and `tests/test_ci_budget.py` sums them at their measured cost: the
-CI sample comes to 6.9 minutes on two cores against the 7 the design's CI table plans
-(2,769 runs at 0.30 core-seconds, from a cold run of the sample on two cores), our margin
+CI sample comes to 6.2 minutes on two cores against the 7 the design's CI table plans
+(2,769 runs at 0.27 core-seconds, from the clean-clone CI of eafe0b6), our margin
 and constraint benches to 4.1 against 6, and the Thevenin replay to 1.1 against 2 (1,047
 runs at 0.13 core-seconds, from our run of its 18 benches on 2026-12-22). The fits of the sample's Thevenin edges run in Python beside
-these counts. CI_MINUTES_TEXT
+these counts, about 20 seconds of the sample's 6.8 minutes in that CI. The clean-clone CI
+of eafe0b6 (2026-12-22, two cores by `taskset`, an empty HOME, no other run of ours on
+the machine but a ten-second unit-test file) took 23 minutes: unit tests 4.1, the CI
+sample 6.8 and signoff 11.4, within which `arcs` took 5.8, `spec` 6.8 and `faults` 4.6
+side by side, ending in SIGNOFF PASS with the planted faults caught, 6 of 6.
 
 ## Known limits
 
