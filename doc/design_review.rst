@@ -403,6 +403,15 @@ and fail on the mutations they were written for.
        ``test_slowest_point_settles_before_the_run_ends``, ``tests/test_liberty.py``;
        signoff's faults check on ``reduce_timing_second_plot`` and
        ``stop_time_minus_settle``
+   * - J10
+     - The interrupt message counted only the ngspice processes registered at the stop. A
+       worker that had started one and not yet registered it killed it on registering,
+       uncounted: in the clean-clone CI of 903858d on two cores the interrupt test read
+       "ended 0 running ngspice processes" for its two stand-ins.
+     - fixed
+     - A process killed on registering after a stop is counted, and the message is written
+       after every worker has ended.
+     - ``test_interrupt_ends_running_ngspice_and_starts_no_new_job``
 
 Findings while building the six cells
 -------------------------------------

@@ -394,6 +394,9 @@ class Runner:
         self._expired = set()
         self._ended = set()
         self._stopping = False
+        # ngspice processes ended by a stop: those running at it, and those a worker had
+        # started but not yet registered, which are ended as they register
+        self._stopped = 0
         self._closed = False
         self._failures = []
 
@@ -444,6 +447,7 @@ class Runner:
         self.most_used = max(self.most_used, min(self.workers, len(jobs)))
         pool = concurrent.futures.ThreadPoolExecutor(max_workers=size)
         skipped = None
+        interrupted = None
         try:
             futures = {pool.submit(self._guarded, job): i for i, job in enumerate(jobs)}
             for future in concurrent.futures.as_completed(futures):
@@ -460,16 +464,20 @@ class Runner:
                 if self.progress:
                     self.progress.step(hit)
         except (KeyboardInterrupt, Signalled) as stop:
-            number = getattr(stop, "number", signal.SIGINT)
-            ended = self.stop()
-            raise Interrupted(f"{stop_text(number)}: ended {ended} running ngspice process"
-                              f"{'' if ended == 1 else 'es'} and started no new job", number) from None
+            interrupted = getattr(stop, "number", signal.SIGINT)
+            self.stop()
         finally:
             pool.shutdown(wait=True, cancel_futures=True)
             if self.progress:
                 self.progress.end()
             with self._lock:
                 self.summary.wall += time.monotonic() - start
+        if interrupted is not None:
+            # counted after every worker has ended, so that a process started just before the
+            # stop and registered after it is counted too
+            ended = self._stopped
+            raise Interrupted(f"{stop_text(interrupted)}: ended {ended} running ngspice process"
+                              f"{'' if ended == 1 else 'es'} and started no new job", interrupted) from None
         # the first failure in time, which _guarded recorded; skipped jobs only follow it
         if self._failures:
             raise self._failures[0]
@@ -480,6 +488,8 @@ class Runner:
     def stop(self):
         """End every running ngspice process group and let no worker start another."""
         with self._lock:
+            if not self._stopping:
+                self._stopped += len(self._running)
             self._stopping = True
             for pid in self._running:
                 _kill(pid)
@@ -659,6 +669,8 @@ class Runner:
             if self._stopping or self._closed:
                 self._ended.add(pid)
                 _kill(pid)
+                if self._stopping:
+                    self._stopped += 1
         watchdog = threading.Timer(60.0 * self.watchdog_minutes, self._expire, (pid,))
         watchdog.daemon = True
         watchdog.start()
