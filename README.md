@@ -208,21 +208,23 @@ cached entry, and `[budget.why]` gives the reason of each step over its budget.
 
 The parts of CI that run ngspice have fixed counts in `[ci.runs]` of
 `margin_atlas.toml`, and `tests/test_ci_budget.py` sums them at their measured cost: the
-CI sample comes to 6.7 minutes on two cores against the 7 the design's CI table plans
-(2,769 runs at 0.29 core-seconds, the higher of the clean-clone CIs of eafe0b6 and
-93aa66b), our margin
+CI sample comes to 7.2 minutes on two cores against the 7 the design's CI table plans
+(2,769 runs at 0.31 core-seconds, the highest of the clean-clone CIs of eafe0b6, 93aa66b
+and 84408f9; `ci:part:sample` on `signoff/pending`), our margin
 and constraint benches to 4.1 against 6, and the Thevenin replay to 1.1 against 2 (1,047
 runs at 0.13 core-seconds, from our run of its 18 benches on 2026-12-22). The fits of the sample's Thevenin edges run in Python beside
 these counts, and with job control and the setup they make the measured part longer than
-the sum: the CI sample took 6.8 and 7.1 minutes in the two clean-clone CIs below, so it
-stands at its plan, and 7.1 is over it (`ci:measured:sample` on `signoff/pending`). The
+the sum: the CI sample took 6.8, 7.1 and 7.8 minutes in the clean-clone CIs below, over
+its plan in two of them. The
 clean-clone CI of eafe0b6 (2026-12-22, two cores by `taskset`, an empty HOME, no other
 run of ours on the machine but a ten-second unit-test file) took 23 minutes: unit tests
 4.1, the CI sample 6.8 and signoff 11.4, within which `arcs` took 5.8, `spec` 6.8 and
 `faults` 4.6 side by side, ending in SIGNOFF PASS with the planted faults caught, 6 of
 6. That of 93aa66b (the same conditions, nothing else of ours running) took 22 minutes:
 unit tests 3.5, the CI sample 7.1 (799.5 core-seconds) and signoff 11.1, `arcs` 5.5,
-`spec` 6.5 and `faults` 4.6, ending in SIGNOFF PASS.
+`spec` 6.5 and `faults` 4.6, ending in SIGNOFF PASS. That of 84408f9 (the same
+conditions) took 24 minutes: unit tests 3.6, the CI sample 7.8 (870.0 core-seconds) and
+signoff 12.3, `arcs` 6.2, `spec` 7.7 and `faults` 4.6, ending in SIGNOFF PASS.
 
 ## Known limits
 
