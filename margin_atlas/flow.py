@@ -188,7 +188,7 @@ def characterise(contexts, runner, steps, timing_defaults, thevenin_defaults=Non
                 entry["timing"]["leakage"] = leakage
 
         if "thevenin" in steps:
-            _, metas, edges = driver_plans[index]
+            edges = driver_plans[index][2]
             pins = thevenin.reduce_static(c, [m for k, m, p in mine if k == "sweep"],
                                           [p for k, m, p in mine if k == "sweep"])
             for number_, edge in enumerate(edges):

@@ -251,11 +251,6 @@ def segment_at(segments, volts):
     return len(segments) - 1
 
 
-def static_current(segments, volts):
-    segment = segments[segment_at(segments, volts)]
-    return (volts - segment["e"]) / segment["r"]
-
-
 def steady_state(fits, vdd):
     """Liberty's four steady-state resistances in ohms: the segments that hold each rail and
     those beyond it (below_low at -0.1 of the supply, above_high at 1.1)."""
