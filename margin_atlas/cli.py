@@ -433,8 +433,8 @@ def write_outputs(project, kit, build, corners, publishing, proof_runner=None, c
         # the Thevenin replay of every edge and level built; what misses is left out and listed, and
         # the corner's earlier rows give way to this run's
         replay = thevenin.replay_corner(project, kit, build, corner, runner)
-        missed = {(corner.name, cell, name): ratio for cell, (_, worst) in replay.items()
-                  for name, ratio in worst.items() if ratio > 1}
+        missed = {(corner.name, cell, name): row for cell, (rows, _) in replay.items()
+                  for name, row in thevenin.worst_rows(rows).items() if row["ratio"] > 1}
         driver_left[corner.name] = {key: "replay" for key in missed}
         replayed.add(corner.name)
         # the Liberty files of the corner again, with the steady-state resistances of the levels that missed left out
@@ -442,9 +442,9 @@ def write_outputs(project, kit, build, corners, publishing, proof_runner=None, c
             if item[0] == corner.name and item[4] is not None:
                 item[3] = item[4](left_out)
                 written.append(files.write_atomic(build / item[2], item[3]))
-        pending_rows += [f"{thevenin.MISS_PREFIX}{'/'.join(key)}  replay worst error {ratio:.3f} times its bound "
-                         f"in the run of {time.strftime('%Y-%m-%d')} (reports/{corner.name}/thevenin.md)"
-                         for key, ratio in sorted(missed.items())]
+        pending_rows += [f"{thevenin.MISS_PREFIX}{'/'.join(key)}  "
+                         f"{thevenin.miss_reason(row, time.strftime('%Y-%m-%d'))} (reports/{corner.name}/thevenin.md)"
+                         for key, row in sorted(missed.items())]
         if missed:
             print(f"left out of the published models and Liberty at {corner.name}, their replay missed: "
                   f"{', '.join('/'.join(key[1:]) for key in sorted(missed))}", file=sys.stderr)

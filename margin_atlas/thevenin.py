@@ -1,21 +1,4 @@
-"""Piecewise Thevenin driver model of each output pin.
-
-It follows Section 2.3.3 ("Driver Non-Linear Behavioral Model") of "Signal Integrity and
-Radiated Emission of High-Speed Digital Systems". For each output pin and each level the
-cell holds there, a source sweeps the pin from -0.2 to 1.2 times the supply while the
-cell holds the level, and the pin's current is fitted by three continuous straight
-segments with free breakpoints (L1 to L3, H1 to H3, in rising voltage). Each segment is
-the line I_O = (V_O - E_O) / R_O, with I_O the current into the pin.
-
-During an output edge E_O and R_O move linearly from one segment of the starting level
-to one of the final level over the edge time, which begins the edge start after the
-related pin's 50% crossing; outside the edge the current follows the static curve of the
-level held. Edge start and edge time are fitted at each of the configured input
-transitions to transistor-level waveforms at the configured loads, and they are
-interpolated linearly in the input transition and held beyond the ends (second review,
-case 3). The pair of segments switched is chosen per edge from two candidates: the
-segments that hold the two rails, or their neighbours towards mid-supply.
-"""
+"""Piecewise Thevenin driver model of each output pin (doc/method.rst, Piecewise Thevenin driver)."""
 
 import concurrent.futures
 import math
@@ -394,14 +377,26 @@ def interpolate_transition(points, tin_ps):
 # the edges of a cell
 
 def arc_edges(context):
-    """(arc, output edge, side-0 spec, start level) of every arc edge the cell description lists."""
+    """(arc, output edge, side-state specs, start level) of every arc edge the cell description lists."""
     found = []
     for arc in context.description.get("arc", []):
         for edge in ("rise", "fall"):
             specs = side_states(arc, edge)
             if specs:
-                found.append((arc, edge, specs[0], 0 if edge == "rise" else 1))
+                found.append((arc, edge, specs, 0 if edge == "rise" else 1))
     return found
+
+
+def edge_sides(context, states, specs, where):
+    """[{spec, state, ramp}] of every side state of an arc edge, each matched to a reachable
+    state; side states that ramp the related pin differently are an error."""
+    sides = []
+    for spec in specs:
+        levels, _, direction = parse_edge(spec, context.cell, where)
+        sides.append({"spec": spec, "state": match_state(states, levels, where), "ramp": direction})
+    if len({side["ramp"] for side in sides}) != 1:
+        raise AtlasError(f"{where}: its side states ramp the related pin both ways")
+    return sides
 
 
 def edge_name(cell, arc, edge):
@@ -418,10 +413,10 @@ def plan(context, states):
             jobs.append(job)
             metas.append(meta)
     edges = []
-    for arc, edge, spec, start_level in arc_edges(context):
+    for arc, edge, specs, start_level in arc_edges(context):
         where = f"{cell.name} {arc['related_pin']}->{arc['pin']} {edge}"
-        levels, pin, direction = parse_edge(spec, cell, where)
-        edges.append({"arc": arc, "edge": edge, "spec": spec, "start_level": start_level,
+        levels, pin, direction = parse_edge(specs[0], cell, where)
+        edges.append({"arc": arc, "edge": edge, "spec": specs[0], "start_level": start_level,
                       "state": match_state(states, levels, where), "ramp": direction})
     return jobs, metas, edges
 
@@ -623,10 +618,10 @@ def model_edges(text, where):
 
 
 def described_arc(context, edge):
-    """The arc of the cell description an edge of a model file belongs to, and its side-0 spec."""
-    for arc, output, spec, _ in arc_edges(context):
+    """The arc of the cell description an edge of a model file belongs to, and its side-state specs."""
+    for arc, output, specs, _ in arc_edges(context):
         if (arc["pin"], arc["related_pin"], output) == (edge["pin"], edge["related_pin"], edge["edge"]):
-            return arc, spec
+            return arc, specs
     raise AtlasError(f"{context.cell.name}: no described arc {edge['related_pin']}->{edge['pin']} {edge['edge']} "
                      f"for model edge {edge['name']}")
 
@@ -660,17 +655,19 @@ def model_job(context, model_path, edge, slew_ps, load, stop_ps, step_ps, tag):
     return Job(name, deck)
 
 
-def transistor_job(context, state, arc, spec, edge, slew_ps, load, start, tag):
-    """The transistor netlist driving one load, from the same start and input ramp as the timing runs."""
+def transistor_job(context, state, arc, spec, edge, slew_ps, load, start, tag, side=0):
+    """The transistor netlist in one side state driving one load, from the same start and input
+    ramp as the timing runs."""
     label, lines, probe, total = load
-    job, meta = transition_job(context, state, arc, edge["edge"], slew_ps, total, spec, 0, start)
+    job, meta = transition_job(context, state, arc, edge["edge"], slew_ps, total, spec, side, start)
     plain = f"cload {arc['pin']} 0 {number(total * FF)}"
     if plain not in job.deck:
         raise AtlasError(f"{edge['name']}: the transition deck has no load line '{plain}'")
     deck = job.deck.replace(plain, lines.replace("PIN", arc["pin"]))
     deck = deck.replace(f".save v({arc['related_pin']}) v({arc['pin']})",
                         f".save v({arc['related_pin']}) v({probe.replace('PIN', arc['pin'])})")
-    name = f"{context.corner.name}/{context.cell.name}/{tag}/{edge['name']}/netlist/{number(slew_ps)}ps-{label}"
+    name = (f"{context.corner.name}/{context.cell.name}/{tag}/{edge['name']}/netlist{f'-{side}' if side else ''}/"
+            f"{number(slew_ps)}ps-{label}")
     return Job(name, deck), meta
 
 
@@ -712,11 +709,52 @@ def final_level(plot, pin, stop_ps, what):
     return float(plot[f"v({pin})"][-1])
 
 
-def replay_cell(context, states, mapping, runner, model_paths, points, tag="replay"):
-    """Every edge of the given model files against the netlist, and each held level.
+def held_label(cell, state):
+    return " ".join(f"{pin}={state[pin]}" for pin in cell.inputs)
 
-    model_paths: {pin: path}. Returns rows {edge, what, figure, model, netlist, bound, ratio}
-    and per edge (and per pin level, named PIN-held-LEVEL) the worst ratio."""
+
+def edge_rows(edge_name_, what, netlist, model):
+    """Delay and slew rows of one replayed point: the model's figures against the netlist's in
+    each side state. netlist is [(state label, figures)], a figure set None where the output
+    made no clean edge, which is an error for the netlist and an infinite ratio for the model."""
+    rows = []
+    for state, reference in netlist:
+        if reference is None:
+            raise AtlasError(f"{what} with {state}: the netlist's output makes no clean edge")
+        for key in ("delay", "slew"):
+            limit = bound(reference[key], BOUND_PS)
+            value = model[key] if model is not None else math.inf
+            rows.append({"edge": edge_name_, "state": state, "what": what, "figure": key, "model": value,
+                         "netlist": reference[key], "bound": limit, "ratio": abs(value - reference[key]) / limit})
+    return rows
+
+
+def worst_rows(rows):
+    """{edge or level: its row of greatest ratio}; the first given wins a tie."""
+    worst = {}
+    for row in rows:
+        if math.isnan(row["ratio"]):
+            raise AtlasError(f"{row['edge']} {row['what']}: the replay's ratio is not a number")
+        if row["edge"] not in worst or row["ratio"] > worst[row["edge"]]["ratio"]:
+            worst[row["edge"]] = row
+    return worst
+
+
+def replayed_figures(plot, related, probe, vdd, rising, ramp_rising, stop_ps, what):
+    """Delay and slew in ps of a replay run, None where the output makes no clean edge."""
+    if plot.scale[-1] < (stop_ps - 0.1) * PS:
+        raise AtlasError(f"{what}: a run ended before {stop_ps * PS:.4g} s")
+    t = plot.scale / PS
+    t_in = crossings(t, plot[f"v({related})"], 0.5 * vdd, ramp_rising)
+    return edge_figures(t, plot[f"v({probe})"], vdd, rising, t_in[0]) if len(t_in) == 1 else None
+
+
+def replay_cell(context, states, mapping, runner, model_paths, points, tag="replay"):
+    """Every edge of the given model files against the netlist in every side state of its arc,
+    and each held level.
+
+    model_paths: {pin: path}. Returns rows {edge, state, what, figure, model, netlist, bound,
+    ratio} and per edge (and per pin level, named PIN-held-LEVEL) the worst ratio."""
     from margin_atlas import clocked
 
     cell = context.cell
@@ -729,21 +767,26 @@ def replay_cell(context, states, mapping, runner, model_paths, points, tag="repl
         for edge in model_edges(text, str(path)):
             if edge["pin"] != pin:
                 raise AtlasError(f"{path}: edge {edge['name']} drives {edge['pin']}, not {pin}")
-            arc, spec = described_arc(context, edge)
-            levels, _, _ = parse_edge(spec, cell, edge["name"])
-            state = match_state(states, levels, edge["name"])
-            plans.append((pin, path, edge, arc, spec, state))
+            arc, specs = described_arc(context, edge)
+            plans.append((pin, path, edge, arc, edge_sides(context, states, specs, edge["name"])))
     if not plans:
         raise AtlasError(f"{cell.name} at {context.corner.name}: the model files hold no edge to replay")
-    starts = clocked.saved_starts([(context, mapping, p[5]) for p in plans], runner)
-    work = []
-    for (pin, path, edge, arc, spec, state), start in zip(plans, starts):
+    starts = iter(clocked.saved_starts([(context, mapping, side["state"]) for plan in plans for side in plan[4]],
+                                       runner))
+    jobs, work = [], []
+    for pin, path, edge, arc, sides in plans:
+        side_starts = [next(starts) for _ in sides]
         for slew in points["replay_transition_ps"]:
             for load in replay_loads(points):
-                job, meta = transistor_job(context, state, arc, spec, edge, slew, load, start, tag)
-                model = model_job(context, path, edge, slew, load, meta["stop_ps"],
-                                  max_step_ps(context.vdd, slew, load[3]), tag)
-                work.append(("edge", (edge, slew, load, meta), job, model))
+                netlist = []
+                for side, (entry, start) in enumerate(zip(sides, side_starts)):
+                    job, meta = transistor_job(context, entry["state"], arc, entry["spec"], edge, slew, load, start,
+                                               tag, side)
+                    netlist.append((entry["spec"]["state"], len(jobs)))
+                    jobs.append(job)
+                jobs.append(model_job(context, path, edge, slew, load, meta["stop_ps"],
+                                      max_step_ps(context.vdd, slew, load[3]), tag))
+                work.append(("edge", (edge, slew, load, meta["stop_ps"], netlist), len(jobs) - 1))
     for pin, path in sorted(model_paths.items()):
         edges = [p[2] for p in plans if p[0] == pin]
         for level, state in held_states(context, states, pin).items():
@@ -751,47 +794,39 @@ def replay_cell(context, states, mapping, runner, model_paths, points, tag="repl
             starting = sorted(edges, key=lambda e: (e["edge"] == "rise") != (level == 0))
             netlist_job, model, stop = level_jobs(context, path, pin, level, state, starting[0],
                                                   points["dc_load_kohm"], tag)
-            work.append(("level", (pin, level, stop), netlist_job, model))
-    outputs = runner.run([job for item in work for job in item[2:]], f"Thevenin replay of {cell.name}")
-    rows, worst = [], {}
-    for k, (kind, info, _, _) in enumerate(work):
-        netlist_plots, model_plots = outputs[2 * k], outputs[2 * k + 1]
+            work.append(("level", (pin, level, stop, held_label(cell, state)), len(jobs) + 1))
+            jobs += [netlist_job, model]
+    outputs = runner.run(jobs, f"Thevenin replay of {cell.name}")
+    rows = []
+    for kind, info, model_at in work:
         if kind == "edge":
-            edge, slew, load, meta = info
+            edge, slew, load, stop, netlist = info
             rising = edge["edge"] == "rise"
             probe = load[2].replace("PIN", edge["pin"])
-            what = f"{edge['name']} at {context.corner.name}, {number(slew)} ps, {load[0]}"
-            got = []
-            for plots in (netlist_plots, model_plots):
-                plot = plots[0]
-                if plot.scale[-1] < (meta["stop_ps"] - 0.1) * PS:
-                    raise AtlasError(f"{what}: a run ended before {meta['stop_ps'] * PS:.4g} s")
-                t = plot.scale / PS
-                t_in = crossings(t, plot[f"v({edge['related_pin']})"], 0.5 * context.vdd, edge["ramp"] == "R")
-                figures = edge_figures(t, plot[f"v({probe})"], context.vdd, rising, t_in[0]) if len(t_in) == 1 else None
-                got.append(figures)
-            for key in ("delay", "slew"):
-                if got[0] is None:
-                    raise AtlasError(f"{what}: the netlist's output makes no clean edge")
-                reference = got[0][key]
-                limit = bound(reference, BOUND_PS)
-                value = got[1][key] if got[1] is not None else math.inf
-                ratio = abs(value - reference) / limit
-                rows.append({"edge": edge["name"], "what": f"{number(slew)} ps, {load[0]}", "figure": key,
-                             "model": value, "netlist": reference, "bound": limit, "ratio": ratio})
-                worst[edge["name"]] = max(worst.get(edge["name"], 0.0), ratio)
+            what = f"{number(slew)} ps, {load[0]}"
+            where = f"{edge['name']} at {context.corner.name}, {what}"
+
+            def figures(at, label):
+                return replayed_figures(outputs[at][0], edge["related_pin"], probe, context.vdd, rising,
+                                        edge["ramp"] == "R", stop, f"{where}, {label}")
+            rows += edge_rows(edge["name"], what, [(state, figures(at, state)) for state, at in netlist],
+                              figures(model_at, "model"))
         else:
-            pin, level, stop = info
+            pin, level, stop, state = info
             what = f"{cell.name} {pin} held at {level} at {context.corner.name}"
-            reference = final_level(netlist_plots[0], pin, stop, what)
-            value = final_level(model_plots[0], pin, stop, what + ", model")
-            ratio = abs(value - reference) / BOUND_VOLTS
-            name = f"{pin}-held-{level}"
-            rows.append({"edge": name, "what": f"{number(points['dc_load_kohm'])} kohm to the other rail",
-                         "figure": "level", "model": value, "netlist": reference, "bound": BOUND_VOLTS,
-                         "ratio": ratio})
-            worst[name] = max(worst.get(name, 0.0), ratio)
-    return rows, worst
+            reference = final_level(outputs[model_at - 1][0], pin, stop, what)
+            value = final_level(outputs[model_at][0], pin, stop, what + ", model")
+            rows.append({"edge": f"{pin}-held-{level}", "state": state,
+                         "what": f"{number(points['dc_load_kohm'])} kohm to the other rail", "figure": "level",
+                         "model": value, "netlist": reference, "bound": BOUND_VOLTS,
+                         "ratio": abs(value - reference) / BOUND_VOLTS})
+    return rows, {name: row["ratio"] for name, row in worst_rows(rows).items()}
+
+
+def miss_reason(row, day):
+    """The reason of a pending row: the worst ratio, the side state and point that set it."""
+    return (f"replay worst error {row['ratio']:.3f} times its bound with {row['state']}, {row['what']}, "
+            f"{row['figure']}, in the run of {day}")
 
 
 # misses on the pending list, the model files of a corner, and the report
@@ -903,15 +938,17 @@ def report_text(generator, corner, tables, replay=None, left_out=()):
         return "\n".join(lines)
     lines += ["## Replay", "",
               "The model and the netlist from the same start and input ramp, at transitions and loads the fit never "
-              "saw; delay and slew bound 5% or 2 ps, levels under a resistor to the other rail 10 mV. A ratio over 1 "
-              "is a miss: the edge, or the pin's steady-state resistances for a level, are left out and listed.", "",
-              "| cell | edge or level | point | figure | model | netlist | bound | ratio |",
-              "|---|---|---|---|---|---|---|---|"]
+              "saw, the netlist in every side state of the arc and the model, which has no state, once; delay and "
+              "slew bound 5% or 2 ps, levels under a resistor to the other rail 10 mV. A ratio over 1 is a miss: "
+              "the edge, or the pin's steady-state resistances for a level, are left out and listed.", "",
+              "| cell | edge or level | side state | point | figure | model | netlist | bound | ratio |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for cell, (rows, _) in sorted(replay.items()):
         for row in rows:
             unit = "V" if row["figure"] == "level" else "ps"
-            lines.append(f"| {cell} | {row['edge']} | {row['what']} | {row['figure']} | {row['model']:.4f} {unit} | "
-                         f"{row['netlist']:.4f} {unit} | {row['bound']:.4f} | {row['ratio']:.3f} |")
+            lines.append(f"| {cell} | {row['edge']} | {row['state']} | {row['what']} | {row['figure']} | "
+                         f"{row['model']:.4f} {unit} | {row['netlist']:.4f} {unit} | {row['bound']:.4f} | "
+                         f"{row['ratio']:.3f} |")
     lines.append("")
     ratios = [w for _, (_, found) in replay.items() for w in found.values()]
     if not ratios:
@@ -1055,14 +1092,16 @@ def bench(cell, build="build", root=".", liberty_dir="liberty", library="margin_
             paths[pin] = path.resolve()
         if not paths:
             continue
-        rows, worst = replay_cell(context, states, mapping, runner, paths, project.thevenin, tag=f"replay-{source}")
+        rows, _ = replay_cell(context, states, mapping, runner, paths, project.thevenin, tag=f"replay-{source}")
         for row in rows:
             judged = "listed miss, not judged" if row["edge"] in listed else f"ratio {row['ratio']:.3f}"
-            print(f"{source} {row['edge']} {row['what']} {row['figure']}: model {row['model']:.4f}, netlist "
-                  f"{row['netlist']:.4f}, {judged}", file=sys.stderr)
-        for name, ratio in worst.items():
+            print(f"{source} {row['edge']} with {row['state']}, {row['what']} {row['figure']}: model "
+                  f"{row['model']:.4f}, netlist {row['netlist']:.4f}, {judged}", file=sys.stderr)
+        for name, row in worst_rows(rows).items():
             if name not in listed:
-                worst_of[f"{source} {name}"] = ratio
+                worst_of[f"{source} {name}"] = row["ratio"]
+                print(f"{source} {name}: worst ratio {row['ratio']:.3f} with {row['state']}, {row['what']}, "
+                      f"{row['figure']}", file=sys.stderr)
 
     # the second simulation of the committed Liberty's steady-state resistances, first output pin
     pin = context.cell.output_ports()[0]

@@ -1,5 +1,6 @@
 """The piecewise Thevenin driver: segment fit, edge interpolation, pair choice, model text and misses."""
 
+import itertools
 import subprocess
 
 import numpy as np
@@ -236,3 +237,148 @@ def test_the_pin_capacitance_of_a_sweep_by_hand():
     static = grid / 5e3
     found = thevenin.output_capacitance(grid, static + 2e-15 * rate, static - 2e-15 * rate, VDD)
     assert found == pytest.approx(2e-15)
+
+
+# side states
+
+ASR = "DFFASRHQNx1_ASAP7_75t_R"
+
+
+class FakeCell:
+    name = ASR
+    inputs = ["CLK", "D", "SETN", "RESETN"]
+
+    @staticmethod
+    def output_ports():
+        return ["QN"]
+
+    @staticmethod
+    def storage_nodes():
+        return []
+
+    @staticmethod
+    def probe_node(net):
+        return net
+
+
+def asr_states():
+    """CLK and D at either level with either stored value, and set asserted."""
+    states = []
+    for clk, d, qn in itertools.product((0, 1), repeat=3):
+        states.append({"CLK": clk, "D": d, "SETN": 1, "RESETN": 1, "QN": qn})
+        states.append({"CLK": clk, "D": d, "SETN": 0, "RESETN": 1, "QN": 0})
+    return states
+
+
+def asr_context(project):
+    class Corner:
+        name = "tt_0p70v_25c"
+        temp = 25.0
+
+    class FakeContext:
+        cell = FakeCell
+        corner = Corner
+        vdd = VDD
+        description = project.cell(ASR)
+
+        @staticmethod
+        def deck_values():
+            return {"cell": ASR, "corner": Corner.name, "model": "card.pm", "netlist": "cell.sp", "temp": "25",
+                    "vdd": f"{VDD:g}", "options": ""}
+
+    return FakeContext
+
+
+def test_every_side_state_of_the_set_and_reset_arcs_is_an_edge_side(project):
+    context = asr_context(project)
+    found = {(arc["related_pin"], edge): specs for arc, edge, specs, _ in thevenin.arc_edges(context)}
+    assert sorted(found) == [("CLK", "fall"), ("CLK", "rise"), ("RESETN", "rise"), ("SETN", "fall")]
+    sides = thevenin.edge_sides(context, asr_states(), found[("SETN", "fall")], "here")
+    assert [(s["state"]["CLK"], s["state"]["D"], s["state"]["QN"]) for s in sides] == [
+        (0, 0, 1), (0, 1, 1), (1, 0, 1), (1, 1, 1)]
+    assert {s["ramp"] for s in sides} == {"F"}
+    # a side state that ramps the related pin the other way, or that no reachable state holds, fails
+    wrong = found[("SETN", "fall")] + [{"state": "CLK=0 D=0 SETN=0 RESETN=1 QN=0", "ramp": "SETN=R"}]
+    with pytest.raises(AtlasError, match="ramp the related pin both ways"):
+        thevenin.edge_sides(context, asr_states(), wrong, "here")
+    with pytest.raises(AtlasError, match="no reachable state"):
+        thevenin.edge_sides(context, asr_states()[:2], found[("SETN", "fall")], "here")
+
+
+LOW, HIGH = "CLK=0 D=0 SETN=1 RESETN=1 QN=1", "CLK=1 D=0 SETN=1 RESETN=1 QN=1"
+
+
+@pytest.mark.parametrize("order", [(LOW, HIGH), (HIGH, LOW)])
+def test_the_worst_replay_row_names_its_side_state_in_both_orders(order):
+    slow = {LOW: {"delay": 64.9, "slew": 30.0}, HIGH: {"delay": 75.1, "slew": 30.0}}
+    rows = thevenin.edge_rows("E", "40 ps, 5.76fF", [(state, slow[state]) for state in order],
+                              {"delay": 63.5, "slew": 30.0})
+    worst = thevenin.worst_rows(rows)["E"]
+    # by hand: |63.5 - 75.1| over 5% of 75.1 (3.755 ps) is 3.089; |63.5 - 64.9| over 3.245 ps is 0.431
+    assert worst["state"] == HIGH and worst["figure"] == "delay"
+    assert worst["ratio"] == pytest.approx(11.6 / 3.755)
+    assert min(row["ratio"] for row in rows if row["figure"] == "delay") == pytest.approx(1.4 / 3.245)
+    assert "with CLK=1 D=0 SETN=1 RESETN=1 QN=1, 40 ps, 5.76fF, delay" in thevenin.miss_reason(worst, "today")
+
+
+def test_a_replay_row_just_inside_and_just_past_its_bound():
+    # 5% of 60 ps is 3 ps
+    rows = thevenin.edge_rows("E", "p", [(LOW, {"delay": 60.0, "slew": 10.0})], {"delay": 62.99, "slew": 10.0})
+    assert thevenin.worst_rows(rows)["E"]["ratio"] < 1
+    rows = thevenin.edge_rows("E", "p", [(LOW, {"delay": 60.0, "slew": 10.0})], {"delay": 63.01, "slew": 10.0})
+    assert thevenin.worst_rows(rows)["E"]["ratio"] > 1
+
+
+def test_a_replay_point_without_a_clean_edge_fails_or_misses():
+    with pytest.raises(AtlasError, match="with CLK=1 .*: the netlist's output makes no clean edge"):
+        thevenin.edge_rows("E", "p", [(LOW, {"delay": 60.0, "slew": 10.0}), (HIGH, None)],
+                           {"delay": 60.0, "slew": 10.0})
+    rows = thevenin.edge_rows("E", "p", [(LOW, {"delay": 60.0, "slew": 10.0})], None)
+    assert thevenin.worst_rows(rows)["E"]["ratio"] == float("inf")
+    with pytest.raises(AtlasError, match="not a number"):
+        thevenin.worst_rows([dict(rows[0], ratio=float("nan"))])
+
+
+class StandInRunner:
+    """Answers every replay job with a waveform: the netlist's SETN fall of QN is later with CLK high."""
+
+    def __init__(self, delays):
+        self.delays, self.jobs = delays, []
+
+    def run(self, jobs, label):
+        self.jobs += jobs
+        return [[self.plot(job)] for job in jobs]
+
+    def plot(self, job):
+        t = np.linspace(0.0, 5e-9, 50001)
+        if "held" in job.name:
+            return Plot({"v(QN)": np.full_like(t, 0.05)}, t)
+        ramp = (thevenin.QUIET_PS + np.array([0.0, 25.0])) * 1e-12
+        setn = np.interp(t, ramp, [VDD, 0.0])
+        side = job.name.split("/")[-2]
+        delay = self.delays[int(side.split("-")[1]) if "-" in side else 0] if side.startswith("netlist") else 60.0
+        middle = (thevenin.QUIET_PS + 12.5 + delay) * 1e-12
+        qn = np.interp(t, [middle - 15e-12, middle + 15e-12], [VDD, 0.0])
+        return Plot({"v(SETN)": setn, "v(QN)": qn, "v(far)": qn}, t)
+
+
+def test_the_replay_runs_the_netlist_in_every_side_state_and_judges_each(project, tmp_path, monkeypatch):
+    context = asr_context(project)
+    name = f"{ASR}_QN_SETN_fall"
+    model = tmp_path / "model.sp"
+    model.write_text(f".subckt {name} SETN QN VDD VSS\n* edge {name}: pin=QN related=SETN output=fall ramp=F\n"
+                     f".ends {name}\n")
+    monkeypatch.setattr("margin_atlas.clocked.saved_starts",
+                        lambda requests, runner: [None] * len(requests))
+    points = {"replay_transition_ps": [20.0], "replay_load_ff": [2.0], "replay_rc": {"ohm": 1000, "ff": 11.52},
+              "dc_load_kohm": 10}
+    runner = StandInRunner([60.0, 61.0, 75.0, 74.0])
+    rows, worst = thevenin.replay_cell(context, asr_states(), {}, runner, {"QN": model}, points)
+    states = [row["state"] for row in rows if row["edge"] == name and row["figure"] == "delay"]
+    assert sorted(set(states)) == sorted(s["state"] for s in project.cell(ASR)["arc"][1]["fall"])
+    assert len(states) == 4 * 2
+    # one model run a point, the netlist once a side state, and the two held levels twice
+    assert len(runner.jobs) == 2 * (4 + 1) + 2 * 2
+    worst_row = thevenin.worst_rows(rows)[name]
+    assert worst_row["state"].startswith("CLK=1 D=0") and worst_row["ratio"] == pytest.approx(worst[name])
+    assert worst[name] == pytest.approx(15.0 / (0.05 * 75.0), rel=1e-3)
