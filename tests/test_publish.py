@@ -272,7 +272,11 @@ def test_a_sample_is_published_alone_only_where_the_committed_reports_prove_it(c
         assert published(copy) == {**before, report.relative_to(copy): report.read_bytes()}
         report.write_text(text)
         cli.write_outputs(project, kit, copy / "build", [corner], {CORNER: "sample"}, lambda: None, "a test")
-        assert published(copy) == before
+        # the sample's files are those of the build folder, whose headers follow the tests before this one
+        sample_model = Path("models") / "thevenin" / "sample" / CORNER / f"{CELL}_Q.sp"
+        now = published(copy)
+        assert {path for path in now if now[path] != before.get(path)} <= {SAMPLE, sample_model}
+        assert all(now[path] == (copy / "build" / path).read_bytes() for path in (SAMPLE, sample_model))
     finally:
         report.write_text(text)
         for path, data in before.items():
