@@ -107,7 +107,7 @@ def characterise(contexts, runner, steps, timing_defaults, thevenin_defaults=Non
                 wanted += [point.state for point in cons_points[index]]
             if "thevenin" in steps:
                 driver_plans[index] = thevenin.plan(c, state_batches[index])
-                wanted += [edge["state"] for edge in driver_plans[index][2]]
+                wanted += [side["state"] for edge in driver_plans[index][2] for side in edge["sides"]]
             requests += [(c, logic[index], state) for state in wanted]
         for (c, _, state), start in zip(requests, clocked.saved_starts(requests, runner)):
             start_of[(id(c), clocked.key_of(state))] = start
@@ -137,15 +137,16 @@ def characterise(contexts, runner, steps, timing_defaults, thevenin_defaults=Non
         if "thevenin" in steps:
             jobs, metas, edges = driver_plans[index]
             work += [(c, "sweep", j, m) for j, m in zip(jobs, metas)]
-            # the edges' runs at the fitted transitions and loads, which are grid points of the
-            # delay tables, so that a run that also builds them is one job
+            # the edges' runs at the fitted transitions and loads in every side state, which are grid
+            # points of the delay tables, so that a run that also builds them is one job
             for number_, edge in enumerate(edges):
-                start = start_of[(id(c), clocked.key_of(edge["state"]))]
-                for tin in thevenin_defaults["fit_transition_ps"]:
-                    for load in thevenin_defaults["fit_load_ff"]:
-                        job, _ = timing.transition_job(c, edge["state"], edge["arc"], edge["edge"], tin, load,
-                                                       edge["spec"], 0, start)
-                        work.append((c, "edge", job, (number_, tin, load)))
+                for side, entry in enumerate(edge["sides"]):
+                    start = start_of[(id(c), clocked.key_of(entry["state"]))]
+                    for tin in thevenin_defaults["fit_transition_ps"]:
+                        for load in thevenin_defaults["fit_load_ff"]:
+                            job, _ = timing.transition_job(c, entry["state"], edge["arc"], edge["edge"], tin, load,
+                                                           entry["spec"], side, start)
+                            work.append((c, "edge", job, (number_, side, tin, load)))
     # a Thevenin edge's run that is also a delay-table point is run once
     unique, index_of = [], {}
     for item in work:
@@ -192,7 +193,7 @@ def characterise(contexts, runner, steps, timing_defaults, thevenin_defaults=Non
             pins = thevenin.reduce_static(c, [m for k, m, p in mine if k == "sweep"],
                                           [p for k, m, p in mine if k == "sweep"])
             for number_, edge in enumerate(edges):
-                runs = {(m[1], m[2]): p[0] for k, m, p in mine if k == "edge" and m[0] == number_}
+                runs = {m[1:]: p[0] for k, m, p in mine if k == "edge" and m[0] == number_}
                 problems.append((index, thevenin.edge_targets(c, pins, edge, runs,
                                                               thevenin_defaults["fit_transition_ps"],
                                                               thevenin_defaults["fit_load_ff"])))

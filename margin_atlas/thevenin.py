@@ -329,27 +329,33 @@ def edge_figures(t, v, vdd, rising, t_in50=0.0):
 
 def fit_edge_times(fits, start_level, pair, vdd, targets, c_out_ff, refine=True):
     """Edge start and edge time in ps at one input transition, fitted to the transistor's
-    delay and slew at every load: targets is [(load_ff, {"delay", "slew"})], and the model
-    drives each load with its own output capacitance beside it. The figure fitted is the
-    worst error over its bound, as the replay judges it: a coarse grid of fixed points, then,
-    with refine, Nelder-Mead from the best of them. Returns (ts, te, worst error over its bound)."""
+    delay and slew: targets is [(load_ff, {"delay", "slew"})], a load once for each side
+    state of the arc, and the model drives each load with its own output capacitance beside
+    it. The figure fitted is the worst error over its bound, as the replay judges it: a
+    coarse grid of fixed points, then, with refine, Nelder-Mead from the best of them.
+    Returns (ts, te, worst error over its bound)."""
     rising = start_level == 0
     delays = [f["delay"] for _, f in targets]
     slews = [f["slew"] for _, f in targets]
-    until = [2.5 * (f["delay"] + f["slew"]) + 20.0 for _, f in targets]
+    until = {}
+    for load, f in targets:
+        until[load] = max(until.get(load, 0.0), 2.5 * (f["delay"] + f["slew"]) + 20.0)
 
     def worst(x):
         ts, te = float(x[0]), float(x[1])
         if ts < 0.0 or te < 0.1:
             return 1e3
-        out = 0.0
-        for (load, figures), stop in zip(targets, until):
+        # one model waveform a load serves every side state
+        made = {}
+        for load, stop in until.items():
             t, v = model_waveform(fits, start_level, pair, ts, te, load + c_out_ff, stop)
-            got = edge_figures(t, v, vdd, rising)
-            if got is None:
+            made[load] = edge_figures(t, v, vdd, rising)
+            if made[load] is None:
                 return 1e3
+        out = 0.0
+        for load, figures in targets:
             for key in ("delay", "slew"):
-                out = max(out, abs(got[key] - figures[key]) / bound(figures[key], BOUND_PS))
+                out = max(out, abs(made[load][key] - figures[key]) / bound(figures[key], BOUND_PS))
         return out
 
     grid = [(ts, te) for ts in np.linspace(0.0, min(delays), GRID_POINTS)
@@ -414,10 +420,9 @@ def plan(context, states):
             metas.append(meta)
     edges = []
     for arc, edge, specs, start_level in arc_edges(context):
-        where = f"{cell.name} {arc['related_pin']}->{arc['pin']} {edge}"
-        levels, pin, direction = parse_edge(specs[0], cell, where)
-        edges.append({"arc": arc, "edge": edge, "spec": specs[0], "start_level": start_level,
-                      "state": match_state(states, levels, where), "ramp": direction})
+        sides = edge_sides(context, states, specs, f"{cell.name} {arc['related_pin']}->{arc['pin']} {edge}")
+        edges.append({"arc": arc, "edge": edge, "sides": sides, "start_level": start_level,
+                      "ramp": sides[0]["ramp"]})
     return jobs, metas, edges
 
 
@@ -455,20 +460,30 @@ def transistor_figures(plot, related, pin, vdd, rising, ramp_rising, where):
 
 
 def edge_targets(context, pins, edge, runs, transitions, loads):
-    """The netlist's delay and slew at every fitted transition and load of one arc edge.
+    """The netlist's delay and slew at every fitted transition and load of one arc edge, in
+    every side state of its arc.
 
-    runs: {(transition, load): plot} of the transistor-level runs."""
+    runs: {(side, transition, load): plot} of the transistor-level runs."""
     arc, pin = edge["arc"], edge["arc"]["pin"]
     rising = edge["start_level"] == 0
     name = edge_name(context.cell.name, arc, edge["edge"])
     where = f"{name} at {context.corner.name}"
     targets = {}
     for tin in transitions:
-        targets[tin] = [(load, transistor_figures(runs[(tin, load)], arc["related_pin"], pin, context.vdd, rising,
-                                                  edge["ramp"] == "R", f"{where}, {number(tin)} ps, {number(load)} fF"))
-                        for load in loads]
+        targets[tin] = []
+        for side, entry in enumerate(edge["sides"]):
+            for load in loads:
+                try:
+                    plot = runs[(side, tin, load)]
+                except KeyError:
+                    raise AtlasError(f"{where}: no run with {entry['spec']['state']} at {number(tin)} ps and "
+                                     f"{number(load)} fF") from None
+                targets[tin].append((load, transistor_figures(
+                    plot, arc["related_pin"], pin, context.vdd, rising, edge["ramp"] == "R",
+                    f"{where} with {entry['spec']['state']}, {number(tin)} ps, {number(load)} fF")))
     return {"name": name, "pin": pin, "related_pin": arc["related_pin"], "edge": edge["edge"],
             "ramp": edge["ramp"], "start_level": edge["start_level"], "vdd": context.vdd,
+            "states": [entry["spec"]["state"] for entry in edge["sides"]],
             "fits": pins[pin]["levels"], "c_out": pins[pin]["capacitance_ff"], "targets": targets}
 
 
@@ -520,7 +535,8 @@ def fit_edges(problems, workers):
 
         def label(p):
             return f"{start[p[0]]['name']}-{end[p[1]]['name']}"
-        edges.append({key: problem[key] for key in ("name", "pin", "related_pin", "edge", "ramp", "start_level")}
+        edges.append({key: problem[key] for key in ("name", "pin", "related_pin", "edge", "ramp", "start_level",
+                                                    "states")}
                      | {"pair": [start[pair[0]]["name"], end[pair[1]]["name"]],
                         "points": [{"transition_ps": tin, "edge_start_ps": refined[(number_, pair, tin)][0],
                                     "edge_time_ps": refined[(number_, pair, tin)][1],
@@ -569,6 +585,7 @@ def subcircuit(pin, entry, edge):
         f"* {pin} {'rises' if start_level == 0 else 'falls'} after {related} "
         f"{'rises' if edge['ramp'] == 'R' else 'falls'}; segments {edge['pair'][0]} to {edge['pair'][1]}",
         f"* edge {edge['name']}: pin={pin} related={related} output={edge['edge']} ramp={edge['ramp']}",
+        f"* fitted and replayed in the side states {'; '.join(edge['states'])}",
         f".param ts={{{transition_expression(edge['points'], 'edge_start_ps')}}}",
         f".param te={{{transition_expression(edge['points'], 'edge_time_ps')}}}",
         "* timer: one volt a nanosecond since the related pin crossed half the supply",
@@ -905,7 +922,8 @@ def report_text(generator, corner, tables, replay=None, left_out=()):
              "Currents are into the pin; E_O in V, R_O in ohm. Edge start is the delay from the related pin's 50% "
              "crossing to the moment E_O and R_O begin to move, edge time the time they take to move; both in ps "
              "at the fitted input transitions, linear between them and held beyond. The fit ratio is the worst "
-             "error of delay or slew at the fitted loads over its bound (5% or 2 ps).", ""]
+             "error of delay or slew at the fitted loads in every side state of the arc over its bound (5% or "
+             "2 ps).", ""]
     for table in tables:
         cell = table["cell"]
         entry = table["thevenin"]
@@ -926,6 +944,7 @@ def report_text(generator, corner, tables, replay=None, left_out=()):
         for edge in entry["edges"]:
             status = " (left out: its replay missed)" if (corner.name, cell, edge["name"]) in left_out else ""
             lines += [f"### {edge['name']}{status}", "",
+                      f"Side states: {'; '.join(edge['states'])}.", "",
                       f"Segments {edge['pair'][0]} to {edge['pair'][1]}: of the nine pairs fitted on the grid, the "
                       f"{REFINED_PAIRS} with the least worst fit ratio over the fitted transitions were refined, and "
                       f"this one refined to the lesser.", "",
