@@ -566,6 +566,10 @@ def transition_expression(points, key):
     return f"(tin<{number(xs[0])} ? {number(ys[0])} : {text})"
 
 
+def states_text(states):
+    return f"the side state{'s' if len(states) > 1 else ''} {'; '.join(states)}"
+
+
 def subcircuit(pin, entry, edge):
     """One ngspice subcircuit of an arc edge: behavioural sources, the timer's capacitor and
     the pin's own capacitance."""
@@ -585,7 +589,7 @@ def subcircuit(pin, entry, edge):
         f"* {pin} {'rises' if start_level == 0 else 'falls'} after {related} "
         f"{'rises' if edge['ramp'] == 'R' else 'falls'}; segments {edge['pair'][0]} to {edge['pair'][1]}",
         f"* edge {edge['name']}: pin={pin} related={related} output={edge['edge']} ramp={edge['ramp']}",
-        f"* fitted and replayed in the side states {'; '.join(edge['states'])}",
+        f"* fitted and replayed in {states_text(edge['states'])}",
         f".param ts={{{transition_expression(edge['points'], 'edge_start_ps')}}}",
         f".param te={{{transition_expression(edge['points'], 'edge_time_ps')}}}",
         "* timer: one volt a nanosecond since the related pin crossed half the supply",
@@ -730,7 +734,7 @@ def held_label(cell, state):
     return " ".join(f"{pin}={state[pin]}" for pin in cell.inputs)
 
 
-def edge_rows(edge_name_, what, netlist, model):
+def edge_rows(name, what, netlist, model):
     """Delay and slew rows of one replayed point: the model's figures against the netlist's in
     each side state. netlist is [(state label, figures)], a figure set None where the output
     made no clean edge, which is an error for the netlist and an infinite ratio for the model."""
@@ -741,7 +745,7 @@ def edge_rows(edge_name_, what, netlist, model):
         for key in ("delay", "slew"):
             limit = bound(reference[key], BOUND_PS)
             value = model[key] if model is not None else math.inf
-            rows.append({"edge": edge_name_, "state": state, "what": what, "figure": key, "model": value,
+            rows.append({"edge": name, "state": state, "what": what, "figure": key, "model": value,
                          "netlist": reference[key], "bound": limit, "ratio": abs(value - reference[key]) / limit})
     return rows
 
@@ -944,7 +948,7 @@ def report_text(generator, corner, tables, replay=None, left_out=()):
         for edge in entry["edges"]:
             status = " (left out: its replay missed)" if (corner.name, cell, edge["name"]) in left_out else ""
             lines += [f"### {edge['name']}{status}", "",
-                      f"Side states: {'; '.join(edge['states'])}.", "",
+                      f"Fitted and replayed in {states_text(edge['states'])}.", "",
                       f"Segments {edge['pair'][0]} to {edge['pair'][1]}: of the nine pairs fitted on the grid, the "
                       f"{REFINED_PAIRS} with the least worst fit ratio over the fitted transitions were refined, and "
                       f"this one refined to the lesser.", "",
