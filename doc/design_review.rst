@@ -281,6 +281,13 @@ Findings of the Thevenin driver and the secant search
      - The guard stays, so a search never takes more runs than bisection.
      - ``test_on_a_smooth_curve_the_secant_step_takes_fewer_runs_than_bisection[8.0]``,
        a listed miss (``miss:test:secant_power_of_two_bracket``)
+   * - T4
+     - The fit and replay took each arc's first side state alone; DFFASRHQNx1's SETN
+       and RESETN edges missed up to 4.2 times with CLK high.
+     - fixed
+     - Every side state fitted and replayed.
+     - ``thevenin_replay`` rows;
+       ``test_the_replay_runs_the_netlist_in_every_side_state_and_judges_each``
 
 Repairs of the job layer
 ------------------------

@@ -884,11 +884,17 @@ follows the segment of the starting level's curve that holds the present voltage
 after it the final level's. Edge start and edge time are fitted at input transitions of
 5, 40, 160 and 320 ps to the transistor netlist's delay and slew at 0.72, 5.76 and
 46.08 fF (``[thevenin]`` in ``margin_atlas.toml``; these runs are points of the delay
-tables and run once with them), from the same clocked start as the delay tables. The
-figure fitted is the worst error of delay or slew over its bound (5% or 2 ps), which is
-what the replay judges. Each of the nine pairs of segments is fitted at each transition
-on a grid of eight edge starts by eight edge times; the three pairs whose worst ratio
-over the four transitions is least are refined by Nelder-Mead from their best grid
+tables and run once with them), from the same clocked start as the delay tables, in
+every side state that the arc's delay table covers, and the replay judges each of them.
+The figure fitted is the worst error of delay or slew over its bound (5% or 2 ps) over
+those loads and side states. One edge model serves every state of its arc, as the arc's
+Liberty condition allows any of them, so an edge whose states differ by more than the
+bound allows cannot be fitted to all of them. On DFFASRHQNx1 at tt_0p70v_25c, 20 ps and
+17 fF, the netlist's SETN to QN fall took 99.0 ps with CLK low and 109.7 ps with CLK
+high, and its RESETN to QN rise 125.5 and 141.2 ps (``reports/tt_0p70v_25c/thevenin.md``,
+library run of 2026-12-23). Each of the nine pairs of segments is fitted at each
+transition on a grid of eight edge starts by eight edge times; the three pairs whose
+worst ratio over the four transitions is least are refined by Nelder-Mead from their best grid
 points, and the pair that refines to the least worst ratio is kept. The model's waveform
 is integrated in Python by exact exponential steps towards each step's E_O with the time
 constant R_O C, a twentieth of the edge time or a tenth of the fastest time constant
@@ -914,32 +920,41 @@ the corner's supply, for example::
 The replay runs the model and the transistor netlist from the same start and input
 ramp, at input transitions of 20 ps and 240 ps (the last interval of the fitted axis),
 into 2 and 17 fF (between the fitted loads) and into 1 kohm with 11.52 fF at its far end,
-whose waveform is read there; and each held level under 10 kohm to the other rail. Delay
-and slew are held to 5% or 2 ps, a level to 10 mV. ``make library`` replays every edge
-and level before it publishes, and an edge or level over its bound is left out (the edge
-from the model file, the level's two resistances from the Liberty) and goes on
-``signoff/pending`` as ``miss:thevenin:CORNER/CELL/EDGE`` or ``.../PIN-held-LEVEL`` with
-its worst ratio; the corner's earlier rows give way to the run's. The report
-``reports/<corner>/thevenin.md`` gives the segments, the edge starts and edge times and
-every replay row.
+whose waveform is read there; and each held level under 10 kohm to the other rail. The
+netlist runs in every side state of the edge's arc, and the model, which has no state,
+once a point. Delay and slew are held to 5% or 2 ps in each side state, a level to
+10 mV. ``make library`` replays every edge and level before it publishes, and an edge or
+level over its bound is left out (the edge from the model file, the level's two
+resistances from the Liberty) and goes on ``signoff/pending`` as
+``miss:thevenin:CORNER/CELL/EDGE`` or ``.../PIN-held-LEVEL`` with its worst ratio and
+the side state, point and figure that set it; the corner's earlier rows give way to the
+run's. The report ``reports/<corner>/thevenin.md`` gives the segments, the side states,
+the edge starts and edge times and every replay row.
 
-The library run of 2026-12-22 (``make library JOBS=6``, every run from the cache of the
-runs before it) kept these edges and levels:
+The library run of 2026-12-23 (``make library JOBS=8``, its steps from the cache of a
+cold run of the same day and its proofs and replay run afresh) kept these edges and
+levels:
 
 =============  ==============  ===============  =================  =======================
 corner         edges kept      levels kept      worst kept ratio   worst ratio of a miss
 =============  ==============  ===============  =================  =======================
-tt_0p70v_25c   11 of 18        12 of 12         0.93               4.91
-tt_0p55v_25c   10 of 18        12 of 12         0.93               3.96
-tt_0p70v_125c  8 of 18         7 of 12          0.96               4.64
+tt_0p70v_25c   9 of 18         12 of 12         0.93               4.98
+tt_0p55v_25c   9 of 18         12 of 12         0.93               3.97
+tt_0p70v_125c  8 of 18         7 of 12          0.96               4.68
 =============  ==============  ===============  =================  =======================
+
+DFFASRHQNx1's SETN and RESETN edges miss at every corner, because one model cannot serve
+both clock levels (SETN to QN fall 2.89, 3.72 and 3.92 times the bound, with CLK high,
+at tt_0p70v_25c, tt_0p55v_25c and tt_0p70v_125c). ICGx1's CLK to GCLK edges hold in all
+of their three and four side states (worst 0.33 to 0.72), and so does SDFLx1's CLK to QN
+rise at tt_0p55v_25c in its four (0.75).
 
 The model misses most on the flops' CLK edges. There the fit itself stays just over its
 bound at the fitted loads (worst fit ratio 1.14 to 1.38 on DFFHQNx2's two CLK edges at
 tt_0p70v_25c), and between them the waveform's growth with load is not the netlist's: on
-DFFHQNx2 CLK to QN fall at tt_0p70v_25c and 20 ps the model's slew at 17 fF was 69.5 ps
-against the netlist's 79.9 ps, and into the RC load 57.7 ps against 76.5 ps. Two probes
-of ours on that cell on 2026-12-22, fitting the nine pairs at 20 ps to the delay tables'
+DFFHQNx2 CLK to QN fall at tt_0p70v_25c and 20 ps the model's slew at 17 fF was 69.6 ps
+against the netlist's 79.9 ps, and into the RC load 57.8 ps against 76.5 ps (library
+run of 2026-12-23). Two probes of ours on that cell on 2026-12-22, fitting the nine pairs at 20 ps to the delay tables'
 values at 0.72, 5.76 and 46.08 fF and judging the four grid loads between them, did not
 bring those loads under the bound: with the own capacitance at 1, 1.5, 2 and 3 times the
 measured 2.2 fF the worst of them stayed at 1.4 to 5.0 times it on one edge or the other, and holding the 30% and 70% crossings
@@ -948,12 +963,13 @@ so by 0.1 to 0.7 mV past the 10 mV, where the three segments cut the knee of the
 curve at the level that the 10 kohm load sets (about 0.14 V).
 
 In CI, ``python3 -m margin_atlas.verify thevenin CELL`` runs at each corner under signoff
-with its header and netlist. It replays every edge and level of the committed model
-files, and of the fresh sample's model files where the cell is a sample cell, and fails
-on an edge in a model file that the list names or an edge neither in it nor on the
-list. A pin whose every edge stands on the list has no model file, so CI does not replay
-its held levels; the main job's replay before publishing does. It also compares the committed Liberty's ``steady_state_resistance_high`` and
-``_low`` of the cell's first output pin with a second simulation, the small-signal
+with its header and netlist. It replays every edge of the committed model files in
+every side state of its arc and every level, and the fresh sample's model files where
+the cell is a sample cell, and fails on an edge in a model file that the list names or
+an edge neither in it nor on the list. A pin whose every edge stands on the list has no
+model file, so CI does not replay its held levels; the main job's replay before
+publishing does. It also compares the committed Liberty's
+``steady_state_resistance_high`` and ``_low`` of the cell's first output pin with a second simulation, the small-signal
 resistance between two points 5 mV either side of the held level: each must lie within
 15% of its own level's and nearer to it than to the other level's, which catches a
 factor of 2 and, where the two levels differ by more than the 15%, a swap. On

@@ -16,6 +16,7 @@
 .subckt DHLx1_ASAP7_75t_R_Q_CLK_rise CLK Q VDD VSS tin=5e-12
 * Q rises after CLK rises; segments L2 to H3
 * edge DHLx1_ASAP7_75t_R_Q_CLK_rise: pin=Q related=CLK output=rise ramp=R
+* fitted and replayed in the side state CLK=0 D=1 Q=0
 .param ts={(tin<5e-12 ? 4.85801e-11 : (tin<4e-11 ? 4.85801e-11+(tin-5e-12)*0.383774 : (tin<1.6e-10 ? 6.20122e-11+(tin-4e-11)*0.320231 : (tin<3.2e-10 ? 1.0044e-10+(tin-1.6e-10)*0.23248 : 1.37637e-10))))}
 .param te={(tin<5e-12 ? 1.10889e-11 : (tin<4e-11 ? 1.10889e-11+(tin-5e-12)*0.0063816 : (tin<1.6e-10 ? 1.13123e-11+(tin-4e-11)*0.011704 : (tin<3.2e-10 ? 1.27168e-11+(tin-1.6e-10)*1.1898e-06 : 1.2717e-11))))}
 * timer: one volt a nanosecond since the related pin crossed half the supply
@@ -31,6 +32,7 @@ cpin Q VSS 9.78283e-16
 .subckt DHLx1_ASAP7_75t_R_Q_CLK_fall CLK Q VDD VSS tin=5e-12
 * Q falls after CLK rises; segments H1 to L3
 * edge DHLx1_ASAP7_75t_R_Q_CLK_fall: pin=Q related=CLK output=fall ramp=R
+* fitted and replayed in the side state CLK=0 D=0 Q=1
 .param ts={(tin<5e-12 ? 1.63824e-11 : (tin<4e-11 ? 1.63824e-11+(tin-5e-12)*0.388744 : (tin<1.6e-10 ? 2.99884e-11+(tin-4e-11)*0.431552 : (tin<3.2e-10 ? 8.17747e-11+(tin-1.6e-10)*0.22288 : 1.17436e-10))))}
 .param te={(tin<5e-12 ? 4.93418e-11 : (tin<4e-11 ? 4.93418e-11+(tin-5e-12)*-1.56401e-05 : (tin<1.6e-10 ? 4.93413e-11+(tin-4e-11)*-0.171603 : (tin<3.2e-10 ? 2.8749e-11+(tin-1.6e-10)*0.0272559 : 3.31099e-11))))}
 * timer: one volt a nanosecond since the related pin crossed half the supply
@@ -46,6 +48,7 @@ cpin Q VSS 9.78283e-16
 .subckt DHLx1_ASAP7_75t_R_Q_D_fall D Q VDD VSS tin=5e-12
 * Q falls after D falls; segments H2 to L3
 * edge DHLx1_ASAP7_75t_R_Q_D_fall: pin=Q related=D output=fall ramp=F
+* fitted and replayed in the side state CLK=1 D=1
 .param ts={(tin<5e-12 ? 2.68893e-11 : (tin<4e-11 ? 2.68893e-11+(tin-5e-12)*0.53693 : (tin<1.6e-10 ? 4.56819e-11+(tin-4e-11)*0.228863 : (tin<3.2e-10 ? 7.31454e-11+(tin-1.6e-10)*0.164388 : 9.94476e-11))))}
 .param te={(tin<5e-12 ? 3.10703e-11 : (tin<4e-11 ? 3.10703e-11+(tin-5e-12)*-0.808393 : (tin<1.6e-10 ? 2.77651e-12+(tin-4e-11)*0.164497 : (tin<3.2e-10 ? 2.25162e-11+(tin-1.6e-10)*0.180062 : 5.13262e-11))))}
 * timer: one volt a nanosecond since the related pin crossed half the supply

@@ -13,8 +13,9 @@ described in [doc/method.rst](doc/method.rst).
 
 Today the library holds the six cells of the plan at three corners, and
 `models/thevenin/<corner>/` the driver models whose replay against the netlist passed:
-29 of the 54 arc edges and 31 of the 36 held levels (`doc/method.rst`, Piecewise
-Thevenin driver). The edges and levels that missed, with their measured errors,
+26 of the 54 arc edges, each fitted and replayed in every side state that its arc's
+delay table covers, and 31 of the 36 held levels (`doc/method.rst`, Piecewise Thevenin
+driver). The edges and levels that missed, with their measured errors,
 internal power, the leakage of SDFLx1, glitch immunity, the atlas and the other parts of
 the plan are listed in [signoff/pending](signoff/pending) until they land.
 
@@ -89,8 +90,9 @@ Liberty against their reports' digests with no simulation. The proof benches in 
 on the fresh sample whole and on the committed library at the short list of
 `[[proof.searched]]` and `[proof.margin_pins]` (`doc/method.rst`, Proofs in two runs).
 The Thevenin replay (`python3 -m margin_atlas.verify thevenin CELL`) runs whole in CI:
-every edge and level of the committed model files at every corner, the fresh sample's
-model files, and a second simulation of the committed steady-state resistances; the
+every edge of the committed model files in every side state of its arc and every level
+at every corner, the fresh sample's model files, and a second simulation of the
+committed steady-state resistances; the
 sample's model files are also held against their committed copies by `[[rebuilt]]`.
 Each part that runs ngspice has a fixed count of runs in `[ci.runs]` of
 `margin_atlas.toml` (the sample, and each proof bench and Thevenin replay per cell and
@@ -189,30 +191,35 @@ widths of DFFHQNx2 a point at 120 ps, those of DFFASRHQNx1 one at 60 ps, and ICG
 CLK low pulse points at 80 and 160 ps. Leakage is written for every reachable state of
 five cells; SDFLx1 has none (`plan:leakage:SDFLx1_ASAP7_75t_R`).
 
-The main run's summary is the project's benchmark. The tables of this landing come from
-two runs of 2026-12-22, both into the `build/` of the library before them, so neither is
-a cold run. `make library JOBS=6` with the secant search of the constraint step
-(`margin-atlas run --publish --jobs 6`) took 36 min 38 s on six workers, with no other
-run of ours on the machine but unit tests on two cores for part of it: 53,784 jobs,
-31,891 of them run and the rest from the cache of the library before (the far offsets
-and first brackets, which the new search shares), 11,943 core-seconds of ngspice. Its
-clocked constraint searches took 9,554, 10,091 and 9,536 runs at tt_0p70v_25c,
-tt_0p55v_25c and tt_0p70v_125c, 9.1 to 9.6 runs a search, against 10,573, 13,408 and
-10,378 by bisection in the library before. The Thevenin step then added 12 sweeps and
-240 replay runs a corner, 30 to 37 core-seconds (its fitted edge runs are points of the
-delay tables and run once with them); the published files come from the last
-`make library JOBS=6`, every run of which came from the cache.
-[reports/budget.md](reports/budget.md) counts every job of the library against the
-design's budget per corner and step, with the core-seconds of the run that made each
-cached entry, and `[budget.why]` gives the reason of each step over its budget.
+The main run's summary is the project's benchmark. The files of this landing come from
+three runs of 2026-12-23 on a machine of eight cores. A cold run from an empty `build/`
+(`margin-atlas run --jobs 6`, no publish) took 1 h 57 min: 47,587 runs and 37,911
+core-seconds of ngspice. Other runs of ours (a trial of the thevenin step on two workers,
+unit tests, and the replay bench on two cores) shared the machine for part of it, and
+its core-seconds a run came out about twice those of the quiet run of 2026-12-22, so
+[reports/budget.md](reports/budget.md), which counts each job at the cost of the run
+that made its cache entry, reads high on core-seconds; its counts of runs are exact. That
+run gave every Liberty table of the three corners as committed before, the header lines
+alone differing. `make library JOBS=8` then proved and replayed each corner and published
+it (25 min 19 s, 6,648 runs and the rest from the cache), and a second `make library
+JOBS=8` published the files as they stand after a change to the wording of one comment
+line of the model files (5 min 53 s; its 276 runs were the replay's model runs, whose
+decks include those files). The clocked constraint searches took 9,553, 10,091 and 9,536
+runs at tt_0p70v_25c, tt_0p55v_25c and tt_0p70v_125c, 9.1 to 9.6 runs a search. The
+Thevenin step adds 12 sweeps and 342 replay runs a corner (its fitted edge runs are
+points of the delay tables and run once with them), since the replay runs the netlist in
+every side state of an arc. `[budget.why]` gives the reason of each step over its
+budget.
 
 The parts of CI that run ngspice have fixed counts in `[ci.runs]` of
 `margin_atlas.toml`, and `tests/test_ci_budget.py` sums them at their measured cost: the
 CI sample comes to 7.2 minutes on two cores against the 7 the design's CI table plans
 (2,769 runs at 0.31 core-seconds, the highest of the clean-clone CIs of eafe0b6, 93aa66b
 and 84408f9; `ci:part:sample` on `signoff/pending`), our margin
-and constraint benches to 4.1 against 6, and the Thevenin replay to 1.1 against 2 (1,047
-runs at 0.13 core-seconds, from our run of its 18 benches on 2026-12-22). The fits of the sample's Thevenin edges run in Python beside
+and constraint benches to 4.1 against 6, and the Thevenin replay to 2.2 against 2 (1,126
+runs at 0.23 core-seconds, from our run of its 18 benches on two cores of an otherwise
+idle machine on 2026-12-23; `ci:part:thevenin` on `signoff/pending`), because it runs the
+netlist in every side state of an arc. The fits of the sample's Thevenin edges run in Python beside
 these counts, and with job control and the setup they make the measured part longer than
 the sum: the CI sample took 6.8, 7.1 and 7.8 minutes in the clean-clone CIs below, over
 its plan in two of them. The
@@ -230,9 +237,10 @@ signoff 12.3, `arcs` 6.2, `spec` 7.7 and `faults` 4.6, ending in SIGNOFF PASS.
 
 - The piecewise Thevenin driver misses its bound (5% or 2 ps on delay and slew, 10 mV on
   a level) on about half of the arc edges, the flops' CLK edges above all, and on five
-  held low levels at tt_0p70v_125c. They are left out of the model files and the Liberty
-  and listed with their ratios (findings T1 and T2 in
-  [doc/design_review.rst](doc/design_review.rst)).
+  held low levels at tt_0p70v_125c. DFFASRHQNx1's SETN and RESETN edges miss at every
+  corner, because one model cannot follow both clock levels of their arcs. They are left
+  out of the model files and the Liberty and listed with their ratios and the side state
+  that set them (findings T1, T2 and T4 in [doc/design_review.rst](doc/design_review.rst)).
 - A constraint search's secant step is held to bisection's count on its first bracket,
   so on a bracket of a power of two times the 0.5 ps resolution it is a bisection
   (finding T3), and the predicted starts of the search rules are not built yet.
