@@ -194,11 +194,13 @@ five cells; SDFLx1 has none (`plan:leakage:SDFLx1_ASAP7_75t_R`).
 The main run's summary is the project's benchmark. The files of this landing come from
 three runs of 2026-12-23 on a machine of eight cores. A cold run from an empty `build/`
 (`margin-atlas run --jobs 6`, no publish) took 1 h 57 min: 47,587 runs and 37,911
-core-seconds of ngspice. Other runs of ours (a trial of the thevenin step on two workers,
-unit tests, and the replay bench on two cores) shared the machine for part of it, and
-its core-seconds a run came out about twice those of the quiet run of 2026-12-22, so
-[reports/budget.md](reports/budget.md), which counts each job at the cost of the run
-that made its cache entry, reads high on core-seconds; its counts of runs are exact. That
+core-seconds of ngspice, about twice the core-seconds a run of the library run of
+2026-12-22. This machine is slower (it ran the CI sample at 0.51 core-seconds a run,
+against 0.27 to 0.31 on the machine of that day), and other runs of ours (a trial of the
+thevenin step on two workers, unit tests, and the replay bench on two cores) shared it
+for part of the cold run. [reports/budget.md](reports/budget.md), which counts each job
+at the cost of the run that made its cache entry, therefore reads high on core-seconds;
+its counts of runs are exact. That
 run gave every Liberty table of the three corners as committed before, the header lines
 alone differing. `make library JOBS=8` then proved and replayed each corner and published
 it (25 min 19 s, 6,648 runs and the rest from the cache), and a second `make library
@@ -212,26 +214,21 @@ every side state of an arc. `[budget.why]` gives the reason of each step over it
 budget.
 
 The parts of CI that run ngspice have fixed counts in `[ci.runs]` of
-`margin_atlas.toml`, and `tests/test_ci_budget.py` sums them at their measured cost: the
-CI sample comes to 7.2 minutes on two cores against the 7 the design's CI table plans
-(2,769 runs at 0.31 core-seconds, the highest of the clean-clone CIs of eafe0b6, 93aa66b
-and 84408f9; `ci:part:sample` on `signoff/pending`), our margin
-and constraint benches to 4.1 against 6, and the Thevenin replay to 2.2 against 2 (1,126
-runs at 0.23 core-seconds, from our run of its 18 benches on two cores of an otherwise
-idle machine on 2026-12-23; `ci:part:thevenin` on `signoff/pending`), because it runs the
-netlist in every side state of an arc. The fits of the sample's Thevenin edges run in Python beside
-these counts, and with job control and the setup they make the measured part longer than
-the sum: the CI sample took 6.8, 7.1 and 7.8 minutes in the clean-clone CIs below, over
-its plan in two of them. The
-clean-clone CI of eafe0b6 (2026-12-22, two cores by `taskset`, an empty HOME, no other
-run of ours on the machine but a ten-second unit-test file) took 23 minutes: unit tests
-4.1, the CI sample 6.8 and signoff 11.4, within which `arcs` took 5.8, `spec` 6.8 and
-`faults` 4.6 side by side, ending in SIGNOFF PASS with the planted faults caught, 6 of
-6. That of 93aa66b (the same conditions, nothing else of ours running) took 22 minutes:
-unit tests 3.5, the CI sample 7.1 (799.5 core-seconds) and signoff 11.1, `arcs` 5.5,
-`spec` 6.5 and `faults` 4.6, ending in SIGNOFF PASS. That of 84408f9 (the same
-conditions) took 24 minutes: unit tests 3.6, the CI sample 7.8 (870.0 core-seconds) and
-signoff 12.3, `arcs` 6.2, `spec` 7.7 and `faults` 4.6, ending in SIGNOFF PASS.
+`margin_atlas.toml`, and `tests/test_ci_budget.py` sums them at their measured cost,
+each taken from the clean-clone CI of 9cbf89e on 2026-12-23. On that machine the CI
+sample comes to 11.8 minutes on two cores against the 7 the design's CI table plans
+(2,769 runs at 0.51 core-seconds), our margin and constraint benches to 8.5 against 6,
+and the Thevenin replay to 2.3 against 2 (1,126 runs at 0.25 core-seconds, since it runs
+the netlist in every side state of an arc); the three stand on `signoff/pending` as
+`ci:part:sample`, `ci:part:benches` and `ci:part:thevenin`. The same sample runs cost
+0.27 to 0.31 core-seconds a run in the clean-clone CIs of 2026-12-22 on another machine,
+where the sample came to 7.2 minutes and the benches to 4.1.
+
+That CI (a clean clone of 9cbf89e, two cores by `taskset`, an empty HOME, no other run of
+ours on the machine) took 46 minutes: unit tests 7.8, the CI sample 12.9 and signoff
+24.4, within which `arcs` took 11.8, `spec` 14.2, `faults` 10.3 and `logic` 2.3 side by
+side, ending in SIGNOFF PASS with the planted faults caught, 6 of 6. The clean-clone CIs
+of eafe0b6, 93aa66b and 84408f9 on the machine of 2026-12-22 took 22 to 24 minutes.
 
 ## Known limits
 
