@@ -325,7 +325,7 @@ def test_the_fit_of_edge_times_is_the_worst_over_every_side_state_in_both_orders
     alone = thevenin.fit_edge_times(fits, 0, (0, 2), VDD, own, 1.0)[2]
     # a second side state 30 ps slower than the model can be: no one edge start serves both
     slower = model_targets(fits, 10.0, 20.0, [1.0, 10.0], shift=30.0)
-    both = [thevenin.fit_edge_times(fits, 0, (0, 2), VDD, targets, 1.0, refine=False)[2]
+    both = [thevenin.fit_edge_times(fits, 0, (0, 2), VDD, targets, 1.0)[2]
             for targets in (own + slower, slower + own)]
     assert alone < 1.0
     assert both[0] == pytest.approx(both[1]) and both[0] > 2.0
